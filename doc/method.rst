@@ -1,0 +1,387 @@
+Method
+======
+
+BSIM3v3.3 form of the equations
+-------------------------------
+
+The fit evaluates the BSIM3v3.3 DC model in Python (``muster_card.bsim3.iv``) and
+writes the result as an ngspice ``level=8 version=3.3`` card. We want the card to
+give the same current in ngspice as it gave in the fit, so the Python code follows
+what ngspice's BSIM3 3.3.0 load routine evaluates, branch by branch, including
+its smoothing clamps. Where the reference paper, "A Physical and Scalable I-V
+Model in BSIM3v3 for Analog/Digital Circuit Simulation" (Cheng et al.), prints
+something else, we follow ngspice. The differences are listed below by the
+paper's equation number.
+
+Only ``mobMod=1`` is modelled. ``evaluate()`` refuses a card with another
+mobility model or with non-zero binning terms (``lvth0``, ``wu0``, ``pk1`` and so
+on), because it would silently give another current than ngspice.
+
+Operation
+~~~~~~~~~
+
+Terminal voltages are first multiplied by the polarity (+1 NMOS, -1 PMOS), so
+the rest of the model works on an NMOS-like device. When this device-frame Vds
+is negative, ngspice swaps source and drain: it evaluates the channel with
+Vds, Vgs and Vbs replaced by -Vds, Vgd and Vbd, and the channel current then
+flows out of the drain terminal. The Python code does the same.
+
+The current into the drain terminal is then
+
+.. math::
+
+   I_D = p \, (\pm I_{ds} + I_{sub} - I_{bd})
+
+with p the polarity, the plus sign in forward mode and the minus sign after the
+swap. The substrate current ``Isub`` (ALPHA0, ALPHA1, BETA0) flows into the drain
+only in forward mode. After the swap it goes to the source. ``Ibd`` is the
+bulk-to-drain junction current.
+
+The junction current of each side is ``Is (exp(V/(NJ Vt)) - 1) + gmin V``, with
+``Is = AD JS + PD JSW``. Above the voltage where the diode current reaches IJTH
+it continues as a straight line, and with IJTH = 0 it stays exponential. Note
+that ngspice uses ``Is = 1e-14 A`` whenever both the area and the perimeter of
+that side are zero, whatever JS and JSW are, so an instance without ``ad``, ``as``,
+``pd`` and ``ps`` still has a junction. The ``gmin`` term is ngspice's own, one per
+junction, which is why the drain current of an off device is about
+``gmin * |Vbd|`` and not zero.
+
+ngspice reports ``@m1[vth]`` and ``@m1[vdsat]`` in the device frame, so a working
+PMOS shows a positive threshold and saturation voltage. After a swap they
+belong to the swapped device, whose source is the terminal drain. ``out.vth``
+and ``out.vdsat`` are the same quantities. To get the threshold in terminal
+convention, multiply by the polarity.
+
+.. list-table:: Quantities that ngspice reports for an instance
+   :header-rows: 1
+
+   * - ngspice vector
+     - Python
+     - sign and frame
+   * - ``i(vmeas)`` with the 0 V source driving into the drain
+     - ``out.id``
+     - signed, positive into the drain terminal
+   * - ``@m1[id]``
+     - ``out.ids`` times the polarity and the mode sign
+     - channel current of the device frame, always positive
+   * - ``@m1[vth]``
+     - ``out.vth``
+     - device frame, swapped device for Vds < 0
+   * - ``@m1[vdsat]``
+     - ``out.vdsat``
+     - device frame, swapped device for Vds < 0
+
+Temperature
+~~~~~~~~~~~
+
+The project writes TNOM equal to the deck's ``.temp``, so every temperature term
+is zero, but the code evaluates them as ngspice does. The doping terms (Φs, ni,
+Vbi, Xdep0) are taken at TNOM, not at the simulation temperature, and only the
+thermal voltage uses the simulation temperature. With ``r = T/TNOM``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - at temperature T
+   * - U0
+     - ``U0 r^UTE``
+   * - UA, UB, UC
+     - ``UA + UA1 (r - 1)`` and the same for UB, UC
+   * - VSAT
+     - ``VSAT - AT (r - 1)``
+   * - RDSW
+     - ``RDSW + PRT (r - 1)``
+   * - Vth
+     - ``+ (KT1 + KT1L/Leff + KT2 Vbseff) (r - 1)``
+   * - JS, JSW
+     - times ``exp((Eg0/Vt0 - Eg/Vt + XTI ln r) / NJ)``
+
+Differences from the paper
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Throughout, ngspice uses the smoothed body bias Vbseff wherever the paper writes
+Vbs:
+
+.. math::
+
+   V_{bseff} = V_{bsc} + \tfrac12 \left( V_{bs} - V_{bsc} - 0.001
+   + \sqrt{(V_{bs} - V_{bsc} - 0.001)^2 - 0.004 V_{bsc}} \right)
+
+with Vbsc from K1 and K2, limited to -30 V to -3 V and to VBM. For Vbseff > 0 the
+surface potential ``Φs - Vbseff`` is replaced by ``Φs² / (Φs + Vbseff)``. Several
+terms of the form ``1 + x`` are replaced below a limit by a rational function, so
+they never reach zero (``1 + KETA Vbseff``, ``1 + PRWG Vgsteff + ...``, the mobility
+denominator, ``1 + PDIBLCB Vbseff`` and the PVAG factor). The code keeps each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - paper
+     - what ngspice evaluates
+   * - (3)
+     - K1 and K2 of the body terms are scaled by TOX/TOXM. The short-channel and
+       narrow-width lengths carry ``1 + DVT2 Vbseff`` and ``1 + DVT2W Vbseff``. The
+       narrow-width term is ``-DVT0W [exp(-DVT1W Weff' Leff/2ltw) + 2 exp(-DVT1W Weff' Leff/ltw)]
+       (Vbi - Φs)``.
+       The DIBL term is ``(ETA0 + ETAB Vbseff) θ(DSUB) Vds``, kept above 1e-4 by a
+       smooth floor. The temperature term above is added.
+   * - (4)
+     - The subthreshold factor is ``n = 1 + (NFACTOR εsi/Xdep + (CDSC + CDSCB Vbseff +
+       CDSCD Vds) θ(DVT1) + CIT) / Cox``. For ``Vgst / 2nVt > 34`` Vgsteff is Vgst, and
+       for ``(2 VOFF - Vgst) / 2nVt > 34`` it is the pure exponential
+       ``Vt Cdep0/Cox exp((Vgst - VOFF)/nVt)``.
+   * - (7)
+     - ``Abulk = [1 + K1ox/(2 sqrt(Φs - Vbseff)) (A0 Leff/(Leff + 2 sqrt(XJ Xdep))
+       (1 - AGS Vgsteff (Leff/(Leff + 2 sqrt(XJ Xdep)))²) + B0/(Weff' + B1))] /
+       (1 + KETA Vbseff)``, floored smoothly at 0.1. The printed bracket is garbled.
+   * - (12)
+     - With mobMod=1 UC multiplies the field: ``ueff = U0 / (1 + (UA + UC Vbseff) E +
+       UB E²)`` with ``E = (Vgsteff + 2 Vth)/TOX``. The paper prints ``Vgsteff + Vth``
+       in the UB term and UC as a separate sum.
+   * - (13) to (16)
+     - ``dL = LINT + LL/L^LLN + LW/W^LWN + LWL/(L^LLN W^LWN)`` and the same for dW.
+       ngspice adds XL and XW to the drawn sizes. The bias terms DWG and DWB reduce
+       the width used in the current only. Abulk (B0 term), Rds and the
+       narrow-width Vth term use the bias-independent width Weff'.
+   * - (22)
+     - ``Rds = (RDSW + PRT (r - 1)) (1 + PRWG Vgsteff + PRWB (sqrt(Φs - Vbseff) -
+       sqrt(Φs))) / (Weff'[µm])^WR``, in ohms. RDSW is in ohm·µm.
+   * - (25)
+     - Used only when Rds = 0 and λ = 1. Equation (26) repeats (25) in the paper
+       text. ngspice uses the root of (27) to (29) otherwise.
+   * - (27) to (29)
+     - The series-resistance terms are ``Weff VSAT Cox Rds``, with VSAT where the
+       paper prints Esat.
+   * - (30)
+     - λ is ``A2`` for A1 = 0. For A1 > 0 it is ``A1 Vgsteff + A2`` smoothly limited
+       to at most 1, and for A1 < 0 smoothly limited to at least 0.
+   * - (32)
+     - ``VACLM = (Abulk Esat Leff + Vgsteff)/(PCLM Abulk Esat litl) (Vds - Vdseff)``
+       with ``litl = sqrt(3 XJ TOX)`` and ``Esat = 2 VSAT/ueff``. It is set to 5.8e14
+       when PCLM ≤ 0 or ``Vds - Vdseff ≤ 1e-10``.
+   * - (33), (34)
+     - ``VADIBL = (Vgst2Vt - Abulk Vdsat Vgst2Vt/(Abulk Vdsat + Vgst2Vt)) / θrout /
+       (1 + PDIBLCB Vbseff)`` with ``Vgst2Vt = Vgsteff + 2Vt`` and ``θrout = PDIBLC1
+       [exp(-DROUT Leff/2lt0) + 2 exp(-DROUT Leff/lt0)] + PDIBLC2``,
+       ``lt0 = sqrt(εsi/εox TOX Xdep0)``.
+   * - (35)
+     - ``VA = VAsat + (1 + PVAG Vgsteff/(Esat Leff)) VACLM VADIBL/(VACLM + VADIBL)``.
+   * - (37)
+     - ``VASCBE = Leff/PSCBE2 exp(PSCBE1 litl/(Vds - Vdseff))``, and ``Leff/PSCBE2``
+       times 5.8e14 when ``Vds - Vdseff`` is below ``PSCBE1 litl/34``.
+   * - (39)
+     - ``Vdseff = Vdsat - ½ (V1 + sqrt(V1² + 4 δ Vdsat))`` with ``V1 = Vdsat - Vds -
+       δ``. The printed bracket is misplaced. Vdseff is set to 0 at Vds = 0 and
+       capped at Vds. DELTA is 0.01 V and is written on the card.
+   * - (21), (40)
+     - ``Ids = Idl (1 + (Vds - Vdseff)/VA)(1 + (Vds - Vdseff)/VASCBE)`` with ``Idl =
+       gch Vdseff/(1 + gch Rds)`` and ``gch = ueff Cox Weff/Leff Vgsteff (1 - Abulk
+       Vdseff/(2 Vgst2Vt)) / (1 + Vdseff/(Esat Leff))``. The paper's denominator
+       ``1 + Vdseff/Vdsat`` in (40) is garbled.
+
+Poly-gate depletion (NGATE between 1e18 and 1e25 cm⁻³) and the parameter-check
+clamps of ``paramchk=1`` (A2 into 0.01 to 1 with A1 set to 0 above 1, Rds below
+1 mΩ set to 0) are in the code as well, although the neutral card switches both
+off (NGATE = 0, PARAMCHK = 0).
+
+Card contents
+~~~~~~~~~~~~~
+
+The writer gives every parameter of the table in ``muster_card.bsim3.params`` an
+explicit value, U0 in m²/Vs and TNOM in °C. It writes no binning terms, so the
+size-dependent values equal the base values. Some parameters are deliberately
+left out:
+
+* NSUB, XT, VBX, GAMMA1 and GAMMA2, because ngspice ignores them when K1 and K2
+  are given and warns about each one.
+* VFB, because ngspice derives it from VTH0, K1 and Φs, and it enters the DC
+  current only through poly depletion.
+* The noise parameters, which take no part in the current or the charge.
+
+NCH is 3.0e17 cm⁻³ and XJ is 0.1 µm on the neutral card. TOXM is written equal
+to TOX, so K1ox equals K1.
+
+The reader accepts ngspice cards in general: ``+`` continuations, ``key=value``
+with or without spaces, any case, parentheses around the parameter list,
+``$`` and ``;`` comments, and the scale factors T, G, MEG, K, MIL, M, U, N, P, F, A.
+Like ngspice it takes U0 above 1 as cm²/Vs and divides it by 1e4. An unparsable
+value, a parameter without a value, a missing or wrong LEVEL (8 and 49 are
+BSIM3) or VERSION (3.3, 3.3.0 or 3.30) raises ``CardError`` with the file and line.
+
+Bounds
+~~~~~~
+
+The bounds of the fitted parameters keep Leff, Weff (with and without DWG and
+DWB), the C-V lengths, the saturation velocity and Rds positive for every
+geometry from L = 0.15 µm to 100 µm and W = 0.36 µm to 100 µm, at Vgsteff from 0 to
+1.8 V and Vbs from 0 to -1.8 V. ``params.check_positive()`` shows this on every
+corner of the bound box of the parameters involved (LINT, WINT, DLC, DWC, DWG,
+DWB, VSAT, RDSW, PRWG, PRWB). Rds and the bias-dependent width are taken before
+ngspice's smoothing floors, so the bounds are safe without them.
+
+Agreement with ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_bsim3_iv.py`` runs ngspice on the committed cards at 17 bias points
+per geometry (subthreshold, linear, saturation, reverse and forward body bias,
+Vds < 0, forward-biased drain junction) for three geometries (0.15 µm long,
+0.36 µm wide and a 10 µm square device), NMOS and PMOS. The limits are 1e-4
+relative on the terminal current (1e-3 decade below threshold) and 1e-4
+relative on vth and vdsat. The measured differences are at the level of double
+rounding, below 1e-14 relative in every region, because both sides evaluate
+the same expressions.
+
+Cell characterisation
+---------------------
+
+We characterise the kit's cells ourselves, twice per corner. The ``kit`` variant
+uses the kit's own models (the ``.lib`` of libs.tech/combined, section ``tt``),
+which are also the models that signoff simulates. The ``card`` variant puts our
+released cards in place of the kit devices and is the product. Both run the same
+deck, grid and measurement code, so the kit variant's distance from signoff is
+the characteriser's own error, and whatever the card variant adds on top of it
+is the cards' error.
+
+Swapping the cards in
+~~~~~~~~~~~~~~~~~~~~~
+
+The card variant never loads the kit's model library. For each family that the
+release list (``build/release/KIT.toml``) marks as released, and whose card still
+has the SHA-256 that the list gives, ``muster_card.cells.wrapper`` writes a
+subcircuit with the kit device's name and ports around one BSIM3 instance of the
+card::
+
+   .subckt sky130_fd_pr__nfet_01v8 d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1
+   m0 d g s b nfet_01v8 l={l} w={w/nf} ad={ad/nf} as={as/nf}
+   + pd={pd > 0 ? pd/nf : w/nf} ps={ps > 0 ? ps/nf : w/nf} m={nf*mult}
+   .ends
+
+The deck keeps ``.option scale=1.0u``, so the cells' ``w=650000u`` still means
+0.65 um. ngspice applies the scale to the instance but not to the card's own
+lengths (LINT, DLC and the rest stay in metres), and a test holds the wrapped
+device to the current of a bare instance in a deck without the scale. Fingers
+become ``nf`` parallel devices of ``w/nf``. The HD netlists give w and l only, and
+with pd = 0 a BSIM3 instance would have no gate-edge junction at all, while the
+kit's BSIM4 has 0.155 fF at 0 V for 0.65/0.15 um. Passing pd = ps = w makes BSIM3
+count that sidewall (CJSWG) and nothing else.
+
+Runs
+~~~~
+
+All arcs of a cell run in one ngspice process, because loading the sky130
+library takes about 6 s and one transient of inv_4 about 16 ms. The deck
+(``decks/cell_char.sp.j2``) includes the kit's cell netlist as it is, with a
+source on every supply and input and a capacitor on every output. Its
+``.control`` section alters the input's PWL and the load between transient runs
+and appends each run to one binary raw file. Putting the same edges side by side
+as parallel instances in one ``.tran`` was more than ten times slower (45 s for
+200 edges of inv_4), since every instance then takes the time step of the fastest
+edge. The run folder's ``.spiceinit`` is the one that signoff uses for sky130
+(``num_threads=1``, ``ng_nomodcheck``, ``ngbehavior=hsa``), and the options follow
+signoff's own (Gear, reltol 1e-3, trtol 0.15, chgtol 1e-16).
+
+Each run holds one input edge, which starts at 20 ps. Its shape is the shipped
+header's ``normalized_driver_waveform``, interpolated along its slew index (on
+sky130 a ramp whose whole swing takes the slew over 0.6), or a straight ramp
+where the header defines none. The run stops 0.5 ns after the edge plus eight
+times the library's maximum transition scaled by the load over the grid's
+heaviest load, with the time step held below a 200th of that. A run whose output
+has not settled within 1% of its rail by then stops the characterisation.
+
+.. list-table:: Figures taken from the runs
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - delay
+     - last output crossing of ``output_threshold_pct`` less the input crossing of
+       ``input_threshold_pct``, both from the header
+   * - transition
+     - time between ``slew_lower_threshold_pct`` and ``slew_upper_threshold_pct``,
+       divided by ``slew_derate_from_library``
+   * - internal energy
+     - energy from the supplies, less leakage over the run and, on an output rise,
+       less the load's C V\ :sup:`2`
+   * - pin capacitance
+     - charge of the input source over the swing, at the smallest slew and load
+       of the grid, per input edge (the greatest over side states); ``capacitance``
+       is the mean of rise and fall
+   * - leakage
+     - supply power at the DC operating point of each input state, at
+       gmin = 1e-15 S, since the default gmin carries about as much as the cell
+       itself (inv_4: 10.9 pW at A = 1)
+
+The side states of an arc are the levels of the other inputs at which that input
+moves the output, found from the function that we state for the cell in
+``muster_card/cells/sky130.toml``. Every state runs, and at each grid point the
+tables take the slowest state, with the transition and energy of that same state.
+inv_4 has a single state.
+
+Grid
+~~~~
+
+A grid starts from seven log-spaced points per axis over the kit's range, 0.01 to
+1.5 ns and 0.0005 pF to the load at which the slow output reaches the library's
+maximum transition (0.56 pF for inv_4). Every pass also simulates each midpoint:
+the middle of each slew interval at each load, of each load interval at each
+slew, and the centre of each cell. We interpolate the tables bilinearly in the
+index values, as STA tools read NLDM tables, and compare. An interval whose
+midpoint misses 0.4 of the arc bound (5% or 2 ps, whichever is larger) is split
+in two, and a centre that misses while its edges do not splits both of its
+intervals. Only the new points run in the next pass, at most four passes. The
+share of 0.4 leaves the rest of the bound to the characteriser and the cards.
+
+For inv_4 with the kit's models, the worst midpoint of the first pass lay at 3.6
+times the arc bound. It sat in the fall delay at slew 1.08 ns and load 11 fF,
+where ngspice gives 45.2 ps and the table 36.9 ps (18%), because the delay turns
+negative at the largest slews and light loads. Two more passes took the grid
+to 18 slews by 20 loads, where the worst midpoint is at 0.36 of the bound. The
+cell table holds that grid, so a run normally needs one pass. The card variant
+may still add points of its own.
+
+Data and Liberty
+~~~~~~~~~~~~~~~~
+
+Each cell is written to ``build/char/KIT/MODEL/CORNER/CELL.parquet``: one row per
+run and figure in SI units, at grid points, midpoints and leakage states. The
+file's metadata holds the grid, the passes, the worst midpoints and the sources,
+which are the SHA-256 of each card and the cell netlist (card variant) or of every
+file that the kit's model library opens and the cell netlist (kit variant).
+Results go to a temporary file that is then renamed.
+
+``muster_card.cells.liberty`` writes ``build/lib/KIT/MODEL/CORNER.lib``. From the
+shipped library of the same corner it takes the units, thresholds, slew derate,
+operating conditions, ``voltage_map``, driver waveform and the variables of its
+delay and power templates, and no table, capacitance or area. The area is the
+LEF's SIZE, functions come from the cell table, and pg_pins follow the kit's
+(VPWR and VGND with their bias pins VPB and VNB). ``max_capacitance`` is the load
+at which the slower output transition at the largest slew reaches the maximum
+transition, and at most the grid's last load. The writer refuses data whose
+sources differ from the released cards or from the kit files on the machine, and
+data of another variant, kit or corner.
+
+Results
+~~~~~~~
+
+``signoff run signoff/sky130.toml -D model=kit`` passes all 13 arcs items of
+inv_4. The largest difference is the fall delay between grid points (497.4 ps in
+the table, 501.8 ps in signoff's run, 0.9%). The kit-table median is 5.6%, and
+the only failures are the five cells that are not characterised yet, which stand
+in ``signoff/pending``. Against a run with a ten times shorter time step and
+reltol 1e-4, the 7 by 7 starting grid of inv_4 moves by at most 1.0 ps (0.45%) in
+delay and 2.9 ps (0.75%) in transition.
+
+.. list-table:: Cost of inv_4, one core, from an empty cache
+   :header-rows: 1
+
+   * - variant
+     - runs
+     - CPU time
+   * - kit
+     - 2730 in one pass
+     - 54 s, of which ngspice takes about 43 s
+   * - card (the test cards of ``tests/cases``)
+     - 2730 and 156 in two passes
+     - 37 s

@@ -1,0 +1,78 @@
+Changes to the plan
+===================
+
+The plan in the architecture document holds, with the changes below. Each was reviewed against
+the specification and the plan before it was built, and doc/design_review.rst keeps the findings.
+
+Geometry set and held-out sizes
+-------------------------------
+
+Each family trains on the paper's set (the large device, a length series at the large width and a
+width series at the large length) plus the short and narrow corner device and three more widths
+at minimum length (0.55, 0.84 and 1.5 um on sky130). Stage 3 fits DVT0W, DVT1W and DVT2W on all
+of them, because these terms act only where a device is both short and narrow, and one such
+device cannot separate them.
+
+Held-out sizes come in three roles, and the held-out bound is judged on all of them:
+
+========  ==============================================================  ==========================
+role      sizes (sky130 nfet_01v8)                                        used for
+========  ==============================================================  ==========================
+cell      the proof cells' sizes (0.52/0.15, 0.65/0.15 um)                design targets and cells
+blind     short and narrow sizes (0.6/0.18, 1.2/0.15, 0.45/0.25 um)       nothing but the bound
+between   sizes between the series (2.0/0.3, 1.0/0.7, 3.0/1.2 um)         nothing but the bound
+========  ==============================================================  ==========================
+
+The cell sizes at the training biases are a tuning set: the design targets look at them, so
+they are never called held out. The fit sees neither them nor any held-out point. The release
+needs the held-out points and the tuning points each within the specification's bounds, and the
+report gives the two apart. The held-out list (reports/KIT/heldout.csv) holds the blind and between
+sizes at every bias and every size at the held-out biases. No target, weight or choice of the
+method looks at the blind sizes.
+
+Capacitance
+-----------
+
+C-V points come from the AC currents of a deck with one device copy per bias point (Cgg from a
+gate drive, Cgd and the drain junction from a drain drive, at 1 MHz), because ngspice's saved
+instance capacitances in a DC sweep lag one point behind. Stage 0 finds TOX from the
+strong-inversion Cgg difference between the long and the short wide device, which cancels the
+overlap and fringe terms. TOX is found through ngspice runs of the card itself, which is written
+with capmod = 3, so the inversion-charge centroid is counted once (a plain eps/C thickness would
+count it twice under capmod = 3). Stage 5 fits the charge terms through ngspice runs of the trial
+card wrapped as the kit device, so no Python C-V model is kept. The sky130 HD cells give no drain
+or source area, so there the area junction terms and the diode currents stay at their neutral
+values. The SG13G2 cells do give areas (ad = w x 0.34 um), so on SG13G2 the wrapper passes them on
+and stage 5 fits CJ, MJ and PB as well.
+
+Passes
+------
+
+Stages 1 to 4 run twice in their fixed order. The second pass starts from the first pass's values,
+so each stage sees the others' parameters near their final values. No stage fits all parameters
+at once.
+
+Bounds below threshold
+----------------------
+
+The kit's binned models jump where one bin hands over to the next. The measure step runs every
+family across its bin edges and the fit report prints the jumps. ngspice hands over to the next
+bin about 1 nm above a model's limit, and near 0.18 um the current of a short device changes by
+about 2% per nm, so two sizes on each side keep 2 nm clear of the edge and each side is
+extrapolated to the edge. The held-out bound below threshold is twice the largest jump inside the
+fitted range, never less than the above-threshold 5% in decades (0.0212), rounded up to 0.01 decade.
+It is written with its run in the device list, and a test holds the stated value to the rule. A kit
+with no bins (SG13G2) gets the floor.
+
+Switching voltage
+-----------------
+
+A card can meet the on-current target and still move a cell's switching voltage, because current
+near mid-supply is not constrained by current at full gate drive. With a 1.5 ns input slew (20 to
+80%) at 1.8 V, 1 mV of switching voltage moves a delay by 1.4 ps, and the drive after switching
+moves it further. The design targets therefore add, for each arc of each proof cell, the delay of
+the card variant against the kit variant at the slowest input slew of the grid, over every load.
+Its target is the arc bound (5% or 2 ps, whichever is larger) less 1% of the delay, which is the
+characteriser's own share. The cells
+report also gives the switching voltage of each arc, taken as the input voltage at which the output
+crosses half the supply in a DC sweep, so that it holds for non-inverting arcs too.

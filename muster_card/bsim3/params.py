@@ -1,0 +1,349 @@
+"""BSIM3v3.3 parameter table: units, extraction stage, bounds and neutral values."""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Parameter:
+    name: str
+    unit: str
+    stage: int | None
+    lower: float | None
+    upper: float | None
+    neutral: float
+    neutral_pmos: float | None = None
+    # VTH0 is written with the sign of the device, so its NMOS bounds are mirrored for PMOS
+    mirrored: bool = False
+    # "fit" for staged parameters, "fixed" for neutral values, "data" for values
+    # taken from the corner or the fitted geometry range, "tied" for TOXM
+    origin: str = "fit"
+
+
+STAGES = {
+    0: "oxide",
+    1: "threshold and body",
+    2: "short channel",
+    3: "narrow width",
+    4: "output resistance",
+    5: "charge",
+}
+
+# Device class the bounds are written for
+LENGTH_RANGE = (0.15e-6, 100e-6)
+WIDTH_RANGE = (0.36e-6, 100e-6)
+SUPPLY = 1.8
+
+
+def _fit(name, unit, stage, lower, upper, neutral, neutral_pmos=None, mirrored=False):
+    return Parameter(name, unit, stage, lower, upper, neutral, neutral_pmos, mirrored, "fit")
+
+
+def _fixed(name, unit, neutral, neutral_pmos=None, origin="fixed"):
+    return Parameter(name, unit, None, None, None, neutral, neutral_pmos, False, origin)
+
+
+TABLE: tuple[Parameter, ...] = (
+    # oxide
+    _fit("tox", "m", 0, 2.5e-9, 6.0e-9, 4.0e-9),
+
+    # threshold and body
+    _fit("vth0", "V", 1, 0.1, 0.9, 0.45, mirrored=True),
+    _fit("k1", "V^0.5", 1, 0.1, 1.2, 0.5),
+    _fit("k2", "-", 1, -0.2, 0.2, 0.0),
+    _fit("u0", "m^2/Vs", 1, 2.0e-3, 8.0e-2, 3.5e-2, neutral_pmos=1.0e-2),
+    _fit("ua", "m/V", 1, -2.0e-9, 5.0e-9, 1.0e-9),
+    _fit("ub", "(m/V)^2", 1, 0.0, 5.0e-18, 1.0e-18),
+    _fit("uc", "m/V^2", 1, -3.0e-10, 3.0e-10, -4.65e-11),
+    _fit("voff", "V", 1, -0.3, 0.0, -0.1),
+    _fit("nfactor", "-", 1, 0.2, 3.0, 1.0),
+
+    # short channel
+    _fit("lint", "m", 2, -2.0e-8, 5.0e-8, 1.0e-8),
+    _fit("dvt0", "-", 2, 0.0, 20.0, 2.2),
+    _fit("dvt1", "-", 2, 0.05, 2.0, 0.53),
+    _fit("dvt2", "1/V", 2, -0.5, 0.1, -0.032),
+    _fit("nlx", "m", 2, 0.0, 5.0e-7, 1.74e-7),
+    _fit("eta0", "-", 2, 0.0, 1.0, 0.08),
+    _fit("etab", "1/V", 2, -0.5, 0.0, -0.07),
+    _fit("dsub", "-", 2, 0.0, 2.0, 0.56),
+    _fit("cdsc", "F/m^2", 2, 0.0, 2.0e-3, 2.4e-4),
+    _fit("cdscd", "F/(V m^2)", 2, 0.0, 2.0e-3, 0.0),
+    _fit("vsat", "m/s", 2, 3.0e4, 3.0e5, 8.0e4),
+    _fit("a0", "-", 2, 0.0, 5.0, 1.0),
+    _fit("ags", "1/V", 2, 0.0, 2.0, 0.0),
+    _fit("keta", "1/V", 2, -0.5, 0.2, -0.047),
+    _fit("rdsw", "ohm um", 2, 10.0, 2000.0, 200.0),
+    _fit("prwg", "1/V", 2, -0.3, 1.0, 0.0),
+    _fit("prwb", "1/V^0.5", 2, -0.3, 0.3, 0.0),
+
+    # narrow width
+    _fit("wint", "m", 3, -5.0e-8, 8.0e-8, 1.0e-8),
+    _fit("k3", "-", 3, -20.0, 120.0, 80.0),
+    _fit("k3b", "1/V", 3, -10.0, 10.0, 0.0),
+    _fit("w0", "m", 3, 1.0e-8, 1.0e-5, 2.5e-6),
+    _fit("dwg", "m/V", 3, -2.0e-8, 2.0e-8, 0.0),
+    _fit("dwb", "m/V^0.5", 3, -2.0e-8, 2.0e-8, 0.0),
+    _fit("dvt0w", "-", 3, 0.0, 10.0, 0.0),
+    _fit("dvt1w", "1/m", 3, 1.0e5, 1.0e7, 5.3e6),
+    _fit("dvt2w", "1/V", 3, -0.5, 0.1, -0.032),
+
+    # output resistance
+    _fit("pclm", "-", 4, 0.05, 10.0, 1.3),
+    _fit("pdiblc1", "-", 4, 0.0, 1.0, 0.39),
+    _fit("pdiblc2", "-", 4, 0.0, 0.1, 0.0086),
+    _fit("pdiblcb", "1/V", 4, -0.5, 0.5, 0.0),
+    _fit("drout", "-", 4, 0.0, 5.0, 0.56),
+    _fit("pscbe1", "V/m", 4, 1.0e7, 1.0e10, 4.24e8),
+    _fit("pscbe2", "m/V", 4, 1.0e-9, 1.0e-3, 1.0e-5),
+    _fit("pvag", "-", 4, 0.0, 20.0, 0.0),
+    _fit("a1", "1/V", 4, 0.0, 0.5, 0.0),
+    _fit("a2", "-", 4, 0.4, 1.0, 1.0),
+
+    # charge
+    _fit("cgso", "F/m", 5, 0.0, 1.0e-9, 3.0e-10),
+    _fit("cgdo", "F/m", 5, 0.0, 1.0e-9, 3.0e-10),
+    _fit("cgbo", "F/m", 5, 0.0, 1.0e-9, 0.0),
+    _fit("cf", "F/m", 5, 0.0, 2.0e-10, 1.0e-10),
+    _fit("dlc", "m", 5, -2.0e-8, 5.0e-8, 1.0e-8),
+    _fit("dwc", "m", 5, -5.0e-8, 8.0e-8, 1.0e-8),
+    _fit("clc", "m", 5, 0.0, 1.0e-6, 1.0e-7),
+    _fit("cle", "-", 5, 0.0, 2.0, 0.6),
+    _fit("ckappa", "V", 5, 0.2, 2.0, 0.6),
+    _fit("cj", "F/m^2", 5, 0.0, 5.0e-3, 1.0e-3),
+    _fit("mj", "-", 5, 0.1, 0.9, 0.4),
+    _fit("pb", "V", 5, 0.3, 1.5, 0.8),
+    _fit("cjsw", "F/m", 5, 0.0, 1.0e-9, 2.0e-10),
+    _fit("mjsw", "-", 5, 0.05, 0.9, 0.3),
+    _fit("pbsw", "V", 5, 0.3, 1.5, 0.8),
+    _fit("cjswg", "F/m", 5, 0.0, 1.0e-9, 2.0e-10),
+    _fit("mjswg", "-", 5, 0.05, 0.9, 0.3),
+    _fit("pbswg", "V", 5, 0.3, 1.5, 0.8),
+    _fit("js", "A/m^2", 5, 0.0, 1.0e-2, 1.0e-6),
+    _fit("jsw", "A/m", 5, 0.0, 1.0e-8, 1.0e-12),
+
+    # model selectors
+    _fixed("mobmod", "-", 1),
+    _fixed("capmod", "-", 3),
+    _fixed("nqsmod", "-", 0),
+    _fixed("binunit", "-", 1),
+    _fixed("paramchk", "-", 0),
+    _fixed("acm", "-", 0),
+    _fixed("xpart", "-", 0.0),
+
+    # process
+    _fixed("toxm", "m", 4.0e-9, origin="tied"),
+    _fixed("nch", "1/cm^3", 3.0e17),
+    _fixed("ngate", "1/cm^3", 0.0),
+    _fixed("xj", "m", 1.0e-7),
+    _fixed("vbm", "V", -3.0),
+    _fixed("delta", "V", 0.01),
+    _fixed("rsh", "ohm/sq", 0.0),
+    _fixed("wr", "-", 1.0),
+    _fixed("b0", "m", 0.0),
+    _fixed("b1", "m", 0.0),
+    _fixed("cdscb", "F/(V m^2)", 0.0),
+    _fixed("cit", "F/m^2", 0.0),
+
+    # length and width offsets other than LINT and WINT
+    _fixed("ll", "m^lln", 0.0),
+    _fixed("lln", "-", 1.0),
+    _fixed("lw", "m^lwn", 0.0),
+    _fixed("lwn", "-", 1.0),
+    _fixed("lwl", "m^(lln+lwn)", 0.0),
+    _fixed("llc", "m^lln", 0.0),
+    _fixed("lwc", "m^lwn", 0.0),
+    _fixed("lwlc", "m^(lln+lwn)", 0.0),
+    _fixed("wl", "m^wln", 0.0),
+    _fixed("wln", "-", 1.0),
+    _fixed("ww", "m^wwn", 0.0),
+    _fixed("wwn", "-", 1.0),
+    _fixed("wwl", "m^(wln+wwn)", 0.0),
+    _fixed("wlc", "m^wln", 0.0),
+    _fixed("wwc", "m^wwn", 0.0),
+    _fixed("wwlc", "m^(wln+wwn)", 0.0),
+    _fixed("xl", "m", 0.0),
+    _fixed("xw", "m", 0.0),
+
+    # temperature
+    _fixed("kt1", "V", -0.11),
+    _fixed("kt1l", "V m", 0.0),
+    _fixed("kt2", "-", 0.022),
+    _fixed("ute", "-", -1.5),
+    _fixed("ua1", "m/V", 4.31e-9),
+    _fixed("ub1", "(m/V)^2", -7.61e-18),
+    _fixed("uc1", "m/V^2", -5.6e-11),
+    _fixed("at", "m/s", 3.3e4),
+    _fixed("prt", "ohm um", 0.0),
+    _fixed("xti", "-", 3.0),
+    _fixed("tcj", "1/K", 0.0),
+    _fixed("tcjsw", "1/K", 0.0),
+    _fixed("tcjswg", "1/K", 0.0),
+    _fixed("tpb", "V/K", 0.0),
+    _fixed("tpbsw", "V/K", 0.0),
+    _fixed("tpbswg", "V/K", 0.0),
+
+    # substrate current and junction diode
+    _fixed("alpha0", "m/V", 0.0),
+    _fixed("alpha1", "1/V", 0.0),
+    _fixed("beta0", "V", 30.0),
+    _fixed("nj", "-", 1.0),
+    _fixed("ijth", "A", 0.1),
+
+    # charge model constants
+    _fixed("cgsl", "F/m", 0.0),
+    _fixed("cgdl", "F/m", 0.0),
+    _fixed("elm", "-", 5.0),
+    _fixed("vfbcv", "V", -1.0),
+    _fixed("acde", "m/V", 1.0),
+    _fixed("moin", "V^0.5", 15.0),
+    _fixed("noff", "-", 1.0),
+    _fixed("voffcv", "V", 0.0),
+
+    # set from the corner and from the fitted geometry range
+    _fixed("tnom", "C", 25.0, origin="data"),
+    _fixed("lmin", "m", LENGTH_RANGE[0], origin="data"),
+    _fixed("lmax", "m", LENGTH_RANGE[1], origin="data"),
+    _fixed("wmin", "m", WIDTH_RANGE[0], origin="data"),
+    _fixed("wmax", "m", WIDTH_RANGE[1], origin="data"),
+)
+
+BY_NAME: dict[str, Parameter] = {parameter.name: parameter for parameter in TABLE}
+
+INTEGER_NAMES = frozenset({"mobmod", "capmod", "nqsmod", "binunit", "paramchk", "acm"})
+
+
+def _record(name: str) -> Parameter:
+    try:
+        return BY_NAME[name.lower()]
+    except KeyError:
+        raise KeyError(f"{name!r} is not a parameter of the BSIM3 table") from None
+
+
+def _check_polarity(polarity: int) -> None:
+    if polarity not in (1, -1):
+        raise ValueError(f"polarity must be +1 (nmos) or -1 (pmos), not {polarity!r}")
+
+
+def stage_parameters(stage: int | None) -> list[str]:
+    """Names of one stage, in table order (None gives the fixed and data values)."""
+    if stage is not None and stage not in STAGES:
+        raise ValueError(f"no stage {stage!r}; stages are {sorted(STAGES)}")
+    return [parameter.name for parameter in TABLE if parameter.stage == stage]
+
+
+def neutral_value(name: str, polarity: int) -> float:
+    _check_polarity(polarity)
+    parameter = _record(name)
+    value = parameter.neutral
+    if polarity < 0 and parameter.neutral_pmos is not None:
+        value = parameter.neutral_pmos
+    if polarity < 0 and parameter.mirrored:
+        value = -value
+    return value
+
+
+def bounds(name: str, polarity: int) -> tuple[float, float]:
+    _check_polarity(polarity)
+    parameter = _record(name)
+    if parameter.stage is None:
+        raise ValueError(f"{parameter.name} is not fitted and has no bounds")
+    if polarity < 0 and parameter.mirrored:
+        return -parameter.upper, -parameter.lower
+    return parameter.lower, parameter.upper
+
+
+def neutral(polarity: int) -> dict[str, float]:
+    """A whole card of neutral values for one polarity."""
+    _check_polarity(polarity)
+    card = {parameter.name: neutral_value(parameter.name, polarity) for parameter in TABLE}
+    card["toxm"] = card["tox"]
+    return card
+
+
+def complete(values: dict[str, float], polarity: int) -> dict[str, float]:
+    """Neutral card overlaid with the given values; TOXM follows TOX unless given."""
+    card = neutral(polarity)
+    for name, value in values.items():
+        card[_record(name).name] = float(value)
+    if "toxm" not in {name.lower() for name in values}:
+        card["toxm"] = card["tox"]
+    return card
+
+
+# Positivity over the bound box
+
+POSITIVE_QUANTITIES = ("leff", "weff", "leff_cv", "weff_cv", "weff_bias", "vsat", "rds")
+
+# Only these bounded parameters move the quantities above, so their corners are enough
+_POSITIVITY_PARAMETERS = ("lint", "wint", "dlc", "dwc", "dwg", "dwb", "vsat", "rdsw", "prwg", "prwb")
+
+
+def positivity_margins(
+    table: tuple[Parameter, ...] = TABLE,
+    polarity: int = 1,
+    lengths: tuple[float, ...] = LENGTH_RANGE,
+    widths: tuple[float, ...] = WIDTH_RANGE,
+    temperatures: tuple[float, ...] = (25.0,),
+) -> dict[str, tuple[float, dict[str, float]]]:
+    """Least value of each quantity over the bound-box corners and extreme geometries.
+
+    Returns, per quantity, the least value and the case (corner values, geometry,
+    bias) where it occurs.  Bias runs over Vgsteff 0 to SUPPLY and Vbs 0 to -SUPPLY.
+    """
+    from muster_card.bsim3 import iv
+
+    records = {parameter.name: parameter for parameter in table}
+    missing = [name for name in _POSITIVITY_PARAMETERS if name not in records]
+    if missing:
+        raise ValueError(f"table lacks {', '.join(missing)}")
+
+    corner_values = []
+    for name in _POSITIVITY_PARAMETERS:
+        record = records[name]
+        if record.lower is None or record.upper is None:
+            raise ValueError(f"{name} has no bounds")
+        if record.lower > record.upper:
+            raise ValueError(f"{name} has lower bound {record.lower} above upper {record.upper}")
+        corner_values.append((record.lower, record.upper))
+
+    corners = np.array(list(itertools.product(*corner_values)))
+    card = neutral(polarity)
+    for column, name in enumerate(_POSITIVITY_PARAMETERS):
+        card[name] = corners[:, column][:, None, None, None, None]
+    length = np.asarray(lengths, dtype=float)[None, :, None, None, None]
+    width = np.asarray(widths, dtype=float)[None, None, :, None, None]
+    vgsteff = np.array([0.0, SUPPLY])[None, None, None, :, None]
+    vbs = np.array([0.0, -SUPPLY])[None, None, None, None, :]
+
+    shape = (len(corners), len(lengths), len(widths), 2, 2)
+    worst: dict[str, tuple[float, dict[str, float]]] = {}
+    for temperature in temperatures:
+        quantities = iv.size_quantities(card, width, length, temperature, vgsteff=vgsteff, vbs=vbs)
+        for quantity in POSITIVE_QUANTITIES:
+            values = np.broadcast_to(quantities[quantity], shape)
+            index = np.unravel_index(np.argmin(values), values.shape)
+            least = float(values[index])
+            if quantity not in worst or least < worst[quantity][0]:
+                case = {name: float(corners[index[0], column])
+                        for column, name in enumerate(_POSITIVITY_PARAMETERS)}
+                case.update(l=float(lengths[index[1]]), w=float(widths[index[2]]),
+                            vgsteff=float(vgsteff.ravel()[index[3]]),
+                            vbs=float(vbs.ravel()[index[4]]), temp=float(temperature))
+                worst[quantity] = (least, case)
+    return worst
+
+
+def check_positive(table: tuple[Parameter, ...] = TABLE, **options) -> None:
+    """Raise ValueError naming the quantity and case if any margin is not positive."""
+    failures = []
+    for quantity, (least, case) in positivity_margins(table, **options).items():
+        if not least > 0.0:
+            where = ", ".join(f"{name}={value:g}" for name, value in case.items())
+            failures.append(f"{quantity} = {least:g} at {where}")
+    if failures:
+        raise ValueError("bounds allow non-positive values: " + "; ".join(failures))

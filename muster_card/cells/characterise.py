@@ -1,0 +1,532 @@
+"""NLDM characterisation of kit cells in ngspice, with the kit's models or with our released cards.
+
+Every arc of a cell runs in one ngspice process per pass: a .control loop alters the input edge and
+the load between transient runs and appends each run to one binary raw file. Delays and slews are
+taken at the shipped library's thresholds with its driver waveform. The grid grows where the
+interpolation error at the midpoints between grid points misses a share of the arc bound.
+"""
+
+import argparse
+import hashlib
+import json
+import os
+import re
+import sys
+import tempfile
+import time as clock
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pandas as pd
+import pyarrow as pa
+import pyarrow.parquet as parquet
+
+from .. import kits, ngspice
+from . import grid, header as liberty_header, logic, waveform, wrapper
+
+BUILD = Path("build")
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+TABLES = Path(__file__).resolve().parent
+MODELS = ("card", "kit")
+FORMAT = "1"
+
+# The arc bound that signoff applies (the specification's 5% or 2 ps), and the share of it that we
+# allow the interpolation between grid points, so that the cards' own error still fits beside it.
+ARC_PERCENT, ARC_FLOOR = 5.0, 2e-12
+MIDPOINT_SHARE = 0.4
+PASSES = 4
+
+START = 20e-12
+SETTLE = 0.5e-9
+SETTLE_SLEWS = 8
+STEPS = 200
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# Cell table
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict
+    devices: set
+    slews: list
+    loads: list
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    voltage: float
+    liberty: str
+
+
+def cell_table(kit):
+    path = TABLES / f"{kit}.toml"
+    if not path.is_file():
+        raise CharacteriseError(f"kit {kit} has no cell table ({path})")
+    return tomllib.loads(path.read_text())
+
+
+def corner_of(kit, name):
+    table = cell_table(kit)
+    if name not in table.get("corner", {}):
+        raise CharacteriseError(f"kit {kit} has no corner {name} in its cell table")
+    entry = table["corner"][name]
+    return Corner(name, entry["process"], float(entry["temperature"]), float(entry["voltage"]), entry["liberty"])
+
+
+def subcircuit(path, name):
+    """(ports, device names) of a subcircuit in a SPICE file."""
+    ports, devices, inside = None, set(), False
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+            if inside:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif inside and words[0].lower() == ".ends":
+            return ports, devices
+        elif inside and words[0][0].lower() == "x":
+            devices.add(next(word for word in reversed(words) if "=" not in word))
+    raise CharacteriseError(f"{path} has no subcircuit {name}")
+
+
+def cell_of(kit, name):
+    table = cell_table(kit)
+    if name not in table.get("cell", {}):
+        raise CharacteriseError(f"cell {name} is not in the {kit} cell table")
+    entry = table["cell"][name]
+    ports, devices = subcircuit(kits.get(kit).cell_spice(), name)
+    functions = dict(entry["functions"])
+    inputs = [pin for pin in ports if pin in set().union(*(logic.pins(logic.parse(text)) for text in functions.values()))]
+    outputs = [pin for pin in ports if pin in functions]
+    power = set(table.get("pg_pin", {}))
+    strangers = [pin for pin in ports if pin not in inputs and pin not in outputs and pin not in power]
+    if strangers:
+        raise CharacteriseError(f"{name}: ports {', '.join(strangers)} are neither pins of its functions nor supplies")
+    return Cell(name, ports, inputs, outputs, functions, devices, [float(x) for x in entry["slews"]], [float(x) for x in entry["loads"]])
+
+
+# Sources of a characterisation
+
+def _digest(files):
+    digest = hashlib.sha256()
+    for path, value in sorted(files.items()):
+        digest.update(f"{path}\0{value}\0".encode())
+    return digest.hexdigest()
+
+
+def model_lines(kit, model, corner, cell_names, release=None):
+    """(deck lines, record of the files and their SHA-256) for a variant."""
+    record = kits.get(kit)
+    netlist = record.cell_spice()
+    if model == "kit":
+        lines = "\n".join(record.model_lines(corner.process))
+        files = ngspice.opened_files(lines, "", {**os.environ, **record.environment()})
+        sources = {str(path): wrapper.sha256(path) for path in files}
+    elif model == "card":
+        families = cell_families(kit, cell_names)
+        cards = wrapper.cards_for(kit, families, release)
+        lines = wrapper.card_lines(kit, cards)
+        sources = {f"card:{family}:{card.path}": card.sha256 for family, card in cards.items()}
+    else:
+        raise CharacteriseError(f"model is {model!r}, not one of {', '.join(MODELS)}")
+    sources[str(netlist)] = wrapper.sha256(netlist)
+    return lines, {"model": model, "kit": kit, "files": sources, "sha256": _digest(sources)}
+
+
+def cell_families(kit, cell_names):
+    table = cell_table(kit)
+    devices = set().union(*(subcircuit(kits.get(kit).cell_spice(), name)[1] for name in cell_names))
+    unknown = devices - set(table["families"])
+    if unknown:
+        raise CharacteriseError(f"kit devices {', '.join(sorted(unknown))} have no family in the {kit} cell table")
+    return sorted({table["families"][device] for device in devices})
+
+
+def current_sources(kit, model, corner_name, cell_names, release=None):
+    """The source record that a characterisation made now would carry."""
+    return model_lines(kit, model, corner_of(kit, corner_name), cell_names, release)[1]
+
+
+# Runs
+
+@dataclass
+class Run:
+    pin: str
+    output: str
+    state: dict
+    input_edge: str
+    output_edge: str
+    slew: float
+    load: float
+    where: str
+    alters: list = field(default_factory=list)
+    step: str = ""
+    stop: str = ""
+    tmax: str = ""
+    stop_seconds: float = 0.0
+
+    @property
+    def key(self):
+        return (self.pin, self.output, logic.when(self.state), self.input_edge, _round(self.slew), _round(self.load))
+
+
+def _round(value):
+    return float(f"{value:.12g}")
+
+
+def edge_points(head, slew, edge, low, high):
+    """PWL (time, volts) of an input edge at a table slew (in seconds), from the header's driver waveform."""
+    unit = head.scale("time_unit")
+    if head.waveform is not None:
+        times, shares = head.waveform.edge(slew / unit)
+        times = times * unit
+    else:
+        lower = head.thresholds[f"slew_lower_threshold_pct_{edge}"]
+        upper = head.thresholds[f"slew_upper_threshold_pct_{edge}"]
+        times = np.array([0.0, slew * head.slew_derate * 100.0 / (upper - lower)])
+        shares = np.array([0.0, 1.0])
+    volts = low + shares * (high - low) if edge == "rise" else high - shares * (high - low)
+    return times, volts
+
+
+def _pwl(points):
+    return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
+
+
+def plan_run(run, cell, head, corner, max_transition, heaviest):
+    low, high = 0.0, corner.voltage
+    times, volts = edge_points(head, run.slew, run.input_edge, low, high)
+    points = [(0.0, volts[0])] + [(START + t, v) for t, v in zip(times, volts)]
+    run.alters = [f"alter @vin_{run.pin}[pwl] = {_pwl(points)}"]
+    for pin in cell.inputs:
+        if pin != run.pin:
+            level = high if run.state[pin] else low
+            run.alters.append(f"alter @vin_{pin}[pwl] = {_pwl([(0.0, level), (1.0, level)])}")
+    for pin in cell.outputs:
+        load = run.load if pin == run.output else cell.loads[0] * head.scale("capacitive_load")
+        run.alters.append(f"alter cload_{pin} = {load:.6e}")
+    stop = START + times[-1] + SETTLE + SETTLE_SLEWS * max_transition * run.load / heaviest
+    run.stop_seconds = stop
+    run.stop, run.tmax, run.step = f"{stop:.6e}", f"{stop / STEPS:.4e}", f"{stop / STEPS / 10:.4e}"
+    return run
+
+
+def arc_runs(cell, slews, loads, points):
+    """Runs for every arc, side state and input edge at each (slew, load, where)."""
+    runs = []
+    for output in cell.outputs:
+        tree = logic.parse(cell.functions[output])
+        for pin in cell.inputs:
+            for state, sense in logic.side_states(tree, cell.inputs, pin):
+                for input_edge in ("rise", "fall"):
+                    output_edge = input_edge if sense == "positive" else _other(input_edge)
+                    for slew, load, where in points:
+                        runs.append(Run(pin, output, state, input_edge, output_edge, slew, load, where))
+    return runs
+
+
+def _other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def grid_points(slews, loads):
+    points = [(s, l, "grid") for s in slews for l in loads]
+    points += [(slew, load, kind) for kind, _, _, slew, load in grid.midpoints(slews, loads)]
+    return points
+
+
+def leakage_states(cell, corner):
+    states = []
+    for levels in np.ndindex(*(2,) * len(cell.inputs)):
+        state = dict(zip(cell.inputs, map(int, levels)))
+        alters = [f"alter @vin_{pin}[pwl] = {_pwl([(0.0, corner.voltage * level), (1.0, corner.voltage * level)])}"
+                  for pin, level in state.items()]
+        states.append({"state": state, "alters": alters})
+    return states
+
+
+def render(cell, model, corner, lines, runs, states, supplies, netlist):
+    """The deck text. Supplies at 0 V deliver no energy, so their currents stay out of the raw file."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    probes = [f"v({pin})" for pin in cell.inputs + cell.outputs]
+    probes += [f"i(vsup_{pin})" for pin, volts in supplies if volts] + [f"i(vin_{pin})" for pin in cell.inputs]
+    return environment.get_template("cell_char.sp.j2").render(
+        cell=cell.name, model=model, corner=corner.name, model_lines=lines, netlist=netlist,
+        temperature=corner.temperature, supplies=supplies, inputs=cell.inputs, outputs=cell.outputs,
+        ports=cell.ports, runs=runs, states=states, probes=" ".join(probes))
+
+
+# Measurement
+
+def _vector(plot, name, run_text):
+    key = name.lower()
+    if key in plot.vectors:
+        return np.real(plot.vectors[key])
+    branch = re.fullmatch(r"i\((\w+)\)", key)
+    if branch and f"{branch[1]}#branch" in plot.vectors:
+        return np.real(plot.vectors[f"{branch[1]}#branch"])
+    raise CharacteriseError(f"{run_text}: the raw file has no vector {name}; it has {', '.join(plot.vectors)}")
+
+
+def measure_run(plot, run, cell, head, corner, supplies, leakage):
+    """{delay, transition, energy, charge} of one transient run, in seconds, joules and coulombs."""
+    text = f"{cell.name} {run.pin}->{run.output} {run.input_edge} at slew {run.slew:.4g} s, load {run.load:.4g} F"
+    if not plot.name.lower().startswith("transient"):
+        raise CharacteriseError(f"{text}: expected a transient plot, found {plot.name}")
+    time = _vector(plot, "time", text)
+    if time[-1] < run.stop_seconds * 0.9999:
+        raise CharacteriseError(f"{text}: run ends at {time[-1]:.4g} s, before its stop time {run.stop_seconds:.4g} s")
+    low, high = 0.0, corner.voltage
+    source, target = _vector(plot, f"v({run.pin})", text), _vector(plot, f"v({run.output})", text)
+    final = high if run.output_edge == "rise" else low
+    if not waveform.settled(target, final, high - low):
+        raise CharacteriseError(f"{text}: output ends at {target[-1]:.4g} V, not within 1% of {final} V")
+    try:
+        delay = waveform.delay(time, source, target, run.input_edge, run.output_edge, low, high, head.thresholds)
+        transition = waveform.slew(time, target, run.output_edge, low, high, head.thresholds, head.slew_derate)
+    except waveform.MeasureError as error:
+        raise CharacteriseError(f"{text}: {error}") from None
+    drawn = sum(volts * -waveform.charge(time, _vector(plot, f"i(vsup_{pin})", text)) for pin, volts in supplies if volts)
+    resting = (leakage[_state_key({**run.state, run.pin: 0})] + leakage[_state_key({**run.state, run.pin: 1})]) / 2
+    energy = drawn - resting * (time[-1] - time[0])
+    if run.output_edge == "rise":
+        energy -= run.load * (high - low) ** 2
+    charge = -waveform.charge(time, _vector(plot, f"i(vin_{run.pin})", text))
+    return {"delay": delay, "transition": transition, "energy": energy, "charge": charge}
+
+
+def _state_key(state):
+    return tuple(sorted(state.items()))
+
+
+def measure_leakage(plot, state, supplies):
+    if not plot.name.lower().startswith("operating point"):
+        raise CharacteriseError(f"leakage state {state}: expected an operating point, found {plot.name}")
+    text = f"leakage state {logic.when(state)}"
+    return sum(volts * -float(_vector(plot, f"i(vsup_{pin})", text)[0]) for pin, volts in supplies if volts)
+
+
+# Reduction over side states
+
+def slowest(candidates):
+    """The candidate with the largest delay; candidates are dicts with a 'delay' key."""
+    if not candidates:
+        raise CharacteriseError("no side state to choose from")
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate["delay"] > best["delay"]:
+            best = candidate
+    return best
+
+
+def greatest(values):
+    if not values:
+        raise CharacteriseError("no value to choose from")
+    best = values[0]
+    for value in values[1:]:
+        if value > best:
+            best = value
+    return best
+
+
+def arc_tables(known, cell, slews, loads, points):
+    """{(pin, output, output_edge): {(slew, load): slowest measurement}} over states and input edges."""
+    tables = {}
+    for run in arc_runs(cell, slews, loads, points):
+        entry = dict(known[run.key], state=logic.when(run.state), input_edge=run.input_edge)
+        tables.setdefault((run.pin, run.output, run.output_edge), {}).setdefault(
+            (_round(run.slew), _round(run.load)), []).append(entry)
+    return {key: {point: slowest(entries) for point, entries in table.items()} for key, table in tables.items()}
+
+
+def midpoint_map(tables, slews, loads):
+    """{(pin, output, output_edge, quantity): {(kind, i, j): share of the bound}} for delay and transition."""
+    maps = {}
+    for key, table in tables.items():
+        for quantity in ("delay", "transition"):
+            values = np.array([[table[_round(s), _round(l)][quantity] for l in loads] for s in slews])
+            measured = {(kind, i, j): table[_round(slew), _round(load)][quantity]
+                        for kind, i, j, slew, load in grid.midpoints(slews, loads)}
+            maps[(*key, quantity)] = grid.error_map(slews, loads, values, measured, ARC_PERCENT, ARC_FLOOR)
+    return maps
+
+
+# Characterisation
+
+def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, passes=PASSES, start=None):
+    """Characterise one cell into build/char/KIT/MODEL/CORNER/CELL.parquet.
+
+    start, a pair of slew and load lists in library units, replaces the cell table's starting grid.
+    """
+    corner = corner_of(kit, corner_name)
+    record = kits.get(kit)
+    cell = cell_of(kit, name)
+    if start is not None:
+        cell.slews, cell.loads = [float(x) for x in start[0]], [float(x) for x in start[1]]
+    head = liberty_header.read_header(record.liberty(corner.liberty))
+    lines, sources = model_lines(kit, model, corner, [name], release)
+    if abs(head.operating_conditions["voltage"] - corner.voltage) > 1e-9:
+        raise CharacteriseError(f"{head.source} is at {head.operating_conditions['voltage']} V, corner {corner.name} at {corner.voltage} V")
+    rails = dict(head.voltage_map)
+    supplies = []
+    for pin in cell.ports:
+        if pin in cell_table(kit).get("pg_pin", {}):
+            if pin not in rails:
+                raise CharacteriseError(f"{head.source} has no voltage_map for {pin}")
+            supplies.append((pin, rails[pin]))
+
+    time_unit, load_unit = head.scale("time_unit"), head.scale("capacitive_load")
+    slews = [s * time_unit for s in cell.slews]
+    loads = [l * load_unit for l in cell.loads]
+    try:
+        max_transition = float(head.text["default_max_transition"]) * time_unit
+    except (KeyError, ValueError):
+        raise CharacteriseError(f"{head.source}: default_max_transition is missing or not a number") from None
+    heaviest = loads[-1]
+
+    known, leakage, history = {}, None, []
+    for attempt in range(passes):
+        points = grid_points(slews, loads)
+        wanted = {run.key: run for run in arc_runs(cell, slews, loads, points) if run.key not in known}
+        runs = [plan_run(run, cell, head, corner, max_transition, heaviest) for run in wanted.values()]
+        states = leakage_states(cell, corner) if leakage is None else []
+        deck = render(cell, model, corner, lines, runs, states, supplies, record.cell_spice())
+        began = clock.monotonic()
+        result = ngspice.run_deck(deck, name=f"char-{kit}-{model}-{corner.name}-{name}-{attempt}", kit=kit,
+                                  build=build)
+        seconds = clock.monotonic() - began
+        expected = len(runs) + len(states)
+        if len(result.plots) != expected:
+            raise CharacteriseError(f"{name}: ngspice wrote {len(result.plots)} plots, expected {expected} ({result.raw_path})")
+        if leakage is None:
+            leakage = {_state_key(state["state"]): measure_leakage(plot, state["state"], supplies)
+                       for state, plot in zip(states, result.plots[len(runs):])}
+        for run, plot in zip(runs, result.plots):
+            known[run.key] = measure_run(plot, run, cell, head, corner, supplies, leakage)
+
+        tables = arc_tables(known, cell, slews, loads, points)
+        maps = midpoint_map(tables, slews, loads)
+        worst = max(max(shares.values()) for shares in maps.values())
+        history.append({"pass": attempt, "slews": len(slews), "loads": len(loads), "runs": len(runs),
+                        "worst_share": worst, "cached": result.cached, "seconds": seconds})
+        if worst <= MIDPOINT_SHARE or attempt == passes - 1:
+            break
+        new_slews, new_loads = slews, loads
+        for shares in maps.values():
+            more_slews, more_loads = grid.refinement(slews, loads, shares, MIDPOINT_SHARE)
+            new_slews, new_loads = sorted(set(new_slews) | set(more_slews)), sorted(set(new_loads) | set(more_loads))
+        slews, loads = new_slews, new_loads
+
+    frame = _frame(cell, known, leakage, slews, loads, points)
+    meta = {"format": FORMAT, "kit": kit, "model": model, "corner": corner.name, "cell": name,
+            "sources": sources, "slews": slews, "loads": loads, "passes": history,
+            "midpoint_share": MIDPOINT_SHARE, "worst_midpoint_share": worst,
+            "worst_midpoints": _worst_midpoints(maps), "supplies": supplies,
+            "thresholds": head.thresholds, "slew_derate": head.slew_derate, "header": str(head.source)}
+    path = build / "char" / kit / model / corner.name / f"{name}.parquet"
+    write_frame(frame, meta, path)
+    return path
+
+
+def _worst_midpoints(maps):
+    found = []
+    for (pin, output, edge, quantity), shares in maps.items():
+        (kind, i, j), share = max(shares.items(), key=lambda item: item[1])
+        found.append({"pin": pin, "output": output, "edge": edge, "quantity": quantity,
+                      "kind": kind, "i": i, "j": j, "share": share})
+    return found
+
+
+def _frame(cell, known, leakage, slews, loads, points):
+    rows = []
+    for run in arc_runs(cell, slews, loads, points):
+        values = known[run.key]
+        for quantity in ("delay", "transition", "energy"):
+            rows.append({"quantity": quantity, "pin": run.output, "related_pin": run.pin, "edge": run.output_edge,
+                         "input_edge": run.input_edge, "when": logic.when(run.state), "slew": run.slew,
+                         "load": run.load, "where": run.where, "value": values[quantity]})
+        rows.append({"quantity": "charge", "pin": run.pin, "related_pin": run.output, "edge": run.input_edge,
+                     "input_edge": run.input_edge, "when": logic.when(run.state), "slew": run.slew,
+                     "load": run.load, "where": run.where, "value": values["charge"]})
+    for state, watts in leakage.items():
+        rows.append({"quantity": "leakage", "pin": "", "related_pin": "", "edge": "", "input_edge": "",
+                     "when": logic.when(dict(state)), "slew": np.nan, "load": np.nan, "where": "state", "value": watts})
+    return pd.DataFrame(rows)
+
+
+def write_frame(frame, meta, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    table = pa.Table.from_pandas(frame, preserve_index=False)
+    table = table.replace_schema_metadata({**(table.schema.metadata or {}), b"muster_card": json.dumps(meta).encode()})
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+    os.close(handle)
+    try:
+        parquet.write_table(table, temporary)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def read_frame(path):
+    """(frame, metadata) of a characterisation file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"characterisation {path} is missing")
+    table = parquet.read_table(path)
+    meta = (table.schema.metadata or {}).get(b"muster_card")
+    if meta is None:
+        raise CharacteriseError(f"characterisation {path} carries no muster_card metadata")
+    return table.to_pandas(), json.loads(meta)
+
+
+def characterise(kit, model, corner, cells, build=BUILD, release=None, workers=None):
+    """Characterise cells side by side, one ngspice process per cell; returns their files."""
+    if model not in MODELS:
+        raise CharacteriseError(f"model is {model!r}, not one of {', '.join(MODELS)}")
+    count = max(1, min(len(cells), workers or 3))
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(characterise_cell, kit, model, corner, name, Path(build), release) for name in cells]
+        return [future.result() for future in futures]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m muster_card.cells.characterise")
+    parser.add_argument("kit")
+    parser.add_argument("model", choices=MODELS)
+    parser.add_argument("corner")
+    parser.add_argument("cells", nargs="*", help="default: every cell of the kit's cell table")
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+    cells = args.cells or list(cell_table(args.kit)["cell"])
+    for path in characterise(args.kit, args.model, args.corner, cells, Path(args.build), workers=args.workers):
+        _, meta = read_frame(path)
+        passes = ", ".join(f"{entry['runs']} runs in {entry['seconds']:.1f} s" for entry in meta["passes"])
+        print(f"{path}: {len(meta['slews'])} slews by {len(meta['loads'])} loads, worst midpoint share "
+              f"{meta['worst_midpoint_share']:.3f} ({passes})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

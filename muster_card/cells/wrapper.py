@@ -1,0 +1,110 @@
+"""Released cards and the subcircuits that put them in place of the kit's devices."""
+
+import hashlib
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+RELEASE = Path("build/release")
+
+# the kit's own length unit in its cell netlists
+_SCALE = {"sky130": "1.0u"}
+
+
+class ReleaseError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Card:
+    family: str
+    device: str
+    path: Path
+    model: str
+    kind: str
+    sha256: str
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def read_card(family, device, path):
+    """The card's .model name and type; one level-8, version-3.3 model per file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReleaseError(f"card of {family} ({path}) is missing")
+    text = path.read_text()
+    statements = re.sub(r"\n\+", " ", text)
+    models = re.findall(r"^\s*\.model\s+(\S+)\s+(nmos|pmos)\b(.*)$", statements, flags=re.I | re.M)
+    if len(models) != 1:
+        raise ReleaseError(f"card of {family} ({path}) holds {len(models)} .model statements, not one")
+    name, kind, rest = models[0]
+    words = dict(re.findall(r"(\w+)\s*=\s*(\S+)", rest.lower()))
+    if words.get("level") != "8" or words.get("version") not in ("3.3", "3.3.0"):
+        raise ReleaseError(f"card of {family} ({path}) is not level 8, version 3.3")
+    expected = "pmos" if "pfet" in device else "nmos"
+    if kind.lower() != expected:
+        raise ReleaseError(f"card of {family} ({path}) is {kind.lower()}, while {device} is {expected}")
+    return Card(family, device, path, name, kind.lower(), sha256(path))
+
+
+def released_cards(kit, release=None, root=Path(".")):
+    """{family: Card} for every released family of the kit's release list, each checked against its hash."""
+    path = Path(release) if release else RELEASE / f"{kit}.toml"
+    if not path.is_file():
+        raise ReleaseError(f"release list {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ReleaseError(f"release list {path} does not read: {error}") from None
+    if data.get("kit") != kit:
+        raise ReleaseError(f"release list {path} is for kit {data.get('kit')!r}, not {kit}")
+    cards = {}
+    for family, entry in data.get("family", {}).items():
+        if entry.get("released") is not True:
+            continue
+        for key in ("device", "card", "sha256"):
+            if key not in entry:
+                raise ReleaseError(f"release list {path}: family {family} has no {key}")
+        card = read_card(family, entry["device"], root / entry["card"])
+        if card.sha256 != entry["sha256"]:
+            raise ReleaseError(f"card of {family} ({card.path}) has SHA-256 {card.sha256}, "
+                               f"the release list {path} gives {entry['sha256']}")
+        cards[family] = card
+    return cards
+
+
+def cards_for(kit, families, release=None, root=Path(".")):
+    """The released cards of these families; a family that is not released is refused."""
+    path = Path(release) if release else RELEASE / f"{kit}.toml"
+    cards = released_cards(kit, release, root)
+    missing = [family for family in families if family not in cards]
+    if missing:
+        raise ReleaseError(f"families {', '.join(missing)} are not released in {path}")
+    return {family: cards[family] for family in families}
+
+
+def wrapper(card):
+    """A subcircuit with the kit device's name and ports (d g s b) around one BSIM3 instance of the card.
+
+    Fingers become parallel devices of w/nf each. Where the cell gives no perimeter (the HD cells
+    give w and l only), pd = ps = w, so BSIM3 counts the gate-edge sidewall alone.
+    """
+    return "\n".join([
+        f".subckt {card.device} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1",
+        f"m0 d g s b {card.model} l={{l}} w={{w/nf}} ad={{ad/nf}} as={{as/nf}}",
+        "+ pd={pd > 0 ? pd/nf : w/nf} ps={ps > 0 ? ps/nf : w/nf} m={nf*mult}",
+        ".ends",
+    ])
+
+
+def card_lines(kit, cards):
+    """Deck lines that put the cards in place of the kit's model library."""
+    if kit not in _SCALE:
+        raise ReleaseError(f"kit {kit}: no card deck lines for it")
+    lines = [f".option scale={_SCALE[kit]}"]
+    for card in cards.values():
+        lines += [f".include {card.path.resolve()}", wrapper(card)]
+    return "\n".join(lines)

@@ -1,0 +1,214 @@
+"""The check step: held-out accuracy of each fitted card, the release list and the copy to models/."""
+
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .. import devices as device_lists
+from .. import measure, ngspice
+from ..bsim3 import card as cards
+from ..bsim3 import iv
+from ..cells import wrapper
+from . import heldout, regions
+
+LIMITS = Path("limits/specification.toml")
+MODELS = Path("models")
+REPORTS = Path("reports")
+
+
+class ReleaseCheckError(RuntimeError):
+    pass
+
+
+def specification_limits(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise ReleaseCheckError(f"limits file {path} is missing")
+    data = tomllib.loads(path.read_text())
+    try:
+        return {"above_threshold_worst_pct": float(data["heldout"]["above_threshold_worst_pct"]),
+                "delta_v": float(data["model"]["delta_v"]), "paper": dict(data["paper"])}
+    except KeyError as error:
+        raise ReleaseCheckError(f"limits file {path} has no {error}") from None
+
+
+def subthreshold_rule(edges):
+    """Twice the kit's largest jump across a bin edge, never below the 5% bound in decades, rounded up."""
+    if edges.empty:
+        raise ReleaseCheckError("no bin-edge measurement to fix the subthreshold bound from")
+    value = max(2 * float(edges["decades"].max()), float(np.log10(1.05)))
+    return float(np.ceil(round(value * 100, 9)) / 100)
+
+
+def family_bound(device_list, family):
+    """The decade bound below threshold that the device list fixes for the family from measurement."""
+    data = tomllib.loads(device_list.path.read_text())
+    value = data["family"][family].get("subthreshold_decades_bound")
+    if value is None:
+        raise ReleaseCheckError(f"{device_list.path}: family {family} states no subthreshold_decades_bound")
+    return float(value)
+
+
+def card_frames(device_list, family, card_path, build):
+    """ngspice on the wrapped card over the same I-V decks as the kit, and its C-V deck."""
+    card = wrapper.read_card(family.name, family.device, card_path)
+    lines = wrapper.card_lines(device_list.kit, {family.name: card}).split("\n")
+    jobs = [(measure.render_iv(device_list, family, plan, lines, kit_instances=False),
+             f"card-iv-{device_list.kit}-{family.name}-{plan}", device_list.kit, build) for plan in measure.PLANS]
+    jobs.append((measure.render_cv(device_list, family, lines), f"card-cv-{device_list.kit}-{family.name}",
+                 device_list.kit, build))
+    results = ngspice.run_decks(jobs)
+    iv_frame = pd.concat([measure.iv_frame(result, device_list, family, plan, kit_instances=False)
+                          for result, plan in zip(results, measure.PLANS)], ignore_index=True)
+    return iv_frame, measure.cv_frame(results[-1], device_list, family)
+
+
+def python_vdsat(values, polarity, frame, temperature, gmin):
+    result = iv.evaluate(values, polarity, frame["w"].to_numpy() * 1e-6, frame["l"].to_numpy() * 1e-6,
+                         frame["vds"].to_numpy(), frame["vgs"].to_numpy(), 0.0, frame["vbs"].to_numpy(),
+                         temp=temperature, gmin=gmin)
+    return result.vdsat
+
+
+def design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv):
+    """On-current and gate capacitance of the card against the kit at the proof cells' sizes."""
+    vdd = device_list.supply
+    rows = []
+    for geometry in family.geometries:
+        if geometry.role != "cell":
+            continue
+        on = ((kit_iv["w"] == geometry.w) & (kit_iv["l"] == geometry.l) & (kit_iv["sweep"] == 3)
+              & (kit_iv["plan"] == "train") & (kit_iv["vbs"] == 0) & np.isclose(kit_iv["vgs"] * family.polarity, vdd))
+        if on.sum() != 1:
+            raise ReleaseCheckError(f"{family.name}: no single on-current point at {geometry.label}")
+        kit_on, card_on = float(kit_iv.loc[on, "ids"].iloc[0]), float(card_iv.loc[on, "id"].iloc[0])
+        gate = ((kit_cv["w"] == geometry.w) & (kit_cv["l"] == geometry.l) & (kit_cv["drive"] == "g")
+                & (kit_cv["vds"] == 0) & np.isclose(kit_cv["vgs"] * family.polarity, vdd))
+        if gate.sum() != 1:
+            raise ReleaseCheckError(f"{family.name}: no single gate-capacitance point at {geometry.label}")
+        kit_c, card_c = float(kit_cv.loc[gate, "cgg"].iloc[0]), float(card_cv.loc[gate, "cgg"].iloc[0])
+        rows.append({"w_um": geometry.w, "l_um": geometry.l, "kit_on_uA": abs(kit_on) * 1e6,
+                     "card_on_uA": abs(card_on) * 1e6, "on_error_pct": (card_on / kit_on - 1) * 100,
+                     "kit_cgg_fF": kit_c * 1e15, "card_cgg_fF": card_c * 1e15,
+                     "cgg_error_pct": (card_c / kit_c - 1) * 100})
+    return pd.DataFrame(rows)
+
+
+def region_table(table):
+    """Worst and median error per region, on training, tuning and held-out points."""
+    rows = []
+    for (region, heldout_flag), group in table[table["judged"] != ""].groupby(["region", "set"]):
+        unit = "decades" if region == "subthreshold" else "%"
+        values = group["error"].abs() * (1 if unit == "decades" else 100)
+        rows.append({"region": region, "points": heldout_flag, "count": len(group), "unit": unit,
+                     "worst": float(values.max()), "median": float(values.median())})
+    return pd.DataFrame(rows)
+
+
+def run_label():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        return "outside a git checkout"
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def check_family(device_list, family, build, limits):
+    card_path = build / "cards" / device_list.kit / f"{family.name}.lib"
+    fit_path = build / "fit" / device_list.kit / f"{family.name}.json"
+    for path in (card_path, fit_path):
+        if not path.is_file():
+            raise ReleaseCheckError(f"{path} is missing; run 'muster-card fit {device_list.kit}' first")
+    fit = json.loads(fit_path.read_text())
+    values = cards.read_card(card_path).params
+
+    kit_iv, kit_cv = measure.load(device_list.kit, family.name, build)
+    card_iv, card_cv = card_frames(device_list, family, card_path, build)
+    table_of_thresholds = regions.thresholds(kit_iv, device_list.supply, device_list.vds_linear)
+    vdsat = python_vdsat(values, family.polarity, kit_iv, device_list.temperature, device_list.gmin)
+    region = regions.classify(kit_iv, table_of_thresholds, vdsat)
+
+    # every usable point gets an error; the held-out and the tuning points decide the release
+    everything = kit_iv.copy()
+    everything["heldout"] = True
+    table = heldout.compare(everything, card_iv, region)
+    table["set"] = kit_iv["set"].to_numpy()
+    worst_above, worst_below = heldout.summary(table[table["set"] == "heldout"])
+    tuning_above, tuning_below = heldout.summary(table[table["set"] == "tuning"])
+    bound_below = family_bound(device_list, family.name)
+    bound_above = limits["above_threshold_worst_pct"]
+    released = all(worst.value <= bound for worst, bound in (
+        (worst_above, bound_above), (worst_below, bound_below), (tuning_above, bound_above), (tuning_below, bound_below)))
+    return {
+        "family": family.name, "device": family.device, "card": card_path, "fit": fit, "values": values,
+        "released": released, "worst_above": worst_above, "worst_below": worst_below,
+        "tuning_above": tuning_above, "tuning_below": tuning_below,
+        "bound_above": bound_above, "bound_below": bound_below,
+        "floor": heldout.floor(kit_iv), "regions": region_table(table),
+        "targets": design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv),
+        "heldout_list": heldout.heldout_list(kit_iv),
+        "edges": measure.load_edges(device_list.kit, family.name, build),
+    }
+
+
+def _write_text(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(temporary, path)
+
+
+def release_text(kit, records):
+    lines = [f"# written by muster-card check {kit}; lists each family's card, its hash and its held-out errors",
+             f'kit = "{kit}"', ""]
+    for record in records:
+        lines += [f"[family.{record['family']}]", f'device = "{record["device"]}"',
+                  f'card = "{(MODELS / kit / (record["family"] + ".lib")).as_posix()}"',
+                  f'sha256 = "{wrapper.sha256(record["card"])}"',
+                  f"released = {'true' if record['released'] else 'false'}",
+                  f"above_threshold_worst_pct = {record['worst_above'].value:.4f}",
+                  f"below_threshold_worst_decades = {record['worst_below'].value:.4f}",
+                  f"tuning_above_threshold_worst_pct = {record['tuning_above'].value:.4f}",
+                  f"tuning_below_threshold_worst_decades = {record['tuning_below'].value:.4f}",
+                  f"below_threshold_bound_decades = {record['bound_below']}", ""]
+    return "\n".join(lines)
+
+
+def check_kit(kit, build=None):
+    build = Path(build or ngspice.BUILD)
+    device_list = device_lists.load(kit)
+    limits = specification_limits()
+    records = [check_family(device_list, family, build, limits) for family in device_list.families.values()]
+
+    _write_text(build / "release" / f"{kit}.toml", release_text(kit, records))
+    for record in records:
+        if record["released"]:
+            target = MODELS / kit / f"{record['family']}.lib"
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(record["card"], target)
+
+    heldout_frames = [record["heldout_list"].assign(family=record["family"]) for record in records]
+    listing = pd.concat(heldout_frames, ignore_index=True)
+    listing = listing[["family"] + [column for column in listing.columns if column != "family"]]
+    _write_text(build / "heldout" / f"{kit}.csv", listing.to_csv(index=False, float_format="%g"))
+    _write_text(REPORTS / kit / "heldout.csv", listing.to_csv(index=False, float_format="%g"))
+
+    from .. import report
+    label = run_label()
+    for record in records:
+        _write_text(REPORTS / kit / f"{record['family']}.md", report.family_report(kit, record, limits, label))
+
+    return {record["family"]: {"released": record["released"], "above_worst_pct": record["worst_above"].value,
+                               "below_worst_decades": record["worst_below"].value,
+                               "tuning_above_worst_pct": record["tuning_above"].value} for record in records}

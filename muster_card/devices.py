@@ -1,0 +1,182 @@
+"""Device lists: kit, corner, families, geometry sets and bias plans."""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kits
+
+DEVICES = Path("devices")
+
+TRAINING_ROLES = ("large", "length", "width", "corner", "minimum_length")
+HELDOUT_ROLES = ("cell", "blind", "between")
+
+
+class DeviceListError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Geometry:
+    w: float
+    l: float
+    role: str
+
+    @property
+    def training(self):
+        return self.role in TRAINING_ROLES
+
+    @property
+    def label(self):
+        return f"{self.w:g}/{self.l:g}"
+
+
+@dataclass
+class Family:
+    name: str
+    device: str
+    polarity: int
+    geometries: list
+    output_vgs: list
+    heldout_output_vgs: list
+    large: tuple
+    edges_l: list = field(default_factory=list)
+    edges_w: list = field(default_factory=list)
+
+    @property
+    def kind(self):
+        return "nmos" if self.polarity > 0 else "pmos"
+
+    def training_geometries(self):
+        return [geometry for geometry in self.geometries if geometry.training]
+
+    def heldout_geometries(self):
+        return [geometry for geometry in self.geometries if not geometry.training]
+
+    def fitted_range(self):
+        train = self.training_geometries()
+        return (min(g.l for g in train), max(g.l for g in train), min(g.w for g in train), max(g.w for g in train))
+
+
+@dataclass
+class DeviceList:
+    kit: str
+    path: Path
+    library_section: str
+    corner: str
+    temperature: float
+    supply: float
+    gmin: float
+    vds_linear: float
+    vgs_step: float
+    vds_step: float
+    vbs_steps: int
+    heldout_vbs_fractions: list
+    families: dict
+    unbuilt: list = field(default_factory=list)
+
+    def vgs_training(self):
+        return _grid(0.0, self.supply, self.vgs_step)
+
+    def vgs_heldout(self):
+        return _grid(0.0, self.supply, self.vgs_step)[:-1] + self.vgs_step / 2
+
+    def vds_training(self):
+        return _grid(0.0, self.supply, self.vds_step)
+
+    def vds_heldout(self):
+        return _grid(0.0, self.supply, self.vds_step)[:-1] + self.vds_step / 2
+
+    def vbs_training(self):
+        """Body bias magnitudes, zero first; the sign follows the polarity."""
+        return np.linspace(0.0, self.supply, self.vbs_steps + 1)
+
+    def vbs_heldout(self):
+        return np.array(self.heldout_vbs_fractions) * self.supply
+
+
+def _grid(start, stop, step):
+    count = int(round((stop - start) / step))
+    if not np.isclose(start + count * step, stop):
+        raise DeviceListError(f"step {step} does not divide {start} to {stop}")
+    return np.linspace(start, stop, count + 1)
+
+
+def _pair(value, where):
+    if not (isinstance(value, list) and len(value) == 2 and all(isinstance(x, (int, float)) for x in value)):
+        raise DeviceListError(f"{where}: expected [w, l] in um, found {value!r}")
+    w, l = float(value[0]), float(value[1])
+    if w <= 0 or l <= 0:
+        raise DeviceListError(f"{where}: geometry must be positive, found {value!r}")
+    return w, l
+
+
+def _need(table, key, where):
+    if key not in table:
+        raise DeviceListError(f"{where}: missing '{key}'")
+    return table[key]
+
+
+def load(kit, folder=None):
+    kits.get(kit)
+    path = Path(folder or DEVICES) / f"{kit}.toml"
+    if not path.is_file():
+        raise DeviceListError(f"no device list for kit {kit} at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DeviceListError(f"{path}: {error}") from None
+    if data.get("kit") != kit:
+        raise DeviceListError(f"{path}: names kit {data.get('kit')!r}, expected {kit!r}")
+
+    sweeps = _need(data, "sweeps", str(path))
+    families = {}
+    unbuilt = []
+    for name, table in _need(data, "family", str(path)).items():
+        where = f"{path} family {name}"
+        polarity = {"nmos": 1, "pmos": -1}.get(_need(table, "polarity", where))
+        if polarity is None:
+            raise DeviceListError(f"{where}: polarity must be nmos or pmos")
+        if table.get("built", True) is False:
+            unbuilt.append(name)
+            continue
+        large = _pair(_need(table, "large", where), where + " large")
+        geometries = [Geometry(*large, "large")]
+        for l in _need(table, "length_series", where):
+            geometries.append(Geometry(large[0], float(l), "length"))
+        for w in _need(table, "width_series", where):
+            geometries.append(Geometry(float(w), large[1], "width"))
+        geometries.append(Geometry(*_pair(_need(table, "corner_device", where), where), "corner"))
+        minimum_length = min(float(l) for l in table["length_series"])
+        for w in _need(table, "minimum_length_widths", where):
+            geometries.append(Geometry(float(w), minimum_length, "minimum_length"))
+        for role, key in (("cell", "cell_sizes"), ("blind", "blind_sizes"), ("between", "between_sizes")):
+            for value in _need(table, key, where):
+                geometries.append(Geometry(*_pair(value, f"{where} {key}"), role))
+
+        # one entry per size, training roles first
+        unique = {}
+        for geometry in geometries:
+            key = (round(geometry.w, 6), round(geometry.l, 6))
+            if key in unique:
+                if unique[key].training != geometry.training:
+                    raise DeviceListError(f"{where}: {geometry.label} is both a training and a held-out size")
+                continue
+            unique[key] = geometry
+        families[name] = Family(name, _need(table, "device", where), polarity, list(unique.values()),
+                                [float(v) for v in _need(table, "output_vgs", where)],
+                                [float(v) for v in _need(table, "heldout_output_vgs", where)], large,
+                                [float(v) for v in _need(table, "bin_edges_l", where)],
+                                [float(v) for v in _need(table, "bin_edges_w", where)])
+
+    devices = DeviceList(kit, path, _need(data, "library_section", str(path)), _need(data, "corner", str(path)),
+                         float(_need(data, "temperature", str(path))), float(_need(data, "supply", str(path))),
+                         float(_need(data, "gmin", str(path))),
+                         float(_need(sweeps, "vds_linear", "sweeps")), float(_need(sweeps, "vgs_step", "sweeps")),
+                         float(_need(sweeps, "vds_step", "sweeps")), int(_need(sweeps, "vbs_steps", "sweeps")),
+                         [float(v) for v in _need(sweeps, "heldout_vbs_fractions", "sweeps")], families, unbuilt)
+    devices.vgs_training()
+    devices.vds_training()
+    return devices

@@ -1,0 +1,346 @@
+"""I-V and C-V measurement decks for a device list, and the frames they give."""
+
+import dataclasses
+import os
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pandas as pd
+
+from . import devices as device_lists
+from . import kits, ngspice
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+PLANS = ("train", "heldout")
+CV_FREQUENCY = 1e6
+
+# a point is used only where the instance's non-channel current is below this share of its channel current
+NON_CHANNEL_SHARE = 0.1
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    start: float
+    stop: float
+    step: float
+    values: tuple
+
+
+def _sweep(values, sign):
+    values = np.asarray(values, dtype=float) * sign
+    if len(values) == 1:
+        return Sweep(values[0], values[0], 1.0, tuple(values))
+    steps = np.diff(values)
+    if not np.allclose(steps, steps[0]):
+        raise MeasureError(f"sweep values {values} are not evenly spaced")
+    return Sweep(round(values[0], 9), round(values[-1], 9), round(steps[0], 9), tuple(values))
+
+
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def instance(kit, subckt_instance, device):
+    """Path of the kit's transistor inside one of its device subcircuits."""
+    if kit == "sky130":
+        return f"m.{subckt_instance}.m{device}".lower()
+    raise MeasureError(f"kit {kit}: instance naming not built yet")
+
+
+INSTANCE_VALUES = ("id", "igidl", "isub")
+
+
+def iv_plan(device_list, family, plan):
+    sign = family.polarity
+    if plan == "train":
+        vgs, vbs = device_list.vgs_training(), device_list.vbs_training()
+        vds, vgo = device_list.vds_training(), family.output_vgs
+    elif plan == "heldout":
+        vgs, vbs = device_list.vgs_heldout(), device_list.vbs_heldout()
+        vds, vgo = device_list.vds_heldout(), family.heldout_output_vgs
+    else:
+        raise MeasureError(f"unknown bias plan {plan}")
+    # body bias is reverse: negative for NMOS, positive for PMOS
+    return {"vgs": _sweep(vgs, sign), "vbs": _sweep(vbs, -sign), "vds": _sweep(vds, sign), "vgo": _sweep(vgo, sign)}
+
+
+def render_iv(device_list, family, plan, model_lines, kit_instances=True):
+    sweeps = iv_plan(device_list, family, plan)
+    names = ["v(g)", "v(b)", "v(d)", "v(g2)", "v(b4)", "v(dlin)", "v(dsat)"]
+    for index, _ in enumerate(family.geometries):
+        for sweep in (1, 2, 3, 4):
+            names.append(f"i(vm{sweep}_{index})")
+            if kit_instances:
+                path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
+                names += [f"@{path}[{value}]" for value in INSTANCE_VALUES]
+    saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
+    template = _environment().get_template("iv_sweeps.sp.j2")
+    return template.render(family=family.name, plan=plan, model_lines=model_lines, gmin=device_list.gmin,
+                           temperature=device_list.temperature, vds_linear=device_list.vds_linear * family.polarity,
+                           vdd=device_list.supply * family.polarity, vbs_max=-device_list.supply * family.polarity,
+                           geometries=family.geometries, device=family.device, saves=saves, **sweeps)
+
+
+def _vector(plot, name):
+    key = name.lower()
+    for candidate in (key, f"i({key})", f"v({key})"):
+        if candidate in plot.vectors:
+            return np.real(plot.vectors[candidate])
+    raise MeasureError(f"plot '{plot.name}' has no vector {name}")
+
+
+def iv_frame(result, device_list, family, plan, kit_instances=True):
+    """Long frame of one I-V deck: one row per geometry, sweep and bias point."""
+    sweeps = iv_plan(device_list, family, plan)
+    plots = [plot for plot in result.plots if plot.name.lower().startswith("dc transfer")]
+    if len(plots) != 2:
+        raise MeasureError(f"I-V deck {family.name} {plan} gave {len(plots)} DC plots, expected 2")
+
+    # ngspice does not keep the deck's order of analyses in the raw file, so
+    # each plot is told by the source that it sweeps
+    by_gate = [plot for plot in plots if np.allclose(plot["v(v-sweep)"], plot["v(g)"])]
+    by_drain = [plot for plot in plots if np.allclose(plot["v(v-sweep)"], plot["v(d)"])]
+    if len(by_gate) != 1 or len(by_drain) != 1:
+        raise MeasureError(f"I-V deck {family.name} {plan}: cannot tell the gate sweep from the drain sweep")
+    body_gate, drain_gate = by_gate[0], by_drain[0]
+    for plot, first, second in ((body_gate, "vgs", "vbs"), (drain_gate, "vds", "vgo")):
+        expected = len(sweeps[first].values) * len(sweeps[second].values)
+        if len(plot["v(v-sweep)"]) != expected:
+            raise MeasureError(f"I-V deck {family.name} {plan}: {len(plot['v(v-sweep)'])} points in the "
+                               f"{first} sweep, expected {expected}")
+
+    sign = family.polarity
+    frames = []
+    for index, geometry in enumerate(family.geometries):
+        for sweep in (1, 2, 3, 4):
+            plot = body_gate if sweep in (1, 3) else drain_gate
+
+            # terminal voltages as applied, read back from the run
+            if sweep in (1, 3):
+                vgs, vbs = plot["v(g)"], plot["v(b)"]
+                vds = plot["v(dlin)"] if sweep == 1 else plot["v(dsat)"]
+            else:
+                vds, vgs = plot["v(d)"], plot["v(g2)"]
+                vbs = np.zeros_like(vds) if sweep == 2 else plot["v(b4)"]
+            columns = {"family": family.name, "w": geometry.w, "l": geometry.l, "role": geometry.role,
+                       "plan": plan, "sweep": sweep, "vgs": np.round(np.real(vgs), 9),
+                       "vds": np.round(np.real(vds), 9), "vbs": np.round(np.real(vbs), 9),
+                       "id": _vector(plot, f"i(vm{sweep}_{index})")}
+            if kit_instances:
+                path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
+                # the instance reports its channel current as a magnitude; the sweeps
+                # keep the drain on its normal side, so the polarity gives the sign
+                columns["ids"] = sign * np.abs(_vector(plot, f"@{path}[id]"))
+                columns["igidl"] = _vector(plot, f"@{path}[igidl]")
+                columns["isub"] = _vector(plot, f"@{path}[isub]")
+            frames.append(pd.DataFrame(columns))
+    frame = pd.concat(frames, ignore_index=True)
+    frame["set"] = point_sets(frame)
+    # the fit sees training points only; tuning points are the proof cells' sizes at training
+    # biases, which the design targets look at, so they are judged apart from the held-out ones
+    frame["heldout"] = frame["set"] != "training"
+    return frame
+
+
+def point_sets(frame):
+    training = frame["role"].isin(device_lists.TRAINING_ROLES)
+    tuning = frame["role"] == "cell"
+    trained_bias = frame["plan"] == "train"
+    return np.where(training & trained_bias, "training", np.where(tuning & trained_bias, "tuning", "heldout"))
+
+
+def usable(frame):
+    """Points whose channel current is measurable: non-channel current below a tenth of it."""
+    non_channel = (frame["id"] - frame["ids"]).abs()
+    return (frame["ids"].abs() > 0) & (non_channel < NON_CHANNEL_SHARE * frame["ids"].abs())
+
+
+def cv_points(device_list, family):
+    """Bias points of the C-V deck: gate sweeps at zero and full drain, and the drain junction."""
+    sign = family.polarity
+    vdd = device_list.supply
+    sizes = [family.large, (family.large[0], min(g.l for g in family.geometries)),
+             (min(g.w for g in family.geometries), family.large[1])]
+    sizes += [(g.w, g.l) for g in family.geometries if g.role in ("cell", "corner")]
+    points = []
+    for w, l in dict.fromkeys(sizes):
+        for vg in np.round(np.arange(-vdd, vdd + 1e-9, 0.1), 6):
+            for vd in (0.0, vdd):
+                points.append({"w": w, "l": l, "vg": vg * sign, "vd": vd * sign, "vb": 0.0, "drive": "g"})
+                points.append({"w": w, "l": l, "vg": vg * sign, "vd": vd * sign, "vb": 0.0, "drive": "d"})
+        for vd in (0.0, vdd / 2, vdd):
+            points.append({"w": w, "l": l, "vg": 0.0, "vd": vd * sign, "vb": 0.0, "drive": "d"})
+    return points
+
+
+def render_cv(device_list, family, model_lines, points=None):
+    template = _environment().get_template("cv.sp.j2")
+    return template.render(family=family.name, model_lines=model_lines, gmin=device_list.gmin,
+                           temperature=device_list.temperature,
+                           points=cv_points(device_list, family) if points is None else points,
+                           device=family.device, frequency=CV_FREQUENCY)
+
+
+def cv_frame(result, device_list, family, points=None):
+    """Capacitances from the AC currents: Cgg from a gate drive, Cgd and Cbd from a drain drive."""
+    plot = result.plot("AC Analysis")
+    omega = 2 * np.pi * CV_FREQUENCY
+    rows = []
+    for index, point in enumerate(cv_points(device_list, family) if points is None else points):
+        gate = plot[f"i(vg{index})"][0]
+        drain = plot[f"i(vd{index})"][0]
+        body = plot[f"i(vb{index})"][0]
+        row = {"family": family.name, "w": point["w"], "l": point["l"], "vgs": point["vg"], "vds": point["vd"],
+               "vbs": point["vb"], "drive": point["drive"]}
+        if point["drive"] == "g":
+            row["cgg"] = -gate.imag / omega
+        else:
+            row["cgd"] = gate.imag / omega
+            row["cdd"] = -drain.imag / omega
+            row["cbd"] = body.imag / omega
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def kit_model_lines(device_list):
+    return kits.get(device_list.kit).model_lines(device_list.library_section)
+
+
+def measure(kit, build=None, device_folder=None):
+    """Run every I-V and C-V deck of the kit's device list on the kit models; write one frame per family."""
+    build = Path(build or ngspice.BUILD)
+    device_list = device_lists.load(kit, device_folder)
+    model_lines = kit_model_lines(device_list)
+    jobs, keys = [], []
+    for name, family in device_list.families.items():
+        for plan in PLANS:
+            jobs.append((render_iv(device_list, family, plan, model_lines), f"iv-{kit}-{name}-{plan}", kit, build))
+            keys.append((name, plan))
+        jobs.append((render_cv(device_list, family, model_lines), f"cv-{kit}-{name}", kit, build))
+        keys.append((name, "cv"))
+        jobs.append((edge_deck(device_list, family)[0], f"edges-{kit}-{name}", kit, build))
+        keys.append((name, "edges"))
+    results = ngspice.run_decks(jobs)
+
+    written = {}
+    folder = build / "data" / kit
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, family in device_list.families.items():
+        iv = pd.concat([iv_frame(results[keys.index((name, plan))], device_list, family, plan) for plan in PLANS],
+                       ignore_index=True)
+        cv = cv_frame(results[keys.index((name, "cv"))], device_list, family)
+        _, edged, pairs = edge_deck(device_list, family)
+        edges = edge_table(results[keys.index((name, "edges"))], device_list, edged, pairs)
+        written[name] = (_write(iv, folder / f"{name}.parquet"), _write(cv, folder / f"{name}.cv.parquet"),
+                         _write(edges, folder / f"{name}.edges.parquet"))
+    return written
+
+
+def _write(frame, path):
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-", suffix=".parquet")
+    os.close(handle)
+    frame.to_parquet(temporary, index=False)
+    os.replace(temporary, path)
+    return path
+
+
+def load_edges(kit, family, build=None):
+    path = Path(build or ngspice.BUILD) / "data" / kit / f"{family}.edges.parquet"
+    if not path.is_file():
+        raise MeasureError(f"no bin-edge table at {path}; run 'muster-card measure {kit}' first")
+    return pd.read_parquet(path)
+
+
+def load(kit, family, build=None):
+    folder = Path(build or ngspice.BUILD) / "data" / kit
+    iv_path, cv_path = folder / f"{family}.parquet", folder / f"{family}.cv.parquet"
+    for path in (iv_path, cv_path):
+        if not path.is_file():
+            raise MeasureError(f"no measured frame at {path}; run 'muster-card measure {kit}' first")
+    return pd.read_parquet(iv_path), pd.read_parquet(cv_path)
+
+
+# Sizes either side of a bin edge, in um. ngspice hands over to the next bin about 1 nm above
+# the model's limit, so the points keep 2 nm clear of the edge on both sides.
+EDGE_OFFSETS = ((-0.004, -0.002), (0.002, 0.004))
+
+
+def edge_geometries(family, edges_l, edges_w):
+    """Two sizes on each side of each of the kit's bin edges, at the widest and a narrow width
+    and at the longest and the shortest length."""
+    if not edges_l and not edges_w:
+        raise MeasureError(f"{family.name}: the device list names no bin edge")
+    cells = [g.w for g in family.geometries if g.role == "cell"]
+    narrow = min(cells) if cells else min(g.w for g in family.geometries)
+    shortest = min(g.l for g in family.geometries)
+    groups = []
+    for edge in edges_l:
+        for w in (family.large[0], narrow):
+            groups.append((edge, [[device_lists.Geometry(w, round(edge + offset, 6), "edge") for offset in side]
+                                  for side in EDGE_OFFSETS]))
+    for edge in edges_w:
+        for l in (family.large[1], shortest):
+            groups.append((edge, [[device_lists.Geometry(round(edge + offset, 6), l, "edge") for offset in side]
+                                  for side in EDGE_OFFSETS]))
+    return groups
+
+
+def _at_edge(first, second, edge, size):
+    """log10 of the current extrapolated linearly from two sizes on one side to the edge."""
+    x1, x2 = size(first[0]), size(second[0])
+    y1, y2 = np.log10(np.abs(first[1])), np.log10(np.abs(second[1]))
+    return y1 + (y2 - y1) * (edge - x1) / (x2 - x1)
+
+
+def edge_jumps(frame, groups, region):
+    """The kit's own jump across each bin edge, each side extrapolated to the edge: decades below
+    threshold and percent above it. frame holds all four sizes of a group at the same biases."""
+    if not groups:
+        raise MeasureError("no bin edge to measure")
+    frame = frame.assign(region=region)
+    keep = usable(frame) & (frame["ids"].abs() > 0)
+    keys = ["sweep", "vgs", "vds", "vbs"]
+    rows = []
+    for edge, sides in groups:
+        along_length = sides[0][0].w == sides[0][1].w
+        size = (lambda geometry: geometry.l) if along_length else (lambda geometry: geometry.w)
+        parts = []
+        for number, geometry in enumerate(sides[0] + sides[1]):
+            part = frame[keep & (frame["w"] == geometry.w) & (frame["l"] == geometry.l)].set_index(keys)
+            parts.append(part[["ids", "region"]].add_suffix(f"_{number}"))
+        joined = parts[0].join(parts[1:], how="inner")
+        if joined.empty:
+            raise MeasureError(f"no common usable point across the edge at {edge} um")
+        left = _at_edge((size(sides[0][0]), joined["ids_0"]), (size(sides[0][1]), joined["ids_1"]), edge, lambda x: x)
+        right = _at_edge((size(sides[1][0]), joined["ids_2"]), (size(sides[1][1]), joined["ids_3"]), edge, lambda x: x)
+        jump = right - left
+        regions_all = joined[[f"region_{number}" for number in range(4)]]
+        below = (regions_all == "subthreshold").all(axis=1)
+        above = (regions_all != "subthreshold").all(axis=1)
+        fixed = f"W = {sides[0][0].w:g} um" if along_length else f"L = {sides[0][0].l:g} um"
+        rows.append({"edge": f"{'L' if along_length else 'W'} = {edge:g} um", "at": fixed,
+                     "decades": float(np.abs(jump[below]).max()) if below.any() else 0.0,
+                     "percent": float(np.abs(10 ** jump[above] - 1).max() * 100) if above.any() else 0.0})
+    return pd.DataFrame(rows)
+
+
+def edge_deck(device_list, family):
+    groups = edge_geometries(family, family.edges_l, family.edges_w)
+    edged = dataclasses.replace(family, geometries=[size for _, sides in groups for side in sides for size in side])
+    return render_iv(device_list, edged, "train", kit_model_lines(device_list)), edged, groups
+
+
+def edge_table(result, device_list, edged, pairs):
+    """The jump table of an edge deck's run."""
+    from .checks import regions
+    frame = iv_frame(result, device_list, edged, "train")
+    thresholds = regions.thresholds(frame, device_list.supply, device_list.vds_linear)
+    return edge_jumps(frame, pairs, regions.classify(frame, thresholds))

@@ -1,0 +1,2 @@
+* middle level
+.include deeper.spice

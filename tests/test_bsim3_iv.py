@@ -1,0 +1,317 @@
+"""Python BSIM3v3.3 against ngspice's own BSIM3 on the committed test cards."""
+
+import importlib.util
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from muster_card import ngspice, raw
+from muster_card.bsim3 import card, iv
+
+from conftest import CASES, ROOT
+
+CARDS = {1: CASES / "card_nmos.lib", -1: CASES / "card_pmos.lib"}
+FAULT = ROOT / "tests" / "faults" / "abulk_dropped.patch"
+
+CURRENT_RELATIVE = 1e-4
+SUBTHRESHOLD_DECADES = 1e-3
+VOLTAGE_RELATIVE = 1e-4
+GMIN = 1e-12
+
+# (w, l) in metres, and whether the instance gets drain and source junction areas
+GEOMETRIES = (
+    (1.0e-6, 0.15e-6, False),
+    (0.36e-6, 1.0e-6, True),
+    (10.0e-6, 10.0e-6, True),
+)
+JUNCTION_LENGTH = 0.48e-6
+
+# NMOS terminal voltages (vd, vg, vs, vb); PMOS takes them negated
+BIASES = (
+    ("subthreshold", 0.05, 0.15, 0.0, 0.0),
+    ("subthreshold", 1.8, 0.25, 0.0, 0.0),
+    ("subthreshold", 1.8, 0.0, 0.0, -1.8),
+    ("linear", 0.05, 1.8, 0.0, 0.0),
+    ("linear", 0.1, 1.0, 0.0, 0.0),
+    ("linear", 0.0, 1.0, 0.0, 0.0),
+    ("saturation", 1.8, 1.0, 0.0, 0.0),
+    ("saturation", 1.8, 1.8, 0.0, 0.0),
+    ("saturation", 1.2, 0.7, 0.0, 0.0),
+    ("body bias", 1.0, 1.2, 0.0, -1.0),
+    ("body bias", 0.05, 0.9, 0.0, -1.8),
+    ("body bias", 0.5, 0.8, 0.0, 0.3),
+    ("swapped", -0.05, 1.2, 0.0, 0.0),
+    ("swapped", 0.0, 1.8, 1.0, 0.0),
+    ("swapped", 0.2, 1.5, 1.2, -0.5),
+    ("junction", -0.6, 0.0, 0.0, 0.0),
+    ("junction", -0.9, 0.0, 0.0, 0.0),
+)
+REGIONS = tuple(dict.fromkeys(region for region, *_ in BIASES))
+
+
+def instances(polarity):
+    """One instance per geometry and bias, with terminal voltages in the device's sign."""
+    rows = []
+    for w, l, junctions in GEOMETRIES:
+        area = w * JUNCTION_LENGTH if junctions else 0.0
+        perimeter = 2.0 * (w + JUNCTION_LENGTH) if junctions else 0.0
+        for region, vd, vg, vs, vb in BIASES:
+            rows.append(dict(region=region, w=w, l=l, vd=polarity * vd, vg=polarity * vg,
+                             vs=polarity * vs, vb=polarity * vb, ad=area, as_=area,
+                             pd=perimeter, ps=perimeter))
+    return rows
+
+
+def deck(polarity, rows, temp=25.0, path=None):
+    path = path or CARDS[polarity]
+    model = card.read_card(path)
+    lines = [f"* BSIM3 agreement, {'nmos' if polarity > 0 else 'pmos'} at {temp} C",
+             f".include {path}",
+             f".temp {temp}",
+             f".options gmin={GMIN}"]
+    saves = []
+    for index, row in enumerate(rows, start=1):
+        # vm{index} carries the drain current from nd into the drain, so its current is positive into the drain
+        lines += [
+            f"vd{index} nd{index} 0 dc {row['vd']!r}",
+            f"vm{index} nd{index} d{index} dc 0",
+            f"vg{index} g{index} 0 dc {row['vg']!r}",
+            f"vs{index} s{index} 0 dc {row['vs']!r}",
+            f"vb{index} b{index} 0 dc {row['vb']!r}",
+            f"m{index} d{index} g{index} s{index} b{index} {model.name} w={row['w']!r} l={row['l']!r}"
+            f" ad={row['ad']!r} as={row['as_']!r} pd={row['pd']!r} ps={row['ps']!r}",
+        ]
+        saves += [f"vm{index}#branch", f"@m{index}[vth]", f"@m{index}[vdsat]"]
+    for start in range(0, len(saves), 6):
+        lines.append(".save " + " ".join(saves[start:start + 6]))
+    lines += [".op", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vector(plot, *names):
+    for name in names:
+        if name in plot.vectors:
+            return float(plot.vectors[name][0])
+    raise KeyError(f"operating point has none of {names}")
+
+
+def simulate(polarity, build, temp=25.0, path=None):
+    rows = instances(polarity)
+    result = ngspice.run_deck(deck(polarity, rows, temp, path), f"bsim3-{polarity:+d}-{temp:g}", build=build)
+    assert "unrecognized parameter" not in result.log, result.log
+    plot = raw.plot_named(result.plots, "Operating Point")
+    for index, row in enumerate(rows, start=1):
+        row["id"] = vector(plot, f"i(vm{index})", f"vm{index}#branch")
+        row["vth"] = vector(plot, f"v(@m{index}[vth])", f"@m{index}[vth]")
+        row["vdsat"] = vector(plot, f"v(@m{index}[vdsat])", f"@m{index}[vdsat]")
+    return rows
+
+
+def compare(rows, polarity, model=iv, temp=25.0, path=None):
+    """Worst error per region: current (relative, or decades below threshold), vth and vdsat."""
+    values = card.read_card(path or CARDS[polarity]).params
+    columns = {key: np.array([row[key] for row in rows]) for key in
+               ("w", "l", "vd", "vg", "vs", "vb", "ad", "as_", "pd", "ps", "id", "vth", "vdsat")}
+    out = model.evaluate(values, polarity, columns["w"], columns["l"], columns["vd"], columns["vg"],
+                         columns["vs"], columns["vb"], temp=temp, ad=columns["ad"], as_=columns["as_"],
+                         pd=columns["pd"], ps=columns["ps"], gmin=GMIN)
+    regions = np.array([row["region"] for row in rows])
+
+    scale = np.maximum(np.abs(columns["id"]), 1e-18)
+    current = np.abs(out.id - columns["id"]) / scale
+    decades = np.abs(np.log10(np.abs(out.id) + 1e-30) - np.log10(np.abs(columns["id"]) + 1e-30))
+    vth = np.abs(out.vth - columns["vth"]) / np.abs(columns["vth"])
+    vdsat = np.abs(out.vdsat - columns["vdsat"]) / np.abs(columns["vdsat"])
+
+    worst = {}
+    for region in REGIONS:
+        chosen = regions == region
+        worst[region] = {
+            "current": float(np.max(current[chosen])),
+            "decades": float(np.max(decades[chosen])),
+            "vth": float(np.max(vth[chosen])),
+            "vdsat": float(np.max(vdsat[chosen])),
+        }
+    return worst, out
+
+
+def failures(worst):
+    found = []
+    for region, errors in worst.items():
+        if region == "subthreshold":
+            if not errors["decades"] <= SUBTHRESHOLD_DECADES:
+                found.append(f"{region} current off by {errors['decades']:.3g} decades")
+        elif not errors["current"] <= CURRENT_RELATIVE:
+            found.append(f"{region} current off by {errors['current']:.3g} relative")
+        for quantity in ("vth", "vdsat"):
+            if not errors[quantity] <= VOLTAGE_RELATIVE:
+                found.append(f"{region} {quantity} off by {errors[quantity]:.3g} relative")
+    return found
+
+
+def report(polarity, worst):
+    name = "nmos" if polarity > 0 else "pmos"
+    for region, errors in worst.items():
+        print(f"{name} {region:12s} current {errors['current']:.2e} decades {errors['decades']:.2e} "
+              f"vth {errors['vth']:.2e} vdsat {errors['vdsat']:.2e}")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("polarity", [1, -1], ids=["nmos", "pmos"])
+def test_matches_ngspice(polarity, build):
+    rows = simulate(polarity, build)
+    worst, out = compare(rows, polarity)
+    report(polarity, worst)
+    assert not failures(worst), failures(worst)
+
+    # the decks reach both modes and both signs of current
+    assert out.reverse.any() and (~out.reverse).any()
+    currents = np.array([row["id"] for row in rows])
+    assert np.any(polarity * currents > 1e-5) and np.any(polarity * currents < -1e-5)
+
+
+@pytest.mark.ngspice
+def test_matches_ngspice_away_from_tnom(build):
+    rows = simulate(1, build, temp=85.0)
+    worst, _ = compare(rows, 1, temp=85.0)
+    report(1, worst)
+    assert not failures(worst), failures(worst)
+
+
+def _rare_branches(folder):
+    """The NMOS test card with the branches that the project's neutral values switch off."""
+    values = dict(card.read_card(CARDS[1]).params)
+    values.update(ngate=5.0e19, ijth=0.0, paramchk=1, a2=1.2, k2=-0.06, alpha0=1.0e-6, beta0=10.0,
+                  cit=1.0e-4, cdscb=-1.0e-4, b0=1.0e-8, b1=1.0e-7, ll=1.0e-16, lw=2.0e-16, lln=1.1,
+                  wl=-1.0e-15, ww=2.0e-15, wwn=1.05, xl=5.0e-9, xw=-1.0e-8, rsh=0.0)
+    for name in ("lmin", "lmax", "wmin", "wmax", "tnom"):
+        values.pop(name)
+    return card.write_card(folder / "rare.lib", "testr", 1, values, lengths=(0.15e-6, 100e-6),
+                           widths=(0.36e-6, 100e-6), tnom=25.0)
+
+
+@pytest.mark.ngspice
+def test_matches_ngspice_on_rarer_branches(build, tmp_path):
+    """Poly depletion, paramchk clamps, ijth=0, substrate current, length and width offset terms."""
+    path = _rare_branches(tmp_path)
+    rows = simulate(1, build, path=path)
+    worst, out = compare(rows, 1, path=path)
+    report(1, worst)
+    assert not failures(worst), failures(worst)
+    assert np.any(out.isub > 1e-3 * np.abs(out.ids))
+
+
+@pytest.mark.ngspice
+def test_vth_and_vdsat_in_device_frame(build):
+    """ngspice reports vth and vdsat times the polarity, and for Vds < 0 those of the swapped device."""
+    rows = simulate(-1, build)
+    on = [row for row in rows if row["region"] == "saturation"]
+    assert on and all(row["vth"] > 0.0 and row["vdsat"] > 0.0 for row in on)
+
+    values = card.read_card(CARDS[-1]).params
+    swapped = [row for row in rows if row["region"] == "swapped"]
+    assert swapped
+    for row in swapped:
+        mirrored = iv.evaluate(values, -1, row["w"], row["l"], row["vs"], row["vg"], row["vd"], row["vb"],
+                               ad=row["as_"], as_=row["ad"], pd=row["ps"], ps=row["pd"], gmin=GMIN)
+        assert not mirrored.reverse
+        assert abs(mirrored.vth - row["vth"]) <= VOLTAGE_RELATIVE * abs(row["vth"])
+        assert abs(mirrored.vdsat - row["vdsat"]) <= VOLTAGE_RELATIVE * abs(row["vdsat"])
+
+
+def test_compare_flags_each_limit():
+    """failures() picks out a region just past each limit, in either quantity."""
+    clean = {region: {"current": 0.0, "decades": 0.0, "vth": 0.0, "vdsat": 0.0} for region in REGIONS}
+    assert failures(clean) == []
+    for region in REGIONS:
+        for quantity, limit in (("current", CURRENT_RELATIVE), ("decades", SUBTHRESHOLD_DECADES),
+                                ("vth", VOLTAGE_RELATIVE), ("vdsat", VOLTAGE_RELATIVE)):
+            worst = {name: dict(errors) for name, errors in clean.items()}
+            worst[region][quantity] = limit * 1.01
+            applies = quantity in ("vth", "vdsat") or \
+                (quantity == "decades") == (region == "subthreshold")
+            assert bool(failures(worst)) == applies, (region, quantity)
+            worst[region][quantity] = limit * 0.99
+            assert failures(worst) == []
+    worst = {name: dict(errors) for name, errors in clean.items()}
+    worst["saturation"]["current"] = float("nan")
+    assert failures(worst)
+
+
+def _patched_iv(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "muster_card", copy / "muster_card",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    with FAULT.open() as patch_file:
+        applied = subprocess.run(["patch", "-p1", "--forward", "--batch"], cwd=copy, stdin=patch_file,
+                                 capture_output=True, text=True, check=False)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    spec = importlib.util.spec_from_file_location("patched_iv", copy / "muster_card" / "bsim3" / "iv.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fault_patch_says_what_it_is():
+    head = FAULT.read_text().splitlines()[:3]
+    assert any("deliberate test bug" in line.lower() for line in head), head
+
+
+@pytest.mark.ngspice
+def test_abulk_fault_is_caught(build, tmp_path):
+    """With Abulk dropped from Vdsat the agreement check fails; without the patch it passes."""
+    patched = _patched_iv(tmp_path)
+    rows = simulate(1, build)
+    worst, _ = compare(rows, 1)
+    assert not failures(worst), failures(worst)
+    broken, _ = compare(rows, 1, model=patched)
+    assert failures(broken)
+    assert any("vdsat" in failure for failure in failures(broken))
+
+
+# evaluate() without ngspice
+
+def _nmos():
+    return card.read_card(CARDS[1]).params
+
+
+def test_broadcasts_over_bias_and_geometry():
+    values = _nmos()
+    w = np.array([0.36e-6, 1e-6, 10e-6])[:, None, None]
+    vg = np.linspace(0.0, 1.8, 5)[None, :, None]
+    vd = np.array([-0.5, 0.0, 0.05, 1.8])[None, None, :]
+    out = iv.evaluate(values, 1, w, 0.15e-6, vd, vg, 0.0, 0.0)
+    assert out.id.shape == out.ids.shape == out.vth.shape == (3, 5, 4)
+    single = iv.evaluate(values, 1, 1e-6, 0.15e-6, 1.8, 1.8, 0.0, 0.0)
+    assert out.id[1, 4, 3] == single.id
+    assert np.all(np.isfinite(out.id))
+
+
+def test_geometry_and_zero_bias_resistance():
+    values = _nmos()
+    leff, weff = iv.geometry(values, 1e-6, 0.15e-6)
+    assert leff == pytest.approx(0.15e-6 - 2 * values["lint"], rel=1e-12)
+    assert weff == pytest.approx(1e-6 - 2 * values["wint"], rel=1e-12)
+    assert iv.rds_zero_bias(values, 1e-6, 0.15e-6) == pytest.approx(values["rdsw"] / (weff * 1e6), rel=1e-12)
+
+
+def test_u0_in_cm2_gives_the_same_current():
+    values = _nmos()
+    metric = iv.evaluate(values, 1, 1e-6, 1e-6, 1.0, 1.2, 0.0, 0.0).id
+    legacy = iv.evaluate(dict(values, u0=values["u0"] * 1e4), 1, 1e-6, 1e-6, 1.0, 1.2, 0.0, 0.0).id
+    assert legacy == pytest.approx(metric, rel=1e-12)
+
+
+def test_refuses_what_it_does_not_model():
+    values = _nmos()
+    with pytest.raises(ValueError, match="k3b"):
+        iv.evaluate({k: v for k, v in values.items() if k != "k3b"}, 1, 1e-6, 1e-6, 1, 1, 0, 0)
+    with pytest.raises(ValueError, match="mobmod"):
+        iv.evaluate(dict(values, mobmod=2), 1, 1e-6, 1e-6, 1, 1, 0, 0)
+    with pytest.raises(ValueError, match="lvth0"):
+        iv.evaluate(dict(values, lvth0=1e-9), 1, 1e-6, 1e-6, 1, 1, 0, 0)
+    with pytest.raises(ValueError, match="polarity"):
+        iv.evaluate(values, 0, 1e-6, 1e-6, 1, 1, 0, 0)
+    iv.evaluate(dict(values, lvth0=0.0, lint=values["lint"]), 1, 1e-6, 1e-6, 1, 1, 0, 0)

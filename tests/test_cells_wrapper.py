@@ -1,0 +1,119 @@
+"""Release list, and the wrapper subcircuits that put our cards in place of the kit's devices."""
+
+import hashlib
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from muster_card import kits, ngspice
+from muster_card.cells import wrapper
+
+CASES = Path(__file__).parent / "cases"
+CARDS = {"nfet_01v8": ("sky130_fd_pr__nfet_01v8", CASES / "card_nmos.lib"),
+         "pfet_01v8_hvt": ("sky130_fd_pr__pfet_01v8_hvt", CASES / "card_pmos.lib")}
+
+
+def release_list(folder, cards=CARDS, released=True, digest=None, kit="sky130"):
+    lines = [f'kit = "{kit}"']
+    for family, (device, path) in cards.items():
+        value = digest or hashlib.sha256(Path(path).read_bytes()).hexdigest()
+        lines += [f"[family.{family}]", f'device = "{device}"', f'card = "{path}"', f'sha256 = "{value}"',
+                  f"released = {'true' if released else 'false'}"]
+    path = Path(folder) / "release.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_released_cards_are_read_with_their_models(tmp_path):
+    cards = wrapper.cards_for("sky130", ["nfet_01v8", "pfet_01v8_hvt"], release_list(tmp_path))
+    assert cards["nfet_01v8"].model == "testn" and cards["nfet_01v8"].kind == "nmos"
+    assert cards["pfet_01v8_hvt"].model == "testp" and cards["pfet_01v8_hvt"].kind == "pmos"
+
+
+def test_unreleased_family_is_refused(tmp_path):
+    with pytest.raises(wrapper.ReleaseError, match="not released"):
+        wrapper.cards_for("sky130", ["nfet_01v8"], release_list(tmp_path, released=False))
+
+
+def test_card_whose_hash_differs_is_refused(tmp_path):
+    with pytest.raises(wrapper.ReleaseError, match="SHA-256"):
+        wrapper.cards_for("sky130", ["nfet_01v8"], release_list(tmp_path, digest="0" * 64))
+
+
+def test_edited_card_is_refused(tmp_path):
+    copy = tmp_path / "card_nmos.lib"
+    shutil.copy(CASES / "card_nmos.lib", copy)
+    release = release_list(tmp_path, {"nfet_01v8": ("sky130_fd_pr__nfet_01v8", copy)})
+    copy.write_text(copy.read_text().replace("vth0=0.42", "vth0=0.43"))
+    with pytest.raises(wrapper.ReleaseError, match="SHA-256"):
+        wrapper.cards_for("sky130", ["nfet_01v8"], release)
+
+
+def test_missing_release_list_and_wrong_kit_are_refused(tmp_path):
+    with pytest.raises(wrapper.ReleaseError, match="missing"):
+        wrapper.cards_for("sky130", ["nfet_01v8"], tmp_path / "none.toml")
+    with pytest.raises(wrapper.ReleaseError, match="nokit"):
+        wrapper.cards_for("sky130", ["nfet_01v8"], release_list(tmp_path, kit="nokit"))
+
+
+def test_card_of_the_wrong_polarity_is_refused(tmp_path):
+    swapped = {"nfet_01v8": ("sky130_fd_pr__nfet_01v8", CASES / "card_pmos.lib")}
+    with pytest.raises(wrapper.ReleaseError, match="pmos"):
+        wrapper.cards_for("sky130", ["nfet_01v8"], release_list(tmp_path, swapped))
+
+
+def _card_deck_lines(cards):
+    return wrapper.card_lines("sky130", cards)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_wrapped_card_carries_the_current_of_a_bare_card_instance(tmp_path):
+    """The wrapper runs under the kit's scale of 1e-6; the bare instance runs in metres in a deck of its own."""
+    cards = wrapper.cards_for("sky130", ["nfet_01v8", "pfet_01v8_hvt"], release_list(tmp_path))
+    biases = [(1.8, 1.8), (0.9, 1.8), (1.8, 0.1), (0.6, 0.9)]
+    currents = {}
+    for kind, sign, family, width in (("n", 1, "nfet_01v8", 0.65), ("p", -1, "pfet_01v8_hvt", 1.0)):
+        card = cards[family]
+        wrapped = [f"* wrapped {kind}", _card_deck_lines(cards)]
+        bare = [f"* bare {kind}", f".include {card.path.resolve()}"]
+        for k, (vgs, vds) in enumerate(biases):
+            wrapped += [f"vd{k} d{k} 0 {sign * vds}", f"vg{k} g{k} 0 {sign * vgs}",
+                        f"x{k} d{k} g{k} 0 0 {card.device} w={width * 1e6:g}u l=150000u"]
+            bare += [f"vd{k} d{k} 0 {sign * vds}", f"vg{k} g{k} 0 {sign * vgs}",
+                     f"m{k} d{k} g{k} 0 0 {card.model} w={width}u l=0.15u pd={width}u ps={width}u"]
+        for name, lines in (("wrapped", wrapped), ("bare", bare)):
+            result = ngspice.run_deck("\n".join(lines + [".temp 25", ".op", ".end"]) + "\n",
+                                      name=f"cells-{name}-{kind}", kit="sky130", build=tmp_path)
+            plot = result.plot("Operating Point")
+            currents[name, kind] = np.array([plot[f"i(vd{k})"][0] for k in range(len(biases))])
+        assert np.all(np.abs(currents["bare", kind]) > 1e-7)
+        assert currents["wrapped", kind] == pytest.approx(currents["bare", kind], rel=1e-9)
+
+
+@pytest.mark.ngspice
+@pytest.mark.kit
+def test_released_card_capbd_follows_the_kit():
+    """capbd of the released NMOS card at the cell size with pd = w, against the kit's BSIM4 instance.
+
+    At 0.5 fF of load the 0.155 fF junction moves the inv_4 rise delay by 2.5 ps, so we hold the
+    card to 10%, which moves that delay by a quarter of a picosecond.
+    """
+    card = wrapper.cards_for("sky130", ["nfet_01v8"])["nfet_01v8"]
+    volts = (0.0, 0.9, 1.8)
+    values = {}
+    for model, head, instance in (("card", _card_deck_lines({"nfet_01v8": card}), "m.x{k}.m0"),
+                                  ("kit", "\n".join(kits.get("sky130").model_lines("tt")), "m.x{k}.msky130_fd_pr__nfet_01v8")):
+        lines = [f"* capbd of nfet_01v8, {model}", head, ".temp 25"]
+        saves = []
+        for k, drain in enumerate(volts):
+            lines += [f"vd{k} d{k} 0 {drain}", f"x{k} d{k} 0 0 0 sky130_fd_pr__nfet_01v8 w=650000u l=150000u"]
+            saves.append(f"@{instance.format(k=k)}[capbd]")
+        lines += [".save " + " ".join(saves), ".op", ".end"]
+        result = ngspice.run_deck("\n".join(lines) + "\n", name=f"cells-capbd-{model}", kit="sky130")
+        plot = result.plot("Operating Point")
+        values[model] = np.array([plot[name][0] for name in saves])
+    assert values["kit"][0] == pytest.approx(0.155e-15, rel=0.02)
+    assert values["card"] == pytest.approx(values["kit"], rel=0.10)

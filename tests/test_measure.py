@@ -1,0 +1,125 @@
+import numpy as np
+import pandas as pd
+import pytest
+
+from muster_card import devices, kits, measure, ngspice
+
+PROBE = """* channel current probe
+{models}
+.option gmin=1e-15
+.temp 25
+vd d 0 {vd}
+vm d dx 0
+vg g 0 {vg}
+vb b 0 0
+x1 dx g 0 b {device} w={w} l={l}
+.save i(vm) @m.x1.m{device}[id]
+.op
+.end
+"""
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+def test_fit_uses_the_hvt_pmos_channel_current_not_its_gidl(build):
+    """1.0/0.15 um hvt PMOS at Vgs = 0, Vds = -1.8 V: GIDL is hundreds of times the channel current."""
+    device_list = devices.load("sky130")
+    frame, _ = measure.load("sky130", "pfet_01v8_hvt")
+    row = frame[(frame["w"] == 1.0) & (frame["l"] == 0.15) & (frame["sweep"] == 3) & (frame["plan"] == "train")
+                & (frame["vbs"] == 0) & (frame["vgs"] == 0)]
+    assert len(row) == 1
+
+    deck = PROBE.format(models="\n".join(measure.kit_model_lines(device_list)), vd=-1.8, vg=0.0,
+                        device="sky130_fd_pr__pfet_01v8_hvt", w=1.0, l=0.15)
+    plot = ngspice.run_deck(deck, "probe", kit="sky130", build=build).plot("Operating Point")
+    channel = plot["i(@m.x1.msky130_fd_pr__pfet_01v8_hvt[id])"][0]
+    terminal = plot["i(vm)"][0]
+
+    assert abs(terminal) > 100 * abs(channel)
+    assert row["ids"].iloc[0] == pytest.approx(-abs(channel), rel=0.02)
+    assert row["id"].iloc[0] == pytest.approx(terminal, rel=0.02)
+    # such a point is left out of the fit and the held-out checks
+    assert not measure.usable(row).iloc[0]
+
+
+def test_usable_keeps_points_below_a_tenth_of_non_channel_current():
+    frame = pd.DataFrame({"id": [1.09e-9, 1.11e-9, -1.09e-9, -1.11e-9], "ids": [1e-9, 1e-9, -1e-9, -1e-9]})
+    assert list(measure.usable(frame)) == [True, False, True, False]
+
+
+def test_unknown_kit_fails_with_its_name():
+    with pytest.raises(kits.KitError, match="nokit"):
+        devices.load("nokit")
+
+
+def test_garbled_device_list_fails(tmp_path):
+    (tmp_path / "sky130.toml").write_text('kit = "sky130"\n[sweeps]\nvds_linear = \n')
+    with pytest.raises(devices.DeviceListError, match="sky130.toml"):
+        devices.load("sky130", tmp_path)
+
+
+def test_device_list_missing_key_fails(tmp_path):
+    text = (devices.DEVICES / "sky130.toml").read_text().replace("large = [5.0, 2.0]\n", "", 1)
+    (tmp_path / "sky130.toml").write_text(text)
+    with pytest.raises(devices.DeviceListError, match="missing 'large'"):
+        devices.load("sky130", tmp_path)
+
+
+def test_a_size_both_trained_and_held_out_fails(tmp_path):
+    text = (devices.DEVICES / "sky130.toml").read_text().replace(
+        "cell_sizes = [[0.52, 0.15], [0.65, 0.15]]", "cell_sizes = [[0.55, 0.15], [0.65, 0.15]]", 1)
+    (tmp_path / "sky130.toml").write_text(text)
+    with pytest.raises(devices.DeviceListError, match="both a training and a held-out size"):
+        devices.load("sky130", tmp_path)
+
+
+def test_held_out_biases_lie_between_training_points():
+    device_list = devices.load("sky130")
+    train, held = device_list.vgs_training(), device_list.vgs_heldout()
+    assert not np.intersect1d(np.round(train, 6), np.round(held, 6)).size
+    assert np.all((held > train.min()) & (held < train.max()))
+    vbs_train, vbs_held = device_list.vbs_training(), device_list.vbs_heldout()
+    assert not np.intersect1d(np.round(vbs_train, 6), np.round(vbs_held, 6)).size
+
+
+def test_uneven_sweep_fails():
+    with pytest.raises(measure.MeasureError, match="evenly"):
+        measure._sweep([0.6, 0.9, 1.3], 1)
+
+
+def _edge_frame(sizes, current):
+    rows = []
+    for geometry in sizes:
+        for vgs, region in ((0.2, "subthreshold"), (1.0, "above")):
+            value = current(geometry.l, region)
+            rows.append({"w": geometry.w, "l": geometry.l, "sweep": 1, "vgs": vgs, "vds": 0.05, "vbs": 0.0,
+                         "ids": value, "id": value, "region": region})
+    return pd.DataFrame(rows)
+
+
+def test_edge_jump_extrapolates_each_side_to_the_edge():
+    sides = [[devices.Geometry(1.0, 0.176, "edge"), devices.Geometry(1.0, 0.178, "edge")],
+             [devices.Geometry(1.0, 0.182, "edge"), devices.Geometry(1.0, 0.184, "edge")]]
+
+    # a steep slope in L and a jump of 10% at 0.18 um, both below and above threshold
+    def current(length, region):
+        base = (1e-9 if region == "subthreshold" else 1e-4) * 10 ** (-5.0 * (length - 0.18))
+        return base * (1.1 if length > 0.18 else 1.0)
+
+    frame = _edge_frame(sides[0] + sides[1], current)
+    table = measure.edge_jumps(frame.drop(columns="region"), [(0.18, sides)], frame["region"])
+    assert table["decades"].iloc[0] == pytest.approx(np.log10(1.1), rel=1e-6)
+    assert table["percent"].iloc[0] == pytest.approx(10.0, rel=1e-6)
+
+    # the same jump downwards gives the same magnitude
+    frame = _edge_frame(sides[0] + sides[1], lambda length, region: 1 / current(length, region))
+    table = measure.edge_jumps(frame.drop(columns="region"), [(0.18, sides)], frame["region"])
+    assert table["decades"].iloc[0] == pytest.approx(np.log10(1.1), rel=1e-6)
+
+
+def test_no_bin_edge_fails():
+    with pytest.raises(measure.MeasureError, match="no bin edge"):
+        measure.edge_jumps(pd.DataFrame(), [], [])
+    family = devices.load("sky130").families["nfet_01v8"]
+    with pytest.raises(measure.MeasureError, match="names no bin edge"):
+        measure.edge_geometries(family, [], [])

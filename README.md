@@ -1,0 +1,45 @@
+# muster-card
+
+muster-card extracts one continuous BSIM3v3 card (ngspice level 8, version 3.3) per device family from a process kit's own transistor models, following the unified I-V model and staged extraction of "A Physical and Scalable I-V Model in BSIM3v3 for Analog/Digital Circuit Simulation". It then swaps the cards into the kit's standard cells, characterises them into a small NLDM Liberty per kit, and has `signoff` compare that Liberty with transistor runs on the kit's models.
+
+The first release covers sky130 (nfet_01v8 and pfet_01v8_hvt in sky130_fd_sc_hd__inv_4). What is not built or not met yet is listed in `signoff/pending`.
+
+## Commands
+
+Both commands set up everything first: a virtual environment in `.venv` with the packages of `pyproject.toml`.
+
+| command | what it does |
+|---|---|
+| `make all` | the main job: measure, fit, check, characterise and write the Liberty files, then run `signoff` on each variant |
+| `make test` | the same, then the unit tests, then `signoff` again on what was just built, and the pending list |
+
+`make test` is what CI runs (`.ci/run`). A single step can be rerun alone, for example `.venv/bin/muster-card fit sky130 --family nfet_01v8`, because every step reads only the files that the step before it wrote under `build/`.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every device and cell simulation (batch mode, binary raw files) |
+| `signoff` | the project's sign-off: it reads each Liberty with OpenSTA and Yosys, compares it with the kit's tables, and reruns delays and slews in ngspice |
+| OpenSTA (`sta`), Yosys | run by `signoff` |
+| the process kits under `$PDK_ROOT` | sky130A (sky130_fd_pr models, sky130_fd_sc_hd cells, Liberty and LEF) |
+| Python 3.11 | numpy, scipy, lmfit, pandas, pyarrow, matplotlib, jinja2 and pytest |
+
+pyarrow is installed beside pandas because pandas needs it to write the Parquet frames.
+
+Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items that all stand in `signoff/pending`, so it is not signed off. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `devices/` | device lists: kit, corner, families, geometry sets, held-out sizes and biases |
+| `decks/` | Jinja2 SPICE deck templates |
+| `muster_card/` | the raw reader, the ngspice runner, measurement, the BSIM3 model, extraction, checks, cells and Liberty |
+| `models/` | released cards |
+| `liberty/` | a committed Liberty sample per kit, compared with the rebuilt one by `signoff` |
+| `reports/` | short reports per family, and the held-out list |
+| `signoff/` | `signoff` configurations, the locked limits, and `pending` |
+| `limits/` | the specification's locked bounds, read by the tests |
+| `tests/` | pytest suites; `cases/` holds inputs we wrote, `fixtures/` files taken from elsewhere, `faults/` the planted faults |
+| `doc/` | the method notes and the design review |
