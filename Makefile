@@ -5,11 +5,11 @@ VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR ?= /tmp
 
-.PHONY: all test setup pipeline unit signoff pending clean
+.PHONY: all test setup pipeline unit signoff reports pending clean
 
-all: setup pipeline signoff
+all: setup pipeline signoff reports
 
-test: setup pipeline unit signoff pending
+test: setup pipeline unit signoff reports pending
 
 setup: $(VENV)/.installed
 
@@ -27,15 +27,28 @@ unit:
 	@start=$$(date +%s); $(BIN)/python -m pytest -q --durations=5; status=$$?; \
 	echo "unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# every configuration and variant runs whole; any FAIL or ERROR fails the target
+# every configuration and variant runs whole; any FAIL or ERROR fails the target. A variant
+# whose library was not written (no cell released) is not run, and must stand in signoff/pending.
 signoff:
 	@status=0; for model in card kit; do \
 	  start=$$(date +%s); \
+	  if [ ! -f build/lib/sky130/$$model/tt.lib ]; then \
+	    echo "signoff sky130 $$model: not run, because the pipeline wrote no $$model library"; \
+	    grep -q "^muster:unbuilt:sky130-$$model-liberty " signoff/pending || { echo "  and signoff/pending does not list it"; status=1; }; \
+	    continue; \
+	  fi; \
+	  if grep -q "^muster:unbuilt:sky130-$$model-liberty " signoff/pending; then \
+	    echo "signoff sky130 $$model: the library was written, so its row in signoff/pending must go"; status=1; \
+	  fi; \
 	  signoff run signoff/sky130.toml -D model=$$model > build/signoff-sky130-$$model.txt 2>&1; \
 	  tail -n 40 build/signoff-sky130-$$model.txt; \
 	  tail -n 1 build/signoff-sky130-$$model.txt | grep -q -e "SIGNOFF PASS" -e "SIGNOFF OPEN" || status=1; \
 	  echo "signoff sky130 $$model took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
+
+# the characteriser's figures read signoff's report of the kit variant
+reports:
+	@for kit in $(KITS); do $(BIN)/python -m muster_card.cells.report $$kit || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

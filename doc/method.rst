@@ -1,6 +1,40 @@
 Method
 ======
 
+Measurement
+-----------
+
+Every kit device is simulated exactly as the kit's cells instantiate it, as a subcircuit with w and
+l in um under the kit's ``.option scale=1.0u``. One deck per family and bias plan holds every
+geometry at once: sweeps 1 and 3 share one gate and body source and differ only in their drain
+source, and sweeps 2 and 4 share one drain and gate source. ngspice writes the plots of a deck in
+its own order, so each plot is told apart by the source it sweeps, and the applied voltages are
+read back from the run rather than rebuilt from the plan.
+
+Each device's drain is measured through its own 0 V source, oriented so that current into the
+drain is positive: NMOS currents come out positive and PMOS currents negative. Beside that terminal
+current each row keeps the kit instance's channel current (BSIM4's ``id``, a magnitude, given the
+polarity's sign because the sweeps keep the drain on its normal side), its GIDL and its substrate
+current. A point is used only where the terminal current differs from the channel current by less
+than a tenth of it, and ``gmin`` is 1e-15 S so that the reverse-biased junctions stay below that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias plan
+     - Vgs and Vbs
+     - used for
+   * - train
+     - Vgs 0 to Vdd in 50 mV steps, body bias 0 to Vdd in four steps
+     - the fit (training sizes), the tuning set (cell sizes)
+   * - heldout
+     - halfway between the training points
+     - the held-out check only
+
+C-V points come from a 1 MHz AC analysis of one device copy per bias point: Cgg from a gate drive,
+and Cgd and the drain junction (gate at 0 V) from a drain drive. The same decks, rendered with the
+wrapped card in place of the kit's library, give the card's figures for the checks.
+
 BSIM3v3.3 form of the equations
 -------------------------------
 

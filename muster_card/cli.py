@@ -30,17 +30,51 @@ def _check(args):
               f"threshold, {record['below_worst_decades']:.3f} decades below")
 
 
+def cells_of(kit, model):
+    """The kit's cells for a variant; the card variant keeps only cells whose families are all released."""
+    from .cells import characterise, wrapper
+    cells = list(characterise.cell_table(kit)["cell"])
+    if model == "kit":
+        return cells
+    released = set(wrapper.released_cards(kit))
+    chosen = []
+    for cell in cells:
+        missing = sorted(set(characterise.cell_families(kit, [cell])) - released)
+        if missing:
+            print(f"cells {kit} card: {cell} left out, because {' and '.join(missing)} "
+                  f"{'is' if len(missing) == 1 else 'are'} not released")
+        else:
+            chosen.append(cell)
+    return chosen
+
+
 def _cells(args):
     from .cells import characterise
+    corner = _corner(args.kit)
     for model in args.model:
-        for path in characterise.characterise_kit(args.kit, model):
+        for path in characterise.characterise(args.kit, model, corner, cells_of(args.kit, model)):
             print(f"cells {args.kit} {model}: {path}")
 
 
 def _liberty(args):
     from .cells import liberty
+    corner = _corner(args.kit)
     for model in args.model:
-        print(f"liberty {args.kit} {model}: {liberty.write_kit(args.kit, model)}")
+        cells = cells_of(args.kit, model)
+        if not cells:
+            # a library with no cell is not written, and a stale one is removed, so that
+            # nothing downstream reads a library from other cards
+            stale = liberty.BUILD / "lib" / args.kit / model / f"{corner}.lib"
+            stale.unlink(missing_ok=True)
+            print(f"liberty {args.kit} {model}: not written, because no cell has all its families released")
+            continue
+        path = liberty.write_liberty(args.kit, model, corner, cells=cells)
+        print(f"liberty {args.kit} {model}: {path}")
+
+
+def _corner(kit):
+    from . import devices
+    return devices.load(kit).corner
 
 
 def _all(args):

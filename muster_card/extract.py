@@ -1,8 +1,10 @@
 """Staged local extraction of a BSIM3v3.3 card, in the order of the reference paper."""
 
+import ctypes
 import json
 import os
 import tempfile
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,17 +18,33 @@ from .bsim3 import card as cards
 from .bsim3 import iv, params as table
 from .checks import regions
 
-# evaluation counts per stage; a stage that reaches its count is reported as stopped there
-MAX_EVALUATIONS = 2000
+# evaluation counts, one per stage; a stage that reaches its count is reported as stopped there
+EVALUATIONS = {1: 600, 2: 1000, 3: 800, 4: 600, 5: 240}
+OXIDE_STEPS = 40
+PASSES = 3
+
+CONVERGED = "converged"
+STOPPED = "stopped at its count"
 
 # currents below this are left out of the fit: junction leakage and gmin dominate there
 CURRENT_FLOOR = 1e-13
 
-# the two passes through stages 1 to 4: the second starts from the first's values
-PASSES = 2
-
 # weight of a subthreshold point's log error against an above-threshold point's
 SUBTHRESHOLD_WEIGHT = 0.3
+
+# Devices that an earlier stage has fitted (the large device, and the wide
+# short device for the width stage) weigh this much more in stages 2 and 3.
+# Without it, K3, W0 and the like shift the wide devices by several mV.
+ANCHOR_WEIGHT = 3.0
+
+# ln residual of a point where the model current has the wrong sign or none
+WRONG_SIGN_PENALTY = 10.0
+
+# a parameter whose positive bounds span more than this ratio is fitted on log10
+LOG_SPAN = 100.0
+
+IV_COLUMNS = ("w", "l", "role", "plan", "sweep", "vgs", "vds", "vbs", "id", "ids", "heldout")
+CV_COLUMNS = ("w", "l", "vgs", "vds", "vbs", "drive", "cgg", "cgd", "cbd")
 
 
 class FitError(RuntimeError):
@@ -57,6 +75,59 @@ class Fit:
     stages: list = field(default_factory=list)
 
 
+# input frames
+
+def check_iv_frame(frame, name):
+    """Refuse an I-V frame that lacks a column, holds no training point or carries a non-finite value."""
+    if not isinstance(frame, pd.DataFrame):
+        raise FitError(f"{name}: the I-V data is not a frame")
+    missing = [column for column in IV_COLUMNS if column not in frame.columns]
+    if missing:
+        raise FitError(f"{name}: the I-V frame has no column {', '.join(missing)}; run 'muster-card measure' again")
+    numeric = ["w", "l", "sweep", "vgs", "vds", "vbs", "id", "ids"]
+    for column in numeric:
+        if not pd.api.types.is_numeric_dtype(frame[column]):
+            raise FitError(f"{name}: I-V column {column} is not numeric")
+        if not np.all(np.isfinite(frame[column].to_numpy(dtype=float))):
+            raise FitError(f"{name}: I-V column {column} holds a value that is not finite")
+    unknown = sorted(set(frame["sweep"].unique()) - {1, 2, 3, 4})
+    if unknown:
+        raise FitError(f"{name}: I-V frame holds sweep {unknown[0]}, the plan has sweeps 1 to 4")
+    if not pd.api.types.is_bool_dtype(frame["heldout"]):
+        raise FitError(f"{name}: I-V column heldout is not true/false")
+    if not (~frame["heldout"]).any():
+        raise FitError(f"{name}: the I-V frame holds no training point")
+
+
+def check_cv_frame(frame, name):
+    if not isinstance(frame, pd.DataFrame):
+        raise FitError(f"{name}: the C-V data is not a frame")
+    missing = [column for column in CV_COLUMNS if column not in frame.columns]
+    if missing:
+        raise FitError(f"{name}: the C-V frame has no column {', '.join(missing)}; run 'muster-card measure' again")
+    if frame.empty:
+        raise FitError(f"{name}: the C-V frame is empty")
+    drives = set(frame["drive"].unique()) - {"g", "d"}
+    if drives:
+        raise FitError(f"{name}: C-V frame has drive {sorted(drives)[0]!r}, expected g or d")
+
+
+def load_frames(kit, family, build):
+    """The measured I-V and C-V frames of one family, refused with a clear message if missing or garbled."""
+    try:
+        kit_iv, kit_cv = measure.load(kit, family, build)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    except (OSError, ValueError) as error:
+        raise FitError(f"{kit} {family}: the measured frames do not read ({error}); "
+                       f"run 'muster-card measure {kit}' again") from None
+    check_iv_frame(kit_iv, f"{kit} {family}")
+    check_cv_frame(kit_cv, f"{kit} {family}")
+    return kit_iv, kit_cv
+
+
+# residuals
+
 def magnitude(frame):
     """Positive copies of the signed terminal voltages and the channel current, for start values only."""
     result = frame.copy()
@@ -71,11 +142,28 @@ def fit_points(frame):
     return selected.reset_index(drop=True)
 
 
-def _arrays(frame):
-    weight = np.where(frame["region"] == "subthreshold", SUBTHRESHOLD_WEIGHT, 1.0) if "region" in frame else 1.0
+def log_ratio(model, measured):
+    """ln(model/measured), with a fixed large residual where the model has the wrong sign or none."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    ratio = np.divide(model, measured, out=np.zeros(np.broadcast(model, measured).shape), where=measured != 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        residual = np.where(ratio > 0, np.log(np.where(ratio > 0, ratio, 1.0)), WRONG_SIGN_PENALTY)
+    return np.where(np.isfinite(residual), residual, WRONG_SIGN_PENALTY)
+
+
+def worst(residual):
+    """Largest magnitude of a residual vector."""
+    residual = np.asarray(residual, dtype=float)
+    if residual.size == 0:
+        raise FitError("no residual to judge")
+    return float(np.max(np.abs(residual)))
+
+
+def _arrays(frame, weight):
     return {"w": frame["w"].to_numpy() * 1e-6, "l": frame["l"].to_numpy() * 1e-6,
             "vd": frame["vds"].to_numpy(), "vg": frame["vgs"].to_numpy(), "vb": frame["vbs"].to_numpy(),
-            "ids": frame["ids"].to_numpy(), "weight": np.broadcast_to(weight, len(frame)).astype(float)}
+            "ids": frame["ids"].to_numpy(), "weight": np.asarray(weight, dtype=float)}
 
 
 def model_current(values, polarity, data, temperature, gmin):
@@ -84,57 +172,145 @@ def model_current(values, polarity, data, temperature, gmin):
     return result.ids
 
 
-def log_ratio(model, measured):
-    """ln(model/measured), with a fixed large residual where the model has the wrong sign or none."""
-    ratio = np.divide(model, measured, out=np.zeros_like(measured), where=measured != 0)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        residual = np.where(ratio > 0, np.log(np.where(ratio > 0, ratio, 1.0)), 10.0)
-    return np.where(np.isfinite(residual), residual, 10.0)
+# bounded local least squares
+
+class Scaling:
+    """Maps a stage's parameters onto lmfit variables of order one.
+
+    A parameter with positive bounds over more than LOG_SPAN is fitted as its log10
+    (PSCBE1, PSCBE2, W0, DVT1W); any other is divided by the larger bound magnitude.
+    """
+
+    def __init__(self, names, values, polarity):
+        self.names = list(names)
+        self.parameters = lmfit.Parameters()
+        self.kinds = {}
+        for name in self.names:
+            lower, upper = table.bounds(name, polarity)
+            start = float(np.clip(values[name], lower, upper))
+            if lower > 0 and upper / lower > LOG_SPAN:
+                self.kinds[name] = None
+                self.parameters.add(name, value=np.log10(start), min=np.log10(lower), max=np.log10(upper))
+            else:
+                scale = max(abs(lower), abs(upper))
+                self.kinds[name] = scale
+                self.parameters.add(name, value=start / scale, min=lower / scale, max=upper / scale)
+
+    def vector(self, parameters):
+        return np.array([parameters[name].value for name in self.names])
+
+    def values(self, vector):
+        result = {}
+        for name, x in zip(self.names, vector):
+            scale = self.kinds[name]
+            result[name] = float(10.0 ** x) if scale is None else float(x * scale)
+        return result
 
 
-def run_stage(values, names, data, polarity, temperature, gmin, number, name, passage):
+class BestPoint:
+    """The trial with the least sum of squares seen so far; the first of equal sums stays."""
+
+    def __init__(self):
+        self.cost = np.inf
+        self.vector = None
+        self.residual = None
+
+    def offer(self, vector, residual):
+        cost = float(np.dot(residual, residual))
+        if cost < self.cost:
+            self.cost, self.vector, self.residual = cost, np.array(vector, dtype=float), np.array(residual)
+
+
+def least_squares(residual_of, names, values, polarity, max_evaluations, **options):
+    """Minimise residual_of(trial values) over names, all else frozen.
+
+    Returns the fitted values, the evaluation count, the end state and the residual there.
+    """
+    scaling = Scaling(names, values, polarity)
+    best = BestPoint()
+
+    def residual(parameters):
+        vector = scaling.vector(parameters)
+        result = np.asarray(residual_of(dict(values, **scaling.values(vector))), dtype=float)
+        best.offer(vector, result)
+        return result
+
+    result = lmfit.minimize(residual, scaling.parameters, method="least_squares", max_nfev=max_evaluations,
+                            x_scale="jac", **options)
+    # lmfit hands back the last trial when it stops on its count, which may be a
+    # rejected step or a Jacobian column, so the best trial seen is kept instead
+    evaluations = int(result.nfev)
+    if getattr(result, "aborted", False) or evaluations >= max_evaluations:
+        state = STOPPED
+    elif result.success:
+        state = CONVERGED
+    else:
+        state = f"ended: {result.message}"
+    fitted = dict(values, **scaling.values(best.vector))
+    return fitted, evaluations, state, best.residual
+
+
+@contextmanager
+def single_blas_thread():
+    """Run the block with every loaded OpenBLAS on one thread.
+
+    numpy and scipy each load their own OpenBLAS, and on a shared machine their
+    threads spin while waiting, so the trust-region steps cost ten times the CPU.
+    """
+    calls = []
+    try:
+        with open("/proc/self/maps") as maps:
+            paths = sorted({line.split()[-1] for line in maps if "openblas" in line.lower() and "/" in line})
+    except OSError:
+        paths = []
+    for path in paths:
+        try:
+            library = ctypes.CDLL(path)
+        except OSError:
+            continue
+        for getter, setter in (("scipy_openblas_get_num_threads64_", "scipy_openblas_set_num_threads64_"),
+                               ("scipy_openblas_get_num_threads", "scipy_openblas_set_num_threads"),
+                               ("openblas_get_num_threads", "openblas_set_num_threads")):
+            if hasattr(library, getter) and hasattr(library, setter):
+                get, put = getattr(library, getter), getattr(library, setter)
+                get.restype = ctypes.c_int
+                calls.append((put, get()))
+                put(ctypes.c_int(1))
+                break
+    try:
+        yield
+    finally:
+        for put, count in calls:
+            put(ctypes.c_int(count))
+
+
+# stages 1 to 4
+
+def run_stage(values, names, data, polarity, temperature, gmin, number, name, passage, max_evaluations):
     """Fit names on data with everything else frozen; return new values and the stage record."""
-    # each parameter is fitted scaled to its bound box, because lmfit takes
-    # bounds such as 0 to 5e-18 for equal
-    parameters = lmfit.Parameters()
-    scales = {}
-    for key in names:
-        lower, upper = table.bounds(key, polarity)
-        scales[key] = max(abs(lower), abs(upper))
-        start = float(np.clip(values[key], lower, upper))
-        parameters.add(key, value=start / scales[key], min=lower / scales[key], max=upper / scales[key])
-    frozen = dict(values)
-
-    def unscaled(trial):
-        return {key: value * scales[key] for key, value in trial.valuesdict().items()}
-
     def residual(trial):
-        current = dict(frozen)
-        current.update(unscaled(trial))
-        return data["weight"] * log_ratio(model_current(current, polarity, data, temperature, gmin), data["ids"])
+        return data["weight"] * log_ratio(model_current(trial, polarity, data, temperature, gmin), data["ids"])
 
-    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MAX_EVALUATIONS,
-                            x_scale="jac")
-    fitted = dict(values)
-    fitted.update(unscaled(result.params))
-    final = residual(result.params)
-    state = "stopped at its count" if result.nfev >= MAX_EVALUATIONS else (
-        "converged" if result.success else f"ended: {result.message}")
-    record = StageRecord(number, name, passage, list(names), len(final), int(result.nfev), state,
-                         float(np.sqrt(np.mean(final ** 2))), float(np.max(np.abs(final))))
+    fitted, evaluations, state, final = least_squares(residual, names, values, polarity, max_evaluations)
+    record = StageRecord(number, name, passage, list(names), len(final), evaluations, state,
+                         float(np.sqrt(np.mean(final ** 2))), worst(final))
     return fitted, record
 
 
 def start_values(device_list, family, frame, tox):
-    """Start values taken from the large device's low-Vds sweep."""
+    """Start values taken from the large device's low-Vds training sweep."""
     values = table.complete({"tox": tox}, family.polarity)
     large_w, large_l = family.large
     large = magnitude(frame[(frame["w"] == large_w) & (frame["l"] == large_l) & (frame["sweep"] == 1)
-                            & (frame["plan"] == "train")])
+                            & ~frame["heldout"]])
+    if large.empty:
+        raise FitError(f"{family.name}: no low-Vds training sweep of the large device {large_w}/{large_l} um")
     thresholds = []
     for vbs, sweep in large.groupby("vbs"):
         thresholds.append((vbs, regions.max_gm_threshold(sweep["vgs"], sweep["ids"], device_list.vds_linear)))
     thresholds.sort()
+    if thresholds[0][0] != 0:
+        raise FitError(f"{family.name}: the large device has no sweep at zero body bias")
     vth0 = thresholds[0][1]
     values["vth0"] = family.polarity * vth0
 
@@ -143,52 +319,93 @@ def start_values(device_list, family, frame, tox):
     body = np.array([np.sqrt(phis + vbs) - np.sqrt(phis) for vbs, _ in thresholds])
     shift = np.array([vth - vth0 for _, vth in thresholds])
     if body[-1] > 0:
-        values["k1"] = float(np.clip(np.dot(body, shift) / np.dot(body, body), 0.1, 1.2))
+        values["k1"] = float(np.clip(np.dot(body, shift) / np.dot(body, body), *table.bounds("k1", 1)))
 
     # low-field mobility from the gm peak at zero body bias
     zero = large[large["vbs"] == 0].sort_values("vgs")
     gm = np.gradient(zero["ids"].to_numpy(), zero["vgs"].to_numpy())
     cox = 3.9 * 8.854e-12 / tox
     u0 = gm.max() * large_l / (cox * large_w * device_list.vds_linear) * 1.1
-    lower, upper = table.bounds("u0", family.polarity)
-    values["u0"] = float(np.clip(u0, lower, upper))
+    values["u0"] = float(np.clip(u0, *table.bounds("u0", family.polarity)))
     return values
 
 
-def stage_data(family, frame, number):
-    """Training points of one stage, by the devices and sweeps that highlight its parameters."""
+def stage_data(family, points, number):
+    """Training points of one stage and their weights, by the devices and sweeps that highlight its parameters.
+
+    Stage 3 also sees the wide device at minimum length, the wide end of the
+    minimum-length width series; without it the narrow-short terms are free to
+    move the short-channel fit. Stage 4 also sees sweep 3, because PDIBLC2 and
+    the other output-resistance terms set the drain dependence of the subthreshold
+    current and the saturation current at Vdd, which sweeps 2 and 4 do not reach.
+    """
+    roles, sweep = points["role"], points["sweep"]
     large_w, large_l = family.large
-    roles = frame["role"]
+    large = (points["w"] == large_w) & (points["l"] == large_l)
+    shortest = points.loc[roles == "corner", "l"].min() if (roles == "corner").any() else None
+    wide_short = (roles == "length") & (points["l"] == shortest)
     if number == 1:
-        chosen = (roles == "large") & (frame["sweep"] == 1)
+        chosen = large & (sweep == 1)
+        anchor = np.zeros(len(points), dtype=bool)
     elif number == 2:
-        chosen = roles.isin(["large", "length"]) & frame["sweep"].isin([1, 3])
+        chosen = roles.isin(["large", "length"]) & sweep.isin([1, 3])
+        anchor = large
     elif number == 3:
-        chosen = roles.isin(["large", "width", "corner", "minimum_length"]) & frame["sweep"].isin([1, 3])
+        chosen = (roles.isin(["large", "width", "corner", "minimum_length"]) | wide_short) & sweep.isin([1, 3])
+        anchor = large | wide_short
     elif number == 4:
-        chosen = frame["sweep"].isin([2, 3, 4])
+        chosen = sweep.isin([2, 3, 4])
+        anchor = np.zeros(len(points), dtype=bool)
     else:
         raise FitError(f"stage {number} has no I-V data")
-    return frame[chosen].reset_index(drop=True)
+    weight = np.where(points["region"] == "subthreshold", SUBTHRESHOLD_WEIGHT, 1.0)
+    weight = weight * np.where(anchor, ANCHOR_WEIGHT, 1.0)
+    chosen = np.asarray(chosen)
+    return points[chosen].reset_index(drop=True), weight[chosen]
 
 
-def fit_current(device_list, family, frame, tox):
+def training_thresholds(device_list, frame):
+    training = frame[~frame["heldout"]]
+    return regions.thresholds(training, device_list.supply, device_list.vds_linear)
+
+
+def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None):
     """Stages 1 to 4 on the measured I-V frame; stage 0 gives tox."""
+    evaluations = dict(EVALUATIONS, **(evaluations or {}))
     points = fit_points(frame)
-    thresholds = regions.thresholds(frame, device_list.supply, device_list.vds_linear)
-    points["region"] = regions.classify(points, thresholds)
+    points["region"] = regions.classify(points, training_thresholds(device_list, frame))
     values = start_values(device_list, family, frame, tox)
     records = []
-    for passage in range(1, PASSES + 1):
+    for passage in range(1, passes + 1):
         for number in (1, 2, 3, 4):
             names = table.stage_parameters(number)
-            data = _arrays(stage_data(family, points, number))
-            if data["ids"].size == 0:
+            selected, weight = stage_data(family, points, number)
+            if selected.empty:
                 raise FitError(f"{family.name}: stage {number} has no usable training point")
-            values, record = run_stage(values, names, data, family.polarity, device_list.temperature,
-                                       device_list.gmin, number, table.STAGES[number], passage)
+            values, record = run_stage(values, names, _arrays(selected, weight), family.polarity,
+                                       device_list.temperature, device_list.gmin, number, table.STAGES[number],
+                                       passage, evaluations[number])
             records.append(record)
     return values, records
+
+
+def training_errors(device_list, family, frame, values):
+    """Worst and median error of the card on the training points: percent above threshold, decades below."""
+    training = frame[~frame["heldout"] & measure.usable(frame)].reset_index(drop=True)
+    region = regions.classify(training, training_thresholds(device_list, frame))
+    card = iv.evaluate(values, family.polarity, training["w"].to_numpy() * 1e-6, training["l"].to_numpy() * 1e-6,
+                       training["vds"].to_numpy(), training["vgs"].to_numpy(), 0.0, training["vbs"].to_numpy(),
+                       temp=device_list.temperature, gmin=device_list.gmin,
+                       pd=training["w"].to_numpy() * 1e-6, ps=training["w"].to_numpy() * 1e-6).id
+    kit = training["ids"].to_numpy()
+    above = region != "subthreshold"
+    relative = np.abs(card[above] / kit[above] - 1.0) * 100
+    with np.errstate(divide="ignore", invalid="ignore"):
+        decades = np.abs(np.log10(card[~above] / kit[~above]))
+    decades = np.where(np.isfinite(decades), decades, np.inf)
+    return {"above_worst_pct": worst(relative), "above_median_pct": float(np.median(relative)),
+            "below_worst_decades": worst(decades), "below_median_decades": float(np.median(decades)),
+            "above_points": int(above.sum()), "below_points": int((~above).sum())}
 
 
 def fitted_range(family):
@@ -203,6 +420,8 @@ def write_json(path, data):
         json.dump(data, stream, indent=1, sort_keys=True)
     os.replace(temporary, path)
 
+
+# stages 0 and 5, through ngspice
 
 class CardRunner:
     """ngspice on a trial card, wrapped as the kit device, over a C-V deck."""
@@ -228,10 +447,13 @@ class CardRunner:
         return measure.cv_frame(result, self.device_list, self.family, points)
 
 
-def _cv_value(frame):
-    """One capacitance per row: Cgg for a gate drive, Cgd or the drain junction for a drain drive."""
-    junction = (frame["drive"] == "d") & (frame["vgs"] == 0)
-    return np.where(frame["drive"] == "g", frame["cgg"], np.where(junction, frame["cbd"], frame["cgd"]))
+def shortest_wide(family):
+    """The shortest training length at the large device's width."""
+    wide = family.large[0]
+    lengths = [g.l for g in family.geometries if g.w == wide and g.training]
+    if not lengths:
+        raise FitError(f"{family.name}: no training device at the large device's width {wide} um")
+    return min(lengths)
 
 
 def fit_oxide(device_list, family, kit_cv, runner, values):
@@ -240,7 +462,7 @@ def fit_oxide(device_list, family, kit_cv, runner, values):
     The difference removes the overlap and fringe terms, so it holds the channel's own capacitance.
     """
     wide = family.large[0]
-    short = min(g.l for g in family.geometries if g.w == wide)
+    short = shortest_wide(family)
     vdd = device_list.supply * family.polarity
 
     def select(frame, length):
@@ -267,8 +489,8 @@ def fit_oxide(device_list, family, kit_cv, runner, values):
     f_low, f_high = difference(low), difference(high)
     if f_low * f_high > 0:
         raise FitError(f"{family.name}: stage 0 target {target:.4g} F lies outside the TOX bounds")
-    tox = low
-    for _ in range(40):
+    tox, f_tox = low, f_low
+    for _ in range(OXIDE_STEPS):
         tox = high - f_high * (high - low) / (f_high - f_low)
         f_tox = difference(tox)
         if abs(f_tox) < 1e-4 * abs(target):
@@ -279,47 +501,96 @@ def fit_oxide(device_list, family, kit_cv, runner, values):
         else:
             high, f_high = tox, f_tox
             f_low *= 0.5
-    state = "converged" if abs(f_tox) < 1e-4 * abs(target) else "stopped at its count"
+    state = CONVERGED if abs(f_tox) < 1e-4 * abs(target) else STOPPED
     record = StageRecord(0, table.STAGES[0], 1, ["tox"], 2, len(history), state, abs(f_tox / target),
                          abs(f_tox / target))
     return tox, record
 
 
-# charge parameters that the measured C-V constrains; the cells give no drain or source area,
-# so the area junction terms (CJ, MJ, PB) and the diode currents stay at their neutral values
-CHARGE_FITTED = ("cgso", "cgdo", "cgbo", "cf", "dlc", "dwc", "clc", "cle", "ckappa",
-                 "cjsw", "mjsw", "pbsw", "cjswg", "mjswg", "pbswg")
-CHARGE_EVALUATIONS = 400
+# Charge parameters that the measured C-V constrains. CF enters ngspice's BSIM3 only
+# as a sum with CGSO and CGDO, and CKAPPA only through CGSL and CGDL, which are
+# zero, so both stay neutral. CGBO shows only in accumulation Cgg, which the fixed
+# ACDE sets. The drawn perimeter passes the gate edge by 2 WINT only, so CJSW, MJSW
+# and PBSW stay neutral too, as do the area terms, for lack of any drain area.
+CHARGE_FITTED = ("cgso", "cgdo", "dlc", "dwc", "clc", "cle", "cjswg", "mjswg", "pbswg")
+
+# gate bias beyond the threshold (device frame) from which Cgg and Cgd count as strong inversion
+STRONG_INVERSION = 0.4
+# gate bias (device frame) at and below which the channel is accumulated
+ACCUMULATION = -1.0
 
 
-def fit_charge(device_list, family, kit_cv, runner, values):
-    """Stage 5: overlap, fringe, C-V length and width offsets and gate-edge junction terms."""
-    points = measure.cv_points(device_list, family)
-    measured = _cv_value(kit_cv)
-    keep = np.abs(measured) > 1e-18
-    parameters = lmfit.Parameters()
-    scales = {}
-    for key in CHARGE_FITTED:
-        lower, upper = table.bounds(key, family.polarity)
-        scales[key] = max(abs(lower), abs(upper))
-        parameters.add(key, value=float(np.clip(values[key], lower, upper)) / scales[key],
-                       min=lower / scales[key], max=upper / scales[key])
+def cv_rows(kit_cv, family, threshold):
+    """The C-V comparisons of the charge fit: row position in the C-V plan, quantity and kit value.
 
-    def unscaled(trial):
-        return {key: value * scales[key] for key, value in trial.valuesdict().items()}
+    Cgg and Cgd are taken in strong inversion and Cgd also in accumulation; between
+    them the card's fixed NOFF and VOFFCV decide where the charge turns on, and no
+    fitted parameter can follow the kit there. Cbd is the drain junction only where
+    the channel holds no charge that the drain moves: in accumulation, and at
+    Vgs = 0 with the drain reverse biased. At Vgs = Vds = 0 the kit's own Cbd and
+    Cgd of long devices go negative, so that row cannot be compared.
+    Cell sizes are held out, and a kit value that is not positive is left out.
+    """
+    training = {(g.w, g.l) for g in family.geometries if g.training}
+    gate = family.polarity * kit_cv["vgs"].to_numpy(dtype=float)
+    drain = family.polarity * kit_cv["vds"].to_numpy(dtype=float)
+    strong = gate >= threshold + STRONG_INVERSION
+    accumulated = gate <= ACCUMULATION
+    by_gate = kit_cv["drive"].to_numpy() == "g"
+    by_drain = kit_cv["drive"].to_numpy() == "d"
+    sizes = np.array([(w, l) in training for w, l in zip(kit_cv["w"], kit_cv["l"])], dtype=bool)
+    selections = (("cgg", by_gate & strong), ("cgd", by_drain & (strong | accumulated)),
+                  ("cbd", by_drain & (accumulated | ((gate == 0) & (drain > 0)))))
+    frames = []
+    for quantity, chosen in selections:
+        position = np.nonzero(chosen & sizes)[0]
+        measured = kit_cv[quantity].to_numpy(dtype=float)[position]
+        frames.append(pd.DataFrame({"position": position, "quantity": quantity, "measured": measured}))
+    rows = pd.concat(frames, ignore_index=True)
+    rows = rows[rows["measured"] > 0].sort_values(["position", "quantity"], kind="stable")
+    return rows.reset_index(drop=True)
+
+
+def cv_values(frame, rows):
+    """The compared capacitance of each row, from a frame of the rows' distinct positions in order."""
+    positions = np.unique(rows["position"].to_numpy())
+    where = np.searchsorted(positions, rows["position"].to_numpy())
+    if len(frame) != len(positions):
+        raise FitError(f"C-V run gave {len(frame)} rows, expected {len(positions)}")
+    values = np.empty(len(rows))
+    for quantity in ("cgg", "cgd", "cbd"):
+        mask = (rows["quantity"] == quantity).to_numpy()
+        values[mask] = frame[quantity].to_numpy(dtype=float)[where[mask]]
+    return values
+
+
+def large_threshold(values, family, device_list):
+    """Threshold magnitude of the large device at zero body bias and low Vds, from the fitted I-V card."""
+    w, l = family.large
+    result = iv.evaluate(values, family.polarity, w * 1e-6, l * 1e-6, family.polarity * device_list.vds_linear,
+                         0.0, 0.0, 0.0, temp=device_list.temperature, gmin=device_list.gmin)
+    return float(np.abs(result.vth))
+
+
+def fit_charge(device_list, family, kit_cv, runner, values, max_evaluations=None):
+    """Stage 5: overlap, C-V length and width offsets and the gate-edge junction."""
+    max_evaluations = max_evaluations or EVALUATIONS[5]
+    plan = measure.cv_points(device_list, family)
+    if len(plan) != len(kit_cv):
+        raise FitError(f"{family.name}: the C-V frame holds {len(kit_cv)} rows, the C-V plan {len(plan)}")
+    rows = cv_rows(kit_cv, family, large_threshold(values, family, device_list))
+    if rows.empty:
+        raise FitError(f"{family.name}: stage 5 has no C-V row to fit")
+    points = [plan[position] for position in np.unique(rows["position"].to_numpy())]
+    measured = rows["measured"].to_numpy()
 
     def residual(trial):
-        frame = runner.capacitances(dict(values, **unscaled(trial)), points)
-        return (_cv_value(frame)[keep] / measured[keep]) - 1.0
+        return cv_values(runner.capacitances(trial, points), rows) / measured - 1.0
 
-    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=CHARGE_EVALUATIONS,
-                            x_scale="jac", diff_step=1e-3)
-    fitted = dict(values, **unscaled(result.params))
-    final = residual(result.params)
-    state = "stopped at its count" if result.nfev >= CHARGE_EVALUATIONS else (
-        "converged" if result.success else f"ended: {result.message}")
-    record = StageRecord(5, table.STAGES[5], 1, list(CHARGE_FITTED), int(keep.sum()), int(result.nfev), state,
-                         float(np.sqrt(np.mean(final ** 2))), float(np.max(np.abs(final))))
+    fitted, evaluations, state, final = least_squares(residual, CHARGE_FITTED, values, family.polarity,
+                                                      max_evaluations, diff_step=1e-3)
+    record = StageRecord(5, table.STAGES[5], 1, list(CHARGE_FITTED), len(final), evaluations, state,
+                         float(np.sqrt(np.mean(final ** 2))), worst(final))
     return fitted, record
 
 
@@ -331,12 +602,14 @@ def write_card(path, family, values, device_list, command=None):
 
 
 def fit_family(device_list, family, build):
-    kit_iv, kit_cv = measure.load(device_list.kit, family.name, build)
+    kit_iv, kit_cv = load_frames(device_list.kit, family.name, build)
     runner = CardRunner(device_list, family, build / "fit" / device_list.kit / "work", build)
     values = table.complete({}, family.polarity)
-    tox, oxide = fit_oxide(device_list, family, kit_cv, runner, values)
-    values, records = fit_current(device_list, family, kit_iv, tox)
-    values, charge = fit_charge(device_list, family, kit_cv, runner, values)
+    with single_blas_thread():
+        tox, oxide = fit_oxide(device_list, family, kit_cv, runner, values)
+        values, records = fit_current(device_list, family, kit_iv, tox)
+        values, charge = fit_charge(device_list, family, kit_cv, runner, values)
+        errors = training_errors(device_list, family, kit_iv, values)
     records = [oxide] + records + [charge]
 
     card_path = build / "cards" / device_list.kit / f"{family.name}.lib"
@@ -344,7 +617,8 @@ def fit_family(device_list, family, build):
     write_card(card_path, family, values, device_list, command=f"muster-card fit {device_list.kit}")
     write_json(build / "fit" / device_list.kit / f"{family.name}.json",
                {"family": family.name, "kit": device_list.kit, "values": values, "card": str(card_path),
-                "stages": [record.as_dict() for record in records], "cv_runs": runner.runs})
+                "stages": [record.as_dict() for record in records], "cv_runs": runner.runs,
+                "training": errors})
     return card_path
 
 

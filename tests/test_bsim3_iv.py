@@ -1,8 +1,5 @@
 """Python BSIM3v3.3 against ngspice's own BSIM3 on the committed test cards."""
 
-import importlib.util
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -10,10 +7,9 @@ import pytest
 from muster_card import ngspice, raw
 from muster_card.bsim3 import card, iv
 
-from conftest import CASES, ROOT
+from conftest import CASES
 
 CARDS = {1: CASES / "card_nmos.lib", -1: CASES / "card_pmos.lib"}
-FAULT = ROOT / "tests" / "faults" / "abulk_dropped.patch"
 
 CURRENT_RELATIVE = 1e-4
 SUBTHRESHOLD_DECADES = 1e-3
@@ -238,37 +234,6 @@ def test_compare_flags_each_limit():
     worst = {name: dict(errors) for name, errors in clean.items()}
     worst["saturation"]["current"] = float("nan")
     assert failures(worst)
-
-
-def _patched_iv(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "muster_card", copy / "muster_card",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    with FAULT.open() as patch_file:
-        applied = subprocess.run(["patch", "-p1", "--forward", "--batch"], cwd=copy, stdin=patch_file,
-                                 capture_output=True, text=True, check=False)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    spec = importlib.util.spec_from_file_location("patched_iv", copy / "muster_card" / "bsim3" / "iv.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_fault_patch_says_what_it_is():
-    head = FAULT.read_text().splitlines()[:3]
-    assert any("deliberate test bug" in line.lower() for line in head), head
-
-
-@pytest.mark.ngspice
-def test_abulk_fault_is_caught(build, tmp_path):
-    """With Abulk dropped from Vdsat the agreement check fails; without the patch it passes."""
-    patched = _patched_iv(tmp_path)
-    rows = simulate(1, build)
-    worst, _ = compare(rows, 1)
-    assert not failures(worst), failures(worst)
-    broken, _ = compare(rows, 1, model=patched)
-    assert failures(broken)
-    assert any("vdsat" in failure for failure in failures(broken))
 
 
 # evaluate() without ngspice

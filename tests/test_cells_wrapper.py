@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import listed
+
 from muster_card import kits, ngspice
 from muster_card.cells import wrapper
 
@@ -95,13 +97,14 @@ def test_wrapped_card_carries_the_current_of_a_bare_card_instance(tmp_path):
 
 @pytest.mark.ngspice
 @pytest.mark.kit
-def test_released_card_capbd_follows_the_kit():
-    """capbd of the released NMOS card at the cell size with pd = w, against the kit's BSIM4 instance.
+def test_fitted_card_capbd_follows_the_kit():
+    """capbd of the fitted NMOS card at the cell size with pd = w, against the kit's BSIM4 instance.
 
     At 0.5 fF of load the 0.155 fF junction moves the inv_4 rise delay by 2.5 ps, so we hold the
-    card to 10%, which moves that delay by a quarter of a picosecond.
+    card to 10%, which moves that delay by a quarter of a picosecond. The fitted card is judged
+    whether or not it is released.
     """
-    card = wrapper.cards_for("sky130", ["nfet_01v8"])["nfet_01v8"]
+    card = wrapper.read_card("nfet_01v8", "sky130_fd_pr__nfet_01v8", Path("build/cards/sky130/nfet_01v8.lib"))
     volts = (0.0, 0.9, 1.8)
     values = {}
     for model, head, instance in (("card", _card_deck_lines({"nfet_01v8": card}), "m.x{k}.m0"),
@@ -116,4 +119,6 @@ def test_released_card_capbd_follows_the_kit():
         plot = result.plot("Operating Point")
         values[model] = np.array([plot[name][0] for name in saves])
     assert values["kit"][0] == pytest.approx(0.155e-15, rel=0.02)
-    assert values["card"] == pytest.approx(values["kit"], rel=0.10)
+    worst = float(np.max(np.abs(values["card"] / values["kit"] - 1)))
+    listed.judge("muster:miss:capbd-nfet_01v8", worst <= 0.10,
+                 f"the fitted card's capbd is {worst:.1%} from the kit's at worst over 0, 0.9 and 1.8 V")

@@ -47,3 +47,45 @@ def test_missing_limits_file_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("[heldout]\n")
     with pytest.raises(release.ReleaseCheckError, match="has no"):
         release.specification_limits(tmp_path / "bad.toml")
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+def test_a_card_that_misses_is_not_released_and_the_cells_refuse_it(tmp_path, monkeypatch):
+    import json
+    import shutil
+
+    from muster_card.bsim3 import card as cards
+    from muster_card.bsim3 import params as table
+    from muster_card.cells import characterise, wrapper
+    from muster_card.extract import fitted_range
+
+    build = tmp_path / "build"
+    shutil.copytree(measure.ngspice.BUILD / "data", build / "data")
+    device_list = devices.load("sky130")
+    for name, family in device_list.families.items():
+        # planted: a threshold 0.2 V away from any the kit has
+        values = table.complete({"vth0": family.polarity * 0.75, "tox": 4.1e-9}, family.polarity)
+        ranges = fitted_range(family)
+        path = build / "cards" / "sky130" / f"{name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        cards.write_card(path, name, family.polarity, values, lengths=(ranges["lmin"], ranges["lmax"]),
+                         widths=(ranges["wmin"], ranges["wmax"]), tnom=25.0, command="a test that plants a card")
+        (build / "fit" / "sky130").mkdir(parents=True, exist_ok=True)
+        (build / "fit" / "sky130" / f"{name}.json").write_text(json.dumps({"stages": []}))
+
+    models = tmp_path / "models"
+    (models / "sky130").mkdir(parents=True)
+    (models / "sky130" / "nfet_01v8.lib").write_text("* the card released before\n")
+    monkeypatch.setattr(release, "MODELS", models)
+    monkeypatch.setattr(release, "REPORTS", tmp_path / "reports")
+
+    summary = release.check_kit("sky130", build=build)
+    assert not any(record["released"] for record in summary.values())
+    assert sorted(path.name for path in (models / "sky130").iterdir()) == ["nfet_01v8.lib"]
+    assert (models / "sky130" / "nfet_01v8.lib").read_text() == "* the card released before\n"
+
+    listing = build / "release" / "sky130.toml"
+    with pytest.raises(wrapper.ReleaseError, match="not released"):
+        characterise.model_lines("sky130", "card", characterise.corner_of("sky130", "tt"),
+                                 ["sky130_fd_sc_hd__inv_4"], release=listing)

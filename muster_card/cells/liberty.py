@@ -141,7 +141,7 @@ def check_sources(meta, kit, model, corner, cell, release=None):
 def write_liberty(kit, model, corner, cells=None, build=BUILD, release=None):
     build = Path(build)
     table = characterise.cell_table(kit)
-    cells = list(cells or table["cell"])
+    cells = list(table["cell"]) if cells is None else list(cells)
     record = kits.get(kit)
     conditions = characterise.corner_of(kit, corner)
     head = liberty_header.read_header(record.liberty(conditions.liberty))

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked only from
+the specification and the plan. Each finding below gives the failing case they showed, and the fix
+made here or the reason for none. Later changes to the plan (doc/plan_changes.rst) had the same
+review, and its findings are the C rows. The I rows are cases from a second reading of the plan,
+each checked with the shortest simulation that shows it.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Off-state terminal current is not channel current: the sky130 hvt PMOS at 1/0.15 um,
+       Vgs = 0, Vds = -1.8 V carries 4.6 fA of channel current and 1.5 pA of GIDL.
+     - high
+     - Each frame stores the instance's channel current (ids) beside the terminal current, and
+       the fit and the held-out checks use it. A point counts only where its non-channel current
+       is below a tenth of its channel current.
+     - tests/test_measure.py (the hvt PMOS point). The SG13G2 point comes with the SG13G2 device
+       list, listed in signoff/pending.
+   * - R2
+     - A channel-only card cannot meet signoff's leakage factor of 1.35: GIDL makes up nearly
+       all of inv_4's leakage with the A input high.
+     - high
+     - Missed leakage items stand in signoff/pending with their measured factors, until the
+       wrapper carries the kit's GIDL and gate current beside the BSIM3 instance.
+     - signoff arcs on the card variant, which needs a released card (listed in signoff/pending).
+   * - R3
+     - A card 5% low in on-current passes the held-out bound yet uses the whole arc bound of
+       inv_4.
+     - high
+     - Design targets at the proof cells' sizes: on-current within 2.5%, gate capacitance
+       within 1.5%, the characteriser within 1%.
+     - reports/sky130/FAMILY.md (on-current and Cgg), reports/sky130/cells.md (characteriser).
+   * - R4
+     - The HD netlists give no drain or source geometry, so a BSIM3 card with pd = 0 has no
+       gate-edge junction capacitance, where the kit has 0.155 fF at 0 V for 0.65/0.15 um.
+     - high
+     - The wrapper passes pd = ps = w where the cell gives none, and stage 5 fits CJSWG, MJSWG
+       and PBSWG to the kit's drain junction capacitance.
+     - tests/test_cells_wrapper.py, the wrapped card's capbd against the kit's at 0, 0.9 and 1.8 V.
+   * - R5
+     - Yosys and ABC cannot map a design onto the proof cells alone.
+     - high
+     - Each library also holds a two-input NAND or NOR, an inverter and a buffer, as in the
+       locked cell lists.
+     - The mapping test, which comes with the paths step (listed in signoff/pending).
+   * - R6
+     - Card and kit characterisations wrote the same file, so both Liberty files could come from
+       the kit run.
+     - high
+     - Data lives under char/KIT/MODEL/CORNER with the hashes of the cards or kit files that
+       made it, and the Liberty writer refuses data whose hashes differ.
+     - tests/test_cells_characterise.py (one arc in both variants).
+   * - R7
+     - A card that missed its held-out bound still reached models/ and the cells.
+     - medium
+     - The check step writes a release list with each card's hash, and copies only released
+       cards to models/. The cells step reads only released cards.
+     - tests/test_release.py (a planted card is refused and models/ is unchanged).
+   * - R8
+     - ngspice reports BSIM3's id, vth and vdsat as magnitudes.
+     - high
+     - Signed currents come from a 0 V source in the drain. The Python model includes the card's
+       junction currents, so both sides give the same terminal current.
+     - tests/test_bsim3_iv.py (NMOS and PMOS points). The Gummel deck at Vx = +-0.02 V comes with
+       the card checks (listed in signoff/pending).
+   * - R9
+     - With the drain source placed as usual, PMOS currents already read positive, so a reader
+       that drops the sign changes nothing.
+     - high
+     - The 0 V source is oriented so that current into the drain is positive, so NMOS currents
+       are positive and PMOS currents negative.
+     - tests/test_raw.py (one run with both polarities against ngspice's printed table), and the
+       pmos_sign_lost fault.
+   * - R10
+     - The cache key missed files that change results: a .spiceinit from HOME, nested includes,
+       OSDI binaries and the PDK variables.
+     - medium
+     - Every run folder gets its own .spiceinit, HOME points at it, and the key hashes every file
+       that ngspice opens, the OSDI binaries that a .spiceinit loads, and PDK and PDK_ROOT.
+     - tests/test_ngspice.py (a nested include of a copied kit, and a HOME marker). The OSDI
+       case comes with SG13G2.
+   * - R11
+     - Regions used the low-Vds threshold at every Vds, so sweep-3 points of a 0.15 um device at
+       1 to 5.6 uA escaped the 5% bound.
+     - medium
+     - Each point takes the constant-current threshold at its own Vds and body bias. A gm peak
+       within two points of a sweep's end raises an error.
+     - tests/test_regions.py (0.65/0.15 um at Vds = 1.8 V, and the gm peak cases).
+   * - R12
+     - A 7 by 7 grid misses by 9% between points, and the sky130 cells overran their time budget.
+     - medium
+     - The grid grows from a measured map of midpoint error, each cell runs in one ngspice
+       process, and every CI step prints its time.
+     - signoff's between-point items, tests/test_cells_grid.py, and the CI log.
+
+Findings on the changes to the plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - The bound below threshold was twice the largest bin-edge jump, and SG13G2's models have
+       no bins, so its bound would come out as zero.
+     - high
+     - The bound is never less than the 5% bound in decades (0.0212), and a family whose device
+       list states no bound, or whose edge measurement is empty, fails.
+     - tests/test_release.py and tests/test_measure.py.
+   * - C2
+     - The SG13G2 cells do give drain and source areas. Dropping them moves sg13g2_nor2_1's rise
+       delay by 6.0 ps at 18.6 ps slew and 1 fF.
+     - high
+     - The neutral area terms hold for sky130 only. On SG13G2 the wrapper passes the areas on and
+       stage 5 fits CJ, MJ and PB.
+     - Comes with the SG13G2 cells (listed in signoff/pending).
+   * - C3
+     - TOX from eps over the Cgg difference is the electrical thickness. Under capmod = 3 the
+       centroid would then count twice, and a 5/8 um Cgg would read 6.6% low.
+     - medium
+     - Already so: the card is written with capmod = 3, and stage 0 finds TOX through ngspice
+       runs of that card, so it matches the kit's Cgg difference under the same charge model.
+     - The stage 0 record in each fit report, and the Cgg target at the cells' sizes.
+   * - C4
+     - A switching-voltage figure converted to delay at 1.39 ps/mV says 1.67 ps where the arc
+       really moves 2.61 ps (inv_4, 1.5 ns slew, 5.2 fF, NMOS 2.5% strong).
+     - medium
+     - The target is now the card-against-kit delay at the slowest input slew over every load,
+       from transients, with the arc bound less the characteriser's 1% as its limit.
+     - reports/sky130/cells.md, once a card is released (listed in signoff/pending).
+   * - C5
+     - The cell sizes guide the fit through the targets yet were listed as held out.
+     - medium
+     - They are a tuning set at the training biases, judged apart against the same bounds, and
+       left out of the held-out list. The fit sees neither.
+     - tests/test_release.py, reports/sky130/heldout.csv and the fit reports.
+   * - C6
+     - ngspice hands over to the next bin about 1 nm above a model's limit, so a pair 0.5% either
+       side of 0.18 um measured the slope (2% per nm) and not the jump.
+     - low
+     - Two sizes on each side keep 2 nm clear of the edge, and each side is extrapolated to it.
+       The jumps fell to 0.0105 decades and 2.3% at most.
+     - tests/test_measure.py (a synthetic slope with a known jump).
+   * - C7
+     - Switching voltage as input equal to output latches on a non-inverting arc (mux2i_1 S to Y).
+     - low
+     - It is taken as the input voltage at which the output crosses half the supply.
+     - Comes with mux2i_1 (listed in signoff/pending).

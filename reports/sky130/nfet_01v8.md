@@ -1,0 +1,145 @@
+# sky130 nfet_01v8
+
+Written by `muster-card check sky130` at commit d19d6a9 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.47 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
+
+The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 40.5% at 0.52/0.15 um, sweep 4, Vgs 0.9 V, Vds 0.05 V, Vbs -1.8 V, and below threshold 0.771 decades at 0.52/0.15 um, sweep 3, Vgs 0.25 V, Vds 1.8 V, Vbs -1.8 V.
+
+## Error per region
+
+Errors are ngspice on the written card against the kit instance's channel current. Subthreshold points are judged in decades of current, the others in percent. Training points are those the fit saw.
+
+| region | points | count | unit | worst | median |
+|---|---|---|---|---|---|
+| linear | heldout | 3122 | % | 65 | 3.34 |
+| linear | training | 2698 | % | 42.6 | 2.98 |
+| linear | tuning | 266 | % | 14.9 | 6.67 |
+| saturation | heldout | 8201 | % | 94.1 | 3.91 |
+| saturation | training | 5735 | % | 58.4 | 3.28 |
+| saturation | tuning | 740 | % | 40.5 | 3.16 |
+| subthreshold | heldout | 2860 | decades | 1.47 | 0.112 |
+| subthreshold | training | 2578 | decades | 0.989 | 0.0938 |
+| subthreshold | tuning | 365 | decades | 0.771 | 0.178 |
+
+The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
+
+## The kit's own jumps across its bin edges
+
+The kit's binned model is not continuous, so no continuous card can follow it closer than half of each jump. Each row compares two sizes 0.5% either side of a bin edge at the same biases, in decades below threshold and in percent above it.
+
+| edge | at | decades | percent |
+|---|---|---|---|
+| L = 0.18 um | W = 5 um | 0.0102 | 2.04 |
+| L = 0.18 um | W = 0.52 um | 0.0007 | 0.03 |
+| L = 0.25 um | W = 5 um | 0.0005 | 0.11 |
+| L = 0.25 um | W = 0.52 um | 0.0002 | 0.02 |
+| L = 0.5 um | W = 5 um | 0.0002 | 0.04 |
+| L = 0.5 um | W = 0.52 um | 0.0000 | 0.00 |
+| L = 1 um | W = 5 um | 0.0000 | 0.00 |
+| L = 1 um | W = 0.52 um | 0.0000 | 0.00 |
+| W = 0.55 um | L = 2 um | 0.0000 | 0.00 |
+| W = 0.55 um | L = 0.15 um | 0.0000 | 0.01 |
+| W = 1 um | L = 2 um | 0.0000 | 0.00 |
+| W = 1 um | L = 0.15 um | 0.0000 | 0.00 |
+| W = 3 um | L = 2 um | 0.0000 | 0.00 |
+| W = 3 um | L = 0.15 um | 0.0000 | 0.00 |
+
+## Design targets at the proof cells' sizes
+
+On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate capacitance is Cgg at |Vgs| = Vdd and Vds = 0 (target 1.5%).
+
+| w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
+|---|---|---|---|---|---|---|---|
+| 0.52 | 0.15 | 229.74 | 219.32 | -4.54 | 0.788 | 0.793 | +0.72 |
+| 0.65 | 0.15 | 296.14 | 285.58 | -3.56 | 0.985 | 0.992 | +0.72 |
+
+## Stages
+
+| stage | pass | points | evaluations | end state | rms ln error |
+|---|---|---|---|---|---|
+| 0 oxide | 1 | 2 | 11 | converged | 5.946e-05 |
+| 1 threshold and body | 1 | 163 | 160 | converged | 0.001967 |
+| 2 short channel | 1 | 2345 | 379 | converged | 0.08216 |
+| 3 narrow width | 1 | 3586 | 254 | converged | 0.1382 |
+| 4 output resistance | 1 | 8432 | 265 | converged | 0.1086 |
+| 1 threshold and body | 2 | 163 | 70 | converged | 0.002267 |
+| 2 short channel | 2 | 2345 | 270 | converged | 0.06841 |
+| 3 narrow width | 2 | 3586 | 90 | converged | 0.1225 |
+| 4 output resistance | 2 | 8432 | 600 | stopped at its count | 0.1024 |
+| 1 threshold and body | 3 | 163 | 60 | converged | 0.002437 |
+| 2 short channel | 3 | 2345 | 198 | converged | 0.06738 |
+| 3 narrow width | 3 | 3586 | 90 | converged | 0.1197 |
+| 4 output resistance | 3 | 8432 | 134 | converged | 0.0997 |
+| 5 charge | 1 | 300 | 120 | converged | 0.0132 |
+
+## Fitted parameters
+
+| parameter | value | unit | stage |
+|---|---|---|---|
+| tox | 4.11782e-09 | m | 0 |
+| vth0 | 0.501122 | V | 1 |
+| k1 | 0.586345 | V^0.5 | 1 |
+| k2 | -0.0476678 | - | 1 |
+| u0 | 0.0279484 | m^2/Vs | 1 |
+| ua | -9.31447e-10 | m/V | 1 |
+| ub | 1.6336e-18 | (m/V)^2 | 1 |
+| uc | 5.56466e-11 | m/V^2 | 1 |
+| voff | -0.0881033 | V | 1 |
+| nfactor | 2.15868 | - | 1 |
+| lint | 1.09588e-08 | m | 2 |
+| dvt0 | 3.57469 | - | 2 |
+| dvt1 | 1.08268 | - | 2 |
+| dvt2 | -0.114886 | 1/V | 2 |
+| nlx | 1.14321e-07 | m | 2 |
+| eta0 | 1.81235 | - | 2 |
+| etab | -1 | 1/V | 2 |
+| dsub | 2 | - | 2 |
+| cdsc | 0.00322985 | F/m^2 | 2 |
+| cdscd | 0.00425804 | F/(V m^2) | 2 |
+| vsat | 91387 | m/s | 2 |
+| a0 | 1.40962 | - | 2 |
+| ags | 0.668903 | 1/V | 2 |
+| keta | -0.0103052 | 1/V | 2 |
+| rdsw | 355.883 | ohm um | 2 |
+| prwg | -0.337849 | 1/V | 2 |
+| prwb | -0.290961 | 1/V^0.5 | 2 |
+| wint | 1.69173e-08 | m | 3 |
+| k3 | 200 | - | 3 |
+| k3b | 3.64559 | 1/V | 3 |
+| w0 | 1.90674e-05 | m | 3 |
+| dwg | 2e-08 | m/V | 3 |
+| dwb | -9.36732e-09 | m/V^0.5 | 3 |
+| dvt0w | -0.187806 | - | 3 |
+| dvt1w | 410843 | 1/m | 3 |
+| dvt2w | 0.154692 | 1/V | 3 |
+| pclm | 2.15186 | - | 4 |
+| pdiblc1 | 2 | - | 4 |
+| pdiblc2 | 0.00664782 | - | 4 |
+| pdiblcb | -1 | 1/V | 4 |
+| drout | 1.67449 | - | 4 |
+| pscbe1 | 9.96077e+09 | V/m | 4 |
+| pscbe2 | 1.00376e-09 | m/V | 4 |
+| pvag | 1.33087e-08 | - | 4 |
+| a1 | 0.900859 | 1/V | 4 |
+| a2 | 0.2 | - | 4 |
+| cgso | 2.55978e-10 | F/m | 5 |
+| cgdo | 2.48593e-10 | F/m | 5 |
+| cgbo | 0 | F/m | 5 |
+| cf | 0 | F/m | 5 |
+| dlc | 9.85733e-09 | m | 5 |
+| dwc | -1.25737e-10 | m | 5 |
+| clc | 2.86883e-08 | m | 5 |
+| cle | 0.708941 | - | 5 |
+| ckappa | 0.6 | V | 5 |
+| cj | 0.001 | F/m^2 | 5 |
+| mj | 0.4 | - | 5 |
+| pb | 0.8 | V | 5 |
+| cjsw | 2e-10 | F/m | 5 |
+| mjsw | 0.3 | - | 5 |
+| pbsw | 0.8 | V | 5 |
+| cjswg | 2.01972e-10 | F/m | 5 |
+| mjswg | 0.883446 | - | 5 |
+| pbswg | 1.5 | V | 5 |
+| js | 1e-06 | A/m^2 | 5 |
+| jsw | 1e-12 | A/m | 5 |
