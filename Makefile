@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR ?= /tmp
+export OPENBLAS_NUM_THREADS ?= 1
 
 .PHONY: all test setup pipeline unit signoff reports pending clean
 

@@ -1,8 +1,13 @@
 """muster-card: measure, fit, check, cells, liberty, all."""
 
 import argparse
+import os
 import sys
 import time
+
+# one BLAS thread: the fit's small linear algebra gains nothing from more, and idle BLAS
+# threads spin on a shared machine; this must be set before numpy loads
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from . import kits
 

@@ -1,10 +1,8 @@
 """Staged local extraction of a BSIM3v3.3 card, in the order of the reference paper."""
 
-import ctypes
 import json
 import os
 import tempfile
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,7 +16,7 @@ from .bsim3 import card as cards
 from .bsim3 import iv, params as table
 from .checks import regions
 
-# evaluation counts, one per stage; a stage that reaches its count is reported as stopped there
+# evaluation count of each stage, past which the stage is reported as stopped at its count
 EVALUATIONS = {1: 600, 2: 1000, 3: 800, 4: 600, 5: 240}
 OXIDE_STEPS = 40
 PASSES = 3
@@ -248,40 +246,6 @@ def least_squares(residual_of, names, values, polarity, max_evaluations, **optio
         state = f"ended: {result.message}"
     fitted = dict(values, **scaling.values(best.vector))
     return fitted, evaluations, state, best.residual
-
-
-@contextmanager
-def single_blas_thread():
-    """Run the block with every loaded OpenBLAS on one thread.
-
-    numpy and scipy each load their own OpenBLAS, and on a shared machine their
-    threads spin while waiting, so the trust-region steps cost ten times the CPU.
-    """
-    calls = []
-    try:
-        with open("/proc/self/maps") as maps:
-            paths = sorted({line.split()[-1] for line in maps if "openblas" in line.lower() and "/" in line})
-    except OSError:
-        paths = []
-    for path in paths:
-        try:
-            library = ctypes.CDLL(path)
-        except OSError:
-            continue
-        for getter, setter in (("scipy_openblas_get_num_threads64_", "scipy_openblas_set_num_threads64_"),
-                               ("scipy_openblas_get_num_threads", "scipy_openblas_set_num_threads"),
-                               ("openblas_get_num_threads", "openblas_set_num_threads")):
-            if hasattr(library, getter) and hasattr(library, setter):
-                get, put = getattr(library, getter), getattr(library, setter)
-                get.restype = ctypes.c_int
-                calls.append((put, get()))
-                put(ctypes.c_int(1))
-                break
-    try:
-        yield
-    finally:
-        for put, count in calls:
-            put(ctypes.c_int(count))
 
 
 # stages 1 to 4
@@ -605,11 +569,10 @@ def fit_family(device_list, family, build):
     kit_iv, kit_cv = load_frames(device_list.kit, family.name, build)
     runner = CardRunner(device_list, family, build / "fit" / device_list.kit / "work", build)
     values = table.complete({}, family.polarity)
-    with single_blas_thread():
-        tox, oxide = fit_oxide(device_list, family, kit_cv, runner, values)
-        values, records = fit_current(device_list, family, kit_iv, tox)
-        values, charge = fit_charge(device_list, family, kit_cv, runner, values)
-        errors = training_errors(device_list, family, kit_iv, values)
+    tox, oxide = fit_oxide(device_list, family, kit_cv, runner, values)
+    values, records = fit_current(device_list, family, kit_iv, tox)
+    values, charge = fit_charge(device_list, family, kit_cv, runner, values)
+    errors = training_errors(device_list, family, kit_iv, values)
     records = [oxide] + records + [charge]
 
     card_path = build / "cards" / device_list.kit / f"{family.name}.lib"

@@ -51,8 +51,9 @@ def family_report(kit, record, limits, label):
         "## The kit's own jumps across its bin edges",
         "",
         "The kit's binned model is not continuous, so no continuous card can follow it closer than half "
-        "of each jump. Each row compares two sizes 0.5% either side of a bin edge at the same biases, "
-        "in decades below threshold and in percent above it.",
+        "of each jump. Each row extrapolates two sizes on each side of a bin edge, 2 to 4 nm clear of it, "
+        "to the edge at the same biases, and gives the largest jump in decades below threshold and in "
+        "percent above it.",
         "",
         _markdown(record["edges"], {"decades": "{:.4f}", "percent": "{:.2f}"}),
         "",

@@ -176,7 +176,7 @@ def test_table_stages_match_the_plan():
             assert parameter.lower <= parameter.neutral <= parameter.upper, parameter.name
             if parameter.neutral_pmos is not None:
                 assert parameter.lower <= parameter.neutral_pmos <= parameter.upper, parameter.name
-    assert params.bounds("vth0", -1) == (-0.9, -0.1)
+    assert params.bounds("vth0", -1) == (-1.3, -0.1)
     assert params.neutral_value("vth0", -1) == -0.45
     with pytest.raises(ValueError):
         params.bounds("tnom", 1)

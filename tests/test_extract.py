@@ -179,6 +179,15 @@ def test_cv_rows_keep_strong_inversion_accumulation_and_junction():
     assert not ((chosen["vgs"] == 0.0) & (chosen["vds"] == 0.0)).any()
 
 
+@pytest.mark.parametrize("vgs, expected", [(0.9, {"cgg", "cgd"}), (0.89, set()), (-1.0, {"cgd", "cbd"}),
+                                           (-0.99, set())])
+def test_cv_rows_at_each_limit(vgs, expected):
+    frame = pd.DataFrame([{"w": 5.0, "l": 2.0, "vgs": vgs, "vds": 0.0, "vbs": 0.0, "drive": drive,
+                           "cgg": 1e-14, "cgd": 1e-15, "cbd": 1e-15} for drive in ("g", "d")])
+    rows = extract.cv_rows(frame, _family(), threshold=0.5)
+    assert set(rows["quantity"]) == expected
+
+
 def test_cv_rows_follow_the_polarity():
     frame = _cv_frame()
     frame["vgs"] = -frame["vgs"]
@@ -242,6 +251,7 @@ def test_unreadable_measurement_fails(build):
 # stage 0 through ngspice
 
 @pytest.mark.ngspice
+@pytest.mark.kit
 def test_oxide_stage_finds_the_oxide_of_a_card_made_target(build, tmp_path):
     device_list = devices.load("sky130")
     family = device_list.families["nfet_01v8"]

@@ -52,7 +52,7 @@ TABLE: tuple[Parameter, ...] = (
     _fit("tox", "m", 0, 2.5e-9, 6.0e-9, 4.0e-9),
 
     # threshold and body
-    _fit("vth0", "V", 1, 0.1, 0.9, 0.45, mirrored=True),
+    _fit("vth0", "V", 1, 0.1, 1.3, 0.45, mirrored=True),
     _fit("k1", "V^0.5", 1, 0.1, 1.2, 0.5),
     _fit("k2", "-", 1, -0.2, 0.2, 0.0),
     _fit("u0", "m^2/Vs", 1, 2.0e-3, 8.0e-2, 3.5e-2, neutral_pmos=1.0e-2),

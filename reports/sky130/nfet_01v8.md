@@ -1,8 +1,8 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit d19d6a9 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit 7fa91eb with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
-The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.47 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.46 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
 The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 40.5% at 0.52/0.15 um, sweep 4, Vgs 0.9 V, Vds 0.05 V, Vbs -1.8 V, and below threshold 0.771 decades at 0.52/0.15 um, sweep 3, Vgs 0.25 V, Vds 1.8 V, Vbs -1.8 V.
 
@@ -13,12 +13,12 @@ Errors are ngspice on the written card against the kit instance's channel curren
 | region | points | count | unit | worst | median |
 |---|---|---|---|---|---|
 | linear | heldout | 3122 | % | 65 | 3.34 |
-| linear | training | 2698 | % | 42.6 | 2.98 |
-| linear | tuning | 266 | % | 14.9 | 6.67 |
+| linear | training | 2698 | % | 42.6 | 2.97 |
+| linear | tuning | 266 | % | 14.9 | 6.66 |
 | saturation | heldout | 8201 | % | 94.1 | 3.91 |
-| saturation | training | 5735 | % | 58.4 | 3.28 |
-| saturation | tuning | 740 | % | 40.5 | 3.16 |
-| subthreshold | heldout | 2860 | decades | 1.47 | 0.112 |
+| saturation | training | 5735 | % | 58.4 | 3.29 |
+| saturation | tuning | 740 | % | 40.5 | 3.14 |
+| subthreshold | heldout | 2860 | decades | 1.46 | 0.112 |
 | subthreshold | training | 2578 | decades | 0.989 | 0.0938 |
 | subthreshold | tuning | 365 | decades | 0.771 | 0.178 |
 
@@ -51,8 +51,8 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 
 | w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
 |---|---|---|---|---|---|---|---|
-| 0.52 | 0.15 | 229.74 | 219.32 | -4.54 | 0.788 | 0.793 | +0.72 |
-| 0.65 | 0.15 | 296.14 | 285.58 | -3.56 | 0.985 | 0.992 | +0.72 |
+| 0.52 | 0.15 | 229.74 | 219.33 | -4.53 | 0.788 | 0.793 | +0.72 |
+| 0.65 | 0.15 | 296.14 | 285.60 | -3.56 | 0.985 | 0.992 | +0.72 |
 
 ## Stages
 
@@ -62,75 +62,75 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 | 1 threshold and body | 1 | 163 | 160 | converged | 0.001967 |
 | 2 short channel | 1 | 2345 | 379 | converged | 0.08216 |
 | 3 narrow width | 1 | 3586 | 254 | converged | 0.1382 |
-| 4 output resistance | 1 | 8432 | 265 | converged | 0.1086 |
+| 4 output resistance | 1 | 8432 | 256 | converged | 0.1086 |
 | 1 threshold and body | 2 | 163 | 70 | converged | 0.002267 |
 | 2 short channel | 2 | 2345 | 270 | converged | 0.06841 |
 | 3 narrow width | 2 | 3586 | 90 | converged | 0.1225 |
 | 4 output resistance | 2 | 8432 | 600 | stopped at its count | 0.1024 |
 | 1 threshold and body | 3 | 163 | 60 | converged | 0.002437 |
-| 2 short channel | 3 | 2345 | 198 | converged | 0.06738 |
+| 2 short channel | 3 | 2345 | 216 | converged | 0.06739 |
 | 3 narrow width | 3 | 3586 | 90 | converged | 0.1197 |
-| 4 output resistance | 3 | 8432 | 134 | converged | 0.0997 |
-| 5 charge | 1 | 300 | 120 | converged | 0.0132 |
+| 4 output resistance | 3 | 8432 | 166 | converged | 0.09972 |
+| 5 charge | 1 | 300 | 120 | converged | 0.01323 |
 
 ## Fitted parameters
 
 | parameter | value | unit | stage |
 |---|---|---|---|
 | tox | 4.11782e-09 | m | 0 |
-| vth0 | 0.501122 | V | 1 |
+| vth0 | 0.50112 | V | 1 |
 | k1 | 0.586345 | V^0.5 | 1 |
-| k2 | -0.0476678 | - | 1 |
+| k2 | -0.0476682 | - | 1 |
 | u0 | 0.0279484 | m^2/Vs | 1 |
-| ua | -9.31447e-10 | m/V | 1 |
-| ub | 1.6336e-18 | (m/V)^2 | 1 |
-| uc | 5.56466e-11 | m/V^2 | 1 |
-| voff | -0.0881033 | V | 1 |
-| nfactor | 2.15868 | - | 1 |
-| lint | 1.09588e-08 | m | 2 |
-| dvt0 | 3.57469 | - | 2 |
-| dvt1 | 1.08268 | - | 2 |
-| dvt2 | -0.114886 | 1/V | 2 |
-| nlx | 1.14321e-07 | m | 2 |
-| eta0 | 1.81235 | - | 2 |
+| ua | -9.31429e-10 | m/V | 1 |
+| ub | 1.63357e-18 | (m/V)^2 | 1 |
+| uc | 5.56441e-11 | m/V^2 | 1 |
+| voff | -0.0881008 | V | 1 |
+| nfactor | 2.15867 | - | 1 |
+| lint | 1.09489e-08 | m | 2 |
+| dvt0 | 3.56532 | - | 2 |
+| dvt1 | 1.08157 | - | 2 |
+| dvt2 | -0.115035 | 1/V | 2 |
+| nlx | 1.14318e-07 | m | 2 |
+| eta0 | 1.82249 | - | 2 |
 | etab | -1 | 1/V | 2 |
 | dsub | 2 | - | 2 |
-| cdsc | 0.00322985 | F/m^2 | 2 |
-| cdscd | 0.00425804 | F/(V m^2) | 2 |
-| vsat | 91387 | m/s | 2 |
-| a0 | 1.40962 | - | 2 |
-| ags | 0.668903 | 1/V | 2 |
-| keta | -0.0103052 | 1/V | 2 |
-| rdsw | 355.883 | ohm um | 2 |
-| prwg | -0.337849 | 1/V | 2 |
-| prwb | -0.290961 | 1/V^0.5 | 2 |
+| cdsc | 0.00322073 | F/m^2 | 2 |
+| cdscd | 0.00424545 | F/(V m^2) | 2 |
+| vsat | 91468.1 | m/s | 2 |
+| a0 | 1.40809 | - | 2 |
+| ags | 0.668593 | 1/V | 2 |
+| keta | -0.0101544 | 1/V | 2 |
+| rdsw | 355.632 | ohm um | 2 |
+| prwg | -0.336881 | 1/V | 2 |
+| prwb | -0.291391 | 1/V^0.5 | 2 |
 | wint | 1.69173e-08 | m | 3 |
 | k3 | 200 | - | 3 |
-| k3b | 3.64559 | 1/V | 3 |
-| w0 | 1.90674e-05 | m | 3 |
+| k3b | 3.64012 | 1/V | 3 |
+| w0 | 1.90661e-05 | m | 3 |
 | dwg | 2e-08 | m/V | 3 |
-| dwb | -9.36732e-09 | m/V^0.5 | 3 |
-| dvt0w | -0.187806 | - | 3 |
-| dvt1w | 410843 | 1/m | 3 |
-| dvt2w | 0.154692 | 1/V | 3 |
-| pclm | 2.15186 | - | 4 |
+| dwb | -9.36986e-09 | m/V^0.5 | 3 |
+| dvt0w | -0.187799 | - | 3 |
+| dvt1w | 410625 | 1/m | 3 |
+| dvt2w | 0.154921 | 1/V | 3 |
+| pclm | 2.14515 | - | 4 |
 | pdiblc1 | 2 | - | 4 |
-| pdiblc2 | 0.00664782 | - | 4 |
+| pdiblc2 | 0.00664986 | - | 4 |
 | pdiblcb | -1 | 1/V | 4 |
-| drout | 1.67449 | - | 4 |
-| pscbe1 | 9.96077e+09 | V/m | 4 |
-| pscbe2 | 1.00376e-09 | m/V | 4 |
-| pvag | 1.33087e-08 | - | 4 |
-| a1 | 0.900859 | 1/V | 4 |
+| drout | 1.67558 | - | 4 |
+| pscbe1 | 6.75563e+09 | V/m | 4 |
+| pscbe2 | 0.000189236 | m/V | 4 |
+| pvag | 1.53772e-14 | - | 4 |
+| a1 | 0.901371 | 1/V | 4 |
 | a2 | 0.2 | - | 4 |
-| cgso | 2.55978e-10 | F/m | 5 |
-| cgdo | 2.48593e-10 | F/m | 5 |
+| cgso | 2.55987e-10 | F/m | 5 |
+| cgdo | 2.48601e-10 | F/m | 5 |
 | cgbo | 0 | F/m | 5 |
 | cf | 0 | F/m | 5 |
-| dlc | 9.85733e-09 | m | 5 |
-| dwc | -1.25737e-10 | m | 5 |
-| clc | 2.86883e-08 | m | 5 |
-| cle | 0.708941 | - | 5 |
+| dlc | 9.85449e-09 | m | 5 |
+| dwc | -1.25323e-10 | m | 5 |
+| clc | 2.84573e-08 | m | 5 |
+| cle | 0.70603 | - | 5 |
 | ckappa | 0.6 | V | 5 |
 | cj | 0.001 | F/m^2 | 5 |
 | mj | 0.4 | - | 5 |
