@@ -163,3 +163,44 @@ Findings on the changes to the plan
      - low
      - It is taken as the input voltage at which the output crosses half the supply.
      - Comes with mux2i_1 (listed in signoff/pending).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - I1
+     - The proof cells' sizes were held out and also steered the fit through the design targets,
+       so a pass there said nothing of other short, narrow sizes. The fit of commit 183b3c7 shows
+       it: the NMOS cell sizes miss by 40.5% at worst, the blind sizes, which nothing looked at,
+       by 94.1%.
+     - high
+     - Fixed: the cell sizes at training biases are a tuning set judged apart, and blind short,
+       narrow sizes carry the held-out bound (see C5).
+     - reports/sky130/FAMILY.md, tests/test_release.py.
+   * - I2
+     - One short, narrow training device cannot fix DVT0W, DVT1W and DVT2W. Refitting them on
+       the 0.42/0.15 um device alone drives DVT0W to its bound and puts the 0.65/0.15 um current
+       at Vds = 1.8 V 28 to 33% high between Vgs 0.6 and 0.8 V; with the three minimum-length
+       widths it is 14 to 23% low there. Both start values of the case (DVT1W 5.3e6 and 1e6 per m)
+       reached the same point in each set, so the start-value spread did not show.
+     - high
+     - Fixed in the geometry set: three training widths at minimum length (0.55, 0.84 and
+       1.5 um), fitted in stage 3. The card still misses at 0.65/0.15 um, and the family stands
+       in signoff/pending with its error.
+     - The stage-3 refit on the fit of commit 183b3c7 (training points only).
+   * - I3
+     - The budget left out the switching voltage, which sets the delay at slow inputs. The run of
+       C4 shows it: an NMOS 2.5% strong in on-current moves inv_4's fall delay by 2.61 ps at 1.5 ns
+       slew and 5.2 fF, past the 2 ps floor.
+     - medium
+     - The design targets gain the card-against-kit delay at the slowest input slew over every
+       load (see C4). It needs a released card, so it is still open.
+     - reports/sky130/cells.md once the card variant exists; listed in signoff/pending.

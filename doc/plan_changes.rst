@@ -45,12 +45,31 @@ or source area, so there the area junction terms and the diode currents stay at 
 values. The SG13G2 cells do give areas (ad = w x 0.34 um), so on SG13G2 the wrapper passes them on
 and stage 5 fits CJ, MJ and PB as well.
 
-Passes
-------
+Passes and stage data
+---------------------
 
-Stages 1 to 4 run twice in their fixed order. The second pass starts from the first pass's values,
+Stages 1 to 4 run three times in their fixed order. Each pass starts from the last pass's values,
 so each stage sees the others' parameters near their final values. No stage fits all parameters
-at once.
+at once. Two stages see more of their devices' training sweeps than the plan's table gives:
+
+* stage 3 also sees the wide device at minimum length, the wide end of the minimum-length width
+  series, because without it the narrow-short terms are free to move the short-channel fit;
+* stage 4 also sees sweep 3, because the output-resistance terms set the saturation current at
+  Vdd and the drain dependence below threshold, which sweeps 2 and 4 do not reach.
+
+In stages 2 and 3 the devices that an earlier stage fitted weigh three times as much, so that a
+later stage cannot buy its own devices with the earlier ones. Below threshold a point weighs 0.3
+of one above it. Each stage keeps the best trial it has seen, because the minimiser returns its
+last trial when it stops on its count.
+
+Stage 5 parameters
+------------------
+
+Stage 5 fits CGSO, CGDO, DLC, DWC, CLC, CLE, CJSWG, MJSWG and PBSWG. The rest of the plan's list
+stays at neutral values, each for a reason that ngspice runs of the card showed: CF enters only as
+a sum with CGSO and CGDO, CKAPPA only through CGSL and CGDL, which are zero, CGBO only through
+accumulation Cgg, and CJSW, MJSW and PBSW only through the 2 WINT of perimeter that passes the gate
+edge. The area terms and the diode currents have no drain area to act on in the sky130 cells.
 
 Bounds below threshold
 ----------------------

@@ -1,6 +1,6 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit 7fa91eb with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit 183b3c7, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.46 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
@@ -26,7 +26,7 @@ The reference paper's figures were measured on silicon and are shown for compari
 
 ## The kit's own jumps across its bin edges
 
-The kit's binned model is not continuous, so no continuous card can follow it closer than half of each jump. Each row compares two sizes 0.5% either side of a bin edge at the same biases, in decades below threshold and in percent above it.
+The kit's binned model is not continuous, so no continuous card can follow it closer than half of each jump. Each row extrapolates two sizes on each side of a bin edge, 2 to 4 nm clear of it, to the edge at the same biases, and gives the largest jump in decades below threshold and in percent above it.
 
 | edge | at | decades | percent |
 |---|---|---|---|
