@@ -10,7 +10,7 @@ export OPENBLAS_NUM_THREADS ?= 1
 
 all: setup pipeline signoff reports
 
-test: setup pipeline unit signoff reports pending
+test: setup pipeline unit signoff reports
 
 setup: $(VENV)/.installed
 

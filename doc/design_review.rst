@@ -204,3 +204,54 @@ Cases from a second reading of the plan
      - The design targets gain the card-against-kit delay at the slowest input slew over every
        load (see C4). It needs a released card, so it is still open.
      - reports/sky130/cells.md once the card variant exists; listed in signoff/pending.
+
+Findings on the passes and the stage 5 list
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C8
+     - The stage 5 list left CJ, MJ and PB neutral on every kit, undoing C2, and its reason for
+       CJSW is false on SG13G2, whose 0.74/0.13 um NMOS has pd = 2.16 um (its shallow-trench edge is
+       about 12% of the drain capacitance).
+     - high
+     - The list is given per kit: SG13G2 adds the area and sidewall terms, fitted with the cells'
+       ad and pd.
+     - Comes with the SG13G2 cards (listed in signoff/pending).
+   * - C9
+     - CGSL and CGDL held at zero cannot follow SG13G2's overlap, whose off-state Cgd falls 13%
+       (NMOS) and 21% (PMOS) from 0 to 1.2 V; the best constant misses by 7.1% and 11.7%.
+     - medium
+     - SG13G2 fits CGSL, CGDL and CKAPPA on Cgd at Vgs = 0. On sky130 they stay zero, because the
+       kit's Cgd is flat there.
+     - Comes with the SG13G2 cards (listed in signoff/pending).
+   * - C10
+     - The reason given for a neutral CGBO was false: it adds a constant term at every bias.
+     - low
+     - Reason corrected: the kit's own CGBO is at most 1e-13 F/m.
+     - doc/plan_changes.rst and the stage 5 note in muster_card/extract.py.
+   * - C11
+     - Stage 4's terms barely move the current below threshold (PDIBLC2 five times larger moves
+       it 0.7%), so sweep-3 points there only pulled on PDIBLC1.
+     - low
+     - Stage 4 takes sweep 3 above threshold only.
+     - The stage table of each fit report.
+   * - C12
+     - With repeated passes, a weight for devices fitted by an earlier stage could mean every
+       device from the second pass on.
+     - low
+     - Already so in the code, now stated: the weight goes by stage number.
+     - tests/test_extract.py (stage data and weights).
+   * - C13
+     - A subthreshold weight of 0.3 counts a point at its bound less than one above threshold.
+     - low
+     - Reason now stated: the equal-cost weight (0.706) made the training medians worse above
+       threshold and no better below it.
+     - The training runs named in doc/plan_changes.rst.

@@ -54,22 +54,33 @@ at once. Two stages see more of their devices' training sweeps than the plan's t
 
 * stage 3 also sees the wide device at minimum length, the wide end of the minimum-length width
   series, because without it the narrow-short terms are free to move the short-channel fit;
-* stage 4 also sees sweep 3, because the output-resistance terms set the saturation current at
-  Vdd and the drain dependence below threshold, which sweeps 2 and 4 do not reach.
+* stage 4 also sees sweep 3 above threshold, because the output-resistance terms set the
+  saturation current at Vdd, which sweeps 2 and 4 reach only at their few gate voltages. Below
+  threshold the drain dependence is DIBL, which stays with stage 2.
 
-In stages 2 and 3 the devices that an earlier stage fitted weigh three times as much, so that a
-later stage cannot buy its own devices with the earlier ones. Below threshold a point weighs 0.3
-of one above it. Each stage keeps the best trial it has seen, because the minimiser returns its
-last trial when it stops on its count.
+In stage k a device weighs three times as much when a stage numbered below k also fits it (the
+large device in stage 2, the large and the wide short device in stage 3), so that a later stage
+cannot buy its own devices with the earlier ones. The rule goes by stage number, so it holds in
+every pass. Below threshold a point weighs 0.3 of one above it. A weight of 0.706, at which a point
+at its bound costs the same on both sides, raised the training median above threshold from 3.2% to
+4.3% (nfet_01v8) and left the median below threshold where it was. Each stage keeps the best trial
+it has seen, because the minimiser returns its last trial when it stops on its count.
 
 Stage 5 parameters
 ------------------
 
-Stage 5 fits CGSO, CGDO, DLC, DWC, CLC, CLE, CJSWG, MJSWG and PBSWG. The rest of the plan's list
-stays at neutral values, each for a reason that ngspice runs of the card showed: CF enters only as
-a sum with CGSO and CGDO, CKAPPA only through CGSL and CGDL, which are zero, CGBO only through
-accumulation Cgg, and CJSW, MJSW and PBSW only through the 2 WINT of perimeter that passes the gate
-edge. The area terms and the diode currents have no drain area to act on in the sky130 cells.
+On sky130, stage 5 fits CGSO, CGDO, DLC, DWC, CLC, CLE, CJSWG, MJSWG and PBSWG. The rest of the
+plan's list stays at neutral values, each for a reason that ngspice runs of the card showed: CF
+enters only as a sum with CGSO and CGDO, CKAPPA only through CGSL and CGDL, which stay zero because
+the kit's off-state Cgd is flat in Vds (160.07 and 160.06 aF at 0.9 and 1.8 V for 0.65/0.15 um),
+and CJSW, MJSW and PBSW act only on the 2 WINT of perimeter that pd = w passes the gate edge by.
+CGBO adds a constant gate-bulk term at every bias, and the kit's own is at most 1e-13 F/m. The area
+terms and the diode currents have no drain area to act on in the sky130 cells.
+
+On SG13G2 the cells give areas and full perimeters (pd = 2.16 um for a 0.74 um NMOS), and the kit's
+off-state Cgd falls by 13% (NMOS) and 21% (PMOS) from 0 to 1.2 V. There stage 5 adds CJ, MJ, PB,
+CJSW, MJSW and PBSW, fitted to the kit's drain junction with the cells' ad and pd, and CGSL, CGDL
+and CKAPPA, fitted to Cgd at Vgs = 0 over 0 to Vdd.
 
 Bounds below threshold
 ----------------------

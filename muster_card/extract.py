@@ -27,7 +27,10 @@ STOPPED = "stopped at its count"
 # currents below this are left out of the fit: junction leakage and gmin dominate there
 CURRENT_FLOOR = 1e-13
 
-# weight of a subthreshold point's log error against an above-threshold point's
+# Weight of a subthreshold point's log error against an above-threshold point's. A weight
+# of 0.706, at which a point at its bound costs the same on both sides, raised the training
+# median above threshold from 3.2% to 4.3% (nfet_01v8) and from 8.6% to 9.9% (hvt PMOS) and
+# left the median below threshold where it was, so the fit keeps 0.3.
 SUBTHRESHOLD_WEIGHT = 0.3
 
 # Devices that an earlier stage has fitted (the large device, and the wide
@@ -299,9 +302,10 @@ def stage_data(family, points, number):
 
     Stage 3 also sees the wide device at minimum length, the wide end of the
     minimum-length width series; without it the narrow-short terms are free to
-    move the short-channel fit. Stage 4 also sees sweep 3, because PDIBLC2 and
-    the other output-resistance terms set the drain dependence of the subthreshold
-    current and the saturation current at Vdd, which sweeps 2 and 4 do not reach.
+    move the short-channel fit. Stage 4 also sees sweep 3 above threshold, because the
+    output-resistance terms set the saturation current at Vdd, which sweeps 2 and 4
+    reach only at their few gate voltages. Below threshold the drain dependence is
+    DIBL, which stage 2 fits.
     """
     roles, sweep = points["role"], points["sweep"]
     large_w, large_l = family.large
@@ -318,7 +322,7 @@ def stage_data(family, points, number):
         chosen = (roles.isin(["large", "width", "corner", "minimum_length"]) | wide_short) & sweep.isin([1, 3])
         anchor = large | wide_short
     elif number == 4:
-        chosen = sweep.isin([2, 3, 4])
+        chosen = sweep.isin([2, 4]) | ((sweep == 3) & (points["region"] != "subthreshold"))
         anchor = np.zeros(len(points), dtype=bool)
     else:
         raise FitError(f"stage {number} has no I-V data")
@@ -473,9 +477,10 @@ def fit_oxide(device_list, family, kit_cv, runner, values):
 
 # Charge parameters that the measured C-V constrains. CF enters ngspice's BSIM3 only
 # as a sum with CGSO and CGDO, and CKAPPA only through CGSL and CGDL, which are
-# zero, so both stay neutral. CGBO shows only in accumulation Cgg, which the fixed
-# ACDE sets. The drawn perimeter passes the gate edge by 2 WINT only, so CJSW, MJSW
-# and PBSW stay neutral too, as do the area terms, for lack of any drain area.
+# zero, so both stay neutral. CGBO adds a constant gate-bulk term at every bias, and
+# the kit's own is at most 1e-13 F/m, so it stays neutral. With pd = w the drawn
+# perimeter passes the gate edge by 2 WINT only, so CJSW, MJSW and PBSW stay neutral
+# too, as do the area terms, for lack of any drain area in the sky130 cells.
 CHARGE_FITTED = ("cgso", "cgdo", "dlc", "dwc", "clc", "cle", "cjswg", "mjswg", "pbswg")
 
 # gate bias beyond the threshold (device frame) from which Cgg and Cgd count as strong inversion

@@ -149,6 +149,37 @@ def test_shortest_wide_device_in_either_order():
     assert extract.shortest_wide(_family(geometries=list(reversed(geometries)))) == 0.15
 
 
+def _stage_points():
+    rows = []
+    for w, l, role in ((5.0, 2.0, "large"), (5.0, 0.15, "length"), (0.42, 2.0, "width"), (0.42, 0.15, "corner")):
+        for sweep in (1, 2, 3, 4):
+            for region in ("subthreshold", "above"):
+                rows.append({"w": w, "l": l, "role": role, "sweep": sweep, "region": region})
+    return pd.DataFrame(rows)
+
+
+def test_earlier_stage_devices_weigh_more_by_stage_number():
+    points = _stage_points()
+    chosen, weight = extract.stage_data(_family(), points, 2)
+    large = (chosen["role"] == "large").to_numpy()
+    above = (chosen["region"] == "above").to_numpy()
+    assert set(weight[large & above]) == {extract.ANCHOR_WEIGHT}
+    assert set(weight[~large & above]) == {1.0}
+    assert set(weight[~large & ~above]) == {extract.SUBTHRESHOLD_WEIGHT}
+
+    chosen, weight = extract.stage_data(_family(), points, 3)
+    anchored = ((chosen["role"] == "large") | (chosen["role"] == "length")).to_numpy()
+    assert set(weight[anchored & (chosen["region"] == "above").to_numpy()]) == {extract.ANCHOR_WEIGHT}
+    assert set(chosen["role"]) == {"large", "length", "width", "corner"}
+
+
+def test_output_resistance_stage_takes_sweep_3_above_threshold_only():
+    chosen, weight = extract.stage_data(_family(), _stage_points(), 4)
+    assert set(chosen["sweep"]) == {2, 3, 4}
+    assert set(chosen.loc[chosen["sweep"] == 3, "region"]) == {"above"}
+    assert set(weight) <= {1.0, extract.SUBTHRESHOLD_WEIGHT}
+
+
 # C-V rows of the charge fit
 
 def _cv_frame():

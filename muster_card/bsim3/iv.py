@@ -1,10 +1,4 @@
-"""BSIM3v3.3 DC current as ngspice 3.3.0 evaluates it (mobMod=1), vectorised with numpy.
-
-Every bias and geometry argument broadcasts against the others, so one call can
-cover a whole sweep over many geometries.  The branches and smoothing clamps of
-ngspice's load routine are kept, because the written card must give the same
-current in ngspice as here.
-"""
+"""BSIM3v3.3 DC current as ngspice 3.3.0 evaluates it (mobMod=1), vectorised with numpy."""
 
 from __future__ import annotations
 

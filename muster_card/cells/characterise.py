@@ -1,10 +1,4 @@
-"""NLDM characterisation of kit cells in ngspice, with the kit's models or with our released cards.
-
-Every arc of a cell runs in one ngspice process per pass: a .control loop alters the input edge and
-the load between transient runs and appends each run to one binary raw file. Delays and slews are
-taken at the shipped library's thresholds with its driver waveform. The grid grows where the
-interpolation error at the midpoints between grid points misses a share of the arc bound.
-"""
+"""NLDM characterisation of kit cells in ngspice, with the kit's models or with our released cards."""
 
 import argparse
 import hashlib

@@ -1,10 +1,10 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit 183b3c7, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit 1e07f1f with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
-The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.46 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.47 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
-The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 40.5% at 0.52/0.15 um, sweep 4, Vgs 0.9 V, Vds 0.05 V, Vbs -1.8 V, and below threshold 0.771 decades at 0.52/0.15 um, sweep 3, Vgs 0.25 V, Vds 1.8 V, Vbs -1.8 V.
+The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 39.1% at 0.52/0.15 um, sweep 1, Vgs 0.9 V, Vds 0.05 V, Vbs -1.8 V, and below threshold 0.789 decades at 0.52/0.15 um, sweep 3, Vgs 0.25 V, Vds 1.8 V, Vbs -1.8 V.
 
 ## Error per region
 
@@ -12,15 +12,15 @@ Errors are ngspice on the written card against the kit instance's channel curren
 
 | region | points | count | unit | worst | median |
 |---|---|---|---|---|---|
-| linear | heldout | 3122 | % | 65 | 3.34 |
-| linear | training | 2698 | % | 42.6 | 2.97 |
-| linear | tuning | 266 | % | 14.9 | 6.66 |
-| saturation | heldout | 8201 | % | 94.1 | 3.91 |
-| saturation | training | 5735 | % | 58.4 | 3.29 |
-| saturation | tuning | 740 | % | 40.5 | 3.14 |
-| subthreshold | heldout | 2860 | decades | 1.46 | 0.112 |
-| subthreshold | training | 2578 | decades | 0.989 | 0.0938 |
-| subthreshold | tuning | 365 | decades | 0.771 | 0.178 |
+| linear | heldout | 3169 | % | 72 | 3.28 |
+| linear | training | 2718 | % | 42.3 | 2.93 |
+| linear | tuning | 272 | % | 14.8 | 6.46 |
+| saturation | heldout | 8154 | % | 94.1 | 4.06 |
+| saturation | training | 5715 | % | 59 | 3.35 |
+| saturation | tuning | 734 | % | 39.1 | 3.36 |
+| subthreshold | heldout | 2860 | decades | 1.47 | 0.117 |
+| subthreshold | training | 2578 | decades | 1 | 0.0925 |
+| subthreshold | tuning | 365 | decades | 0.789 | 0.168 |
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
 
@@ -51,8 +51,8 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 
 | w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
 |---|---|---|---|---|---|---|---|
-| 0.52 | 0.15 | 229.74 | 219.33 | -4.53 | 0.788 | 0.793 | +0.72 |
-| 0.65 | 0.15 | 296.14 | 285.60 | -3.56 | 0.985 | 0.992 | +0.72 |
+| 0.52 | 0.15 | 229.74 | 216.89 | -5.59 | 0.788 | 0.793 | +0.67 |
+| 0.65 | 0.15 | 296.14 | 282.40 | -4.64 | 0.985 | 0.991 | +0.67 |
 
 ## Stages
 
@@ -62,75 +62,75 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 | 1 threshold and body | 1 | 163 | 160 | converged | 0.001967 |
 | 2 short channel | 1 | 2345 | 379 | converged | 0.08216 |
 | 3 narrow width | 1 | 3586 | 254 | converged | 0.1382 |
-| 4 output resistance | 1 | 8432 | 256 | converged | 0.1086 |
-| 1 threshold and body | 2 | 163 | 70 | converged | 0.002267 |
-| 2 short channel | 2 | 2345 | 270 | converged | 0.06841 |
-| 3 narrow width | 2 | 3586 | 90 | converged | 0.1225 |
-| 4 output resistance | 2 | 8432 | 600 | stopped at its count | 0.1024 |
-| 1 threshold and body | 3 | 163 | 60 | converged | 0.002437 |
-| 2 short channel | 3 | 2345 | 216 | converged | 0.06739 |
+| 4 output resistance | 1 | 7561 | 201 | converged | 0.09596 |
+| 1 threshold and body | 2 | 163 | 70 | converged | 0.002249 |
+| 2 short channel | 2 | 2345 | 252 | converged | 0.0695 |
+| 3 narrow width | 2 | 3586 | 90 | converged | 0.1218 |
+| 4 output resistance | 2 | 7561 | 600 | stopped at its count | 0.09384 |
+| 1 threshold and body | 3 | 163 | 70 | converged | 0.002416 |
+| 2 short channel | 3 | 2345 | 270 | converged | 0.06814 |
 | 3 narrow width | 3 | 3586 | 90 | converged | 0.1197 |
-| 4 output resistance | 3 | 8432 | 166 | converged | 0.09972 |
-| 5 charge | 1 | 300 | 120 | converged | 0.01323 |
+| 4 output resistance | 3 | 7561 | 600 | stopped at its count | 0.09163 |
+| 5 charge | 1 | 300 | 120 | converged | 0.01281 |
 
 ## Fitted parameters
 
 | parameter | value | unit | stage |
 |---|---|---|---|
 | tox | 4.11782e-09 | m | 0 |
-| vth0 | 0.50112 | V | 1 |
-| k1 | 0.586345 | V^0.5 | 1 |
-| k2 | -0.0476682 | - | 1 |
-| u0 | 0.0279484 | m^2/Vs | 1 |
-| ua | -9.31429e-10 | m/V | 1 |
+| vth0 | 0.501449 | V | 1 |
+| k1 | 0.58584 | V^0.5 | 1 |
+| k2 | -0.047575 | - | 1 |
+| u0 | 0.0279806 | m^2/Vs | 1 |
+| ua | -9.29613e-10 | m/V | 1 |
 | ub | 1.63357e-18 | (m/V)^2 | 1 |
-| uc | 5.56441e-11 | m/V^2 | 1 |
-| voff | -0.0881008 | V | 1 |
-| nfactor | 2.15867 | - | 1 |
-| lint | 1.09489e-08 | m | 2 |
-| dvt0 | 3.56532 | - | 2 |
-| dvt1 | 1.08157 | - | 2 |
-| dvt2 | -0.115035 | 1/V | 2 |
-| nlx | 1.14318e-07 | m | 2 |
-| eta0 | 1.82249 | - | 2 |
+| uc | 5.58802e-11 | m/V^2 | 1 |
+| voff | -0.0880527 | V | 1 |
+| nfactor | 2.15923 | - | 1 |
+| lint | 9.05171e-09 | m | 2 |
+| dvt0 | 4.0936 | - | 2 |
+| dvt1 | 1.13519 | - | 2 |
+| dvt2 | -0.11392 | 1/V | 2 |
+| nlx | 1.13421e-07 | m | 2 |
+| eta0 | 1.98121 | - | 2 |
 | etab | -1 | 1/V | 2 |
 | dsub | 2 | - | 2 |
-| cdsc | 0.00322073 | F/m^2 | 2 |
-| cdscd | 0.00424545 | F/(V m^2) | 2 |
-| vsat | 91468.1 | m/s | 2 |
-| a0 | 1.40809 | - | 2 |
-| ags | 0.668593 | 1/V | 2 |
-| keta | -0.0101544 | 1/V | 2 |
-| rdsw | 355.632 | ohm um | 2 |
-| prwg | -0.336881 | 1/V | 2 |
-| prwb | -0.291391 | 1/V^0.5 | 2 |
-| wint | 1.69173e-08 | m | 3 |
+| cdsc | 0.00378554 | F/m^2 | 2 |
+| cdscd | 0.00515411 | F/(V m^2) | 2 |
+| vsat | 95679.9 | m/s | 2 |
+| a0 | 1.3262 | - | 2 |
+| ags | 0.628746 | 1/V | 2 |
+| keta | -0.0114989 | 1/V | 2 |
+| rdsw | 317.954 | ohm um | 2 |
+| prwg | -0.303763 | 1/V | 2 |
+| prwb | -0.3 | 1/V^0.5 | 2 |
+| wint | 1.66988e-08 | m | 3 |
 | k3 | 200 | - | 3 |
-| k3b | 3.64012 | 1/V | 3 |
-| w0 | 1.90661e-05 | m | 3 |
+| k3b | 3.80457 | 1/V | 3 |
+| w0 | 1.90567e-05 | m | 3 |
 | dwg | 2e-08 | m/V | 3 |
-| dwb | -9.36986e-09 | m/V^0.5 | 3 |
-| dvt0w | -0.187799 | - | 3 |
-| dvt1w | 410625 | 1/m | 3 |
-| dvt2w | 0.154921 | 1/V | 3 |
-| pclm | 2.14515 | - | 4 |
-| pdiblc1 | 2 | - | 4 |
-| pdiblc2 | 0.00664986 | - | 4 |
-| pdiblcb | -1 | 1/V | 4 |
-| drout | 1.67558 | - | 4 |
-| pscbe1 | 6.75563e+09 | V/m | 4 |
-| pscbe2 | 0.000189236 | m/V | 4 |
-| pvag | 1.53772e-14 | - | 4 |
-| a1 | 0.901371 | 1/V | 4 |
+| dwb | -8.09387e-09 | m/V^0.5 | 3 |
+| dvt0w | -0.188025 | - | 3 |
+| dvt1w | 397994 | 1/m | 3 |
+| dvt2w | 0.160439 | 1/V | 3 |
+| pclm | 1.74008 | - | 4 |
+| pdiblc1 | 1.99646 | - | 4 |
+| pdiblc2 | 0.0062917 | - | 4 |
+| pdiblcb | -0.985931 | 1/V | 4 |
+| drout | 1.53483 | - | 4 |
+| pscbe1 | 1.96313e+09 | V/m | 4 |
+| pscbe2 | 4.69688e-06 | m/V | 4 |
+| pvag | 0.0886479 | - | 4 |
+| a1 | 0.942664 | 1/V | 4 |
 | a2 | 0.2 | - | 4 |
-| cgso | 2.55987e-10 | F/m | 5 |
-| cgdo | 2.48601e-10 | F/m | 5 |
+| cgso | 2.55944e-10 | F/m | 5 |
+| cgdo | 2.48505e-10 | F/m | 5 |
 | cgbo | 0 | F/m | 5 |
 | cf | 0 | F/m | 5 |
-| dlc | 9.85449e-09 | m | 5 |
-| dwc | -1.25323e-10 | m | 5 |
-| clc | 2.84573e-08 | m | 5 |
-| cle | 0.70603 | - | 5 |
+| dlc | 9.90312e-09 | m | 5 |
+| dwc | -1.32768e-10 | m | 5 |
+| clc | 2.43384e-08 | m | 5 |
+| cle | 0.609911 | - | 5 |
 | ckappa | 0.6 | V | 5 |
 | cj | 0.001 | F/m^2 | 5 |
 | mj | 0.4 | - | 5 |
@@ -138,8 +138,8 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 | cjsw | 2e-10 | F/m | 5 |
 | mjsw | 0.3 | - | 5 |
 | pbsw | 0.8 | V | 5 |
-| cjswg | 2.01972e-10 | F/m | 5 |
-| mjswg | 0.883446 | - | 5 |
+| cjswg | 2.01971e-10 | F/m | 5 |
+| mjswg | 0.883165 | - | 5 |
 | pbswg | 1.5 | V | 5 |
 | js | 1e-06 | A/m^2 | 5 |
 | jsw | 1e-12 | A/m | 5 |
