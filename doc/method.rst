@@ -267,6 +267,38 @@ relative on vth and vdsat. The measured differences are at the level of double
 rounding, below 1e-14 relative in every region, because both sides evaluate
 the same expressions.
 
+Extraction and release
+----------------------
+
+The fit runs the paper's stages in order on training points only, with lmfit's bounded least
+squares, and writes the card under build/cards. The stages, their data, the passes and the weights
+are in doc/plan_changes.rst. The check step then runs the written card in ngspice through the same
+I-V and C-V decks as the kit, wrapped as the kit device, and judges each point against the kit
+instance's channel current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - points
+     - what they are
+     - bound
+   * - training
+     - training sizes at training biases; the fit saw them
+     - reported only
+   * - tuning
+     - the proof cells' sizes at training biases; the design targets look at them
+     - 5% above threshold, the family's decade bound below
+   * - held out
+     - every size at the held-out biases, and the blind and between sizes at every bias
+     - 5% above threshold, the family's decade bound below
+
+A point counts above threshold when its gate voltage exceeds the constant-current threshold
+(100 nA times W/L) of its own geometry, body bias and drain bias. A family is released only when
+its tuning and held-out points both meet the bounds. The check step then writes
+build/release/KIT.toml with the card's hash and copies the card to models/KIT. The cells step and the
+Liberty writer read released cards only, and a cell whose families are not all released is left out
+of the card library, which is not written at all when it would hold no cell.
+
 Cell characterisation
 ---------------------
 

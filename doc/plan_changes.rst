@@ -1,8 +1,9 @@
 Changes to the plan
 ===================
 
-The plan in the architecture document holds, with the changes below. Each was reviewed against
-the specification and the plan before it was built, and doc/design_review.rst keeps the findings.
+The plan in the architecture document holds, with the changes below. Each had a design review
+against the specification and the plan, and doc/design_review.rst keeps the findings. The sections
+on passes and stage data and on the stage 5 parameters had theirs after they were built.
 
 Geometry set and held-out sizes
 -------------------------------
@@ -40,7 +41,8 @@ strong-inversion Cgg difference between the long and the short wide device, whic
 overlap and fringe terms. TOX is found through ngspice runs of the card itself, which is written
 with capmod = 3, so the inversion-charge centroid is counted once (a plain eps/C thickness would
 count it twice under capmod = 3). Stage 5 fits the charge terms through ngspice runs of the trial
-card wrapped as the kit device, so no Python C-V model is kept. The sky130 HD cells give no drain
+card wrapped as the kit device, so no Python C-V model is kept. Like the I-V stages, it fits the
+training sizes only, and the gate-capacitance target is judged at the cell sizes. The sky130 HD cells give no drain
 or source area, so there the area junction terms and the diode currents stay at their neutral
 values. The SG13G2 cells do give areas (ad = w x 0.34 um), so on SG13G2 the wrapper passes them on
 and stage 5 fits CJ, MJ and PB as well.

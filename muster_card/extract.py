@@ -33,9 +33,9 @@ CURRENT_FLOOR = 1e-13
 # left the median below threshold where it was, so the fit keeps 0.3.
 SUBTHRESHOLD_WEIGHT = 0.3
 
-# Devices that an earlier stage has fitted (the large device, and the wide
-# short device for the width stage) weigh this much more in stages 2 and 3.
-# Without it, K3, W0 and the like shift the wide devices by several mV.
+# In stages 2 and 3 a device that a lower-numbered stage also fits (the large
+# device, and the wide short device for the width stage) weighs this much more,
+# in every pass. Without it, K3, W0 and the like shift the wide devices by several mV.
 ANCHOR_WEIGHT = 3.0
 
 # ln residual of a point where the model current has the wrong sign or none
@@ -498,7 +498,8 @@ def cv_rows(kit_cv, family, threshold):
     the channel holds no charge that the drain moves: in accumulation, and at
     Vgs = 0 with the drain reverse biased. At Vgs = Vds = 0 the kit's own Cbd and
     Cgd of long devices go negative, so that row cannot be compared.
-    Cell sizes are held out, and a kit value that is not positive is left out.
+    Only training sizes are fitted, since the cell sizes are the tuning set, and a kit
+    value that is not positive is left out.
     """
     training = {(g.w, g.l) for g in family.geometries if g.training}
     gate = family.polarity * kit_cv["vgs"].to_numpy(dtype=float)
