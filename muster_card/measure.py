@@ -293,10 +293,9 @@ def edge_geometries(family, edges_l, edges_w):
     return groups
 
 
-def _at_edge(first, second, edge, size):
+def _at_edge(x1, current1, x2, current2, edge):
     """log10 of the current extrapolated linearly from two sizes on one side to the edge."""
-    x1, x2 = size(first[0]), size(second[0])
-    y1, y2 = np.log10(np.abs(first[1])), np.log10(np.abs(second[1]))
+    y1, y2 = np.log10(np.abs(current1)), np.log10(np.abs(current2))
     return y1 + (y2 - y1) * (edge - x1) / (x2 - x1)
 
 
@@ -319,16 +318,19 @@ def edge_jumps(frame, groups, region):
         joined = parts[0].join(parts[1:], how="inner")
         if joined.empty:
             raise MeasureError(f"no common usable point across the edge at {edge} um")
-        left = _at_edge((size(sides[0][0]), joined["ids_0"]), (size(sides[0][1]), joined["ids_1"]), edge, lambda x: x)
-        right = _at_edge((size(sides[1][0]), joined["ids_2"]), (size(sides[1][1]), joined["ids_3"]), edge, lambda x: x)
+        left = _at_edge(size(sides[0][0]), joined["ids_0"], size(sides[0][1]), joined["ids_1"], edge)
+        right = _at_edge(size(sides[1][0]), joined["ids_2"], size(sides[1][1]), joined["ids_3"], edge)
         jump = right - left
         regions_all = joined[[f"region_{number}" for number in range(4)]]
         below = (regions_all == "subthreshold").all(axis=1)
         above = (regions_all != "subthreshold").all(axis=1)
+        if not below.any() or not above.any():
+            raise MeasureError(f"the edge at {edge} um has no common point {'below' if not below.any() else 'above'} "
+                               "threshold on both sides")
         fixed = f"W = {sides[0][0].w:g} um" if along_length else f"L = {sides[0][0].l:g} um"
         rows.append({"edge": f"{'L' if along_length else 'W'} = {edge:g} um", "at": fixed,
-                     "decades": float(np.abs(jump[below]).max()) if below.any() else 0.0,
-                     "percent": float(np.abs(10 ** jump[above] - 1).max() * 100) if above.any() else 0.0})
+                     "decades": float(np.abs(jump[below]).max()),
+                     "percent": float(np.abs(10 ** jump[above] - 1).max() * 100)})
     return pd.DataFrame(rows)
 
 

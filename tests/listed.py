@@ -8,12 +8,16 @@ import pytest
 PENDING = Path("signoff/pending")
 
 
-def rows():
+def rows(text=None):
+    """{key: reason} of the pending list; a key that stands twice fails."""
     found = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.lstrip().startswith("#"):
-            key, _, reason = line.strip().partition(" ")
-            found[key] = reason.strip()
+    for line in (PENDING.read_text() if text is None else text).splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key in found:
+            raise ValueError(f"{key} stands twice")
+        found[key] = reason.strip()
     return found
 
 

@@ -123,3 +123,12 @@ def test_no_bin_edge_fails():
     family = devices.load("sky130").families["nfet_01v8"]
     with pytest.raises(measure.MeasureError, match="names no bin edge"):
         measure.edge_geometries(family, [], [])
+
+
+def test_edge_without_points_on_both_sides_below_threshold_fails():
+    sides = [[devices.Geometry(1.0, 0.176, "edge"), devices.Geometry(1.0, 0.178, "edge")],
+             [devices.Geometry(1.0, 0.182, "edge"), devices.Geometry(1.0, 0.184, "edge")]]
+    frame = _edge_frame(sides[0] + sides[1], lambda length, region: 1e-4)
+    region = frame["region"].replace("subthreshold", "above")
+    with pytest.raises(measure.MeasureError, match="no common point below"):
+        measure.edge_jumps(frame.drop(columns="region"), [(0.18, sides)], region)

@@ -3,24 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from listed import PENDING, rows
 from muster_card import devices
-
-PENDING = Path("signoff/pending")
 
 # our own accuracy gates: they fail CI when missed and may never stand on the list
 ACCURACY_GATES = ("heldout", "agreement", "paths", "timed-paths", "reference")
-
-
-def rows(text):
-    found = {}
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        if key in found:
-            raise ValueError(f"{key} stands twice")
-        found[key] = reason.strip()
-    return found
 
 
 def gate_rows(found):
