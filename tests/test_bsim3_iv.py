@@ -200,6 +200,24 @@ def test_matches_ngspice_on_rarer_branches(build, tmp_path):
 
 
 @pytest.mark.ngspice
+def test_matches_ngspice_with_negative_pvag(build):
+    """The lower branch of the Early voltage's gate factor, which only a negative PVAG reaches."""
+    path = CASES / "card_nmos_negative_pvag.lib"
+    rows = simulate(1, build, path=path)
+    worst, out = compare(rows, 1, path=path)
+    report(1, worst)
+    assert not failures(worst), failures(worst)
+
+    # the branch must carry current: saturated points on both sides of PVAG Vgsteff / EsatL = -0.9
+    pvag = card.read_card(path).params["pvag"]
+    gate_term = pvag * out.vgsteff * out.ueff / (2.0 * out.vsat_t * out.leff)
+    vds = np.abs(np.array([row["vd"] - row["vs"] for row in rows]))
+    saturated = vds - out.vdseff > 0.1
+    assert np.any(saturated & (gate_term <= -0.9)), gate_term[saturated]
+    assert np.any(saturated & (gate_term > -0.9)), gate_term[saturated]
+
+
+@pytest.mark.ngspice
 def test_vth_and_vdsat_in_device_frame(build):
     """ngspice reports vth and vdsat times the polarity, and for Vds < 0 those of the swapped device."""
     rows = simulate(-1, build)

@@ -89,12 +89,32 @@ def floor(kit_frame):
     return float(chosen["ids"].abs().min())
 
 
+LIST_COLUMNS = ["family", "w_um", "l_um", "role", "plan", "vbs_values", "vgs_min", "vgs_max", "points"]
+
+
 def heldout_list(kit_frame):
     """Geometries and biases that the fit never saw and no target looks at, one row per geometry and plan."""
     chosen = kit_frame[kit_frame["set"] == "heldout"]
+    if chosen.empty:
+        raise HeldoutError("the frame holds no held-out point")
     rows = []
     for (w, l, role, plan), group in chosen.groupby(["w", "l", "role", "plan"], sort=True):
         rows.append({"w_um": w, "l_um": l, "role": role, "plan": plan,
                      "vbs_values": " ".join(f"{value:g}" for value in sorted(group["vbs"].unique())),
                      "vgs_min": group["vgs"].min(), "vgs_max": group["vgs"].max(), "points": len(group)})
     return pd.DataFrame(rows)
+
+
+def kit_list(lists):
+    """One table of a kit's held-out lists, {family: heldout_list()}, in the columns of LIST_COLUMNS."""
+    if not lists:
+        raise HeldoutError("no family to list")
+    listing = pd.concat([frame.assign(family=family) for family, frame in lists.items()], ignore_index=True)
+    listing = listing[["family"] + [column for column in listing.columns if column != "family"]]
+    if list(listing.columns) != LIST_COLUMNS:
+        raise HeldoutError(f"held-out list has columns {list(listing.columns)}, expected {LIST_COLUMNS}")
+    return listing
+
+
+def list_text(listing):
+    return listing.to_csv(index=False, float_format="%g")

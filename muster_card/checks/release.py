@@ -198,11 +198,9 @@ def check_kit(kit, build=None):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(record["card"], target)
 
-    heldout_frames = [record["heldout_list"].assign(family=record["family"]) for record in records]
-    listing = pd.concat(heldout_frames, ignore_index=True)
-    listing = listing[["family"] + [column for column in listing.columns if column != "family"]]
-    _write_text(build / "heldout" / f"{kit}.csv", listing.to_csv(index=False, float_format="%g"))
-    _write_text(REPORTS / kit / "heldout.csv", listing.to_csv(index=False, float_format="%g"))
+    listing = heldout.list_text(heldout.kit_list({record["family"]: record["heldout_list"] for record in records}))
+    _write_text(build / "heldout" / f"{kit}.csv", listing)
+    _write_text(REPORTS / kit / "heldout.csv", listing)
 
     from .. import report
     label = run_label()

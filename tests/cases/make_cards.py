@@ -1,4 +1,4 @@
-"""Writes card_nmos.lib and card_pmos.lib, the test cards of a made-up 0.15 um, 1.8 V process.
+"""Writes card_nmos.lib, card_pmos.lib and card_nmos_negative_pvag.lib, test cards of a made-up 0.15 um, 1.8 V process.
 
 Run from the project root: .venv/bin/python tests/cases/make_cards.py
 """
@@ -44,12 +44,18 @@ PMOS = dict(COMMON, vth0=-0.44, k1=0.52, k2=0.012, u0=0.0095,
             ua=1.2e-9, ub=1.0e-18, uc=-4.0e-11,
             vsat=8.0e4, rdsw=620.0, a1=0.0, a2=0.95)
 
+# The fit keeps PVAG at zero or above, so no fitted card reaches the lower branch of the gate
+# factor in the Early voltage (PVAG Vgsteff / EsatL at -0.9 or below). At PVAG = -1 the 1/0.15 um
+# test device gets there in strong inversion (Vgs of 1.5 V and above), and the longer ones never do.
+NEGATIVE_PVAG = dict(NMOS, pvag=-1.0)
+
 
 def main(folder: Path = HERE) -> None:
     options = dict(lengths=(0.15e-6, 100e-6), widths=(0.36e-6, 100e-6), tnom=25.0,
                    command=COMMAND, note="Test card of a made-up 0.15 um, 1.8 V process.")
     card.write_card(folder / "card_nmos.lib", "testn", 1, NMOS, **options)
     card.write_card(folder / "card_pmos.lib", "testp", -1, PMOS, **options)
+    card.write_card(folder / "card_nmos_negative_pvag.lib", "testv", 1, NEGATIVE_PVAG, **options)
 
 
 if __name__ == "__main__":
