@@ -4,7 +4,7 @@ Written by `python -m muster_card.cells.report sky130` from signoff's report of 
 
 ## The characteriser against signoff
 
-The kit variant uses the kit's own models, so its difference from signoff's own ngspice reruns is the characteriser's error alone. The design target is 1% of each figure.
+The kit variant uses the kit's own models, so its difference from signoff's own ngspice reruns is the characteriser's error alone. The design target is 1% of each figure. Rows ending in 'between' lie between grid points, so they also hold the interpolation.
 
 | item | table_ps | ngspice_ps | error_pct | status |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit f0a4d6e, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit 56d4f08, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 94.1% at 0.45/0.25 um, sweep 3, Vgs 0.8 V, Vds 1.8 V, Vbs -1.8 V (bound 5%), and below threshold 1.47 decades at 0.45/0.25 um, sweep 3, Vgs 0.5 V, Vds 1.8 V, Vbs -1.8 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 

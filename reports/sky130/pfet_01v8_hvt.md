@@ -1,6 +1,6 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit f0a4d6e, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit 56d4f08, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 78.2% at 0.6/0.18 um, sweep 3, Vgs -1.025 V, Vds -1.8 V, Vbs 1.125 V (bound 5%), and below threshold 0.662 decades at 0.45/0.25 um, sweep 3, Vgs -0.35 V, Vds -1.8 V, Vbs 0 V (bound 0.03 decades). The smallest channel current judged is 1.04e-13 A.
 
