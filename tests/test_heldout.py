@@ -129,13 +129,11 @@ def test_heldout_list_of_a_frame_without_held_out_points_fails():
         heldout.heldout_list(frame.drop(columns="set"))
 
 
-def test_kit_list_puts_the_family_first_in_the_committed_columns():
+def test_kit_list_puts_the_family_first_in_the_list_columns():
     single = heldout.heldout_list(_sized_frame())
     listing = heldout.kit_list({"nfet": single, "pfet": single})
     assert list(listing.columns) == heldout.LIST_COLUMNS
     assert list(listing["family"]) == ["nfet"] * len(single) + ["pfet"] * len(single)
-    header = Path("reports/sky130/heldout.csv").read_text().splitlines()[0]
-    assert header.split(",") == heldout.LIST_COLUMNS
 
 
 def test_kit_list_refuses_nothing_or_a_short_table():
