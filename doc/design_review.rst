@@ -104,6 +104,50 @@ Findings on the plan
      - The grid grows from a measured map of midpoint error, each cell runs in one ngspice
        process, and every CI step prints its time.
      - signoff's between-point items, tests/test_cells_grid.py, and the CI log.
+   * - R13
+     - The kit's roughness was measured on the micro-binned models under libs.tech/ngspice
+       (on-current per width 503.7, 466.0 and 495.3 uA/um at W = 0.52, 0.55 and 0.60 um). The
+       project and signoff run libs.tech/combined, which gives 441.8, 440.5 and 449.0 uA/um
+       there, so a 4.9% kit roughness would have explained the card's own errors away.
+     - high
+     - The size scan runs with the measure decks' library line, and each family report gives
+       the kit's departure from a smooth trend beside the card's errors. The bin edges in the
+       device list are read back from the models that line loads, and measure stops when they
+       differ, so the edge-jump table covers every edge.
+     - tests/test_smoothness.py (the scan deck carries the library line, hand-calculated
+       departures) and tests/test_binning.py.
+   * - R14
+     - Swapping unreleased cards into the card Liberty would let a cell built on a card that
+       misses by 94% enter the product whenever its arcs happened to land within 5%.
+     - high
+     - The card Liberty holds only cells whose cards are all released. The study variant, which
+       writes no Liberty, comes with the cell study (listed in signoff/pending).
+     - The R7 test in tests/test_release.py.
+   * - R15
+     - A left-out row can never go stale, and the family rows quoted figures of an older commit
+       with nothing tying them to the current run.
+     - medium
+     - A test ties every family row's figures to the current release list. The hashes on
+       left-out rows come with the cell study.
+     - tests/test_pending.py (family rows against build/release/sky130.toml).
+   * - R16
+     - NCH and CDSCB cannot be fitted on the large device (CDSCB's column is zero at L = 2 um,
+       NCH's is 99.4% explained by the other stage 1 columns), while at 5/0.15 um NCH moves the
+       subthreshold current by more than a decade.
+     - medium
+     - NCH, XJ and CDSCB are fitted in stage 2 on the length series, each with a range in the
+       parameter table. The large device keeps its anchor weight in the joint pass (stage 4a).
+     - tests/test_card.py (NCH and XJ just past each end of their ranges), tests/test_extract.py
+       (stage 4a's data and weights), and the large device's error after each stage in
+       reports/sky130/FAMILY.md.
+   * - R17
+     - Choosing the residual weighting by its held-out worst picks the method by the blind size
+       where the worst error stands, so the blind sizes would guide the fit.
+     - medium
+     - The plain and the Lp joint passes are compared on the tuning set only, and the held-out
+       figures are reported for the final card alone.
+     - The residual weights table in reports/sky130/FAMILY.md names the points it used;
+       tests/test_extract.py (the score and the tuning errors).
 
 Findings on the changes to the plan
 -----------------------------------
@@ -255,3 +299,116 @@ Findings on the passes and the stage 5 list
      - Reason now stated: the equal-cost weight (0.706) made the training medians worse above
        threshold and no better below it.
      - The training runs named in doc/plan_changes.rst.
+
+Findings on the joint pass and the kit's smoothness
+---------------------------------------------------
+
+The sections on passes and stage data, the joint pass and residual weights, and the kit's own
+smoothness in doc/plan_changes.rst had one review after they were drafted, by a reviewer who read
+only the specification and the plan. The reviewer worked the cases out with ngspice runs of the kit
+and of a made-up BSIM3 card, or with arithmetic, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - The choice between the two joint passes looks at the cell sizes at the training biases,
+       and the same sizes' points at the held-out biases lie between them, so those held-out
+       points are not independent of the choice (reasoned).
+     - medium
+     - The plan now says so and names the independent evidence: the blind and between sizes,
+       and the training sizes at the held-out biases. No blind or between size takes part.
+     - The per-size table in reports/sky130/FAMILY.md.
+   * - D2
+     - pfet_01v8 is used by no proof cell, so it has no tuning set, and the choice between the
+       passes would have nothing to judge (reasoned).
+     - high
+     - The fit stops with a message for a family with no tuning point, and the choice by leaving
+       one training size out comes with pfet_01v8 (listed in signoff/pending).
+     - tests/test_extract.py (an empty tuning set fails).
+   * - D3
+     - A pass keeps its end by its own sum, so the large device can get worse while the rest
+       gets better: with twenty times its points elsewhere, those falling from 6% to 4.65% rms pay
+       for the large device rising from 2% to 6% (arithmetic).
+     - medium
+     - Not changed: the large device keeps its anchor weight, and the report gives its worst
+       error after every stage and pass, so such a trade shows.
+     - The stage table of each fit report.
+   * - D4
+     - The tuning score ignores the 2.5% on-current target. Two made-up candidates that both pass
+       the bounds, with scores 0.93 and 0.90, would pick the one 4.5% off in on-current
+       (arithmetic on the rule).
+     - medium
+     - Fixed the other way round: the passes that meet the 2.5% on-current target at every cell
+       size come first, and the score picks among them. The Cgg target is set by stage 5 and
+       takes no part.
+     - tests/test_extract.py (a pass that meets the target comes first, in both orders).
+   * - D5
+     - At the subthreshold weight of 0.3, a point 0.0706 decade off costs what one 5% off above
+       threshold does, so the eighth-power pass aimed below the tuning score's balance
+       (arithmetic).
+     - medium
+     - Fixed: the eighth-power pass weighs subthreshold points by ln 1.05 over the bound times
+       ln 10 (0.706 for 0.03 decade). The plain pass keeps 0.3.
+     - tests/test_extract.py (the weight by hand) and the weights table of each fit report.
+   * - D6
+     - A least-squares cubic in 1/Leff over a whole series reports a smooth card as rough (3.4
+       to 5.5% below threshold on a made-up card) and the kit at 18 to 71% below threshold, where
+       its jumps at the bin edges are 2.3% at most (ngspice, kit and made-up card).
+     - medium
+     - Fixed: the trend is local, the cubic through the four nearest sizes, and each report
+       gives the largest departure from it.
+     - tests/test_smoothness.py (a cubic series departs by nothing, a zig-zag by 8a/3).
+   * - D7
+     - The same global cubic reports a rough kit as smooth: a 5% step at one edge moved the
+       subthreshold figure by under 0.3 points (numpy on the ngspice series).
+     - medium
+     - Fixed by the local trend, which shows a step as a share of it, a half for evenly spaced
+       sizes. The edge-jump table, from sizes 2 nm clear of each edge, stays the measure of the
+       jumps.
+     - tests/test_smoothness.py (a step of s shows as s/2 beside it).
+   * - D8
+     - The kit's figure depends on the card's LINT: 22.7% against 30.9% below threshold for
+       12 and 40 nm under the global cubic (ngspice).
+     - low
+     - Under the local trend the offsets move the figures by a few percent of their value.
+     - The smoothness table of each fit report.
+   * - D9
+     - CDSCB up to +0.01 F/(V m^2) lets the swing fall below kT/q ln 10 at reverse body bias
+       (23.9 mV/dec at 5/0.15 um and Vbs = -1.8 V on a made-up card, ngspice).
+     - medium
+     - Range kept. The fitted cards' steepest swing over the fitted range is given in the
+       closing note of the fit-accuracy step. A card check on the swing joins the positivity
+       check over the fitted range (listed in signoff/pending).
+     - signoff/pending.
+   * - D10
+     - NCH is weakly fixed on the length series (98.2% of its column explained by the other
+       stage 2 columns) and, through the characteristic length, acts like a wider DSUB range
+       (ngspice finite differences on a made-up card).
+     - low
+     - Range kept, with its reason in the parameter table. A parameter that ends at a bound is
+       named in the fit report.
+     - The parameters at a bound in each fit report.
+   * - D11
+     - XJ acts only through sqrt(3 XJ TOX) and Abulk, and DROUT and PCLM can absorb it (from
+       the BSIM3 equations; its stage 2 column is 94.5% explained by the others).
+     - low
+     - Range kept, as for D10.
+     - The parameters at a bound in each fit report.
+   * - D12
+     - The budget row still gave one joint pass of 85 s.
+     - low
+     - The fit step's time is measured in CI and given in the closing note of the fit-accuracy
+       step.
+     - The CI log.
+   * - D13
+     - The choice between the passes had no tie rule.
+     - low
+     - Of equal scores the plain pass stays.
+     - tests/test_extract.py (both orders and a tie).

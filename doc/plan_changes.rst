@@ -51,8 +51,9 @@ Passes and stage data
 ---------------------
 
 Stages 1 to 4 run three times in their fixed order. Each pass starts from the last pass's values,
-so each stage sees the others' parameters near their final values. No stage fits all parameters
-at once. Two stages see more of their devices' training sweeps than the plan's table gives:
+so each stage sees the others' parameters near their final values. Only the joint pass (stage 4a)
+fits all of their parameters at once, after the third pass. Two stages see more of their devices'
+training sweeps than the plan's table gives:
 
 * stage 3 also sees the wide device at minimum length, the wide end of the minimum-length width
   series, because without it the narrow-short terms are free to move the short-channel fit;
@@ -67,6 +68,62 @@ every pass. Below threshold a point weighs 0.3 of one above it. A weight of 0.70
 at its bound costs the same on both sides, raised the training median above threshold from 3.2% to
 4.3% (nfet_01v8) and left the median below threshold where it was. Each stage keeps the best trial
 it has seen, because the minimiser returns its last trial when it stops on its count.
+
+Joint pass and residual weights
+-------------------------------
+
+Stage 4a runs three times from the staged values, each with every training point and the large
+device's anchor weight of 3. The first is plain least squares on the ln errors, with the
+subthreshold weight of 0.3. The others minimise the sum of the fourth and of the eighth powers of
+the weighted ln errors, so that the worst points pull harder, which is what the held-out check
+judges. Their subthreshold weight is the one at which a point at the decade bound costs what a
+point 5% off above threshold does (ln 1.05 over the bound times ln 10, 0.706 for a bound of 0.03
+decade). Weights multiply the ln error before the power. Each pass keeps the better of its start
+and its end by its own sum, and a start that is not beaten comes back unchanged.
+
+The card keeps one of the three by its figures on the tuning set. The on-current sets a gate's
+delay, so the passes that meet the 2.5% on-current target at every cell size come first, and
+among them the card keeps the one with the lowest score, the larger of the worst error above
+threshold over 5% and the worst error below threshold over the family's decade bound. Where no
+pass meets the target, the card keeps the one with the least on-current error. A choice by the
+score alone, in a run of ``muster-card all sky130`` made while this rule was drafted, kept the
+eighth-power pass on both sky130 families and put their on-current 9.6 to 13.6% high at the cell
+sizes. No blind or between size takes part in the choice. The cell sizes' own
+points at the held-out biases lie between the tuning points, so they are not independent of it,
+and the independent evidence is the blind and between sizes and the training sizes at the
+held-out biases. Of equal figures the plain pass stays. A family with no cell sizes has no tuning
+set, and its fit stops with that message until the choice by leaving one training size out is
+built. Each pass has 6,000 evaluations, and the fit report gives every pass with its tuning
+figures.
+
+NCH, XJ and CDSCB are fitted in stage 2 on the length series, within 2e16 to 3e18 cm^-3, 20 to
+400 nm and -0.01 to 0.01 F/(V m^2). NCH also sets the surface potential, so it moves the body
+effect of the large device, whose anchor weight holds it in stage 2 and in the joint pass.
+
+The kit's own smoothness
+------------------------
+
+The measure step also runs a dense size scan per family, with the measure decks' library line.
+It has four series (length at the large and at the narrowest width, width at the large and at the
+minimum length), each over the fitted range with its ends and three sizes inside every bin, kept
+0.01 um clear of the edges. Three currents are read at zero body bias: the on-current, the linear
+current at the sweep's low Vds with full gate drive, and a subthreshold current at a gate voltage
+the device list gives for each family. At every size with two others on each side, the trend
+is the cubic through its four nearest neighbours, in 1/Leff through ln(I Leff) along a length
+series and in 1/Weff through ln(I / Weff) along a width series, with Leff and Weff from the card's
+LINT and WINT. The figure is the largest departure from that local trend. A least-squares cubic
+over the whole series was tried first, and it reported its own misfit as the kit's: the threshold
+roll-off of a short device is no cubic in 1/Leff, so a smooth card scored several percent below
+threshold while a 5% step at one bin edge barely moved the figure. A local trend follows a smooth
+roll-off of any shape and shows a step at an edge as a share of it (a half for evenly spaced
+sizes, less where the sizes bunch inside a bin). With a local trend the card's LINT and WINT move
+the figure by little, so the kit's figure hardly depends on the card. The figure is printed in
+each family report and changes no bound.
+
+The bin edges in the device list are read back from the models of the measure decks' library
+line, from the lmin, lmax, wmin and wmax of every bin of the kit device's model, and the measure
+step stops when they differ. The edge-jump table is built from the device list's edges, so it
+covers every edge inside the fitted range.
 
 Stage 5 parameters
 ------------------

@@ -10,7 +10,7 @@ from . import kits
 
 DEVICES = Path("devices")
 
-TRAINING_ROLES = ("large", "length", "width", "corner", "minimum_length")
+TRAINING_ROLES = ("large", "length", "width", "corner", "minimum_length", "minimum_width")
 HELDOUT_ROLES = ("cell", "blind", "between")
 
 
@@ -44,6 +44,7 @@ class Family:
     large: tuple
     edges_l: list = field(default_factory=list)
     edges_w: list = field(default_factory=list)
+    scan_subthreshold_vgs: float = 0.0
 
     @property
     def kind(self):
@@ -152,6 +153,11 @@ def load(kit, folder=None):
         minimum_length = min(float(l) for l in table["length_series"])
         for w in _need(table, "minimum_length_widths", where):
             geometries.append(Geometry(float(w), minimum_length, "minimum_length"))
+
+        # the length series again at the narrowest width, where the kit's narrow devices part from its wide ones
+        minimum_width = min(g.w for g in geometries)
+        for l in table["length_series"]:
+            geometries.append(Geometry(minimum_width, float(l), "minimum_width"))
         for role, key in (("cell", "cell_sizes"), ("blind", "blind_sizes"), ("between", "between_sizes")):
             for value in _need(table, key, where):
                 geometries.append(Geometry(*_pair(value, f"{where} {key}"), role))
@@ -169,7 +175,8 @@ def load(kit, folder=None):
                                 [float(v) for v in _need(table, "output_vgs", where)],
                                 [float(v) for v in _need(table, "heldout_output_vgs", where)], large,
                                 [float(v) for v in _need(table, "bin_edges_l", where)],
-                                [float(v) for v in _need(table, "bin_edges_w", where)])
+                                [float(v) for v in _need(table, "bin_edges_w", where)],
+                                float(_need(table, "scan_subthreshold_vgs", where)))
 
     devices = DeviceList(kit, path, _need(data, "library_section", str(path)), _need(data, "corner", str(path)),
                          float(_need(data, "temperature", str(path))), float(_need(data, "supply", str(path))),

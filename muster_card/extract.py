@@ -3,6 +3,7 @@
 import json
 import os
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,10 +17,21 @@ from .bsim3 import card as cards
 from .bsim3 import iv, params as table
 from .checks import regions
 
+JOINT = "4a"
+JOINT_NAME = "joint pass"
+
 # evaluation count of each stage, past which the stage is reported as stopped at its count
-EVALUATIONS = {1: 600, 2: 1000, 3: 800, 4: 600, 5: 240}
+EVALUATIONS = {1: 600, 2: 1000, 3: 800, 4: 600, JOINT: 6000, 5: 240}
 OXIDE_STEPS = 40
 PASSES = 3
+
+# Stage 4a runs once with plain least squares (p = 2) and then minimising the sum of the p-th
+# powers of the ln errors, so that the worst points pull harder. The Lp passes weigh a
+# subthreshold point so that one at its bound costs what one at 5% above threshold does.
+JOINT_POWERS = (2, 4, 8)
+
+# the plan's design target for the on-current at the proof cells' sizes, in percent
+ON_CURRENT_TARGET = 2.5
 
 CONVERGED = "converged"
 STOPPED = "stopped at its count"
@@ -42,7 +54,7 @@ ANCHOR_WEIGHT = 3.0
 WRONG_SIGN_PENALTY = 10.0
 
 # a parameter whose positive bounds span more than this ratio is fitted on log10
-LOG_SPAN = 100.0
+LOG_SPAN = table.LOG_SPAN
 
 IV_COLUMNS = ("w", "l", "role", "plan", "sweep", "vgs", "vds", "vbs", "id", "ids", "heldout")
 CV_COLUMNS = ("w", "l", "vgs", "vds", "vbs", "drive", "cgg", "cgd", "cbd")
@@ -54,7 +66,7 @@ class FitError(RuntimeError):
 
 @dataclass
 class StageRecord:
-    number: int
+    number: object
     name: str
     passage: int
     parameters: list
@@ -63,6 +75,9 @@ class StageRecord:
     state: str
     rms: float
     worst: float
+    # the large device's training error with the values this stage ends on
+    large_above_pct: float = float("nan")
+    large_below_decades: float = float("nan")
 
     def as_dict(self):
         return dict(self.__dict__)
@@ -305,7 +320,8 @@ def stage_data(family, points, number):
     move the short-channel fit. Stage 4 also sees sweep 3 above threshold, because the
     output-resistance terms set the saturation current at Vdd, which sweeps 2 and 4
     reach only at their few gate voltages. Below threshold the drain dependence is
-    DIBL, which stage 2 fits.
+    DIBL, which stage 2 fits. Stage 4a sees every training point, and the large device
+    keeps its anchor weight there, so the joint pass cannot trade the stage 1 fit away.
     """
     roles, sweep = points["role"], points["sweep"]
     large_w, large_l = family.large
@@ -319,11 +335,15 @@ def stage_data(family, points, number):
         chosen = roles.isin(["large", "length"]) & sweep.isin([1, 3])
         anchor = large
     elif number == 3:
-        chosen = (roles.isin(["large", "width", "corner", "minimum_length"]) | wide_short) & sweep.isin([1, 3])
+        chosen = ((roles.isin(["large", "width", "corner", "minimum_length", "minimum_width"]) | wide_short)
+                  & sweep.isin([1, 3]))
         anchor = large | wide_short
     elif number == 4:
         chosen = sweep.isin([2, 4]) | ((sweep == 3) & (points["region"] != "subthreshold"))
         anchor = np.zeros(len(points), dtype=bool)
+    elif number == JOINT:
+        chosen = np.ones(len(points), dtype=bool)
+        anchor = large
     else:
         raise FitError(f"stage {number} has no I-V data")
     weight = np.where(points["region"] == "subthreshold", SUBTHRESHOLD_WEIGHT, 1.0)
@@ -337,12 +357,132 @@ def training_thresholds(device_list, frame):
     return regions.thresholds(training, device_list.supply, device_list.vds_linear)
 
 
-def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None):
-    """Stages 1 to 4 on the measured I-V frame; stage 0 gives tox."""
+def large_errors(family, points, values, temperature, gmin):
+    """Worst error of the large device's training points: percent above threshold, decades below."""
+    large_w, large_l = family.large
+    chosen = points[(points["w"] == large_w) & (points["l"] == large_l)]
+    if chosen.empty:
+        raise FitError(f"{family.name}: no training point of the large device {large_w}/{large_l} um")
+    ratio, below, decades = card_ratio(values, family.polarity, chosen, temperature, gmin)
+    if below.all() or not below.any():
+        raise FitError(f"{family.name}: the large device needs training points above and below threshold")
+    return worst((ratio[~below] - 1.0) * 100), worst(decades[below])
+
+
+def card_ratio(values, polarity, frame, temperature, gmin):
+    """The card's current over the kit's at each point of frame, the subthreshold mask, and the
+    error in decades (infinite where the card has the wrong sign or none)."""
+    data = _arrays(frame, np.ones(len(frame)))
+    ratio = model_current(values, polarity, data, temperature, gmin) / data["ids"]
+    below = (frame["region"] == "subthreshold").to_numpy()
+    with np.errstate(divide="ignore", invalid="ignore"):
+        decades = np.where(ratio > 0, np.abs(np.log10(np.where(ratio > 0, ratio, 1.0))), np.inf)
+    return ratio, below, decades
+
+
+def powered(residual, power):
+    """Residual whose sum of squares is the sum of |residual|^power: each element keeps its sign."""
+    residual = np.asarray(residual, dtype=float)
+    return residual * np.abs(residual) ** ((power - 2) / 2)
+
+
+def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power=2, passage=1):
+    """Stage 4a: one local pass over every stage 1 to 4 parameter from the staged values.
+
+    The pass minimises the sum of |weighted ln error|^power. It ends on the better of its start
+    and its end by that sum, and hands back the very start values when the start is not beaten.
+    """
+    if power < 2:
+        raise FitError(f"the joint pass takes a power of 2 or more, not {power}")
+    names = [name for number in (1, 2, 3, 4) for name in table.stage_parameters(number)]
+    base = np.asarray(data["weight"], dtype=float)
+
+    def errors(trial):
+        return base * log_ratio(model_current(trial, polarity, data, temperature, gmin), data["ids"])
+
+    def objective(residual):
+        return float(np.sum(np.abs(residual) ** power))
+
+    start = errors(values)
+    fitted, evaluations, state, _ = least_squares(lambda trial: powered(errors(trial), power), names, values,
+                                                  polarity, max_evaluations)
+    end = errors(fitted)
+    kept = "end"
+    if not objective(end) < objective(start):
+        fitted, end, kept = values, start, "start"
+    label = "plain" if power == 2 else f"Lp, p = {power:g}"
+    record = StageRecord(JOINT, f"{JOINT_NAME}, {label}, keeps its {kept}", passage, names, len(end), evaluations,
+                         state, float(np.sqrt(np.mean(end ** 2))), worst(end))
+    return fitted, record
+
+
+def tuning_errors(family, tuning, values, temperature, gmin, supply):
+    """Worst error of a card on the tuning points: percent above threshold, decades below, and the
+    on-current's percent at |Vgs| = |Vds| = supply and zero body bias."""
+    if tuning.empty:
+        raise FitError(f"{family.name}: no tuning point to compare the joint passes on")
+    ratio, below, decades = card_ratio(values, family.polarity, tuning, temperature, gmin)
+    on = (np.isclose(np.abs(tuning["vgs"]), supply) & np.isclose(np.abs(tuning["vds"]), supply)
+          & (tuning["vbs"] == 0)).to_numpy()
+    if not on.any():
+        raise FitError(f"{family.name}: the tuning set has no on-current point")
+    return {"above_worst_pct": worst((ratio[~below] - 1.0) * 100), "below_worst_decades": worst(decades[below]),
+            "on_worst_pct": worst((ratio[on] - 1.0) * 100)}
+
+
+def bound_equal_weight(bounds):
+    """Weight of a subthreshold ln error at which a point at its decade bound costs what one at the
+    relative bound above threshold does."""
+    above_bound, below_bound = bounds
+    if not (above_bound > 0 and below_bound > 0):
+        raise FitError(f"bounds must be positive, not {above_bound} and {below_bound}")
+    return float(np.log1p(above_bound / 100) / (below_bound * np.log(10)))
+
+
+def weighting_score(errors, bounds):
+    """The larger of the tuning set's worst errors, each over its bound; the lower score is better."""
+    above_bound, below_bound = bounds
+    return max(errors["above_worst_pct"] / above_bound, errors["below_worst_decades"] / below_bound)
+
+
+def better_pass(tuning, bounds, target=ON_CURRENT_TARGET):
+    """Index of the joint pass to keep, from each pass's tuning errors.
+
+    The on-current sets a gate's delay, so the passes that meet the on-current target come first,
+    and among them the one with the lowest tuning score. Where none meets it, the pass with the
+    least on-current error is kept. Of equal figures the first, plain least squares, stays.
+    """
+    if not tuning:
+        raise FitError("no joint pass to choose from")
+    meeting = [index for index, errors in enumerate(tuning) if errors["on_worst_pct"] <= target]
+    if not meeting:
+        return int(np.argmin([errors["on_worst_pct"] for errors in tuning]))
+    scores = [weighting_score(tuning[index], bounds) for index in meeting]
+    return meeting[int(np.argmin(scores))]
+
+
+def tuning_points(device_list, frame):
+    """The proof cells' sizes at the training biases, where the channel current is measurable."""
+    chosen = frame[(frame["set"] == "tuning") & measure.usable(frame) & (frame["ids"].abs() > CURRENT_FLOOR)]
+    chosen = chosen.reset_index(drop=True)
+    tuning = frame[frame["set"] == "tuning"]
+    chosen["region"] = regions.classify(chosen, regions.thresholds(tuning, device_list.supply,
+                                                                     device_list.vds_linear))
+    return chosen
+
+
+def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None, bounds=None):
+    """Stages 1 to 4 and the joint pass 4a on the measured I-V frame; stage 0 gives tox.
+
+    bounds, the held-out bounds (percent above threshold, decades below), decide between the
+    plain and the Lp joint passes on the tuning set (see better_pass()). Returns the values, the stage
+    records and the weighting comparison.
+    """
     evaluations = dict(EVALUATIONS, **(evaluations or {}))
     points = fit_points(frame)
     points["region"] = regions.classify(points, training_thresholds(device_list, frame))
     values = start_values(device_list, family, frame, tox)
+    temperature, gmin = device_list.temperature, device_list.gmin
     records = []
     for passage in range(1, passes + 1):
         for number in (1, 2, 3, 4):
@@ -351,10 +491,41 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
             if selected.empty:
                 raise FitError(f"{family.name}: stage {number} has no usable training point")
             values, record = run_stage(values, names, _arrays(selected, weight), family.polarity,
-                                       device_list.temperature, device_list.gmin, number, table.STAGES[number],
+                                       temperature, gmin, number, table.STAGES[number],
                                        passage, evaluations[number])
+            record.large_above_pct, record.large_below_decades = large_errors(family, points, values, temperature,
+                                                                              gmin)
             records.append(record)
-    return values, records
+
+    # stage 4a, plain and Lp, each from the staged values
+    selected, weight = stage_data(family, points, JOINT)
+    below = (selected["region"] == "subthreshold").to_numpy()
+    powered_weight = weight
+    if bounds is not None:
+        powered_weight = np.where(below, weight / SUBTHRESHOLD_WEIGHT * bound_equal_weight(bounds), weight)
+    tuning = tuning_points(device_list, frame)
+    supply = device_list.supply
+    candidates = []
+    for power in JOINT_POWERS:
+        fitted, record = joint_pass(values, _arrays(selected, weight if power == 2 else powered_weight),
+                                    family.polarity, temperature, gmin, evaluations[JOINT], power=power)
+        record.large_above_pct, record.large_below_decades = large_errors(family, points, fitted, temperature, gmin)
+        candidates.append((fitted, record, tuning_errors(family, tuning, fitted, temperature, gmin, supply)))
+    comparison = {"points": describe_points(tuning), "target": ON_CURRENT_TARGET,
+                  "staged": tuning_errors(family, tuning, values, temperature, gmin, supply), "passes": []}
+    for power, (_, record, errors) in zip(JOINT_POWERS, candidates):
+        comparison["passes"].append(dict(errors, power=power, rms=record.rms, worst=record.worst))
+    chosen = 0 if bounds is None else better_pass([errors for _, _, errors in candidates], bounds)
+    comparison["chosen"] = JOINT_POWERS[chosen]
+    values = candidates[chosen][0]
+    records += [record for _, record, _ in candidates]
+    return values, records, comparison
+
+
+def describe_points(frame):
+    """Sizes and point count of a set of points, for the report."""
+    sizes = sorted({(float(w), float(l)) for w, l in zip(frame["w"], frame["l"])})
+    return {"sizes": [f"{w:g}/{l:g}" for w, l in sizes], "count": int(len(frame))}
 
 
 def training_errors(device_list, family, frame, values):
@@ -571,15 +742,31 @@ def write_card(path, family, values, device_list, command=None):
                             tnom=device_list.temperature, command=command)
 
 
+def heldout_bounds(device_list, family):
+    """The bounds that judge the card: percent above threshold (specification), decades below (device list)."""
+    from .checks import release
+    limits = release.specification_limits()
+    return limits["above_threshold_worst_pct"], release.family_bound(device_list, family.name)
+
+
+def at_bounds(values, polarity):
+    """Fitted parameters that end at one of their bounds, for the report."""
+    fitted = [name for number in (0, 1, 2, 3, 4) for name in table.stage_parameters(number)] + list(CHARGE_FITTED)
+    return [{"parameter": name, "value": value, "side": side, "bound": bound}
+            for name, value, side, bound in table.at_bounds(values, polarity, fitted)]
+
+
 def fit_family(device_list, family, build):
     kit_iv, kit_cv = load_frames(device_list.kit, family.name, build)
     runner = CardRunner(device_list, family, build / "fit" / device_list.kit / "work", build)
     values = table.complete({}, family.polarity)
     tox, oxide = fit_oxide(device_list, family, kit_cv, runner, values)
-    values, records = fit_current(device_list, family, kit_iv, tox)
+    values, records, weighting = fit_current(device_list, family, kit_iv, tox, bounds=heldout_bounds(device_list,
+                                                                                                     family))
     values, charge = fit_charge(device_list, family, kit_cv, runner, values)
     errors = training_errors(device_list, family, kit_iv, values)
     records = [oxide] + records + [charge]
+    table.check_values(values, family.polarity)
 
     card_path = build / "cards" / device_list.kit / f"{family.name}.lib"
     card_path.parent.mkdir(parents=True, exist_ok=True)
@@ -587,7 +774,7 @@ def fit_family(device_list, family, build):
     write_json(build / "fit" / device_list.kit / f"{family.name}.json",
                {"family": family.name, "kit": device_list.kit, "values": values, "card": str(card_path),
                 "stages": [record.as_dict() for record in records], "cv_runs": runner.runs,
-                "training": errors})
+                "training": errors, "weighting": weighting, "at_bounds": at_bounds(values, family.polarity)})
     return card_path
 
 
@@ -598,4 +785,10 @@ def fit_kit(kit, families=None, build=None):
     unknown = [name for name in chosen if name not in device_list.families]
     if unknown:
         raise FitError(f"kit {kit} has no measured family {', '.join(unknown)}")
-    return {name: fit_family(device_list, device_list.families[name], build) for name in chosen}
+    # one family a worker, each on one core
+    workers = min(len(chosen), ngspice.workers())
+    if workers == 1:
+        return {name: fit_family(device_list, device_list.families[name], build) for name in chosen}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(fit_family, device_list, device_list.families[name], build) for name in chosen}
+        return {name: future.result() for name, future in futures.items()}

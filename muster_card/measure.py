@@ -214,10 +214,24 @@ def kit_model_lines(device_list):
     return kits.get(device_list.kit).model_lines(device_list.library_section)
 
 
+def check_bin_edges(device_list, family):
+    """The device list's bin edges must be those of the models the decks load, so that the edge
+    table covers every edge."""
+    from . import binning
+    edges_l, edges_w = binning.model_bin_edges(device_list, family)
+    listed_l, listed_w = ([round(value, 6) for value in edges] for edges in (family.edges_l, family.edges_w))
+    if listed_l != edges_l or listed_w != edges_w:
+        raise MeasureError(f"{family.name}: {device_list.path} gives bin_edges_l = {family.edges_l}, "
+                           f"bin_edges_w = {family.edges_w}, but the kit models give {edges_l} and {edges_w}")
+
+
 def measure(kit, build=None, device_folder=None):
-    """Run every I-V and C-V deck of the kit's device list on the kit models; write one frame per family."""
+    """Run every I-V, C-V, edge and scan deck of the kit's device list on the kit models; write the
+    frames of each family."""
     build = Path(build or ngspice.BUILD)
     device_list = device_lists.load(kit, device_folder)
+    for family in device_list.families.values():
+        check_bin_edges(device_list, family)
     model_lines = kit_model_lines(device_list)
     jobs, keys = [], []
     for name, family in device_list.families.items():
@@ -228,6 +242,8 @@ def measure(kit, build=None, device_folder=None):
         keys.append((name, "cv"))
         jobs.append((edge_deck(device_list, family)[0], f"edges-{kit}-{name}", kit, build))
         keys.append((name, "edges"))
+        jobs.append((render_scan(device_list, family, model_lines), f"scan-{kit}-{name}", kit, build))
+        keys.append((name, "scan"))
     results = ngspice.run_decks(jobs)
 
     written = {}
@@ -239,8 +255,9 @@ def measure(kit, build=None, device_folder=None):
         cv = cv_frame(results[keys.index((name, "cv"))], device_list, family)
         _, edged, pairs = edge_deck(device_list, family)
         edges = edge_table(results[keys.index((name, "edges"))], device_list, edged, pairs)
+        scan = scan_frame(results[keys.index((name, "scan"))], device_list, family)
         written[name] = (_write(iv, folder / f"{name}.parquet"), _write(cv, folder / f"{name}.cv.parquet"),
-                         _write(edges, folder / f"{name}.edges.parquet"))
+                         _write(edges, folder / f"{name}.edges.parquet"), _write(scan, folder / f"{name}.scan.parquet"))
     return written
 
 
@@ -346,3 +363,121 @@ def edge_table(result, device_list, edged, pairs):
     frame = iv_frame(result, device_list, edged, "train")
     thresholds = regions.thresholds(frame, device_list.supply, device_list.vds_linear)
     return edge_jumps(frame, pairs, regions.classify(frame, thresholds))
+
+
+# ngspice hands over to the next bin about 1 nm past a model limit; scan sizes keep this far (um)
+# from every edge, so that each belongs plainly to one bin
+SCAN_CLEARANCE = 0.01
+SCAN_PER_BIN = 3
+SCAN_CURRENTS = ("on", "linear", "subthreshold")
+SCAN_COLUMNS = ("w", "l", "vgs", "vds", "vbs", "id", "ids", "igidl", "isub")
+
+
+def scan_lines(family):
+    """The four series of the size scan as (name, swept size, fixed size): along L at the large and
+    the narrowest training width, along W at the large and the minimum training length."""
+    lmin, _, wmin, _ = family.fitted_range()
+    width, length = family.large
+    return [(f"L at W = {width:g} um", "l", width), (f"L at W = {wmin:g} um", "l", wmin),
+            (f"W at L = {length:g} um", "w", length), (f"W at L = {lmin:g} um", "w", lmin)]
+
+
+def _bin_sizes(low, high):
+    """Sizes inside one bin, evenly spaced in 1/size and clear of both its ends."""
+    inner_low, inner_high = low + SCAN_CLEARANCE, high - SCAN_CLEARANCE
+    if inner_high <= inner_low:
+        raise MeasureError(f"the bin from {low:g} to {high:g} um is too narrow to scan")
+    fractions = np.arange(1, SCAN_PER_BIN + 1) / (SCAN_PER_BIN + 1)
+    inverse = 1 / inner_low + fractions * (1 / inner_high - 1 / inner_low)
+    sizes = sorted({round(float(size), 3) for size in 1 / inverse})
+    if len(sizes) < 2 or sizes[0] < inner_low - 1e-9 or sizes[-1] > inner_high + 1e-9:
+        raise MeasureError(f"the bin from {low:g} to {high:g} um does not hold two sizes of 0.001 um "
+                           f"{SCAN_CLEARANCE:g} um clear of its ends")
+    return sizes
+
+
+def scan_geometries(family, edges_l, edges_w):
+    """Sizes of each scan series: both ends of the fitted range and SCAN_PER_BIN sizes inside every bin."""
+    lmin, lmax, wmin, wmax = family.fitted_range()
+    ranges = {"l": (lmin, lmax, edges_l), "w": (wmin, wmax, edges_w)}
+    series = {}
+    for name, swept, fixed in scan_lines(family):
+        low, high, edges = ranges[swept]
+        outside = [edge for edge in edges if not low < edge < high]
+        if outside:
+            raise MeasureError(f"{family.name}: bin edges {outside} lie outside the fitted {swept.upper()} "
+                               f"range {low:g} to {high:g} um")
+        bounds = [low] + sorted(edges) + [high]
+        sizes = [round(low, 3), round(high, 3)]
+        for start, stop in zip(bounds[:-1], bounds[1:]):
+            sizes += _bin_sizes(start, stop)
+        series[name] = [device_lists.Geometry(fixed, size, "scan") if swept == "l" else
+                        device_lists.Geometry(size, fixed, "scan") for size in sorted(set(sizes))]
+    return series
+
+
+def scan_sizes(family):
+    """Every size of the scan once, from the device list's bin edges."""
+    series = scan_geometries(family, family.edges_l, family.edges_w)
+    return list({(geometry.w, geometry.l): geometry for sizes in series.values() for geometry in sizes}.values())
+
+
+def scan_biases(device_list, family):
+    """Signed (Vgs, Vds) of each scan current; Vbs is zero."""
+    sign = family.polarity
+    vdd, linear = device_list.supply * sign, device_list.vds_linear * sign
+    return {"on": (vdd, vdd), "linear": (vdd, linear), "subthreshold": (family.scan_subthreshold_vgs * sign, linear)}
+
+
+def render_scan(device_list, family, model_lines):
+    biases = scan_biases(device_list, family)
+    geometries = scan_sizes(family)
+    names = ["v(gon)", "v(gsub)", "v(don)", "v(dlin)"]
+    for index, _ in enumerate(geometries):
+        for copy, _ in enumerate(SCAN_CURRENTS, start=1):
+            path = instance(device_list.kit, f"x{copy}_{index}", family.device)
+            names += [f"i(vm{copy}_{index})"] + [f"@{path}[{value}]" for value in INSTANCE_VALUES]
+    saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
+    template = _environment().get_template("scan.sp.j2")
+    return template.render(family=family.name, model_lines=model_lines, gmin=device_list.gmin,
+                           temperature=device_list.temperature, vgs_on=biases["on"][0],
+                           vgs_subthreshold=biases["subthreshold"][0], vds_on=biases["on"][1],
+                           vds_linear=biases["linear"][1], geometries=geometries, device=family.device, saves=saves)
+
+
+def scan_frame(result, device_list, family):
+    """One row per size and scan current, usable points only."""
+    plot = result.plot("Operating Point")
+    gates = {"on": "gon", "linear": "gon", "subthreshold": "gsub"}
+    drains = {"on": "don", "linear": "dlin", "subthreshold": "dlin"}
+    rows = []
+    for index, geometry in enumerate(scan_sizes(family)):
+        for copy, current in enumerate(SCAN_CURRENTS, start=1):
+            path = instance(device_list.kit, f"x{copy}_{index}", family.device)
+            rows.append({"family": family.name, "w": geometry.w, "l": geometry.l, "current": current,
+                         "vgs": round(float(_vector(plot, f"v({gates[current]})")[0]), 9),
+                         "vds": round(float(_vector(plot, f"v({drains[current]})")[0]), 9), "vbs": 0.0,
+                         "id": float(_vector(plot, f"i(vm{copy}_{index})")[0]),
+                         # a magnitude from the instance; the drain is on its normal side
+                         "ids": family.polarity * abs(float(_vector(plot, f"@{path}[id]")[0])),
+                         "igidl": float(_vector(plot, f"@{path}[igidl]")[0]),
+                         "isub": float(_vector(plot, f"@{path}[isub]")[0])})
+    frame = pd.DataFrame(rows)
+    return frame[usable(frame)].reset_index(drop=True)
+
+
+def load_scan(kit, family, build=None):
+    path = Path(build or ngspice.BUILD) / "data" / kit / f"{family}.scan.parquet"
+    if not path.is_file():
+        raise MeasureError(f"no size scan at {path}; run 'muster-card measure {kit}' first")
+    try:
+        frame = pd.read_parquet(path)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path} does not read as a size scan: {error}") from None
+    missing = [column for column in ("current",) + SCAN_COLUMNS if column not in frame.columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}; rerun 'muster-card measure {kit}'")
+    garbled = [column for column in SCAN_COLUMNS if not pd.api.types.is_numeric_dtype(frame[column])]
+    if garbled:
+        raise MeasureError(f"{path}: column {', '.join(garbled)} is not numeric")
+    return frame

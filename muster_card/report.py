@@ -57,6 +57,21 @@ def family_report(kit, record, limits, label):
         "",
         _markdown(record["edges"], {"decades": "{:.4f}", "percent": "{:.2f}"}),
         "",
+        "## The kit's own smoothness",
+        "",
+        "A dense size scan, run with the measure decks' library line, gives the kit's currents along four "
+        "series with at least two sizes inside every bin. At each size with two others on each side, the "
+        "trend is the cubic in 1/Leff through ln(I Leff) of its four nearest neighbours along a length series, "
+        "or in 1/Weff through ln(I / Weff) along a width series, with the card's LINT and WINT. Each row is "
+        "the largest departure from that local trend, so it shows the kit's own wiggles at the spacing of "
+        "the scan, while a smooth roll-off of any shape leaves it near zero. A step at a bin edge shows as a "
+        "share of its size, about a half where the sizes are evenly spaced. The on-current is at "
+        f"|Vgs| = |Vds| = Vdd, the linear current at |Vgs| = Vdd and |Vds| = {record['vds_linear']:g} V, and "
+        f"the subthreshold current at |Vgs| = {record['scan_subthreshold_vgs']:g} V and the same Vds, all at "
+        "zero body bias. The figures change no bound.",
+        "",
+        _markdown(record["smoothness"], {"figure": "{:.3g}", "where": "{:g}", "sizes": "{:d}"}),
+        "",
         "## Design targets at the proof cells' sizes",
         "",
         "On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate capacitance "
@@ -66,17 +81,86 @@ def family_report(kit, record, limits, label):
                                       "on_error_pct": "{:+.2f}", "kit_cgg_fF": "{:.3f}", "card_cgg_fF": "{:.3f}",
                                       "cgg_error_pct": "{:+.2f}"}),
         "",
+        "## Error per size",
+        "",
+        "Each size is judged on the points of each set it has: training (the fit's own points), tuning "
+        "(the proof cells' sizes at the training biases) and held-out (every size at the held-out biases, "
+        "and the blind and between sizes at both). Above threshold in percent, below in decades.",
+        "",
+        _markdown(record["geometries"], {"w_um": "{:g}", "l_um": "{:g}", "count": "{:d}",
+                                         "above_median_pct": "{:.2f}", "above_worst_pct": "{:.2f}",
+                                         "below_worst_decades": "{:.3f}"}),
+        "",
+        "The held-out sizes with the largest worst error above threshold are "
+        + ", ".join(f"{row.w_um:g}/{row.l_um:g} um ({row.above_worst_pct:.1f}%)"
+                    for row in record["worst_sizes"].itertuples()) + ".",
+        "",
         "## Stages",
         "",
-        "| stage | pass | points | evaluations | end state | rms ln error |",
-        "|---|---|---|---|---|---|",
+        "The rms error is that of the stage's own weighted ln residual. The last two columns give the large "
+        "device's worst training error with the values the stage ends on, so a stage that undoes an "
+        "earlier one shows there.",
+        "",
+        "| stage | pass | points | evaluations | end state | rms ln error | large device above (%) | "
+        "large device below (decades) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for stage in record["fit"]["stages"]:
+        large_above, large_below = stage.get("large_above_pct"), stage.get("large_below_decades")
         lines.append(f"| {stage['number']} {stage['name']} | {stage['passage']} | {stage['points']} | "
-                     f"{stage['evaluations']} | {stage['state']} | {stage['rms']:.4g} |")
-    lines += ["", "## Fitted parameters", "", "| parameter | value | unit | stage |", "|---|---|---|---|"]
+                     f"{stage['evaluations']} | {stage['state']} | {stage['rms']:.4g} | {_figure(large_above, 2)} | "
+                     f"{_figure(large_below, 3)} |")
+    lines += ["", "## Residual weights", ""] + _weighting(record["fit"]["weighting"])
+    lines += ["", "## Parameters at a bound", ""] + _at_bounds(record["fit"]["at_bounds"])
+    lines += ["", "## Fitted parameters", "", "| parameter | value | unit | stage | range |", "|---|---|---|---|---|"]
+    polarity = record["polarity"]
     for parameter in table.TABLE:
         if parameter.stage is not None:
+            lower, upper = table.bounds(parameter.name, polarity)
             lines.append(f"| {parameter.name} | {record['values'][parameter.name]:.6g} | {parameter.unit} | "
-                         f"{parameter.stage} |")
+                         f"{parameter.stage} | {lower:g} to {upper:g} |")
     return "\n".join(lines) + "\n"
+
+
+def _figure(value, digits):
+    if value is None or value != value:
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def _weighting(comparison):
+    points = comparison["points"]
+    lines = [
+        "Stage 4a runs from the staged values once with plain least squares and once for each higher power p, "
+        "minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. "
+        "The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above "
+        "threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. "
+        f"Those that meet the {comparison['target']:g}% on-current target at every cell size come first, and "
+        "among them the card keeps the one with the lowest score, the larger of the two worst errors over "
+        "their bounds. Where none meets the target, the card keeps the pass with the least on-current error. "
+        f"The tuning set is {points['count']} points of the sizes {', '.join(points['sizes'])} um at the "
+        "training biases, evaluated with the Python model.",
+        "",
+        "| joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | "
+        "training rms ln error | training worst ln error |",
+        "|---|---|---|---|---|---|",
+        f"| none (staged values) | {comparison['staged']['above_worst_pct']:.2f} | "
+        f"{comparison['staged']['below_worst_decades']:.3f} | {comparison['staged']['on_worst_pct']:.2f} | | |",
+    ]
+    for row in comparison["passes"]:
+        name = "plain least squares" if row["power"] == 2 else f"Lp, p = {row['power']:g}"
+        kept = " (kept)" if comparison["chosen"] == row["power"] else ""
+        lines.append(f"| {name}{kept} | {row['above_worst_pct']:.2f} | {row['below_worst_decades']:.3f} | "
+                     f"{row['on_worst_pct']:.2f} | {row['rms']:.4g} | {row['worst']:.4g} |")
+    return lines
+
+
+def _at_bounds(found):
+    if not found:
+        return ["No fitted parameter ends at a bound."]
+    lines = ["These fitted parameters end within 1% of their range from a bound (on log10 for the ranges that "
+             "the fit moves on log10). The ranges are those of the fitted parameters table below.", "",
+             "| parameter | value | bound |", "|---|---|---|"]
+    for row in found:
+        lines.append(f"| {row['parameter']} | {row['value']:.6g} | {row['side']} ({row['bound']:g}) |")
+    return lines

@@ -298,3 +298,17 @@ def test_refuses_what_it_does_not_model():
     with pytest.raises(ValueError, match="polarity"):
         iv.evaluate(values, 0, 1e-6, 1e-6, 1, 1, 0, 0)
     iv.evaluate(dict(values, lvth0=0.0, lint=values["lint"]), 1, 1e-6, 1e-6, 1, 1, 0, 0)
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, polarity", [("nfet_01v8", 1), ("pfet_01v8_hvt", -1)])
+def test_matches_ngspice_on_the_fitted_cards(name, polarity, build):
+    """The cards that 'muster-card fit sky130' wrote, with NCH, XJ and CDSCB fitted."""
+    path = ngspice.BUILD.resolve() / "cards" / "sky130" / f"{name}.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run 'muster-card fit sky130' first")
+    rows = simulate(polarity, build, path=path)
+    worst, _ = compare(rows, polarity, path=path)
+    report(polarity, worst)
+    assert not failures(worst)

@@ -166,7 +166,7 @@ def test_table_stages_match_the_plan():
     assert params.stage_parameters(0) == ["tox"]
     assert params.stage_parameters(1) == ["vth0", "k1", "k2", "u0", "ua", "ub", "uc", "voff", "nfactor"]
     assert params.stage_parameters(3) == ["wint", "k3", "k3b", "w0", "dwg", "dwb", "dvt0w", "dvt1w", "dvt2w"]
-    assert len(params.stage_parameters(2)) == 17 and len(params.stage_parameters(4)) == 10
+    assert len(params.stage_parameters(2)) == 20 and len(params.stage_parameters(4)) == 10
     assert len(params.stage_parameters(5)) == 20
     for parameter in params.TABLE:
         if parameter.stage is None:
@@ -176,6 +176,7 @@ def test_table_stages_match_the_plan():
             assert parameter.lower <= parameter.neutral <= parameter.upper, parameter.name
             if parameter.neutral_pmos is not None:
                 assert parameter.lower <= parameter.neutral_pmos <= parameter.upper, parameter.name
+    assert {"nch", "xj", "cdscb"} <= set(params.stage_parameters(2))
     assert params.bounds("vth0", -1) == (-1.3, -0.1)
     assert params.neutral_value("vth0", -1) == -0.45
     with pytest.raises(ValueError):
@@ -244,3 +245,39 @@ def test_positivity_refuses_a_table_without_bounds():
         params.positivity_margins(table)
     with pytest.raises(ValueError, match="lower bound"):
         params.positivity_margins(_with_bound("vsat", 2e5, 1e5))
+
+
+# fitted values against their ranges
+
+@pytest.mark.parametrize("name, value", [
+    ("nch", 2.0e16 * (1 - 1e-9)), ("nch", 3.0e18 * (1 + 1e-9)),
+    ("xj", 2.0e-8 * (1 - 1e-9)), ("xj", 4.0e-7 * (1 + 1e-9)),
+    ("nch", float("nan")),
+])
+def test_value_just_past_a_range_is_refused(name, value):
+    with pytest.raises(ValueError, match=name):
+        params.check_values(params.complete({name: value}, 1), 1)
+
+
+@pytest.mark.parametrize("name, value", [("nch", 2.0e16), ("nch", 3.0e18), ("xj", 2.0e-8), ("xj", 4.0e-7)])
+def test_value_at_the_end_of_its_range_passes(name, value):
+    params.check_values(params.complete({name: value}, 1), 1)
+
+
+def test_pmos_threshold_is_checked_against_its_mirrored_range():
+    params.check_values(params.complete({"vth0": -0.45}, -1), -1)
+    with pytest.raises(ValueError, match="vth0"):
+        params.check_values(params.complete({"vth0": 0.45}, -1), -1)
+
+
+def test_parameters_at_bounds_are_found_at_either_end_and_on_log_ranges():
+    values = params.complete({"eta0": 2.0, "dsub": 0.0, "pscbe1": 1.005e7, "k1": 0.6}, 1)
+    found = {name: (side, bound) for name, _, side, bound in params.at_bounds(values, 1)}
+    assert found["eta0"] == ("upper", 2.0) and found["dsub"] == ("lower", 0.0)
+    assert found["pscbe1"] == ("lower", 1.0e7)
+    assert "k1" not in found
+    # 2e7 is a tenth of the log range above its lower bound, so it is not at the bound
+    assert "pscbe1" not in {name for name, *_ in params.at_bounds(dict(values, pscbe1=2e7), 1)}
+    with pytest.raises(ValueError, match="eta0"):
+        params.at_bounds(dict(values, eta0=float("inf")), 1)
+    assert [name for name, *_ in params.at_bounds(values, 1, ["dsub", "k1"])] == ["dsub"]

@@ -295,3 +295,155 @@ def test_oxide_stage_finds_the_oxide_of_a_card_made_target(build, tmp_path):
     tox, record = extract.fit_oxide(device_list, family, target, runner, values)
     assert record.state == extract.CONVERGED
     assert tox == pytest.approx(4.3e-9, rel=1e-3)
+
+
+# stage 4a, the joint pass
+
+def _joint_data(card, polarity=1):
+    """Low- and high-Vds gate sweeps of three sizes, made by the card itself."""
+    rows = []
+    for w, l in ((5e-6, 2e-6), (5e-6, 0.15e-6), (0.42e-6, 0.15e-6)):
+        for vds in (0.05, 1.8):
+            for vgs in np.linspace(0.2, 1.8, 9):
+                rows.append((w, l, vds, vgs))
+    w, l, vd, vg = (np.array(column) * polarity if index >= 2 else np.array(column)
+                    for index, column in enumerate(zip(*rows)))
+    ids = iv.evaluate(card, polarity, w, l, vd, vg, 0.0, 0.0, temp=25.0, gmin=1e-15).ids
+    return {"w": w, "l": l, "vd": vd, "vg": vg, "vb": np.zeros_like(vd), "ids": ids, "weight": np.ones_like(vd)}
+
+
+def _points_of(card):
+    """The joint-pass sweeps as a frame of points in um, with a plain region split at 0.45 V."""
+    data = _joint_data(card)
+    frame = pd.DataFrame({"w": data["w"] * 1e6, "l": data["l"] * 1e6, "vds": data["vd"], "vgs": data["vg"],
+                          "vbs": data["vb"], "ids": data["ids"]})
+    frame["region"] = np.where(frame["vgs"] < 0.45, "subthreshold", "above")
+    return frame
+
+
+@pytest.mark.parametrize("power", extract.JOINT_POWERS)
+def test_joint_pass_started_at_the_optimum_returns_it_unchanged(power):
+    card = params.complete({"vth0": 0.48, "u0": 0.032, "nch": 4.1e17, "xj": 1.3e-7, "cdscb": -2e-4}, 1)
+    fitted, record = extract.joint_pass(card, _joint_data(card), 1, 25.0, 1e-15, 200, power=power)
+    assert fitted is card
+    assert record.number == extract.JOINT and record.rms == 0.0
+    assert record.name.endswith("keeps its start")
+    assert len(record.parameters) == sum(len(params.stage_parameters(number)) for number in (1, 2, 3, 4))
+
+
+def test_joint_pass_moves_off_a_start_that_is_not_the_optimum():
+    card = params.complete({"vth0": 0.48, "u0": 0.032}, 1)
+    start = dict(card, vth0=0.45)
+    data = _joint_data(card)
+    start_rms = np.sqrt(np.mean(extract.log_ratio(extract.model_current(start, 1, data, 25.0, 1e-15),
+                                                  data["ids"]) ** 2))
+    fitted, record = extract.joint_pass(start, data, 1, 25.0, 1e-15, 300)
+    assert record.name.endswith("keeps its end")
+    assert record.rms < 0.5 * start_rms
+    assert abs(fitted["vth0"] - 0.48) < abs(start["vth0"] - 0.48)
+
+
+def test_powered_residual_squares_to_the_power_and_keeps_its_sign():
+    residual = np.array([0.5, -2.0, 0.0, -0.1])
+    for power in (2, 4, 8):
+        powered = extract.powered(residual, power)
+        assert np.sum(powered ** 2) == pytest.approx(np.sum(np.abs(residual) ** power), rel=1e-12)
+        assert list(np.sign(powered)) == list(np.sign(residual))
+    assert extract.powered(residual, 4)[1] == pytest.approx(-4.0)
+    with pytest.raises(extract.FitError, match="power of 2 or more"):
+        extract.joint_pass(params.complete({}, 1), _joint_data(params.complete({}, 1)), 1, 25.0, 1e-15, 10, power=1)
+
+
+def test_weighting_score_is_the_worse_of_the_two_over_their_bounds():
+    bounds = (5.0, 0.03)
+    above = {"above_worst_pct": 6.0, "below_worst_decades": 0.03}
+    below = {"above_worst_pct": 5.0, "below_worst_decades": 0.0351}
+    assert extract.weighting_score(above, bounds) == pytest.approx(1.2)
+    assert extract.weighting_score(below, bounds) == pytest.approx(1.17)
+    assert extract.weighting_score(below, bounds) < extract.weighting_score(above, bounds)
+
+
+def test_tuning_errors_pick_the_worst_in_either_order():
+    card = params.complete({"vth0": 0.48, "u0": 0.032}, 1)
+    frame = _points_of(card)
+    frame.loc[5, "ids"] *= 1.10
+    frame.loc[40, "ids"] *= 1.04
+    frame.loc[0, "ids"] *= 2.0
+    # on-current points (Vgs = Vds = 1.8 V): the 5/2 um device's 2% low, the corner device's 1% high
+    frame.loc[17, "ids"] *= 1 / 0.98
+    frame.loc[53, "ids"] *= 1 / 1.01
+    forward = extract.tuning_errors(_family(), frame, card, 25.0, 1e-15, 1.8)
+    backward = extract.tuning_errors(_family(), frame.iloc[::-1].reset_index(drop=True), card, 25.0, 1e-15, 1.8)
+    assert forward == backward
+    assert forward["above_worst_pct"] == pytest.approx(100 * (1 - 1 / 1.10), rel=1e-9)
+    assert forward["below_worst_decades"] == pytest.approx(np.log10(2.0), rel=1e-9)
+    assert forward["on_worst_pct"] == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(extract.FitError, match="no tuning point"):
+        extract.tuning_errors(_family(), frame.iloc[:0], card, 25.0, 1e-15, 1.8)
+    with pytest.raises(extract.FitError, match="no on-current point"):
+        extract.tuning_errors(_family(), frame, card, 25.0, 1e-15, 1.2)
+
+
+def test_minimum_width_lengths_are_fitted_in_the_width_stage():
+    geometries = [devices.Geometry(5.0, 2.0, "large"), devices.Geometry(5.0, 0.15, "length"),
+                  devices.Geometry(0.42, 2.0, "width"), devices.Geometry(0.42, 0.15, "corner"),
+                  devices.Geometry(0.42, 0.25, "minimum_width")]
+    rows = [{"w": g.w, "l": g.l, "role": g.role, "sweep": sweep, "region": "above"}
+            for g in geometries for sweep in (1, 2, 3, 4)]
+    chosen, _ = extract.stage_data(_family(geometries=geometries), pd.DataFrame(rows), 3)
+    assert "minimum_width" in set(chosen["role"])
+    chosen, _ = extract.stage_data(_family(geometries=geometries), pd.DataFrame(rows), 2)
+    assert "minimum_width" not in set(chosen["role"])
+    chosen, weight = extract.stage_data(_family(geometries=geometries), pd.DataFrame(rows), extract.JOINT)
+    assert len(chosen) == len(rows)
+    assert set(weight[(chosen["role"] == "large").to_numpy()]) == {extract.ANCHOR_WEIGHT}
+    assert set(weight[(chosen["role"] != "large").to_numpy()]) == {1.0}
+
+
+def test_large_device_error_is_that_of_its_own_points_only():
+    card = params.complete({"vth0": 0.48, "u0": 0.032}, 1)
+    frame = _points_of(card)
+    large = ((frame["w"] == 5.0) & (frame["l"] == 2.0)).to_numpy()
+    frame.loc[np.nonzero(large & (frame["region"] == "above").to_numpy())[0][3], "ids"] *= 0.8
+    frame.loc[np.nonzero(large & (frame["region"] == "subthreshold").to_numpy())[0][0], "ids"] *= 10 ** 0.25
+    # a worse point on another size leaves the large device's figures alone
+    frame.loc[np.nonzero(~large)[0][5], "ids"] *= 0.5
+    above, below = extract.large_errors(_family(), frame, card, 25.0, 1e-15)
+    assert above == pytest.approx(25.0, rel=1e-9)
+    assert below == pytest.approx(0.25, rel=1e-9)
+    with pytest.raises(extract.FitError, match="large device"):
+        extract.large_errors(_family(), frame[~large], card, 25.0, 1e-15)
+
+
+def test_the_better_pass_is_picked_in_either_order_and_a_tie_keeps_the_first():
+    bounds = (5.0, 0.03)
+    plain = {"above_worst_pct": 10.0, "below_worst_decades": 0.05, "on_worst_pct": 1.0}
+    worst = {"above_worst_pct": 9.0, "below_worst_decades": 0.03, "on_worst_pct": 2.5}
+    assert extract.better_pass([plain, worst], bounds) == 1
+    assert extract.better_pass([worst, plain], bounds) == 0
+    assert extract.better_pass([worst, dict(worst)], bounds) == 0
+    with pytest.raises(extract.FitError, match="no joint pass"):
+        extract.better_pass([], bounds)
+
+
+def test_a_pass_that_meets_the_on_current_target_comes_first():
+    bounds = (5.0, 0.03)
+    meets = {"above_worst_pct": 40.0, "below_worst_decades": 0.4, "on_worst_pct": 2.5}
+    misses = {"above_worst_pct": 8.0, "below_worst_decades": 0.05, "on_worst_pct": 2.51}
+    assert extract.better_pass([misses, meets], bounds) == 1
+    assert extract.better_pass([meets, misses], bounds) == 0
+    # none meets it: the least on-current error
+    further = dict(misses, on_worst_pct=7.0)
+    assert extract.better_pass([further, misses], bounds) == 1
+    assert extract.better_pass([misses, further], bounds) == 0
+    assert extract.better_pass([misses, dict(misses)], bounds) == 0
+
+
+def test_bound_equal_weight_makes_both_bounds_cost_alike():
+    # ln(1.05) / (0.03 ln 10) = 0.048790 / 0.069078
+    assert extract.bound_equal_weight((5.0, 0.03)) == pytest.approx(0.70631, abs=1e-5)
+    weight = extract.bound_equal_weight((5.0, 0.0212))
+    assert weight * 0.0212 * np.log(10) == pytest.approx(np.log(1.05), rel=1e-12)
+    for bad in ((0.0, 0.03), (5.0, 0.0), (5.0, -0.03)):
+        with pytest.raises(extract.FitError, match="positive"):
+            extract.bound_equal_weight(bad)

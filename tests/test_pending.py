@@ -48,3 +48,52 @@ def test_every_family_is_released_or_listed():
     assert not missing, f"families neither released nor listed: {missing}"
     stale = [name for name in released if f"muster:family:sky130/{name}" in listed]
     assert not stale, f"released families still listed: {stale}"
+
+
+def family_figures(entry):
+    """The figures a family row must quote, as the release list gives them."""
+    return [f"held-out worst {entry['above_threshold_worst_pct']:.1f}% above threshold",
+            f"and {entry['below_threshold_worst_decades']:.2f} decades below",
+            f"tuning set {entry['tuning_above_threshold_worst_pct']:.1f}% and "
+            f"{entry['tuning_below_threshold_worst_decades']:.2f} decades"]
+
+
+def stale_rows(listed, families, kit="sky130"):
+    """Family rows whose reason does not quote the release list's figures."""
+    stale = []
+    for name, entry in families.items():
+        reason = listed.get(f"muster:family:{kit}/{name}")
+        if reason is None or entry["released"]:
+            continue
+        missing = [figure for figure in family_figures(entry) if figure not in reason]
+        if missing:
+            stale.append(f"{name}: the row does not say {missing[0]!r}")
+    return stale
+
+
+ENTRY = {"released": False, "above_threshold_worst_pct": 94.0990, "below_threshold_worst_decades": 1.4711,
+         "tuning_above_threshold_worst_pct": 39.0631, "tuning_below_threshold_worst_decades": 0.7895}
+ROW = ("muster:family:sky130/nfet_01v8  not released: held-out worst 94.1% above threshold (bound 5%) and 1.47 "
+       "decades below (bound 0.03); tuning set 39.1% and 0.79 decades\n")
+
+
+def test_a_family_row_quoting_the_release_figures_passes():
+    assert stale_rows(rows(ROW), {"nfet_01v8": ENTRY}) == []
+
+
+@pytest.mark.parametrize("key, value", [("above_threshold_worst_pct", 94.16),
+                                        ("below_threshold_worst_decades", 1.4649),
+                                        ("tuning_above_threshold_worst_pct", 39.2),
+                                        ("tuning_below_threshold_worst_decades", 0.7951)])
+def test_a_family_row_of_older_figures_is_stale(key, value):
+    assert stale_rows(rows(ROW), {"nfet_01v8": dict(ENTRY, **{key: value})})
+
+
+@pytest.mark.kit
+def test_every_family_row_quotes_the_current_release_list():
+    release = Path("build/release/sky130.toml")
+    if not release.is_file():
+        pytest.fail(f"{release} is missing; run 'muster-card check sky130' first")
+    families = tomllib.loads(release.read_text())["family"]
+    stale = stale_rows(rows(PENDING.read_text()), families)
+    assert not stale, "rows of signoff/pending that quote older figures: " + "; ".join(stale)

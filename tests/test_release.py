@@ -72,7 +72,11 @@ def test_a_card_that_misses_is_not_released_and_the_cells_refuse_it(tmp_path, mo
         cards.write_card(path, name, family.polarity, values, lengths=(ranges["lmin"], ranges["lmax"]),
                          widths=(ranges["wmin"], ranges["wmax"]), tnom=25.0, command="a test that plants a card")
         (build / "fit" / "sky130").mkdir(parents=True, exist_ok=True)
-        (build / "fit" / "sky130" / f"{name}.json").write_text(json.dumps({"stages": []}))
+        errors = {"above_worst_pct": 1.0, "below_worst_decades": 0.01, "on_worst_pct": 0.5}
+        weighting = {"points": {"sizes": ["0.65/0.15"], "count": 1}, "staged": errors, "chosen": 2, "target": 2.5,
+                     "passes": [dict(errors, power=2, rms=0.1, worst=0.2)]}
+        (build / "fit" / "sky130" / f"{name}.json").write_text(json.dumps({"stages": [], "weighting": weighting,
+                                                                           "at_bounds": []}))
 
     models = tmp_path / "models"
     (models / "sky130").mkdir(parents=True)
@@ -89,3 +93,51 @@ def test_a_card_that_misses_is_not_released_and_the_cells_refuse_it(tmp_path, mo
     with pytest.raises(wrapper.ReleaseError, match="not released"):
         characterise.model_lines("sky130", "card", characterise.corner_of("sky130", "tt"),
                                  ["sky130_fd_sc_hd__inv_4"], release=listing)
+
+
+# the per-size table
+
+def _judged_table():
+    rows = []
+    for w, l, role, point_set, errors in (
+            (0.42, 0.15, "corner", "training", [(0.02, "relative"), (-0.05, "relative"), (0.1, "decades")]),
+            (0.6, 0.18, "blind", "heldout", [(0.31, "relative"), (-0.2, "decades"), (0.05, "decades")]),
+            (2.0, 0.3, "between", "heldout", [(-0.42, "relative"), (0.1, "relative"), (0.0, "")]),
+            (0.65, 0.15, "cell", "tuning", [(0.04, "relative")]),
+            (1.2, 0.15, "blind", "heldout", [(0.07, "relative"), (0.01, "decades")])):
+        for error, judged in errors:
+            rows.append({"w": w, "l": l, "role": role, "set": point_set, "error": error, "judged": judged})
+    frame = pd.DataFrame(rows)
+    return frame, frame[["role"]]
+
+
+def test_per_size_table_gives_median_and_worst_of_each_size_and_set():
+    table, kit = _judged_table()
+    sizes = release.geometry_table(table, kit)
+    assert list(sizes["points"]) == ["training", "tuning", "heldout", "heldout", "heldout"]
+    corner = sizes.iloc[0]
+    assert corner["above_median_pct"] == pytest.approx(3.5) and corner["above_worst_pct"] == pytest.approx(5.0)
+    assert corner["below_worst_decades"] == pytest.approx(0.1)
+    between = sizes[sizes["w_um"] == 2.0].iloc[0]
+    assert between["count"] == 2 and between["above_worst_pct"] == pytest.approx(42.0)
+    assert math.isnan(between["below_worst_decades"])
+    assert sizes[sizes["w_um"] == 0.6].iloc[0]["below_worst_decades"] == pytest.approx(0.2)
+
+
+def test_worst_sizes_in_either_order():
+    table, kit = _judged_table()
+    forward = release.worst_sizes(release.geometry_table(table, kit))
+    backward = release.worst_sizes(release.geometry_table(table.iloc[::-1].reset_index(drop=True),
+                                                          kit.iloc[::-1].reset_index(drop=True)))
+    assert list(zip(forward["w_um"], forward["l_um"])) == [(2.0, 0.3), (0.6, 0.18), (1.2, 0.15)]
+    assert list(zip(backward["w_um"], backward["l_um"])) == [(2.0, 0.3), (0.6, 0.18), (1.2, 0.15)]
+    assert len(release.worst_sizes(release.geometry_table(table, kit), count=1)) == 1
+
+
+def test_per_size_table_of_nothing_judged_fails():
+    table, kit = _judged_table()
+    with pytest.raises(release.ReleaseCheckError, match="no judged point"):
+        release.geometry_table(table.assign(judged=""), kit)
+    with pytest.raises(release.ReleaseCheckError, match="no heldout size"):
+        release.worst_sizes(release.geometry_table(table[table["set"] == "training"],
+                                                   kit[table["set"] == "training"]))

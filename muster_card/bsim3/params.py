@@ -80,6 +80,14 @@ TABLE: tuple[Parameter, ...] = (
     _fit("rdsw", "ohm um", 2, 10.0, 2000.0, 200.0),
     _fit("prwg", "1/V", 2, -0.4, 1.0, 0.0),
     _fit("prwb", "1/V^0.5", 2, -0.3, 0.3, 0.0),
+    # Channel doping and junction depth set the characteristic lengths of the short-channel,
+    # DIBL and CLM terms, so they are fitted on the length series. The ranges span the
+    # doping of a bulk 1.8 V channel with halo implants and the depth of a shallow source
+    # and drain extension. CDSCB at full body bias moves the coupling by about the whole
+    # range of CDSC, either way.
+    _fit("nch", "1/cm^3", 2, 2.0e16, 3.0e18, 3.0e17),
+    _fit("xj", "m", 2, 2.0e-8, 4.0e-7, 1.0e-7),
+    _fit("cdscb", "F/(V m^2)", 2, -1.0e-2, 1.0e-2, 0.0),
 
     # narrow width
     _fit("wint", "m", 3, -5.0e-8, 8.0e-8, 1.0e-8),
@@ -139,16 +147,13 @@ TABLE: tuple[Parameter, ...] = (
 
     # process
     _fixed("toxm", "m", 4.0e-9, origin="tied"),
-    _fixed("nch", "1/cm^3", 3.0e17),
     _fixed("ngate", "1/cm^3", 0.0),
-    _fixed("xj", "m", 1.0e-7),
     _fixed("vbm", "V", -3.0),
     _fixed("delta", "V", 0.01),
     _fixed("rsh", "ohm/sq", 0.0),
     _fixed("wr", "-", 1.0),
     _fixed("b0", "m", 0.0),
     _fixed("b1", "m", 0.0),
-    _fixed("cdscb", "F/(V m^2)", 0.0),
     _fixed("cit", "F/m^2", 0.0),
 
     # length and width offsets other than LINT and WINT
@@ -236,6 +241,53 @@ def stage_parameters(stage: int | None) -> list[str]:
     if stage is not None and stage not in STAGES:
         raise ValueError(f"no stage {stage!r}; stages are {sorted(STAGES)}")
     return [parameter.name for parameter in TABLE if parameter.stage == stage]
+
+
+def check_values(values: dict[str, float], polarity: int) -> None:
+    """Refuse a card whose fitted parameters lie outside their bounds or are not finite."""
+    _check_polarity(polarity)
+    failures = []
+    for parameter in TABLE:
+        if parameter.stage is None or parameter.name not in values:
+            continue
+        value = values[parameter.name]
+        lower, upper = bounds(parameter.name, polarity)
+        if not np.isfinite(value) or not lower <= value <= upper:
+            failures.append(f"{parameter.name} = {value:g} (range {lower:g} to {upper:g} {parameter.unit})")
+    if failures:
+        raise ValueError("parameters outside their ranges: " + "; ".join(failures))
+
+
+# a range of positive values wider than this ratio is judged on log10, as the fit moves it
+LOG_SPAN = 100.0
+
+
+def _position(value: float, lower: float, upper: float) -> float:
+    """Where value stands in its range: 0 at the lower bound, 1 at the upper."""
+    if lower > 0 and upper / lower > LOG_SPAN:
+        return (np.log10(max(value, lower)) - np.log10(lower)) / (np.log10(upper) - np.log10(lower))
+    return (value - lower) / (upper - lower)
+
+
+def at_bounds(values: dict[str, float], polarity: int, names=None,
+              margin: float = 1e-2) -> list[tuple[str, float, str, float]]:
+    """Parameters (all with a range, or those named) within margin of their range from a bound, in table order."""
+    found = []
+    for parameter in TABLE:
+        if parameter.stage is None or parameter.name not in values:
+            continue
+        if names is not None and parameter.name not in names:
+            continue
+        lower, upper = bounds(parameter.name, polarity)
+        value = values[parameter.name]
+        if not np.isfinite(value):
+            raise ValueError(f"{parameter.name} = {value} is not finite")
+        position = _position(value, lower, upper)
+        if position <= margin:
+            found.append((parameter.name, value, "lower", lower))
+        elif position >= 1.0 - margin:
+            found.append((parameter.name, value, "upper", upper))
+    return found
 
 
 def neutral_value(name: str, polarity: int) -> float:

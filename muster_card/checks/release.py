@@ -16,7 +16,7 @@ from .. import measure, ngspice
 from ..bsim3 import card as cards
 from ..bsim3 import iv
 from ..cells import wrapper
-from . import heldout, regions
+from . import heldout, regions, smoothness
 
 LIMITS = Path("limits/specification.toml")
 MODELS = Path("models")
@@ -112,6 +112,38 @@ def region_table(table):
     return pd.DataFrame(rows)
 
 
+SET_ORDER = {"training": 0, "tuning": 1, "heldout": 2}
+
+
+def geometry_table(table, kit_frame):
+    """Median and worst error above threshold and worst below, per size and point set."""
+    judged = table.assign(role=kit_frame["role"].to_numpy())
+    judged = judged[judged["judged"] != ""]
+    if judged.empty:
+        raise ReleaseCheckError("no judged point to tabulate per size")
+    rows = []
+    for (w, l, role, point_set), group in judged.groupby(["w", "l", "role", "set"]):
+        above = group.loc[group["judged"] == "relative", "error"].abs() * 100
+        below = group.loc[group["judged"] == "decades", "error"].abs()
+        rows.append({"w_um": w, "l_um": l, "role": role, "points": point_set, "count": len(group),
+                     "above_median_pct": float(above.median()) if len(above) else np.nan,
+                     "above_worst_pct": float(above.max()) if len(above) else np.nan,
+                     "below_worst_decades": float(below.max()) if len(below) else np.nan})
+    frame = pd.DataFrame(rows)
+    frame["order"] = frame["points"].map(SET_ORDER)
+    frame = frame.sort_values(["order", "w_um", "l_um"], kind="stable").drop(columns="order")
+    return frame.reset_index(drop=True)
+
+
+def worst_sizes(geometries, point_set="heldout", count=3):
+    """The sizes of one point set with the largest worst error above threshold, largest first."""
+    chosen = geometries[geometries["points"] == point_set]
+    if chosen.empty:
+        raise ReleaseCheckError(f"no {point_set} size in the per-size table")
+    ranked = chosen.sort_values(["above_worst_pct", "w_um", "l_um"], ascending=[False, True, True], kind="stable")
+    return ranked.head(count).reset_index(drop=True)
+
+
 def run_label():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -150,14 +182,19 @@ def check_family(device_list, family, build, limits):
     released = all(worst.value <= bound for worst, bound in (
         (worst_above, bound_above), (worst_below, bound_below), (tuning_above, bound_above), (tuning_below, bound_below)))
     return {
-        "family": family.name, "device": family.device, "card": card_path, "fit": fit, "values": values,
+        "family": family.name, "device": family.device, "polarity": family.polarity, "card": card_path,
+        "vds_linear": device_list.vds_linear, "scan_subthreshold_vgs": family.scan_subthreshold_vgs, "fit": fit, "values": values,
         "released": released, "worst_above": worst_above, "worst_below": worst_below,
         "tuning_above": tuning_above, "tuning_below": tuning_below,
         "bound_above": bound_above, "bound_below": bound_below,
         "floor": heldout.floor(kit_iv), "regions": region_table(table),
+        "geometries": geometry_table(table, kit_iv),
+        "worst_sizes": worst_sizes(geometry_table(table, kit_iv)),
         "targets": design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv),
         "heldout_list": heldout.heldout_list(kit_iv),
         "edges": measure.load_edges(device_list.kit, family.name, build),
+        "smoothness": smoothness.smoothness_table(measure.load_scan(device_list.kit, family.name, build), family,
+                                                  values["lint"], values["wint"]),
     }
 
 

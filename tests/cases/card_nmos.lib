@@ -9,21 +9,21 @@
 + eta0=0.06 etab=-0.05 dsub=0.65 cdsc=0.00024
 + cdscd=0.0001 vsat=95000.0 a0=1.3 ags=0.25
 + keta=-0.03 rdsw=260.0 prwg=0.15 prwb=-0.08
-+ wint=2e-08 k3=12.0 k3b=1.5 w0=1.8e-06
-+ dwg=-4e-09 dwb=3e-09 dvt0w=0.4 dvt1w=5300000.0
-+ dvt2w=-0.03 pclm=1.1 pdiblc1=0.25 pdiblc2=0.004
-+ pdiblcb=-0.05 drout=0.6 pscbe1=500000000.0 pscbe2=1e-05
-+ pvag=0.4 a1=0.03 a2=0.92 cgso=3.2e-10
-+ cgdo=3.2e-10 cgbo=1e-12 cf=1e-10 dlc=1.2e-08
-+ dwc=2e-08 clc=1e-07 cle=0.6 ckappa=0.6
-+ cj=0.001 mj=0.38 pb=0.78 cjsw=2.2e-10
-+ mjsw=0.3 pbsw=0.8 cjswg=2.6e-10 mjswg=0.3
-+ pbswg=0.8 js=1e-06 jsw=2e-12 mobmod=1
-+ capmod=3 nqsmod=0 binunit=1 paramchk=0
-+ acm=0 xpart=0.0 toxm=4.1e-09 nch=3.2e+17
-+ ngate=0.0 xj=1e-07 vbm=-3.0 delta=0.01
-+ rsh=0.0 wr=1.0 b0=0.0 b1=0.0
-+ cdscb=0.0 cit=0.0 ll=0.0 lln=1.0
++ nch=3.2e+17 xj=1e-07 cdscb=0.0 wint=2e-08
++ k3=12.0 k3b=1.5 w0=1.8e-06 dwg=-4e-09
++ dwb=3e-09 dvt0w=0.4 dvt1w=5300000.0 dvt2w=-0.03
++ pclm=1.1 pdiblc1=0.25 pdiblc2=0.004 pdiblcb=-0.05
++ drout=0.6 pscbe1=500000000.0 pscbe2=1e-05 pvag=0.4
++ a1=0.03 a2=0.92 cgso=3.2e-10 cgdo=3.2e-10
++ cgbo=1e-12 cf=1e-10 dlc=1.2e-08 dwc=2e-08
++ clc=1e-07 cle=0.6 ckappa=0.6 cj=0.001
++ mj=0.38 pb=0.78 cjsw=2.2e-10 mjsw=0.3
++ pbsw=0.8 cjswg=2.6e-10 mjswg=0.3 pbswg=0.8
++ js=1e-06 jsw=2e-12 mobmod=1 capmod=3
++ nqsmod=0 binunit=1 paramchk=0 acm=0
++ xpart=0.0 toxm=4.1e-09 ngate=0.0 vbm=-3.0
++ delta=0.01 rsh=0.0 wr=1.0 b0=0.0
++ b1=0.0 cit=0.0 ll=0.0 lln=1.0
 + lw=0.0 lwn=1.0 lwl=0.0 llc=0.0
 + lwc=0.0 lwlc=0.0 wl=0.0 wln=1.0
 + ww=0.0 wwn=1.0 wwl=0.0 wlc=0.0

@@ -1,10 +1,10 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit 56d4f08, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit d2933f4 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
-The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 78.2% at 0.6/0.18 um, sweep 3, Vgs -1.025 V, Vds -1.8 V, Vbs 1.125 V (bound 5%), and below threshold 0.662 decades at 0.45/0.25 um, sweep 3, Vgs -0.35 V, Vds -1.8 V, Vbs 0 V (bound 0.03 decades). The smallest channel current judged is 1.04e-13 A.
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 72.7% at 0.6/0.18 um, sweep 3, Vgs -1.05 V, Vds -1.8 V, Vbs 1.35 V (bound 5%), and below threshold 0.678 decades at 5/0.15 um, sweep 1, Vgs -0.225 V, Vds -0.05 V, Vbs 0.225 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
-The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 57.1% at 1/0.15 um, sweep 1, Vgs -0.9 V, Vds -0.05 V, Vbs 0 V, and below threshold 0.55 decades at 0.7/0.15 um, sweep 1, Vgs -0.7 V, Vds -0.05 V, Vbs 1.8 V.
+The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 47.9% at 1/0.15 um, sweep 1, Vgs -0.9 V, Vds -0.05 V, Vbs 0 V, and below threshold 0.591 decades at 1/0.15 um, sweep 1, Vgs -0.3 V, Vds -0.05 V, Vbs 0.45 V.
 
 ## Error per region
 
@@ -12,15 +12,15 @@ Errors are ngspice on the written card against the kit instance's channel curren
 
 | region | points | count | unit | worst | median |
 |---|---|---|---|---|---|
-| linear | heldout | 2426 | % | 60.3 | 8.73 |
-| linear | training | 1829 | % | 63.4 | 8.06 |
-| linear | tuning | 422 | % | 57.1 | 14.6 |
-| saturation | heldout | 7703 | % | 78.2 | 9.26 |
-| saturation | training | 4768 | % | 78 | 8.69 |
-| saturation | tuning | 1090 | % | 44 | 7.18 |
-| subthreshold | heldout | 3422 | decades | 0.662 | 0.121 |
-| subthreshold | training | 3244 | decades | 0.713 | 0.107 |
-| subthreshold | tuning | 454 | decades | 0.55 | 0.119 |
+| linear | heldout | 3196 | % | 41.2 | 4.62 |
+| linear | training | 2454 | % | 38.7 | 4.17 |
+| linear | tuning | 434 | % | 47.9 | 7.1 |
+| saturation | heldout | 9913 | % | 72.7 | 6.48 |
+| saturation | training | 6394 | % | 43.4 | 5.28 |
+| saturation | tuning | 1078 | % | 38.3 | 6.57 |
+| subthreshold | heldout | 4404 | decades | 0.678 | 0.116 |
+| subthreshold | training | 4094 | decades | 0.77 | 0.0908 |
+| subthreshold | tuning | 454 | decades | 0.591 | 0.069 |
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
 
@@ -45,102 +45,222 @@ The kit's binned model is not continuous, so no continuous card can follow it cl
 | W = 3 um | L = 2 um | 0.0000 | 0.00 |
 | W = 3 um | L = 0.15 um | 0.0000 | 0.00 |
 
+## The kit's own smoothness
+
+A dense size scan, run with the measure decks' library line, gives the kit's currents along four series with at least two sizes inside every bin. At each size with two others on each side, the trend is the cubic in 1/Leff through ln(I Leff) of its four nearest neighbours along a length series, or in 1/Weff through ln(I / Weff) along a width series, with the card's LINT and WINT. Each row is the largest departure from that local trend, so it shows the kit's own wiggles at the spacing of the scan, while a smooth roll-off of any shape leaves it near zero. A step at a bin edge shows as a share of its size, about a half where the sizes are evenly spaced. The on-current is at |Vgs| = |Vds| = Vdd, the linear current at |Vgs| = Vdd and |Vds| = 0.05 V, and the subthreshold current at |Vgs| = 0.6 V and the same Vds, all at zero body bias. The figures change no bound.
+
+| series | current | figure | unit | where | sizes |
+|---|---|---|---|---|---|
+| L at W = 5 um | on | 0.613 | percent | 0.2 | 17 |
+| L at W = 5 um | linear | 0.101 | percent | 0.58 | 17 |
+| L at W = 5 um | subthreshold | 0.00587 | decades | 0.34 | 17 |
+| L at W = 0.42 um | on | 0.823 | percent | 0.58 | 17 |
+| L at W = 0.42 um | linear | 0.319 | percent | 0.295 | 17 |
+| L at W = 0.42 um | subthreshold | 0.0216 | decades | 0.295 | 17 |
+| W at L = 2 um | on | 0.161 | percent | 2.007 | 14 |
+| W at L = 2 um | linear | 0.0826 | percent | 1.21 | 14 |
+| W at L = 2 um | subthreshold | 0.0221 | decades | 2.007 | 14 |
+| W at L = 0.15 um | on | 0.273 | percent | 2.007 | 14 |
+| W at L = 0.15 um | linear | 0.266 | percent | 2.007 | 14 |
+| W at L = 0.15 um | subthreshold | 0.00656 | decades | 1.21 | 14 |
+
 ## Design targets at the proof cells' sizes
 
 On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate capacitance is Cgg at |Vgs| = Vdd and Vds = 0 (target 1.5%).
 
 | w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
 |---|---|---|---|---|---|---|---|
-| 0.7 | 0.15 | 93.64 | 92.99 | -0.69 | 0.944 | 0.944 | -0.03 |
-| 0.79 | 0.15 | 105.95 | 106.10 | +0.15 | 1.066 | 1.065 | -0.02 |
-| 1 | 0.15 | 133.73 | 136.07 | +1.75 | 1.348 | 1.348 | +0.00 |
+| 0.7 | 0.15 | 93.64 | 93.67 | +0.03 | 0.944 | 0.977 | +3.47 |
+| 0.79 | 0.15 | 105.95 | 105.61 | -0.32 | 1.066 | 1.102 | +3.47 |
+| 1 | 0.15 | 133.73 | 132.75 | -0.74 | 1.348 | 1.394 | +3.45 |
+
+## Error per size
+
+Each size is judged on the points of each set it has: training (the fit's own points), tuning (the proof cells' sizes at the training biases) and held-out (every size at the held-out biases, and the blind and between sizes at both). Above threshold in percent, below in decades.
+
+| w_um | l_um | role | points | count | above_median_pct | above_worst_pct | below_worst_decades |
+|---|---|---|---|---|---|---|---|
+| 0.42 | 0.15 | corner | training | 649 | 6.72 | 43.42 | 0.483 |
+| 0.42 | 0.18 | minimum_width | training | 643 | 3.37 | 30.69 | 0.494 |
+| 0.42 | 0.25 | minimum_width | training | 632 | 5.73 | 21.65 | 0.572 |
+| 0.42 | 0.35 | minimum_width | training | 619 | 5.14 | 20.15 | 0.625 |
+| 0.42 | 0.5 | minimum_width | training | 610 | 4.41 | 12.43 | 0.760 |
+| 0.42 | 1 | minimum_width | training | 597 | 4.46 | 26.80 | 0.321 |
+| 0.42 | 2 | width | training | 588 | 2.28 | 10.07 | 0.379 |
+| 0.55 | 0.15 | minimum_length | training | 658 | 9.27 | 25.24 | 0.523 |
+| 0.55 | 2 | width | training | 588 | 2.47 | 10.43 | 0.197 |
+| 0.84 | 0.15 | minimum_length | training | 655 | 6.20 | 38.72 | 0.502 |
+| 0.84 | 2 | width | training | 585 | 3.96 | 27.75 | 0.337 |
+| 1.5 | 0.15 | minimum_length | training | 654 | 4.15 | 38.72 | 0.628 |
+| 1.5 | 2 | width | training | 583 | 3.33 | 23.73 | 0.303 |
+| 3 | 2 | width | training | 582 | 3.21 | 19.36 | 0.241 |
+| 5 | 0.15 | length | training | 657 | 5.55 | 30.59 | 0.770 |
+| 5 | 0.18 | length | training | 648 | 9.72 | 33.57 | 0.447 |
+| 5 | 0.25 | length | training | 623 | 6.69 | 24.82 | 0.601 |
+| 5 | 0.35 | length | training | 606 | 7.00 | 22.71 | 0.397 |
+| 5 | 0.5 | length | training | 596 | 9.57 | 22.75 | 0.265 |
+| 5 | 1 | length | training | 589 | 5.44 | 20.61 | 0.202 |
+| 5 | 2 | large | training | 580 | 3.21 | 14.11 | 0.148 |
+| 0.7 | 0.15 | cell | tuning | 657 | 7.28 | 30.29 | 0.397 |
+| 0.79 | 0.15 | cell | tuning | 655 | 6.54 | 35.46 | 0.452 |
+| 1 | 0.15 | cell | tuning | 654 | 6.49 | 47.90 | 0.591 |
+| 0.42 | 0.15 | corner | heldout | 404 | 6.76 | 34.51 | 0.390 |
+| 0.42 | 0.18 | minimum_width | heldout | 401 | 2.87 | 29.96 | 0.413 |
+| 0.42 | 0.25 | minimum_width | heldout | 397 | 4.72 | 21.53 | 0.438 |
+| 0.42 | 0.35 | minimum_width | heldout | 391 | 5.89 | 20.58 | 0.455 |
+| 0.42 | 0.5 | minimum_width | heldout | 389 | 5.42 | 15.19 | 0.604 |
+| 0.42 | 1 | minimum_width | heldout | 384 | 3.90 | 22.46 | 0.255 |
+| 0.42 | 2 | width | heldout | 381 | 2.12 | 6.89 | 0.276 |
+| 0.45 | 0.25 | blind | heldout | 1026 | 4.61 | 32.93 | 0.486 |
+| 0.47 | 0.3 | blind | heldout | 1014 | 5.20 | 34.72 | 0.524 |
+| 0.5 | 0.7 | blind | heldout | 986 | 5.44 | 16.15 | 0.557 |
+| 0.55 | 0.15 | minimum_length | heldout | 408 | 9.15 | 28.32 | 0.383 |
+| 0.55 | 2 | width | heldout | 380 | 2.77 | 6.72 | 0.166 |
+| 0.6 | 0.18 | blind | heldout | 1042 | 15.34 | 72.68 | 0.300 |
+| 0.7 | 0.15 | cell | heldout | 408 | 7.81 | 27.71 | 0.371 |
+| 0.79 | 0.15 | cell | heldout | 408 | 7.57 | 32.77 | 0.466 |
+| 0.84 | 0.15 | minimum_length | heldout | 406 | 7.47 | 33.13 | 0.385 |
+| 0.84 | 2 | width | heldout | 380 | 5.71 | 24.00 | 0.328 |
+| 1 | 0.15 | cell | heldout | 405 | 6.64 | 41.23 | 0.502 |
+| 1 | 0.7 | between | heldout | 977 | 10.34 | 34.88 | 0.534 |
+| 1.2 | 0.15 | blind | heldout | 1059 | 5.15 | 41.01 | 0.608 |
+| 1.5 | 0.15 | minimum_length | heldout | 405 | 4.74 | 38.54 | 0.528 |
+| 1.5 | 2 | width | heldout | 380 | 4.30 | 21.24 | 0.311 |
+| 2 | 0.3 | between | heldout | 1006 | 5.28 | 31.69 | 0.385 |
+| 3 | 1.2 | between | heldout | 966 | 6.06 | 28.30 | 0.343 |
+| 3 | 2 | width | heldout | 379 | 3.61 | 20.02 | 0.226 |
+| 5 | 0.15 | length | heldout | 407 | 5.38 | 32.45 | 0.678 |
+| 5 | 0.18 | length | heldout | 403 | 9.02 | 20.76 | 0.339 |
+| 5 | 0.25 | length | heldout | 393 | 7.04 | 25.34 | 0.546 |
+| 5 | 0.35 | length | heldout | 388 | 8.24 | 17.20 | 0.319 |
+| 5 | 0.5 | length | heldout | 384 | 10.09 | 27.84 | 0.260 |
+| 5 | 1 | length | heldout | 380 | 6.54 | 18.24 | 0.187 |
+| 5 | 2 | large | heldout | 376 | 3.04 | 13.89 | 0.146 |
+
+The held-out sizes with the largest worst error above threshold are 0.6/0.18 um (72.7%), 1/0.15 um (41.2%), 1.2/0.15 um (41.0%).
 
 ## Stages
 
-| stage | pass | points | evaluations | end state | rms ln error |
+The rms error is that of the stage's own weighted ln residual. The last two columns give the large device's worst training error with the values the stage ends on, so a stage that undoes an earlier one shows there.
+
+| stage | pass | points | evaluations | end state | rms ln error | large device above (%) | large device below (decades) |
+|---|---|---|---|---|---|---|---|
+| 0 oxide | 1 | 2 | 8 | converged | 7.211e-05 | none | none |
+| 1 threshold and body | 1 | 110 | 200 | converged | 0.001676 | 5.45 | 0.021 |
+| 2 short channel | 1 | 1779 | 441 | converged | 0.1056 | 13.40 | 0.072 |
+| 3 narrow width | 1 | 4114 | 265 | converged | 0.4917 | 96.01 | 0.556 |
+| 4 output resistance | 1 | 9100 | 600 | stopped at its count | 0.3448 | 115.32 | 0.592 |
+| 1 threshold and body | 2 | 110 | 170 | converged | 0.004678 | 15.25 | 0.066 |
+| 2 short channel | 2 | 1779 | 273 | converged | 0.1019 | 9.77 | 0.054 |
+| 3 narrow width | 2 | 4114 | 171 | converged | 0.2051 | 40.94 | 0.285 |
+| 4 output resistance | 2 | 9100 | 600 | stopped at its count | 0.1183 | 36.88 | 0.274 |
+| 1 threshold and body | 3 | 110 | 152 | converged | 0.003278 | 8.00 | 0.029 |
+| 2 short channel | 3 | 1779 | 315 | converged | 0.09677 | 10.86 | 0.064 |
+| 3 narrow width | 3 | 4114 | 132 | converged | 0.1502 | 15.20 | 0.095 |
+| 4 output resistance | 3 | 9100 | 308 | converged | 0.1095 | 14.94 | 0.094 |
+| 4a joint pass, plain, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.09507 | 14.11 | 0.145 |
+| 4a joint pass, Lp, p = 4, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.1743 | 13.72 | 0.123 |
+| 4a joint pass, Lp, p = 8, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.1706 | 11.83 | 0.103 |
+| 5 charge | 1 | 220 | 120 | converged | 0.04186 | none | none |
+
+## Residual weights
+
+Stage 4a runs from the staged values once with plain least squares and once for each higher power p, minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. Those that meet the 2.5% on-current target at every cell size come first, and among them the card keeps the one with the lowest score, the larger of the two worst errors over their bounds. Where none meets the target, the card keeps the pass with the least on-current error. The tuning set is 1966 points of the sizes 0.7/0.15, 0.79/0.15, 1/0.15 um at the training biases, evaluated with the Python model.
+
+| joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | training rms ln error | training worst ln error |
 |---|---|---|---|---|---|
-| 0 oxide | 1 | 2 | 8 | converged | 7.211e-05 |
-| 1 threshold and body | 1 | 110 | 200 | converged | 0.001676 |
-| 2 short channel | 1 | 1779 | 432 | converged | 0.1211 |
-| 3 narrow width | 1 | 2816 | 235 | converged | 0.4323 |
-| 4 output resistance | 1 | 6920 | 600 | stopped at its count | 0.3274 |
-| 1 threshold and body | 2 | 110 | 180 | converged | 0.00455 |
-| 2 short channel | 2 | 1779 | 288 | converged | 0.1113 |
-| 3 narrow width | 2 | 2816 | 121 | converged | 0.4207 |
-| 4 output resistance | 2 | 6920 | 600 | stopped at its count | 0.3457 |
-| 1 threshold and body | 3 | 110 | 141 | converged | 0.005038 |
-| 2 short channel | 3 | 1779 | 144 | converged | 0.1101 |
-| 3 narrow width | 3 | 2816 | 212 | converged | 0.2343 |
-| 4 output resistance | 3 | 6920 | 225 | converged | 0.1268 |
-| 5 charge | 1 | 220 | 100 | converged | 0.07548 |
+| none (staged values) | 58.53 | 0.619 | 5.79 | | |
+| plain least squares (kept) | 47.90 | 0.591 | 0.74 | 0.09507 | 0.5316 |
+| Lp, p = 4 | 70.44 | 0.430 | 4.04 | 0.1743 | 0.8709 |
+| Lp, p = 8 | 54.31 | 0.357 | 9.62 | 0.1706 | 0.5919 |
+
+## Parameters at a bound
+
+These fitted parameters end within 1% of their range from a bound (on log10 for the ranges that the fit moves on log10). The ranges are those of the fitted parameters table below.
+
+| parameter | value | bound |
+|---|---|---|
+| nlx | 3.32674e-09 | lower (0) |
+| xj | 3.99048e-07 | upper (4e-07) |
+| dwg | -2e-08 | lower (-2e-08) |
+| pdiblc1 | 1.19892e-10 | lower (0) |
+| drout | 5 | upper (5) |
+| a1 | 0.00217413 | lower (0) |
+| a2 | 0.204739 | lower (0.2) |
+| clc | 3.46892e-15 | lower (0) |
+| cle | 2 | upper (2) |
+| pbswg | 1.5 | upper (1.5) |
 
 ## Fitted parameters
 
-| parameter | value | unit | stage |
-|---|---|---|---|
-| tox | 4.29856e-09 | m | 0 |
-| vth0 | -1.07015 | V | 1 |
-| k1 | 0.567591 | V^0.5 | 1 |
-| k2 | -0.0147352 | - | 1 |
-| u0 | 0.0130636 | m^2/Vs | 1 |
-| ua | 6.33495e-10 | m/V | 1 |
-| ub | 7.14732e-31 | (m/V)^2 | 1 |
-| uc | -1.55016e-10 | m/V^2 | 1 |
-| voff | -0.197835 | V | 1 |
-| nfactor | 0.998873 | - | 1 |
-| lint | -7.14477e-09 | m | 2 |
-| dvt0 | 1.66982 | - | 2 |
-| dvt1 | 0.317607 | - | 2 |
-| dvt2 | 0.00234766 | 1/V | 2 |
-| nlx | 1.312e-27 | m | 2 |
-| eta0 | 0.183172 | - | 2 |
-| etab | -0.0421692 | 1/V | 2 |
-| dsub | 0.562845 | - | 2 |
-| cdsc | 0.00318312 | F/m^2 | 2 |
-| cdscd | -0.000951744 | F/(V m^2) | 2 |
-| vsat | 300000 | m/s | 2 |
-| a0 | 2.76184 | - | 2 |
-| ags | 1.28035 | 1/V | 2 |
-| keta | -0.0623463 | 1/V | 2 |
-| rdsw | 533.716 | ohm um | 2 |
-| prwg | 0.70336 | 1/V | 2 |
-| prwb | -0.3 | 1/V^0.5 | 2 |
-| wint | 6.09941e-08 | m | 3 |
-| k3 | -9.65591 | - | 3 |
-| k3b | 1.67976 | 1/V | 3 |
-| w0 | 1e-08 | m | 3 |
-| dwg | -2e-08 | m/V | 3 |
-| dwb | -2e-08 | m/V^0.5 | 3 |
-| dvt0w | -2.55034 | - | 3 |
-| dvt1w | 2.13958e+06 | 1/m | 3 |
-| dvt2w | 0.11092 | 1/V | 3 |
-| pclm | 0.694103 | - | 4 |
-| pdiblc1 | 8.77282e-11 | - | 4 |
-| pdiblc2 | 0.00460261 | - | 4 |
-| pdiblcb | -0.362244 | 1/V | 4 |
-| drout | 4.9902 | - | 4 |
-| pscbe1 | 8.94277e+09 | V/m | 4 |
-| pscbe2 | 1.32688e-09 | m/V | 4 |
-| pvag | 9.39041 | - | 4 |
-| a1 | 4.63793e-15 | 1/V | 4 |
-| a2 | 0.2 | - | 4 |
-| cgso | 2.4306e-10 | F/m | 5 |
-| cgdo | 7.61475e-11 | F/m | 5 |
-| cgbo | 0 | F/m | 5 |
-| cf | 0 | F/m | 5 |
-| dlc | 6.14629e-09 | m | 5 |
-| dwc | -1.33005e-10 | m | 5 |
-| clc | 1.39457e-16 | m | 5 |
-| cle | 2 | - | 5 |
-| ckappa | 0.6 | V | 5 |
-| cj | 0.001 | F/m^2 | 5 |
-| mj | 0.4 | - | 5 |
-| pb | 0.8 | V | 5 |
-| cjsw | 2e-10 | F/m | 5 |
-| mjsw | 0.3 | - | 5 |
-| pbsw | 0.8 | V | 5 |
-| cjswg | 1.49231e-10 | F/m | 5 |
-| mjswg | 0.0891844 | - | 5 |
-| pbswg | 1.5 | V | 5 |
-| js | 1e-06 | A/m^2 | 5 |
-| jsw | 1e-12 | A/m | 5 |
+| parameter | value | unit | stage | range |
+|---|---|---|---|---|
+| tox | 4.29856e-09 | m | 0 | 2.5e-09 to 6e-09 |
+| vth0 | -1.10161 | V | 1 | -1.3 to -0.1 |
+| k1 | 0.554219 | V^0.5 | 1 | 0.1 to 1.2 |
+| k2 | -0.0116059 | - | 1 | -0.2 to 0.2 |
+| u0 | 0.0121517 | m^2/Vs | 1 | 0.002 to 0.08 |
+| ua | -6.67559e-11 | m/V | 1 | -2e-09 to 5e-09 |
+| ub | 5.7545e-19 | (m/V)^2 | 1 | 0 to 5e-18 |
+| uc | -9.50967e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
+| voff | -0.211704 | V | 1 | -0.3 to 0 |
+| nfactor | 1.18629 | - | 1 | 0.2 to 3 |
+| lint | -8.82236e-09 | m | 2 | -2e-08 to 5e-08 |
+| dvt0 | 1.86272 | - | 2 | 0 to 20 |
+| dvt1 | 0.381347 | - | 2 | 0.05 to 2 |
+| dvt2 | -0.0394705 | 1/V | 2 | -0.5 to 0.1 |
+| nlx | 3.32674e-09 | m | 2 | 0 to 5e-07 |
+| eta0 | 0.176045 | - | 2 | 0 to 2 |
+| etab | -0.103531 | 1/V | 2 | -1 to 0 |
+| dsub | 0.784812 | - | 2 | 0 to 2 |
+| cdsc | 0.00507024 | F/m^2 | 2 | 0 to 0.02 |
+| cdscd | -0.000317749 | F/(V m^2) | 2 | -0.01 to 0.02 |
+| vsat | 294211 | m/s | 2 | 30000 to 300000 |
+| a0 | 2.11328 | - | 2 | 0 to 5 |
+| ags | 0.97363 | 1/V | 2 | 0 to 2 |
+| keta | -0.0498 | 1/V | 2 | -0.5 to 0.2 |
+| rdsw | 1752.1 | ohm um | 2 | 10 to 2000 |
+| prwg | 0.00314092 | 1/V | 2 | -0.4 to 1 |
+| prwb | -0.055957 | 1/V^0.5 | 2 | -0.3 to 0.3 |
+| nch | 2.15934e+17 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
+| xj | 3.99048e-07 | m | 2 | 2e-08 to 4e-07 |
+| cdscb | 0.00118525 | F/(V m^2) | 2 | -0.01 to 0.01 |
+| wint | 2.67821e-08 | m | 3 | -5e-08 to 8e-08 |
+| k3 | -15.2013 | - | 3 | -20 to 200 |
+| k3b | 1.79762 | 1/V | 3 | -10 to 10 |
+| w0 | 6.84098e-08 | m | 3 | 1e-08 to 0.0001 |
+| dwg | -2e-08 | m/V | 3 | -2e-08 to 2e-08 |
+| dwb | -1.50705e-08 | m/V^0.5 | 3 | -2e-08 to 2e-08 |
+| dvt0w | -3.51771 | - | 3 | -10 to 10 |
+| dvt1w | 2.16269e+06 | 1/m | 3 | 100000 to 1e+07 |
+| dvt2w | 0.0911109 | 1/V | 3 | -0.5 to 0.5 |
+| pclm | 0.964551 | - | 4 | 0.05 to 10 |
+| pdiblc1 | 1.19892e-10 | - | 4 | 0 to 2 |
+| pdiblc2 | 0.0186094 | - | 4 | 0 to 0.1 |
+| pdiblcb | 0.388793 | 1/V | 4 | -1 to 0.5 |
+| drout | 5 | - | 4 | 0 to 5 |
+| pscbe1 | 3.82373e+09 | V/m | 4 | 1e+07 to 1e+10 |
+| pscbe2 | 1.06848e-06 | m/V | 4 | 1e-09 to 0.001 |
+| pvag | 16.3266 | - | 4 | 0 to 20 |
+| a1 | 0.00217413 | 1/V | 4 | 0 to 1 |
+| a2 | 0.204739 | - | 4 | 0.2 to 1 |
+| cgso | 1.85793e-10 | F/m | 5 | 0 to 1e-09 |
+| cgdo | 7.47248e-11 | F/m | 5 | 0 to 1e-09 |
+| cgbo | 0 | F/m | 5 | 0 to 1e-09 |
+| cf | 0 | F/m | 5 | 0 to 2e-10 |
+| dlc | -9.09429e-10 | m | 5 | -2e-08 to 5e-08 |
+| dwc | -7.53058e-10 | m | 5 | -5e-08 to 8e-08 |
+| clc | 3.46892e-15 | m | 5 | 0 to 1e-06 |
+| cle | 2 | - | 5 | 0 to 2 |
+| ckappa | 0.6 | V | 5 | 0.2 to 2 |
+| cj | 0.001 | F/m^2 | 5 | 0 to 0.005 |
+| mj | 0.4 | - | 5 | 0.1 to 0.9 |
+| pb | 0.8 | V | 5 | 0.3 to 1.5 |
+| cjsw | 2e-10 | F/m | 5 | 0 to 1e-09 |
+| mjsw | 0.3 | - | 5 | 0.05 to 0.9 |
+| pbsw | 0.8 | V | 5 | 0.3 to 1.5 |
+| cjswg | 1.53061e-10 | F/m | 5 | 0 to 1e-09 |
+| mjswg | 0.120397 | - | 5 | 0.05 to 0.9 |
+| pbswg | 1.5 | V | 5 | 0.3 to 1.5 |
+| js | 1e-06 | A/m^2 | 5 | 0 to 0.01 |
+| jsw | 1e-12 | A/m | 5 | 0 to 1e-08 |
