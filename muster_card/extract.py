@@ -321,7 +321,7 @@ def stage_data(family, points, number):
     output-resistance terms set the saturation current at Vdd, which sweeps 2 and 4
     reach only at their few gate voltages. Below threshold the drain dependence is
     DIBL, which stage 2 fits. Stage 4a sees every training point, and the large device
-    keeps its anchor weight there, so the joint pass cannot trade the stage 1 fit away.
+    keeps its anchor weight there, as in stage 2.
     """
     roles, sweep = points["role"], points["sweep"]
     large_w, large_l = family.large
@@ -475,8 +475,8 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
     """Stages 1 to 4 and the joint pass 4a on the measured I-V frame; stage 0 gives tox.
 
     bounds, the held-out bounds (percent above threshold, decades below), decide between the
-    plain and the Lp joint passes on the tuning set (see better_pass()). Returns the values, the stage
-    records and the weighting comparison.
+    plain and the Lp joint passes on the tuning set (see better_pass()). Returns the values, the
+    stage records and the comparison of the joint passes.
     """
     evaluations = dict(EVALUATIONS, **(evaluations or {}))
     points = fit_points(frame)
