@@ -356,7 +356,8 @@ and of a made-up BSIM3 card, or with arithmetic, as each row says.
      - medium
      - Fixed: the eighth-power pass weighs subthreshold points by ln 1.05 over the bound times
        ln 10 (0.706 for 0.03 decade). The plain pass keeps 0.3.
-     - tests/test_extract.py (the weight by hand) and the weights table of each fit report.
+     - tests/test_extract.py (the weight against a hand calculation) and the weights table of each
+       fit report.
    * - D6
      - A least-squares cubic in 1/Leff over a whole series reports a smooth card as rough (3.4
        to 5.5% below threshold on a made-up card) and the kit at 18 to 71% below threshold, where
