@@ -1,5 +1,5 @@
 # muster-card: the main job and the tests; each sets up the venv first
-KITS ?= sky130
+KITS ?= sky130 sg13g2
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
@@ -49,7 +49,10 @@ signoff:
 
 # the characteriser's figures read signoff's report of the kit variant
 reports:
-	@for kit in $(KITS); do $(BIN)/python -m muster_card.cells.report $$kit || exit 1; done
+	@for kit in $(KITS); do \
+	  if [ ! -f muster_card/cells/$$kit.toml ]; then echo "reports $$kit: no cell table, so no cells report"; continue; fi; \
+	  $(BIN)/python -m muster_card.cells.report $$kit || exit 1; \
+	done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -10,7 +10,7 @@ vg{{ loop.index0 }} g{{ loop.index0 }} 0 dc {{ point.vg }}{% if point.drive == "
 vd{{ loop.index0 }} d{{ loop.index0 }} 0 dc {{ point.vd }}{% if point.drive == "d" %} ac 1{% endif %}
 
 vb{{ loop.index0 }} b{{ loop.index0 }} 0 dc {{ point.vb }}
-x{{ loop.index0 }} d{{ loop.index0 }} g{{ loop.index0 }} 0 b{{ loop.index0 }} {{ device }} w={{ point.w }} l={{ point.l }}
+x{{ loop.index0 }} d{{ loop.index0 }} g{{ loop.index0 }} 0 b{{ loop.index0 }} {{ device }} {{ device_parameters[loop.index0] }}
 {% endfor %}
 .ac lin 1 {{ frequency }} {{ frequency }}
 .end

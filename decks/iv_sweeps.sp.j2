@@ -8,21 +8,21 @@ vg g 0 0
 vb b 0 0
 vlin dlin 0 {{ vds_linear }}
 vsat dsat 0 {{ vdd }}
-{% for geometry in geometries %}
+{% for parameters in device_parameters %}
 vm1_{{ loop.index0 }} dlin d1_{{ loop.index0 }} 0
-x1_{{ loop.index0 }} d1_{{ loop.index0 }} g 0 b {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x1_{{ loop.index0 }} d1_{{ loop.index0 }} g 0 b {{ device }} {{ parameters }}
 vm3_{{ loop.index0 }} dsat d3_{{ loop.index0 }} 0
-x3_{{ loop.index0 }} d3_{{ loop.index0 }} g 0 b {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x3_{{ loop.index0 }} d3_{{ loop.index0 }} g 0 b {{ device }} {{ parameters }}
 {% endfor %}
 * sweeps 2 and 4: drain swept, gate stepped, body at zero and at its maximum
 vd d 0 0
 vg2 g2 0 0
 vb4 b4 0 {{ vbs_max }}
-{% for geometry in geometries %}
+{% for parameters in device_parameters %}
 vm2_{{ loop.index0 }} d d2_{{ loop.index0 }} 0
-x2_{{ loop.index0 }} d2_{{ loop.index0 }} g2 0 0 {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x2_{{ loop.index0 }} d2_{{ loop.index0 }} g2 0 0 {{ device }} {{ parameters }}
 vm4_{{ loop.index0 }} d d4_{{ loop.index0 }} 0
-x4_{{ loop.index0 }} d4_{{ loop.index0 }} g2 0 b4 {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x4_{{ loop.index0 }} d4_{{ loop.index0 }} g2 0 b4 {{ device }} {{ parameters }}
 {% endfor %}
 {% for chunk in saves %}.save {{ chunk }}
 {% endfor %}

@@ -8,13 +8,13 @@ vgon gon 0 {{ vgs_on }}
 vgsub gsub 0 {{ vgs_subthreshold }}
 vdon don 0 {{ vds_on }}
 vdlin dlin 0 {{ vds_linear }}
-{% for geometry in geometries %}
+{% for parameters in device_parameters %}
 vm1_{{ loop.index0 }} don d1_{{ loop.index0 }} 0
-x1_{{ loop.index0 }} d1_{{ loop.index0 }} gon 0 0 {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x1_{{ loop.index0 }} d1_{{ loop.index0 }} gon 0 0 {{ device }} {{ parameters }}
 vm2_{{ loop.index0 }} dlin d2_{{ loop.index0 }} 0
-x2_{{ loop.index0 }} d2_{{ loop.index0 }} gon 0 0 {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x2_{{ loop.index0 }} d2_{{ loop.index0 }} gon 0 0 {{ device }} {{ parameters }}
 vm3_{{ loop.index0 }} dlin d3_{{ loop.index0 }} 0
-x3_{{ loop.index0 }} d3_{{ loop.index0 }} gsub 0 0 {{ device }} w={{ geometry.w }} l={{ geometry.l }}
+x3_{{ loop.index0 }} d3_{{ loop.index0 }} gsub 0 0 {{ device }} {{ parameters }}
 {% endfor %}
 {% for chunk in saves %}.save {{ chunk }}
 {% endfor %}

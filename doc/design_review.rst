@@ -26,8 +26,8 @@ Findings on the plan
      - Each frame stores the instance's channel current (ids) beside the terminal current, and
        the fit and the held-out checks use it. A point counts only where its non-channel current
        is below a tenth of its channel current.
-     - tests/test_measure.py (the hvt PMOS point). The SG13G2 point comes with the SG13G2 device
-       list, listed in signoff/pending.
+     - tests/test_measure.py (the hvt PMOS point) and tests/test_sg13g2_measure.py (lv_nmos
+       0.74/0.13 um, where the frame's channel current is PSP's own ids).
    * - R2
      - A channel-only card cannot meet signoff's leakage factor of 1.35: GIDL makes up nearly
        all of inv_4's leakage with the A input high.
@@ -89,8 +89,8 @@ Findings on the plan
      - medium
      - Every run folder gets its own .spiceinit, HOME points at it, and the key hashes every file
        that ngspice opens, the OSDI binaries that a .spiceinit loads, and PDK and PDK_ROOT.
-     - tests/test_ngspice.py (a nested include of a copied kit, and a HOME marker). The OSDI
-       case comes with SG13G2.
+     - tests/test_ngspice.py (a nested include of a copied kit, and a HOME marker) and
+       tests/test_sg13g2_kit.py (a touched OSDI binary of a copied kit, and PDK unset).
    * - R11
      - Regions used the low-Vds threshold at every Vds, so sweep-3 points of a 0.15 um device at
        1 to 5.6 uA escaped the 5% bound.
@@ -329,9 +329,9 @@ and of a made-up BSIM3 card, or with arithmetic, as each row says.
      - pfet_01v8 is used by no proof cell, so it has no tuning set, and the choice between the
        passes would have nothing to judge (reasoned).
      - high
-     - The fit stops with a message for a family with no tuning point, and the choice by leaving
-       one training size out comes with pfet_01v8 (listed in signoff/pending).
-     - tests/test_extract.py (an empty tuning set fails).
+     - The fit stops with a message for a family with no tuning point. pfet_01v8 now names
+       tuning sizes in its device list (see E1 to E6).
+     - tests/test_extract.py (an empty tuning set fails), tests/test_devices.py.
    * - D3
      - A pass keeps its end by its own sum, so the large device can get worse while the rest
        gets better: with twenty times its points elsewhere, those falling from 6% to 4.65% rms pay
@@ -413,3 +413,65 @@ and of a made-up BSIM3 card, or with arithmetic, as each row says.
      - low
      - Of equal scores the plain pass stays.
      - tests/test_extract.py (both orders and a tie).
+
+Findings on the tuning sizes of a family no cell uses
+-----------------------------------------------------
+
+The paragraph on tuning sizes in doc/plan_changes.rst had one review after it was drafted, by a
+reviewer who read only the specification and the plan, and who worked the cases out as each row
+says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The joint-pass section still said that a family with no cell sizes stops its fit and that
+       the passes meet the target "at every cell size", so pfet_01v8 had three readings
+       (reasoned).
+     - high
+     - The joint-pass section now speaks of the tuning set (cell sizes, or the named tuning
+       sizes), the roles table has the tuning role, and the stop applies only to a family with
+       neither.
+     - tests/test_devices.py, tests/test_extract.py.
+   * - E2
+     - A missing or misspelt tuning key would leave an empty tuning set that passes by default
+       (reasoned).
+     - medium
+     - The device-list reader refuses a family with neither cell nor tuning sizes, and the fit
+       and the release refuse an empty tuning set.
+     - tests/test_devices.py (an empty list and a misspelt key fail).
+   * - E3
+     - The on-current target ranked the passes of a family no gate uses. With 2.6% and 0.045
+       decade against 2.8% and 0.025 decade, it kept the pass that fails the release bound (a
+       constructed case; a quadratic in 1/W through the kit's training widths misses pfet_01v8's
+       on-current at 1.0/0.15 um by +1.9%, computed with ngspice).
+     - medium
+     - Passes within the bounds now come first for every family, and a family no cell uses is
+       ranked by the score alone.
+     - tests/test_extract.py (within the bounds first, in both orders; no target).
+   * - E4
+     - The borrowed hvt sizes all sit at L = 0.15 um, and 1.0/0.15 um is on a width bin edge of
+       pfet_01v8, where the slope of I/W changes sign (ngspice, 10 nm steps).
+     - low
+     - pfet_01v8 takes its own tuning sizes, 0.7/0.2, 1.8/0.4, 0.75/0.8 and 3.5/1.5 um, each
+       inside one bin and spread over the fitted range.
+     - tests/test_devices.py.
+   * - E5
+     - "The kit's other device of the same polarity" is not unique (pfet_01v8_lvt), and a copy of
+       the hvt sizes could go stale (reasoned).
+     - low
+     - Gone with E4: the sizes are pfet_01v8's own.
+     - tests/test_devices.py.
+   * - E6
+     - The design targets were said to apply at the tuning sizes, though the switching-voltage
+       and characteriser targets belong to arcs (reasoned).
+     - low
+     - The report gives the on-current and Cgg at the tuning sizes for comparison and says that
+       no target applies there.
+     - reports/sky130/pfet_01v8.md.

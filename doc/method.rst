@@ -4,8 +4,12 @@ Method
 Measurement
 -----------
 
-Every kit device is simulated exactly as the kit's cells instantiate it, as a subcircuit with w and
-l in um under the kit's ``.option scale=1.0u``. One deck per family and bias plan holds every
+Every kit device is simulated exactly as the kit's cells instantiate it, as a subcircuit with the
+cells' own instance parameters. On sky130 that is w and l in um under the kit's
+``.option scale=1.0u``. On SG13G2 it is w and l in metres with the cells' drain and source
+geometry (ad = as = w x 0.34 um, pd = ps = 2 (w + 0.34 um), the rule of every single-finger device
+in the cell netlists), and each run folder gets a copy of the kit's own ``.spiceinit``, which
+loads the PSP model as an OSDI binary. One deck per family and bias plan holds every
 geometry at once: sweeps 1 and 3 share one gate and body source and differ only in their drain
 source, and sweeps 2 and 4 share one drain and gate source. ngspice writes the plots of a deck in
 its own order, so each plot is told apart by the source it sweeps, and the applied voltages are
@@ -13,10 +17,15 @@ read back from the run rather than rebuilt from the plan.
 
 Each device's drain is measured through its own 0 V source, oriented so that current into the
 drain is positive: NMOS currents come out positive and PMOS currents negative. Beside that terminal
-current each row keeps the kit instance's channel current (BSIM4's ``id``, a magnitude, given the
-polarity's sign because the sweeps keep the drain on its normal side), its GIDL and its substrate
-current. A point is used only where the terminal current differs from the channel current by less
-than a tenth of it, and ``gmin`` is 1e-15 S so that the reverse-biased junctions stay below that.
+current each row keeps the kit instance's channel current (BSIM4's ``id`` on sky130, PSP's ``ids``
+on SG13G2, given the polarity's sign) and its non-channel parts, each signed as a current into its
+terminal: GIDL and the substrate current on both kits, and on SG13G2 the gate currents into drain
+and source and GISL as well. The column ``non_channel`` adds the magnitudes of these parts to
+whatever the terminal current holds beyond the channel and drain-side parts (the drain junction
+and gmin). A point is used only where that total is below a tenth of the channel current, and
+``gmin`` is 1e-15 S so that the reverse-biased junctions stay below it. On SG13G2 the gate current
+into the drain is the larger part at Vgs = 0: at 0.74/0.13 um, Vds = 1.2 V and Vbs = -1.2 V the
+terminal current is 3.1 times the channel current (a run of ``tests/test_sg13g2_measure.py``).
 
 .. list-table::
    :header-rows: 1

@@ -20,9 +20,21 @@ Held-out sizes come in three roles, and the held-out bound is judged on all of t
 role      sizes (sky130 nfet_01v8)                                        used for
 ========  ==============================================================  ==========================
 cell      the proof cells' sizes (0.52/0.15, 0.65/0.15 um)                design targets and cells
+tuning    sizes of a family no cell uses (sky130 pfet_01v8 only)          the joint pass's choice
 blind     short and narrow sizes (0.6/0.18, 1.2/0.15, 0.45/0.25 um)       nothing but the bound
 between   sizes between the series (2.0/0.3, 1.0/0.7, 3.0/1.2 um)         nothing but the bound
 ========  ==============================================================  ==========================
+
+A family that no proof cell uses (sky130 pfet_01v8) has no cell sizes, and without a tuning set
+the joint pass has nothing to choose by and the release has no tuning figures. Such a family
+names tuning sizes in its device list instead, spread over the fitted range, each well inside one
+of the kit's bins and equal to no training, blind or between size (for pfet_01v8 0.7/0.2,
+1.8/0.4, 0.75/0.8 and 3.5/1.5 um). They are treated as cell sizes are: a tuning set at the
+training biases and held out at the others. The family report gives the on-current and Cgg
+there for comparison, but no design target applies, since no arc depends on them. A family
+with neither cell nor tuning sizes is refused when its device list is read. Leaving one
+training size out at a time, the other way the plan allows, costs a whole joint pass per size
+and form.
 
 The cell sizes at the training biases are a tuning set: the design targets look at them, so
 they are never called held out. The fit sees neither them nor any held-out point. The release
@@ -81,20 +93,19 @@ point 5% off above threshold does (ln 1.05 over the bound times ln 10, 0.706 for
 decade). Weights multiply the ln error before the power. Each pass keeps the better of its start
 and its end by its own sum, and a start that is not beaten comes back unchanged.
 
-The card keeps one of the three by its figures on the tuning set. The on-current sets a gate's
-delay, so the passes that meet the 2.5% on-current target at every cell size come first, and
-among them the card keeps the one with the lowest score, the larger of the worst error above
-threshold over 5% and the worst error below threshold over the family's decade bound. Where no
-pass meets the target, the card keeps the one with the least on-current error. A choice by the
-score alone, in a run of ``muster-card all sky130`` made while this rule was drafted, kept the
-eighth-power pass on both sky130 families and put their on-current 9.6 to 13.6% high at the cell
-sizes. No blind or between size takes part in the choice. The cell sizes' own
-points at the held-out biases lie between the tuning points, so they are not independent of it,
-and the independent evidence is the blind and between sizes and the training sizes at the
-held-out biases. Of equal figures the plain pass stays. A family with no cell sizes has no tuning
-set, and its fit stops with that message until the choice by leaving one training size out is
-built. Each pass has 6,000 evaluations, and the fit report gives every pass with its tuning
-figures.
+The card keeps one of the three by its figures on the tuning set (the cell sizes, or the tuning
+sizes of a family no cell uses). The score of a pass is the larger of the worst error above
+threshold over 5% and the worst error below threshold over the family's decade bound, and the
+passes within the bounds come first. For a family that proof cells use, the on-current sets a
+gate's delay, so next come the passes that meet the 2.5% on-current target at every cell size,
+ranked by their score, and then the others by their on-current error. For a family no cell uses
+the score alone ranks them. A choice by the score alone, in a run of ``muster-card all sky130``
+made while this rule was drafted, kept the eighth-power pass on both sky130 families and put
+their on-current 9.6 to 13.6% high at the cell sizes. No blind or between size takes part in the
+choice. The cell sizes' own points at the held-out biases lie between the tuning points, so they
+are not independent of it, and the independent evidence is the blind and between sizes and the
+training sizes at the held-out biases. Of equal figures the plain pass stays. Each pass has 6,000 evaluations, and the
+fit report gives every pass with its tuning figures.
 
 NCH, XJ and CDSCB are fitted in stage 2 on the length series, within 2e16 to 3e18 cm^-3, 20 to
 400 nm and -0.01 to 0.01 F/(V m^2). NCH also sets the surface potential, so it moves the body
@@ -121,9 +132,13 @@ the figure by little, so the kit's figure hardly depends on the card. The figure
 each family report and changes no bound.
 
 The bin edges in the device list are read back from the models of the measure decks' library
-line, from the lmin, lmax, wmin and wmax of every bin of the kit device's model, and the measure
-step stops when they differ. The edge-jump table is built from the device list's edges, so it
-covers every edge inside the fitted range.
+line, from the lmin, lmax, wmin and wmax of every bin of the kit device's model in the library
+sections the decks load, and the measure step stops when they differ. The edge-jump table is
+built from the device list's edges, so it covers every edge inside the fitted range. SG13G2's
+PSP models are not binned, which the measure step also checks against the model files. Its
+families state ``binned = false``, have no edge table, and take the floor bound below threshold.
+Their scan has 13 sizes a series, evenly spaced in ln(size), because nine sizes evenly spaced in
+1/size left gaps wide enough for the local cubic's own misfit to show.
 
 Stage 5 parameters
 ------------------

@@ -18,6 +18,10 @@ class BinningError(RuntimeError):
     pass
 
 
+class UnbinnedModels(BinningError):
+    """The kit device's models have no size bins."""
+
+
 @dataclass(frozen=True)
 class Bin:
     """One binned model and its size limits in um."""
@@ -91,16 +95,29 @@ def _top_level(path):
     return found
 
 
-def _model_name(path, start, body, device):
-    # a MOSFET line reads M<name> drain gate source body model ...
-    transistors = [line.split() for _, line in body if line[0].lower() == "m"]
-    names = {words[5] for words in transistors if len(words) > 5}
+def _model_names(path, start, body, device):
+    # a MOSFET line reads M<name> drain gate source body model ..., and an OSDI device line
+    # (N<name>, as SG13G2's PSP transistors are) the same
+    transistors = [line.split() for _, line in body if line[0].lower() in "mn"]
+    names = sorted({words[5] for words in transistors if len(words) > 5})
     if not names:
         raise BinningError(f"{path}:{start}: subcircuit {device} holds no transistor line")
-    if len(names) > 1:
-        raise BinningError(f"{path}:{start}: subcircuit {device} holds transistors of several models: "
-                           f"{', '.join(sorted(names))}")
-    return names.pop()
+    return names
+
+
+def _plain_models(files, body, names):
+    """Those of names that a .model statement names exactly, in the subcircuit or at the top level
+    of a file."""
+    wanted = {name.lower() for name in names}
+    named = re.compile(r"^[ \t]*\.model[ \t]+(" + "|".join(re.escape(name) for name in names) + r")\s", re.I | re.M)
+    places = [body] + [_top_level(other) for other in files if named.search(other.read_text(errors="replace"))]
+    found = set()
+    for statements_found in places:
+        for _, line in statements_found:
+            words = line.split()
+            if words[0].lower() == ".model" and len(words) > 1 and words[1].lower() in wanted:
+                found.add(words[1].lower())
+    return found
 
 
 def _bins(path, found, model, device):
@@ -129,12 +146,58 @@ def _bins(path, found, model, device):
     return bins
 
 
+_INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\S+)(?:[ \t]+(\S+))?", re.I | re.M)
+
+
+def _section(path, name):
+    """Text of one .lib section of a library file."""
+    body, inside, found = [], False, False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == name.lower():
+            inside = found = True
+        elif keyword == ".endl" and inside:
+            inside = False
+        elif inside:
+            body.append(line)
+    if not found:
+        raise BinningError(f"{path} has no library section {name}")
+    return "\n".join(body)
+
+
 def opened_model_files(device_list, model_lines=None):
-    """Every file that the measure decks' library line opens."""
+    """Every file that the measure decks' library line opens, following only the sections it names.
+
+    The cache key follows every section of a library, but a kit may define its devices again in
+    sections the decks never load (SG13G2's mismatch models), so the bins are read from the loaded
+    ones alone.
+    """
     lines = measure.kit_model_lines(device_list) if model_lines is None else list(model_lines)
     kit = kits.get(device_list.kit)
-    spiceinit = "\n".join(kit.spiceinit) + "\n"
-    return ngspice.opened_files("\n".join(lines) + "\n", spiceinit, {**os.environ, **kit.environment()})
+    environment = {**os.environ, **kit.environment()}
+    found, seen = [], set()
+
+    def visit(text, base):
+        for match in _INCLUDE.finditer(text):
+            # a .lib line with one word opens a section; it includes nothing
+            if match[1].lower() == "lib" and not match[3]:
+                continue
+            name = ngspice.expand_variables(match[2].strip("\"'"), environment, f"an include line read from {base}")
+            path = Path(name) if os.path.isabs(name) else base / name
+            if not path.is_file():
+                raise BinningError(f"the model files include {name}, which is not a file (from {base})")
+            path = path.resolve()
+            part = (path, match[3].lower() if match[3] else None)
+            if part in seen:
+                continue
+            seen.add(part)
+            if path not in found:
+                found.append(path)
+            visit(_section(path, match[3]) if match[3] else path.read_text(errors="replace"), path.parent)
+
+    visit("\n".join(lines) + "\n", Path.cwd())
+    return found
 
 
 def model_bins(device_list, family, model_lines=None):
@@ -152,7 +215,17 @@ def model_bins(device_list, family, model_lines=None):
         where = ", ".join(f"{path}:{start}" for path, start, _ in places)
         raise BinningError(f"{family.name}: {family.device} is defined more than once ({where})")
     path, start, body = places[0]
-    model = _model_name(path, start, body, family.device)
+    models = _model_names(path, start, body, family.device)
+
+    # a kit device whose transistors all name a plain .model has no bins
+    plain = _plain_models(files, body, models)
+    if len(plain) == len(models):
+        raise UnbinnedModels(f"{family.name}: the kit's models of {family.device} are unbinned: its subcircuit "
+                             f"({path}:{start}) names {', '.join(models)}, each one .model with no size bins")
+    if len(models) > 1:
+        raise BinningError(f"{path}:{start}: subcircuit {family.device} holds transistors of several models: "
+                           f"{', '.join(models)}")
+    model = models[0]
 
     # ngspice looks for a model in its subcircuit first, then at the top level of the deck
     bins = _bins(path, body, model, family.device)
@@ -167,7 +240,8 @@ def model_bins(device_list, family, model_lines=None):
 
 
 def model_bin_edges(device_list, family, model_lines=None):
-    """Sorted lengths and widths (um) where the kit's bins meet, strictly inside the fitted range."""
+    """Sorted lengths and widths (um) where the kit's bins meet, strictly inside the fitted range.
+    Unbinned models raise UnbinnedModels, which says so."""
     bins = model_bins(device_list, family, model_lines)
     lmin, lmax, wmin, wmax = (round(value, 6) for value in family.fitted_range())
     lengths = sorted({value for found in bins for value in (found.lmin, found.lmax) if lmin < value < lmax})

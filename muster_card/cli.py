@@ -82,11 +82,22 @@ def _corner(kit):
     return devices.load(kit).corner
 
 
+def has_cells(kit):
+    from .cells import characterise
+    return (characterise.TABLES / f"{kit}.toml").is_file()
+
+
 def _all(args):
-    for step in (_measure, _fit, _check, _cells, _liberty):
+    steps = [_measure, _fit, _check]
+    if has_cells(args.kit):
+        steps += [_cells, _liberty]
+    else:
+        print(f"cells and liberty {args.kit}: not run, because the kit has no cell table yet "
+              f"(signoff/pending lists muster:unbuilt:{args.kit}-liberty)")
+    for step in steps:
         start = time.monotonic()
         step(args)
-        print(f"{step.__name__[1:]} took {time.monotonic() - start:.1f} s")
+        print(f"{step.__name__[1:]} {args.kit} took {time.monotonic() - start:.1f} s")
 
 
 def main(argv=None):

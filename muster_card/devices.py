@@ -7,11 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from . import kits
+from .bsim3 import params
 
 DEVICES = Path("devices")
 
 TRAINING_ROLES = ("large", "length", "width", "corner", "minimum_length", "minimum_width")
-HELDOUT_ROLES = ("cell", "blind", "between")
+HELDOUT_ROLES = ("cell", "tuning", "blind", "between")
+# sizes judged apart at the training biases: the proof cells' own, or stand-ins for a family no cell uses
+TUNING_ROLES = ("cell", "tuning")
 
 
 class DeviceListError(ValueError):
@@ -45,6 +48,13 @@ class Family:
     edges_l: list = field(default_factory=list)
     edges_w: list = field(default_factory=list)
     scan_subthreshold_vgs: float = 0.0
+    # the kit's models for this device are binned in size
+    binned: bool = True
+    # drain and source length in um that sets ad = w x length and pd = 2 (w + length), as the
+    # kit's cells give them; None where the cells give no drain or source geometry
+    junction_length: float | None = None
+    # parameter ranges narrower than the table's, {name: (lower, upper)}
+    bounds: dict = field(default_factory=dict)
 
     @property
     def kind(self):
@@ -161,6 +171,28 @@ def load(kit, folder=None):
         for role, key in (("cell", "cell_sizes"), ("blind", "blind_sizes"), ("between", "between_sizes")):
             for value in _need(table, key, where):
                 geometries.append(Geometry(*_pair(value, f"{where} {key}"), role))
+        for value in table.get("tuning_sizes", []):
+            geometries.append(Geometry(*_pair(value, f"{where} tuning_sizes"), "tuning"))
+        if not any(geometry.role in TUNING_ROLES for geometry in geometries):
+            raise DeviceListError(f"{where}: no cell_sizes and no tuning_sizes, so the fit has no tuning set")
+
+        binned = table.get("binned", True)
+        if not isinstance(binned, bool):
+            raise DeviceListError(f"{where}: binned must be true or false")
+        if binned:
+            edges_l, edges_w = _need(table, "bin_edges_l", where), _need(table, "bin_edges_w", where)
+        elif "bin_edges_l" in table or "bin_edges_w" in table:
+            raise DeviceListError(f"{where}: a family with binned = false names no bin edges")
+        else:
+            edges_l, edges_w = [], []
+        narrowed = table.get("bounds", {})
+        try:
+            params.check_narrowed(narrowed)
+        except (ValueError, KeyError) as error:
+            raise DeviceListError(f"{where} bounds: {error}") from None
+        junction_length = table.get("junction_length")
+        if junction_length is not None and not (isinstance(junction_length, (int, float)) and junction_length > 0):
+            raise DeviceListError(f"{where}: junction_length must be a positive length in um")
 
         # one entry per size, training roles first
         unique = {}
@@ -174,9 +206,10 @@ def load(kit, folder=None):
         families[name] = Family(name, _need(table, "device", where), polarity, list(unique.values()),
                                 [float(v) for v in _need(table, "output_vgs", where)],
                                 [float(v) for v in _need(table, "heldout_output_vgs", where)], large,
-                                [float(v) for v in _need(table, "bin_edges_l", where)],
-                                [float(v) for v in _need(table, "bin_edges_w", where)],
-                                float(_need(table, "scan_subthreshold_vgs", where)))
+                                [float(v) for v in edges_l], [float(v) for v in edges_w],
+                                float(_need(table, "scan_subthreshold_vgs", where)), binned,
+                                None if junction_length is None else float(junction_length),
+                                {name: (float(pair[0]), float(pair[1])) for name, pair in narrowed.items()})
 
     devices = DeviceList(kit, path, _need(data, "library_section", str(path)), _need(data, "corner", str(path)),
                          float(_need(data, "temperature", str(path))), float(_need(data, "supply", str(path))),

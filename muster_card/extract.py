@@ -197,12 +197,12 @@ class Scaling:
     (PSCBE1, PSCBE2, W0, DVT1W); any other is divided by the larger bound magnitude.
     """
 
-    def __init__(self, names, values, polarity):
+    def __init__(self, names, values, polarity, narrowed=None):
         self.names = list(names)
         self.parameters = lmfit.Parameters()
         self.kinds = {}
         for name in self.names:
-            lower, upper = table.bounds(name, polarity)
+            lower, upper = table.bounds(name, polarity, narrowed)
             start = float(np.clip(values[name], lower, upper))
             if lower > 0 and upper / lower > LOG_SPAN:
                 self.kinds[name] = None
@@ -237,12 +237,12 @@ class BestPoint:
             self.cost, self.vector, self.residual = cost, np.array(vector, dtype=float), np.array(residual)
 
 
-def least_squares(residual_of, names, values, polarity, max_evaluations, **options):
+def least_squares(residual_of, names, values, polarity, max_evaluations, narrowed=None, **options):
     """Minimise residual_of(trial values) over names, all else frozen.
 
     Returns the fitted values, the evaluation count, the end state and the residual there.
     """
-    scaling = Scaling(names, values, polarity)
+    scaling = Scaling(names, values, polarity, narrowed)
     best = BestPoint()
 
     def residual(parameters):
@@ -268,12 +268,13 @@ def least_squares(residual_of, names, values, polarity, max_evaluations, **optio
 
 # stages 1 to 4
 
-def run_stage(values, names, data, polarity, temperature, gmin, number, name, passage, max_evaluations):
+def run_stage(values, names, data, polarity, temperature, gmin, number, name, passage, max_evaluations,
+              narrowed=None):
     """Fit names on data with everything else frozen; return new values and the stage record."""
     def residual(trial):
         return data["weight"] * log_ratio(model_current(trial, polarity, data, temperature, gmin), data["ids"])
 
-    fitted, evaluations, state, final = least_squares(residual, names, values, polarity, max_evaluations)
+    fitted, evaluations, state, final = least_squares(residual, names, values, polarity, max_evaluations, narrowed)
     record = StageRecord(number, name, passage, list(names), len(final), evaluations, state,
                          float(np.sqrt(np.mean(final ** 2))), worst(final))
     return fitted, record
@@ -301,14 +302,15 @@ def start_values(device_list, family, frame, tox):
     body = np.array([np.sqrt(phis + vbs) - np.sqrt(phis) for vbs, _ in thresholds])
     shift = np.array([vth - vth0 for _, vth in thresholds])
     if body[-1] > 0:
-        values["k1"] = float(np.clip(np.dot(body, shift) / np.dot(body, body), *table.bounds("k1", 1)))
+        values["k1"] = float(np.clip(np.dot(body, shift) / np.dot(body, body),
+                                     *table.bounds("k1", 1, family.bounds)))
 
     # low-field mobility from the gm peak at zero body bias
     zero = large[large["vbs"] == 0].sort_values("vgs")
     gm = np.gradient(zero["ids"].to_numpy(), zero["vgs"].to_numpy())
     cox = 3.9 * 8.854e-12 / tox
     u0 = gm.max() * large_l / (cox * large_w * device_list.vds_linear) * 1.1
-    values["u0"] = float(np.clip(u0, *table.bounds("u0", family.polarity)))
+    values["u0"] = float(np.clip(u0, *table.bounds("u0", family.polarity, family.bounds)))
     return values
 
 
@@ -386,7 +388,7 @@ def powered(residual, power):
     return residual * np.abs(residual) ** ((power - 2) / 2)
 
 
-def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power=2, passage=1):
+def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power=2, passage=1, narrowed=None):
     """Stage 4a: one local pass over every stage 1 to 4 parameter from the staged values.
 
     The pass minimises the sum of |weighted ln error|^power. It ends on the better of its start
@@ -405,7 +407,7 @@ def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power
 
     start = errors(values)
     fitted, evaluations, state, _ = least_squares(lambda trial: powered(errors(trial), power), names, values,
-                                                  polarity, max_evaluations)
+                                                  polarity, max_evaluations, narrowed)
     end = errors(fitted)
     kept = "end"
     if not objective(end) < objective(start):
@@ -445,20 +447,27 @@ def weighting_score(errors, bounds):
     return max(errors["above_worst_pct"] / above_bound, errors["below_worst_decades"] / below_bound)
 
 
-def better_pass(tuning, bounds, target=ON_CURRENT_TARGET):
+def better_pass(tuning, bounds, target=None):
     """Index of the joint pass to keep, from each pass's tuning errors.
 
-    The on-current sets a gate's delay, so the passes that meet the on-current target come first,
-    and among them the one with the lowest tuning score. Where none meets it, the pass with the
-    least on-current error is kept. Of equal figures the first, plain least squares, stays.
+    Passes whose tuning figures meet the bounds come first. With an on-current target (for a
+    family that proof cells use), the passes that meet it come next, ranked by their score, and
+    then the others by their on-current error, because the on-current sets a gate's delay.
+    Without one, the score alone ranks them. Of equal figures the first, plain least squares,
+    stays.
     """
     if not tuning:
         raise FitError("no joint pass to choose from")
-    meeting = [index for index, errors in enumerate(tuning) if errors["on_worst_pct"] <= target]
-    if not meeting:
-        return int(np.argmin([errors["on_worst_pct"] for errors in tuning]))
-    scores = [weighting_score(tuning[index], bounds) for index in meeting]
-    return meeting[int(np.argmin(scores))]
+    scores = [weighting_score(errors, bounds) for errors in tuning]
+
+    def rank(index):
+        outside = scores[index] > 1.0
+        if target is None:
+            return (outside, 0, scores[index])
+        on = tuning[index]["on_worst_pct"]
+        return (outside, 0, scores[index]) if on <= target else (outside, 1, on)
+
+    return min(range(len(tuning)), key=rank)
 
 
 def tuning_points(device_list, frame):
@@ -492,7 +501,7 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
                 raise FitError(f"{family.name}: stage {number} has no usable training point")
             values, record = run_stage(values, names, _arrays(selected, weight), family.polarity,
                                        temperature, gmin, number, table.STAGES[number],
-                                       passage, evaluations[number])
+                                       passage, evaluations[number], family.bounds)
             record.large_above_pct, record.large_below_decades = large_errors(family, points, values, temperature,
                                                                               gmin)
             records.append(record)
@@ -508,14 +517,18 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
     candidates = []
     for power in JOINT_POWERS:
         fitted, record = joint_pass(values, _arrays(selected, weight if power == 2 else powered_weight),
-                                    family.polarity, temperature, gmin, evaluations[JOINT], power=power)
+                                    family.polarity, temperature, gmin, evaluations[JOINT], power=power,
+                                    narrowed=family.bounds)
         record.large_above_pct, record.large_below_decades = large_errors(family, points, fitted, temperature, gmin)
         candidates.append((fitted, record, tuning_errors(family, tuning, fitted, temperature, gmin, supply)))
-    comparison = {"points": describe_points(tuning), "target": ON_CURRENT_TARGET,
+    comparison = {"points": describe_points(tuning),
                   "staged": tuning_errors(family, tuning, values, temperature, gmin, supply), "passes": []}
     for power, (_, record, errors) in zip(JOINT_POWERS, candidates):
         comparison["passes"].append(dict(errors, power=power, rms=record.rms, worst=record.worst))
-    chosen = 0 if bounds is None else better_pass([errors for _, _, errors in candidates], bounds)
+    used_by_cells = any(geometry.role == "cell" for geometry in family.geometries)
+    target = ON_CURRENT_TARGET if used_by_cells else None
+    comparison["target"] = target
+    chosen = 0 if bounds is None else better_pass([errors for _, _, errors in candidates], bounds, target)
     comparison["chosen"] = JOINT_POWERS[chosen]
     values = candidates[chosen][0]
     records += [record for _, record, _ in candidates]
@@ -614,7 +627,7 @@ def fit_oxide(device_list, family, kit_cv, runner, values):
     target = select(kit_cv, family.large[1]) - select(kit_cv, short)
     points = [{"w": wide, "l": length, "vg": vdd, "vd": 0.0, "vb": 0.0, "drive": "g"}
               for length in (family.large[1], short)]
-    lower, upper = table.bounds("tox", family.polarity)
+    lower, upper = table.bounds("tox", family.polarity, family.bounds)
     history = []
 
     def difference(tox):
@@ -647,12 +660,20 @@ def fit_oxide(device_list, family, kit_cv, runner, values):
 
 
 # Charge parameters that the measured C-V constrains. CF enters ngspice's BSIM3 only
-# as a sum with CGSO and CGDO, and CKAPPA only through CGSL and CGDL, which are
-# zero, so both stay neutral. CGBO adds a constant gate-bulk term at every bias, and
-# the kit's own is at most 1e-13 F/m, so it stays neutral. With pd = w the drawn
-# perimeter passes the gate edge by 2 WINT only, so CJSW, MJSW and PBSW stay neutral
-# too, as do the area terms, for lack of any drain area in the sky130 cells.
-CHARGE_FITTED = ("cgso", "cgdo", "dlc", "dwc", "clc", "cle", "cjswg", "mjswg", "pbswg")
+# as a sum with CGSO and CGDO, and CKAPPA only through CGSL and CGDL, so it stays
+# neutral where they are zero. CGBO adds a constant gate-bulk term at every bias, and
+# the kit's own is at most 1e-13 F/m, so it stays neutral. On sky130, with pd = w the
+# drawn perimeter passes the gate edge by 2 WINT only, so CJSW, MJSW and PBSW stay
+# neutral too, as do the area terms, for lack of any drain area in the cells. The SG13G2
+# cells give areas and full perimeters, and the kit's off-state Cgd falls with the drain
+# voltage, so there the junction and the bias-dependent overlap are fitted as well.
+CHARGE_COMMON = ("cgso", "cgdo", "dlc", "dwc", "clc", "cle", "cjswg", "mjswg", "pbswg")
+CHARGE_WITH_AREAS = CHARGE_COMMON + ("cj", "mj", "pb", "cjsw", "mjsw", "pbsw", "cgsl", "cgdl", "ckappa")
+
+
+def charge_parameters(family):
+    """Stage 5's parameters: the junction and overlap terms too where the cells give drain areas."""
+    return CHARGE_WITH_AREAS if family.junction_length is not None else CHARGE_COMMON
 
 # gate bias beyond the threshold (device frame) from which Cgg and Cgd count as strong inversion
 STRONG_INVERSION = 0.4
@@ -665,7 +686,8 @@ def cv_rows(kit_cv, family, threshold):
 
     Cgg and Cgd are taken in strong inversion and Cgd also in accumulation; between
     them the card's fixed NOFF and VOFFCV decide where the charge turns on, and no
-    fitted parameter can follow the kit there. Cbd is the drain junction only where
+    fitted parameter can follow the kit there. Where the cells give drain areas, Cgd is
+    also taken at Vgs = 0 over the drain voltage, which CGDL and CKAPPA follow. Cbd is the drain junction only where
     the channel holds no charge that the drain moves: in accumulation, and at
     Vgs = 0 with the drain reverse biased. At Vgs = Vds = 0 the kit's own Cbd and
     Cgd of long devices go negative, so that row cannot be compared.
@@ -680,7 +702,8 @@ def cv_rows(kit_cv, family, threshold):
     by_gate = kit_cv["drive"].to_numpy() == "g"
     by_drain = kit_cv["drive"].to_numpy() == "d"
     sizes = np.array([(w, l) in training for w, l in zip(kit_cv["w"], kit_cv["l"])], dtype=bool)
-    selections = (("cgg", by_gate & strong), ("cgd", by_drain & (strong | accumulated)),
+    off = (gate == 0) & (drain > 0) if family.junction_length is not None else np.zeros_like(strong)
+    selections = (("cgg", by_gate & strong), ("cgd", by_drain & (strong | accumulated | off)),
                   ("cbd", by_drain & (accumulated | ((gate == 0) & (drain > 0)))))
     frames = []
     for quantity, chosen in selections:
@@ -728,9 +751,10 @@ def fit_charge(device_list, family, kit_cv, runner, values, max_evaluations=None
     def residual(trial):
         return cv_values(runner.capacitances(trial, points), rows) / measured - 1.0
 
-    fitted, evaluations, state, final = least_squares(residual, CHARGE_FITTED, values, family.polarity,
-                                                      max_evaluations, diff_step=1e-3)
-    record = StageRecord(5, table.STAGES[5], 1, list(CHARGE_FITTED), len(final), evaluations, state,
+    names = charge_parameters(family)
+    fitted, evaluations, state, final = least_squares(residual, names, values, family.polarity, max_evaluations,
+                                                      narrowed=family.bounds, diff_step=1e-3)
+    record = StageRecord(5, table.STAGES[5], 1, list(names), len(final), evaluations, state,
                          float(np.sqrt(np.mean(final ** 2))), worst(final))
     return fitted, record
 
@@ -749,14 +773,27 @@ def heldout_bounds(device_list, family):
     return limits["above_threshold_worst_pct"], release.family_bound(device_list, family.name)
 
 
-def at_bounds(values, polarity):
+def at_bounds(values, family):
     """Fitted parameters that end at one of their bounds, for the report."""
-    fitted = [name for number in (0, 1, 2, 3, 4) for name in table.stage_parameters(number)] + list(CHARGE_FITTED)
+    fitted = [name for number in (0, 1, 2, 3, 4) for name in table.stage_parameters(number)]
+    fitted += list(charge_parameters(family))
     return [{"parameter": name, "value": value, "side": side, "bound": bound}
-            for name, value, side, bound in table.at_bounds(values, polarity, fitted)]
+            for name, value, side, bound in table.at_bounds(values, family.polarity, fitted,
+                                                            narrowed=family.bounds)]
+
+
+def check_bounds_box(family):
+    """The family's bound box must keep every size of its fitted range positive."""
+    lmin, lmax, wmin, wmax = family.fitted_range()
+    try:
+        table.check_positive(table.narrowed_table(family.bounds), polarity=family.polarity,
+                             lengths=(lmin * 1e-6, lmax * 1e-6), widths=(wmin * 1e-6, wmax * 1e-6))
+    except ValueError as error:
+        raise FitError(f"{family.name}: {error}") from None
 
 
 def fit_family(device_list, family, build):
+    check_bounds_box(family)
     kit_iv, kit_cv = load_frames(device_list.kit, family.name, build)
     runner = CardRunner(device_list, family, build / "fit" / device_list.kit / "work", build)
     values = table.complete({}, family.polarity)
@@ -766,7 +803,7 @@ def fit_family(device_list, family, build):
     values, charge = fit_charge(device_list, family, kit_cv, runner, values)
     errors = training_errors(device_list, family, kit_iv, values)
     records = [oxide] + records + [charge]
-    table.check_values(values, family.polarity)
+    table.check_values(values, family.polarity, family.bounds)
 
     card_path = build / "cards" / device_list.kit / f"{family.name}.lib"
     card_path.parent.mkdir(parents=True, exist_ok=True)
@@ -774,7 +811,7 @@ def fit_family(device_list, family, build):
     write_json(build / "fit" / device_list.kit / f"{family.name}.json",
                {"family": family.name, "kit": device_list.kit, "values": values, "card": str(card_path),
                 "stages": [record.as_dict() for record in records], "cv_runs": runner.runs,
-                "training": errors, "weighting": weighting, "at_bounds": at_bounds(values, family.polarity)})
+                "training": errors, "weighting": weighting, "at_bounds": at_bounds(values, family)})
     return card_path
 
 

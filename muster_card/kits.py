@@ -13,21 +13,40 @@ class KitError(LookupError):
 class Kit:
     name: str
     pdk: str
-    spiceinit: tuple
+    # start-up lines of our own, after the kit's start-up file where it has one
+    settings: tuple
     signoff_kit: str
+    # the kit's own ngspice start-up file, relative to its root
+    kit_spiceinit: str | None = None
+    # appended to w and l in um on a device line; empty where the kit's .option scale=1.0u applies
+    length_unit: str = ""
 
     @property
     def root(self):
         return pdk_root() / self.pdk
 
+    @property
+    def spiceinit(self):
+        """Lines of the .spiceinit that every run of this kit gets, the kit's own file read afresh."""
+        if self.kit_spiceinit is None:
+            return self.settings
+        path = self.root / self.kit_spiceinit
+        if not path.is_file():
+            raise KitError(f"kit {self.name}: its ngspice start-up file {path} is missing")
+        return tuple(path.read_text().splitlines()) + self.settings
+
     def model_lines(self, corner):
         if self.name == "sky130":
             return [f".lib {self.root}/libs.tech/combined/sky130.lib.spice {corner}"]
+        if self.name == "sg13g2":
+            return [f".lib {self.root}/libs.tech/ngspice/models/cornerMOSlv.lib {corner}"]
         raise KitError(f"kit {self.name}: model lines not built yet")
 
     def cell_spice(self):
         if self.name == "sky130":
             return self.root / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        if self.name == "sg13g2":
+            return self.root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         raise KitError(f"kit {self.name}: cell netlists not built yet")
 
     def liberty(self, corner_name):
@@ -48,11 +67,12 @@ class Kit:
 # sky130 runs use the same start-up settings as the sign-off's own runs, so
 # both simulate the kit devices alike (hsa selects the kit's nf and W rules)
 _SKY130_INIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa")
+# SG13G2 runs start with the kit's own file, which loads the PSP model binaries
 _SG13G2_INIT = ("set num_threads=1",)
 
 KITS = {
     "sky130": Kit("sky130", "sky130A", _SKY130_INIT, "sky130hd"),
-    "sg13g2": Kit("sg13g2", "ihp-sg13g2", _SG13G2_INIT, "ihp-sg13g2"),
+    "sg13g2": Kit("sg13g2", "ihp-sg13g2", _SG13G2_INIT, "ihp-sg13g2", "libs.tech/ngspice/.spiceinit", "u"),
 }
 
 # start-up file of runs that load no kit (cards only)

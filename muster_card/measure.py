@@ -52,10 +52,82 @@ def instance(kit, subckt_instance, device):
     """Path of the kit's transistor inside one of its device subcircuits."""
     if kit == "sky130":
         return f"m.{subckt_instance}.m{device}".lower()
+    # the PSP transistor is an OSDI device line, N<device>
+    if kit == "sg13g2":
+        return f"n.{subckt_instance}.n{device}".lower()
     raise MeasureError(f"kit {kit}: instance naming not built yet")
 
 
-INSTANCE_VALUES = ("id", "igidl", "isub")
+# what each kit's transistor model reports of itself, saved at every instance
+INSTANCE_VALUES = {"sky130": ("id", "igidl", "isub"),
+                   "sg13g2": ("ids", "igd", "igs", "igidl", "igisl", "iavl")}
+
+# the non-channel parts kept in each kit's frames, each signed as the current into its terminal,
+# and those of them that enter at the drain
+NON_CHANNEL_PARTS = {"sky130": ("igidl", "isub"),
+                     "sg13g2": ("ig_drain", "ig_source", "igidl", "igisl", "isub")}
+DRAIN_PARTS = {"sky130": ("igidl", "isub"), "sg13g2": ("ig_drain", "igidl", "isub")}
+
+
+def instance_values(kit):
+    if kit not in INSTANCE_VALUES:
+        raise MeasureError(f"kit {kit}: instance outputs not built yet")
+    return INSTANCE_VALUES[kit]
+
+
+def non_channel_parts(kit):
+    if kit not in NON_CHANNEL_PARTS:
+        raise MeasureError(f"kit {kit}: non-channel currents not built yet")
+    return NON_CHANNEL_PARTS[kit]
+
+
+def instance_columns(kit, polarity, read, terminal):
+    """Channel current, non-channel parts and their total for one instance, from read(output name)
+    and the signed terminal current into the drain.
+
+    Both kits' models report their currents in the NMOS frame of the device: sky130's BSIM4 gives
+    its channel current as a magnitude, and the sweeps keep the drain on its normal side, so the
+    polarity gives every sign. PSP's igd and igs flow from drain and source into the gate, so the
+    gate current into the drain is -igd, and its iavl is the substrate current.
+
+    The total adds what the terminal current holds beyond the channel and the drain parts, which
+    is the drain junction's current and gmin's, so a point whose terminal current is junction
+    leakage counts as non-channel as well.
+    """
+    values = {name: np.real(read(name)) for name in instance_values(kit)}
+    if kit == "sky130":
+        columns = {"ids": polarity * np.abs(values["id"]), "igidl": polarity * values["igidl"],
+                   "isub": polarity * values["isub"]}
+    else:
+        columns = {"ids": polarity * values["ids"], "ig_drain": -polarity * values["igd"],
+                   "ig_source": -polarity * values["igs"], "igidl": polarity * values["igidl"],
+                   "igisl": polarity * values["igisl"], "isub": polarity * values["iavl"]}
+    rest = np.asarray(terminal) - columns["ids"] - sum(columns[part] for part in DRAIN_PARTS[kit])
+    columns["non_channel"] = np.abs(rest) + sum(np.abs(columns[part]) for part in non_channel_parts(kit))
+    return columns
+
+
+def _number(value):
+    return f"{round(value, 9):.9g}"
+
+
+def device_parameters(kit, family, w, l):
+    """Instance parameters of one device line as the kit's cells give them, w and l in um.
+
+    Where the family has a junction length, the drain and source get the cells' rule
+    ad = as = w x length and pd = ps = 2 (w + length).
+    """
+    if kit not in kits.KITS:
+        raise MeasureError(f"unknown kit '{kit}'")
+    unit = kits.KITS[kit].length_unit
+    text = f"w={w}{unit} l={l}{unit}"
+    if family.junction_length is not None:
+        if unit != "u":
+            raise MeasureError(f"kit {kit}: junction geometry needs w and l in metres")
+        area = _number(w * family.junction_length) + "p"
+        perimeter = _number(2 * (w + family.junction_length)) + "u"
+        text += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
+    return text
 
 
 def iv_plan(device_list, family, plan):
@@ -80,13 +152,14 @@ def render_iv(device_list, family, plan, model_lines, kit_instances=True):
             names.append(f"i(vm{sweep}_{index})")
             if kit_instances:
                 path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
-                names += [f"@{path}[{value}]" for value in INSTANCE_VALUES]
+                names += [f"@{path}[{value}]" for value in instance_values(device_list.kit)]
     saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
+    parameters = [device_parameters(device_list.kit, family, geometry.w, geometry.l) for geometry in family.geometries]
     template = _environment().get_template("iv_sweeps.sp.j2")
     return template.render(family=family.name, plan=plan, model_lines=model_lines, gmin=device_list.gmin,
                            temperature=device_list.temperature, vds_linear=device_list.vds_linear * family.polarity,
                            vdd=device_list.supply * family.polarity, vbs_max=-device_list.supply * family.polarity,
-                           geometries=family.geometries, device=family.device, saves=saves, **sweeps)
+                           device_parameters=parameters, device=family.device, saves=saves, **sweeps)
 
 
 def _vector(plot, name):
@@ -136,11 +209,8 @@ def iv_frame(result, device_list, family, plan, kit_instances=True):
                        "id": _vector(plot, f"i(vm{sweep}_{index})")}
             if kit_instances:
                 path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
-                # the instance reports its channel current as a magnitude; the sweeps
-                # keep the drain on its normal side, so the polarity gives the sign
-                columns["ids"] = sign * np.abs(_vector(plot, f"@{path}[id]"))
-                columns["igidl"] = _vector(plot, f"@{path}[igidl]")
-                columns["isub"] = _vector(plot, f"@{path}[isub]")
+                columns.update(instance_columns(device_list.kit, sign, lambda value: _vector(plot, f"@{path}[{value}]"),
+                                                columns["id"]))
             frames.append(pd.DataFrame(columns))
     frame = pd.concat(frames, ignore_index=True)
     frame["set"] = point_sets(frame)
@@ -152,15 +222,22 @@ def iv_frame(result, device_list, family, plan, kit_instances=True):
 
 def point_sets(frame):
     training = frame["role"].isin(device_lists.TRAINING_ROLES)
-    tuning = frame["role"] == "cell"
+    tuning = frame["role"].isin(device_lists.TUNING_ROLES)
     trained_bias = frame["plan"] == "train"
     return np.where(training & trained_bias, "training", np.where(tuning & trained_bias, "tuning", "heldout"))
 
 
 def usable(frame):
     """Points whose channel current is measurable: non-channel current below a tenth of it."""
-    non_channel = (frame["id"] - frame["ids"]).abs()
-    return (frame["ids"].abs() > 0) & (non_channel < NON_CHANNEL_SHARE * frame["ids"].abs())
+    for column in ("ids", "non_channel"):
+        if column not in frame.columns:
+            raise MeasureError(f"the frame has no column {column}; rerun 'muster-card measure'")
+        if not pd.api.types.is_numeric_dtype(frame[column]) or not np.all(np.isfinite(frame[column])):
+            raise MeasureError(f"column {column} of the frame is not a finite number everywhere")
+    if (frame["non_channel"] < 0).any():
+        raise MeasureError("column non_channel of the frame holds a negative current")
+    channel = frame["ids"].abs()
+    return (channel > 0) & (frame["non_channel"] < NON_CHANNEL_SHARE * channel)
 
 
 def cv_points(device_list, family):
@@ -169,7 +246,7 @@ def cv_points(device_list, family):
     vdd = device_list.supply
     sizes = [family.large, (family.large[0], min(g.l for g in family.geometries)),
              (min(g.w for g in family.geometries), family.large[1])]
-    sizes += [(g.w, g.l) for g in family.geometries if g.role in ("cell", "corner")]
+    sizes += [(g.w, g.l) for g in family.geometries if g.role in device_lists.TUNING_ROLES + ("corner",)]
     points = []
     for w, l in dict.fromkeys(sizes):
         for vg in np.round(np.arange(-vdd, vdd + 1e-9, 0.1), 6):
@@ -182,10 +259,11 @@ def cv_points(device_list, family):
 
 
 def render_cv(device_list, family, model_lines, points=None):
+    points = cv_points(device_list, family) if points is None else points
+    parameters = [device_parameters(device_list.kit, family, point["w"], point["l"]) for point in points]
     template = _environment().get_template("cv.sp.j2")
     return template.render(family=family.name, model_lines=model_lines, gmin=device_list.gmin,
-                           temperature=device_list.temperature,
-                           points=cv_points(device_list, family) if points is None else points,
+                           temperature=device_list.temperature, points=points, device_parameters=parameters,
                            device=family.device, frequency=CV_FREQUENCY)
 
 
@@ -216,8 +294,15 @@ def kit_model_lines(device_list):
 
 def check_bin_edges(device_list, family):
     """The device list's bin edges must be those of the models the decks load, so that the edge
-    table covers every edge."""
+    table covers every edge. A family listed as unbinned must have unbinned models."""
     from . import binning
+    if not family.binned:
+        try:
+            bins = binning.model_bins(device_list, family)
+        except binning.UnbinnedModels:
+            return
+        raise MeasureError(f"{family.name}: {device_list.path} gives binned = false, but the kit models of "
+                           f"{family.device} have {len(bins)} bins")
     edges_l, edges_w = binning.model_bin_edges(device_list, family)
     listed_l, listed_w = ([round(value, 6) for value in edges] for edges in (family.edges_l, family.edges_w))
     if listed_l != edges_l or listed_w != edges_w:
@@ -226,8 +311,8 @@ def check_bin_edges(device_list, family):
 
 
 def measure(kit, build=None, device_folder=None):
-    """Run every I-V, C-V, edge and scan deck of the kit's device list on the kit models; write the
-    frames of each family."""
+    """Run every I-V, C-V and scan deck of the kit's device list on the kit models, and the edge deck
+    of every binned family; write the frames of each family."""
     build = Path(build or ngspice.BUILD)
     device_list = device_lists.load(kit, device_folder)
     for family in device_list.families.values():
@@ -240,8 +325,9 @@ def measure(kit, build=None, device_folder=None):
             keys.append((name, plan))
         jobs.append((render_cv(device_list, family, model_lines), f"cv-{kit}-{name}", kit, build))
         keys.append((name, "cv"))
-        jobs.append((edge_deck(device_list, family)[0], f"edges-{kit}-{name}", kit, build))
-        keys.append((name, "edges"))
+        if family.binned:
+            jobs.append((edge_deck(device_list, family)[0], f"edges-{kit}-{name}", kit, build))
+            keys.append((name, "edges"))
         jobs.append((render_scan(device_list, family, model_lines), f"scan-{kit}-{name}", kit, build))
         keys.append((name, "scan"))
     results = ngspice.run_decks(jobs)
@@ -253,11 +339,14 @@ def measure(kit, build=None, device_folder=None):
         iv = pd.concat([iv_frame(results[keys.index((name, plan))], device_list, family, plan) for plan in PLANS],
                        ignore_index=True)
         cv = cv_frame(results[keys.index((name, "cv"))], device_list, family)
-        _, edged, pairs = edge_deck(device_list, family)
-        edges = edge_table(results[keys.index((name, "edges"))], device_list, edged, pairs)
         scan = scan_frame(results[keys.index((name, "scan"))], device_list, family)
-        written[name] = (_write(iv, folder / f"{name}.parquet"), _write(cv, folder / f"{name}.cv.parquet"),
-                         _write(edges, folder / f"{name}.edges.parquet"), _write(scan, folder / f"{name}.scan.parquet"))
+        paths = [_write(iv, folder / f"{name}.parquet"), _write(cv, folder / f"{name}.cv.parquet")]
+        if family.binned:
+            _, edged, pairs = edge_deck(device_list, family)
+            edges = edge_table(results[keys.index((name, "edges"))], device_list, edged, pairs)
+            paths.append(_write(edges, folder / f"{name}.edges.parquet"))
+        paths.append(_write(scan, folder / f"{name}.scan.parquet"))
+        written[name] = tuple(paths)
     return written
 
 
@@ -269,7 +358,13 @@ def _write(frame, path):
     return path
 
 
-def load_edges(kit, family, build=None):
+def load_edges(kit, family, build=None, device_folder=None):
+    device_list = device_lists.load(kit, device_folder)
+    if family not in device_list.families:
+        raise MeasureError(f"kit {kit} has no measured family {family}")
+    if not device_list.families[family].binned:
+        raise MeasureError(f"{family} is unbinned (binned = false in {device_list.path}): the kit's models of "
+                           f"{device_list.families[family].device} have no bin edges, so there is no bin-edge table")
     path = Path(build or ngspice.BUILD) / "data" / kit / f"{family}.edges.parquet"
     if not path.is_file():
         raise MeasureError(f"no bin-edge table at {path}; run 'muster-card measure {kit}' first")
@@ -295,7 +390,7 @@ def edge_geometries(family, edges_l, edges_w):
     and at the longest and the shortest length."""
     if not edges_l and not edges_w:
         raise MeasureError(f"{family.name}: the device list names no bin edge")
-    cells = [g.w for g in family.geometries if g.role == "cell"]
+    cells = [g.w for g in family.geometries if g.role in device_lists.TUNING_ROLES]
     narrow = min(cells) if cells else min(g.w for g in family.geometries)
     shortest = min(g.l for g in family.geometries)
     groups = []
@@ -370,7 +465,13 @@ def edge_table(result, device_list, edged, pairs):
 SCAN_CLEARANCE = 0.01
 SCAN_PER_BIN = 3
 SCAN_CURRENTS = ("on", "linear", "subthreshold")
-SCAN_COLUMNS = ("w", "l", "vgs", "vds", "vbs", "id", "ids", "igidl", "isub")
+SCAN_COLUMNS = ("w", "l", "vgs", "vds", "vbs", "id", "ids", "non_channel")
+# Sizes along each series of a family whose models have no bins, evenly spaced in ln(size). The
+# figure judges every size with two neighbours on each side. SG13G2's PSP currents bend most at the
+# wide and long end, where steps even in 1/size leave the sizes furthest apart, and there the local
+# cubic reports its own misfit: 0.034 decades at W = 0.55 um with 9 sizes even in 1/W, against
+# 0.003 decades with 13 even in ln W.
+UNBINNED_SCAN_SIZES = 13
 
 
 def scan_lines(family):
@@ -396,10 +497,22 @@ def _bin_sizes(low, high):
     return sizes
 
 
+def _unbinned_sizes(low, high):
+    """UNBINNED_SCAN_SIZES sizes from low to high, evenly spaced in ln(size)."""
+    sizes = sorted({round(float(size), 3) for size in np.geomspace(low, high, UNBINNED_SCAN_SIZES)})
+    if len(sizes) != UNBINNED_SCAN_SIZES:
+        raise MeasureError(f"the range from {low:g} to {high:g} um does not hold {UNBINNED_SCAN_SIZES} sizes "
+                           "0.001 um apart")
+    return sizes
+
+
 def scan_geometries(family, edges_l, edges_w):
-    """Sizes of each scan series: both ends of the fitted range and SCAN_PER_BIN sizes inside every bin."""
+    """Sizes of each scan series: both ends of the fitted range and SCAN_PER_BIN sizes inside every
+    bin, or UNBINNED_SCAN_SIZES along the series where the kit's models have no bins."""
     lmin, lmax, wmin, wmax = family.fitted_range()
     ranges = {"l": (lmin, lmax, edges_l), "w": (wmin, wmax, edges_w)}
+    if not family.binned and (edges_l or edges_w):
+        raise MeasureError(f"{family.name} is unbinned, yet the scan was given bin edges")
     series = {}
     for name, swept, fixed in scan_lines(family):
         low, high, edges = ranges[swept]
@@ -407,10 +520,13 @@ def scan_geometries(family, edges_l, edges_w):
         if outside:
             raise MeasureError(f"{family.name}: bin edges {outside} lie outside the fitted {swept.upper()} "
                                f"range {low:g} to {high:g} um")
-        bounds = [low] + sorted(edges) + [high]
-        sizes = [round(low, 3), round(high, 3)]
-        for start, stop in zip(bounds[:-1], bounds[1:]):
-            sizes += _bin_sizes(start, stop)
+        if family.binned:
+            bounds = [low] + sorted(edges) + [high]
+            sizes = [round(low, 3), round(high, 3)]
+            for start, stop in zip(bounds[:-1], bounds[1:]):
+                sizes += _bin_sizes(start, stop)
+        else:
+            sizes = _unbinned_sizes(low, high)
         series[name] = [device_lists.Geometry(fixed, size, "scan") if swept == "l" else
                         device_lists.Geometry(size, fixed, "scan") for size in sorted(set(sizes))]
     return series
@@ -436,13 +552,15 @@ def render_scan(device_list, family, model_lines):
     for index, _ in enumerate(geometries):
         for copy, _ in enumerate(SCAN_CURRENTS, start=1):
             path = instance(device_list.kit, f"x{copy}_{index}", family.device)
-            names += [f"i(vm{copy}_{index})"] + [f"@{path}[{value}]" for value in INSTANCE_VALUES]
+            names += [f"i(vm{copy}_{index})"] + [f"@{path}[{value}]" for value in instance_values(device_list.kit)]
     saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
+    parameters = [device_parameters(device_list.kit, family, geometry.w, geometry.l) for geometry in geometries]
     template = _environment().get_template("scan.sp.j2")
     return template.render(family=family.name, model_lines=model_lines, gmin=device_list.gmin,
                            temperature=device_list.temperature, vgs_on=biases["on"][0],
                            vgs_subthreshold=biases["subthreshold"][0], vds_on=biases["on"][1],
-                           vds_linear=biases["linear"][1], geometries=geometries, device=family.device, saves=saves)
+                           vds_linear=biases["linear"][1], device_parameters=parameters, device=family.device,
+                           saves=saves)
 
 
 def scan_frame(result, device_list, family):
@@ -454,14 +572,14 @@ def scan_frame(result, device_list, family):
     for index, geometry in enumerate(scan_sizes(family)):
         for copy, current in enumerate(SCAN_CURRENTS, start=1):
             path = instance(device_list.kit, f"x{copy}_{index}", family.device)
-            rows.append({"family": family.name, "w": geometry.w, "l": geometry.l, "current": current,
-                         "vgs": round(float(_vector(plot, f"v({gates[current]})")[0]), 9),
-                         "vds": round(float(_vector(plot, f"v({drains[current]})")[0]), 9), "vbs": 0.0,
-                         "id": float(_vector(plot, f"i(vm{copy}_{index})")[0]),
-                         # a magnitude from the instance; the drain is on its normal side
-                         "ids": family.polarity * abs(float(_vector(plot, f"@{path}[id]")[0])),
-                         "igidl": float(_vector(plot, f"@{path}[igidl]")[0]),
-                         "isub": float(_vector(plot, f"@{path}[isub]")[0])})
+            row = {"family": family.name, "w": geometry.w, "l": geometry.l, "current": current,
+                   "vgs": round(float(_vector(plot, f"v({gates[current]})")[0]), 9),
+                   "vds": round(float(_vector(plot, f"v({drains[current]})")[0]), 9), "vbs": 0.0,
+                   "id": float(_vector(plot, f"i(vm{copy}_{index})")[0])}
+            columns = instance_columns(device_list.kit, family.polarity,
+                                       lambda value: _vector(plot, f"@{path}[{value}]")[:1], row["id"])
+            row.update({name: float(values[0]) for name, values in columns.items()})
+            rows.append(row)
     frame = pd.DataFrame(rows)
     return frame[usable(frame)].reset_index(drop=True)
 
@@ -474,10 +592,11 @@ def load_scan(kit, family, build=None):
         frame = pd.read_parquet(path)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path} does not read as a size scan: {error}") from None
-    missing = [column for column in ("current",) + SCAN_COLUMNS if column not in frame.columns]
+    numeric = SCAN_COLUMNS + non_channel_parts(kit)
+    missing = [column for column in ("current",) + numeric if column not in frame.columns]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}; rerun 'muster-card measure {kit}'")
-    garbled = [column for column in SCAN_COLUMNS if not pd.api.types.is_numeric_dtype(frame[column])]
+    garbled = [column for column in numeric if not pd.api.types.is_numeric_dtype(frame[column])]
     if garbled:
         raise MeasureError(f"{path}: column {', '.join(garbled)} is not numeric")
     return frame

@@ -51,8 +51,14 @@ def version_line():
     raise NgspiceError(f"ngspice -v printed no version line: {text!r}")
 
 
-def _expand(text, environment):
-    return re.sub(r"\$(\w+)|\$\{(\w+)\}", lambda match: environment.get(match[1] or match[2], match[0]), text)
+def expand_variables(text, environment, where):
+    def value(match):
+        name = match[1] or match[2]
+        if not environment.get(name):
+            raise NgspiceError(f"{where} names ${name} in {text}, but {name} is not set")
+        return environment[name]
+
+    return re.sub(r"\$(\w+)|\$\{(\w+)\}", value, text)
 
 
 def opened_files(deck, spiceinit, environment, folder=None):
@@ -69,7 +75,7 @@ def opened_files(deck, spiceinit, environment, folder=None):
             # a .lib line with one word opens a section; it includes nothing
             if match[1].lower() == "lib" and not match[3]:
                 continue
-            name = _expand(match[2].strip("\"'"), environment)
+            name = expand_variables(match[2].strip("\"'"), environment, f"an include line read from {base}")
             path = Path(name) if os.path.isabs(name) else (base / name)
             if not path.is_file():
                 raise NgspiceError(f"deck includes {name}, which is not a file (from {base})")
@@ -82,7 +88,7 @@ def opened_files(deck, spiceinit, environment, folder=None):
 
     visit(deck, Path(folder or os.getcwd()))
     for match in _OSDI.finditer(spiceinit):
-        name = _expand(match[1].strip("\"'"), environment)
+        name = expand_variables(match[1].strip("\"'"), environment, "the .spiceinit")
         path = Path(name)
         if not path.is_file():
             raise NgspiceError(f".spiceinit loads {name}, which is not a file")

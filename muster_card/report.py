@@ -50,13 +50,21 @@ def family_report(kit, record, limits, label):
         "",
         "## The kit's own jumps across its bin edges",
         "",
-        "The kit's binned model is not continuous, so no continuous card can follow it closer than half "
-        "of each jump. Each row extrapolates two sizes on each side of a bin edge, 2 to 4 nm clear of it, "
-        "to the edge at the same biases, and gives the largest jump in decades below threshold and in "
-        "percent above it.",
-        "",
-        _markdown(record["edges"], {"decades": "{:.4f}", "percent": "{:.2f}"}),
-        "",
+    ]
+    if record["edges"] is None:
+        lines += ["The kit's model for this device is not binned, so it has no jump to measure, and the bound "
+                  "below threshold is the floor of 5% in decades, rounded up.", ""]
+    else:
+        lines += [
+            "The kit's binned model is not continuous, so no continuous card can follow it closer than half "
+            "of each jump. Each row extrapolates two sizes on each side of a bin edge, 2 to 4 nm clear of it, "
+            "to the edge at the same biases, and gives the largest jump in decades below threshold and in "
+            "percent above it.",
+            "",
+            _markdown(record["edges"], {"decades": "{:.4f}", "percent": "{:.2f}"}),
+            "",
+        ]
+    lines += [
         "## The kit's own smoothness",
         "",
         "A dense size scan, run with the measure decks' library line, gives the kit's currents along four "
@@ -74,8 +82,11 @@ def family_report(kit, record, limits, label):
         "",
         "## Design targets at the proof cells' sizes",
         "",
-        "On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate capacitance "
-        "is Cgg at |Vgs| = Vdd and Vds = 0 (target 1.5%).",
+        ("On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate capacitance "
+         "is Cgg at |Vgs| = Vdd and Vds = 0 (target 1.5%)." if record["used_by_cells"] else
+         "No proof cell uses this family, so the table gives the same figures at its tuning sizes for "
+         "comparison, and no target applies. On-current is at |Vgs| = |Vds| = Vdd and zero body bias, and "
+         "gate capacitance is Cgg at |Vgs| = Vdd and Vds = 0."),
         "",
         _markdown(record["targets"], {"w_um": "{:g}", "l_um": "{:g}", "kit_on_uA": "{:.2f}", "card_on_uA": "{:.2f}",
                                       "on_error_pct": "{:+.2f}", "kit_cgg_fF": "{:.3f}", "card_cgg_fF": "{:.3f}",
@@ -116,7 +127,7 @@ def family_report(kit, record, limits, label):
     polarity = record["polarity"]
     for parameter in table.TABLE:
         if parameter.stage is not None:
-            lower, upper = table.bounds(parameter.name, polarity)
+            lower, upper = table.bounds(parameter.name, polarity, record["bounds"])
             lines.append(f"| {parameter.name} | {record['values'][parameter.name]:.6g} | {parameter.unit} | "
                          f"{parameter.stage} | {lower:g} to {upper:g} |")
     return "\n".join(lines) + "\n"
@@ -135,10 +146,13 @@ def _weighting(comparison):
         "minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. "
         "The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above "
         "threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. "
-        f"Those that meet the {comparison['target']:g}% on-current target at every cell size come first, and "
-        "among them the card keeps the one with the lowest score, the larger of the two worst errors over "
-        "their bounds. Where none meets the target, the card keeps the pass with the least on-current error. "
-        f"The tuning set is {points['count']} points of the sizes {', '.join(points['sizes'])} um at the "
+        "The score of a pass is the larger of its two worst errors over their bounds, and the passes within "
+        "the bounds come first. "
+        + (f"Next come those that meet the {comparison['target']:g}% on-current target at every cell size, "
+           "ranked by their score, and then the others by their on-current error. "
+           if comparison["target"] is not None else
+           "No proof cell uses this family, so no on-current target applies and the score alone ranks them. ")
+        + f"The tuning set is {points['count']} points of the sizes {', '.join(points['sizes'])} um at the "
         "training biases, evaluated with the Python model.",
         "",
         "| joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | "

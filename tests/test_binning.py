@@ -90,8 +90,38 @@ def test_a_device_not_in_the_files_fails(nfet, tmp_path):
         binning.model_bin_edges(device_list, family, lines)
 
 
-def test_a_device_without_binned_models_fails(nfet, tmp_path):
+def test_a_device_with_one_plain_model_is_called_unbinned(nfet, tmp_path):
     device_list, family = nfet
     lines = _tree(tmp_path, [".model nshort_model nmos level = 54 lmin = 1.5E-7 lmax = 2E-6\n"])
-    with pytest.raises(binning.BinningError, match=rf"models\.spice.*no binned model nshort_model.*{DEVICE}"):
+    with pytest.raises(binning.UnbinnedModels, match=rf"{DEVICE} are unbinned.*models\.spice.*nshort_model"):
+        binning.model_bin_edges(device_list, family, lines)
+
+
+def test_a_device_whose_model_is_nowhere_fails(nfet, tmp_path):
+    device_list, family = nfet
+    lines = _tree(tmp_path, [".model other_model.1 nmos level = 54 lmin = 1.5E-7 lmax = 2E-6\n"])
+    with pytest.raises(binning.BinningError, match=rf"models\.spice.*no binned model nshort_model.*{DEVICE}") as error:
+        binning.model_bin_edges(device_list, family, lines)
+    assert not isinstance(error.value, binning.UnbinnedModels)
+
+
+def test_models_of_a_section_the_decks_do_not_load_are_not_read(nfet, tmp_path):
+    device_list, family = nfet
+    lines = _tree(tmp_path, [_bin(1, "1.5E-7", "2E-6", "4.2E-7")])
+    # a second section defines the device again, as SG13G2's mismatch section does
+    (tmp_path / "other.spice").write_text(f".subckt {DEVICE} d g s b\nM1 d g s b nshort_model\n.ends\n")
+    library = tmp_path / "test.lib.spice"
+    library.write_text(library.read_text() + ".lib mismatch\n.include other.spice\n.endl mismatch\n")
+    assert binning.model_bin_edges(device_list, family, lines) == ([], [])
+    with pytest.raises(binning.BinningError, match="defined more than once"):
+        binning.model_bin_edges(device_list, family, lines + [f".lib {library} mismatch"])
+
+
+def test_a_missing_library_section_or_include_fails(nfet, tmp_path):
+    device_list, family = nfet
+    lines = _tree(tmp_path, [_bin(1, "1.5E-7", "2E-6", "4.2E-7")])
+    with pytest.raises(binning.BinningError, match="test.lib.spice has no library section ff"):
+        binning.model_bin_edges(device_list, family, [lines[0].replace(" tt", " ff")])
+    (tmp_path / "models.spice").unlink()
+    with pytest.raises(binning.BinningError, match="models.spice, which is not a file"):
         binning.model_bin_edges(device_list, family, lines)

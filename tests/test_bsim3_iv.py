@@ -302,12 +302,14 @@ def test_refuses_what_it_does_not_model():
 
 @pytest.mark.kit
 @pytest.mark.ngspice
-@pytest.mark.parametrize("name, polarity", [("nfet_01v8", 1), ("pfet_01v8_hvt", -1)])
-def test_matches_ngspice_on_the_fitted_cards(name, polarity, build):
-    """The cards that 'muster-card fit sky130' wrote, with NCH, XJ and CDSCB fitted."""
-    path = ngspice.BUILD.resolve() / "cards" / "sky130" / f"{name}.lib"
+@pytest.mark.parametrize("kit, name, polarity", [("sky130", "nfet_01v8", 1), ("sky130", "pfet_01v8_hvt", -1),
+                                                 ("sky130", "pfet_01v8", -1), ("sg13g2", "lv_nmos", 1),
+                                                 ("sg13g2", "lv_pmos", -1)])
+def test_matches_ngspice_on_the_fitted_cards(kit, name, polarity, build):
+    """The cards that 'muster-card fit KIT' wrote, with NCH, XJ and CDSCB fitted."""
+    path = ngspice.BUILD.resolve() / "cards" / kit / f"{name}.lib"
     if not path.is_file():
-        pytest.fail(f"{path} is missing; run 'muster-card fit sky130' first")
+        pytest.fail(f"{path} is missing; run 'muster-card fit {kit}' first")
     rows = simulate(polarity, build, path=path)
     worst, _ = compare(rows, polarity, path=path)
     report(polarity, worst)

@@ -167,7 +167,7 @@ def test_table_stages_match_the_plan():
     assert params.stage_parameters(1) == ["vth0", "k1", "k2", "u0", "ua", "ub", "uc", "voff", "nfactor"]
     assert params.stage_parameters(3) == ["wint", "k3", "k3b", "w0", "dwg", "dwb", "dvt0w", "dvt1w", "dvt2w"]
     assert len(params.stage_parameters(2)) == 20 and len(params.stage_parameters(4)) == 10
-    assert len(params.stage_parameters(5)) == 20
+    assert len(params.stage_parameters(5)) == 22
     for parameter in params.TABLE:
         if parameter.stage is None:
             assert parameter.lower is None and parameter.upper is None

@@ -210,6 +210,21 @@ def test_cv_rows_keep_strong_inversion_accumulation_and_junction():
     assert not ((chosen["vgs"] == 0.0) & (chosen["vds"] == 0.0)).any()
 
 
+def test_cv_rows_take_the_off_state_overlap_where_the_cells_give_areas():
+    import dataclasses
+    frame = _cv_frame()
+    family = dataclasses.replace(_family(), junction_length=0.34)
+    rows = extract.cv_rows(frame, family, threshold=0.5)
+    chosen = frame.iloc[rows["position"]].assign(quantity=rows["quantity"].to_numpy())
+    overlap = chosen[chosen["quantity"] == "cgd"]
+    assert set(zip(overlap["vgs"], overlap["vds"])) == {(-1.8, 0.0), (-1.8, 1.8), (1.8, 0.0), (1.8, 1.8),
+                                                         (0.0, 1.8)}
+    assert extract.charge_parameters(family)[-3:] == ("cgsl", "cgdl", "ckappa")
+    assert "cj" not in extract.charge_parameters(_family())
+    for name in extract.charge_parameters(family):
+        params.bounds(name, 1)
+
+
 @pytest.mark.parametrize("vgs, expected", [(0.9, {"cgg", "cgd"}), (0.89, set()), (-1.0, {"cgd", "cbd"}),
                                            (-0.99, set())])
 def test_cv_rows_at_each_limit(vgs, expected):
@@ -419,9 +434,10 @@ def test_the_better_pass_is_picked_in_either_order_and_a_tie_keeps_the_first():
     bounds = (5.0, 0.03)
     plain = {"above_worst_pct": 10.0, "below_worst_decades": 0.05, "on_worst_pct": 1.0}
     worst = {"above_worst_pct": 9.0, "below_worst_decades": 0.03, "on_worst_pct": 2.5}
-    assert extract.better_pass([plain, worst], bounds) == 1
-    assert extract.better_pass([worst, plain], bounds) == 0
-    assert extract.better_pass([worst, dict(worst)], bounds) == 0
+    for target in (None, 2.5):
+        assert extract.better_pass([plain, worst], bounds, target) == 1
+        assert extract.better_pass([worst, plain], bounds, target) == 0
+        assert extract.better_pass([worst, dict(worst)], bounds, target) == 0
     with pytest.raises(extract.FitError, match="no joint pass"):
         extract.better_pass([], bounds)
 
@@ -430,13 +446,24 @@ def test_a_pass_that_meets_the_on_current_target_comes_first():
     bounds = (5.0, 0.03)
     meets = {"above_worst_pct": 40.0, "below_worst_decades": 0.4, "on_worst_pct": 2.5}
     misses = {"above_worst_pct": 8.0, "below_worst_decades": 0.05, "on_worst_pct": 2.51}
-    assert extract.better_pass([misses, meets], bounds) == 1
-    assert extract.better_pass([meets, misses], bounds) == 0
+    assert extract.better_pass([misses, meets], bounds, 2.5) == 1
+    assert extract.better_pass([meets, misses], bounds, 2.5) == 0
     # none meets it: the least on-current error
     further = dict(misses, on_worst_pct=7.0)
-    assert extract.better_pass([further, misses], bounds) == 1
-    assert extract.better_pass([misses, further], bounds) == 0
-    assert extract.better_pass([misses, dict(misses)], bounds) == 0
+    assert extract.better_pass([further, misses], bounds, 2.5) == 1
+    assert extract.better_pass([misses, further], bounds, 2.5) == 0
+    assert extract.better_pass([misses, dict(misses)], bounds, 2.5) == 0
+    # a family no proof cell uses has no target, and the score alone decides
+    assert extract.better_pass([misses, meets], bounds) == 0
+    assert extract.better_pass([meets, misses], bounds) == 1
+
+
+def test_a_pass_within_the_bounds_comes_before_the_on_current_target():
+    bounds = (5.0, 0.03)
+    within = {"above_worst_pct": 5.0, "below_worst_decades": 0.025, "on_worst_pct": 2.8}
+    outside = {"above_worst_pct": 4.0, "below_worst_decades": 0.0301, "on_worst_pct": 0.1}
+    assert extract.better_pass([outside, within], bounds, 2.5) == 1
+    assert extract.better_pass([within, outside], bounds, 2.5) == 0
 
 
 def test_bound_equal_weight_makes_both_bounds_cost_alike():

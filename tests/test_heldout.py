@@ -14,7 +14,7 @@ def _frames(kit_ids, card_id, region):
     rows = len(kit_ids)
     base = pd.DataFrame({"w": [1.0] * rows, "l": [0.15] * rows, "plan": ["heldout"] * rows, "sweep": [3] * rows,
                          "vgs": np.linspace(0.1, 1.8, rows), "vds": [1.8] * rows, "vbs": [0.0] * rows})
-    kit = base.assign(ids=kit_ids, id=kit_ids, heldout=True)
+    kit = base.assign(ids=kit_ids, id=kit_ids, non_channel=0.0, heldout=True)
     card = base.assign(id=card_id)
     return kit, card, np.array(region, dtype=object)
 
@@ -145,17 +145,18 @@ def test_kit_list_refuses_nothing_or_a_short_table():
 
 
 @pytest.mark.kit
-def test_committed_list_is_the_one_of_the_measured_frames():
-    """reports/sky130/heldout.csv, as 'muster-card check sky130' wrote it, against the device list and
-    the frames of 'muster-card measure sky130'."""
-    device_list = devices.load("sky130")
-    committed = pd.read_csv(Path("reports/sky130/heldout.csv"))
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_list_is_the_one_of_the_measured_frames(kit):
+    """reports/KIT/heldout.csv, as 'muster-card check KIT' wrote it, against the device list and
+    the frames of 'muster-card measure KIT'."""
+    device_list = devices.load(kit)
+    committed = pd.read_csv(Path(f"reports/{kit}/heldout.csv"))
     assert list(committed.columns) == heldout.LIST_COLUMNS
     assert set(committed["family"]) == set(device_list.families)
 
     lists = {}
     for name, family in device_list.families.items():
-        frame, _ = measure.load("sky130", name)
+        frame, _ = measure.load(kit, name)
         lists[name] = heldout.heldout_list(frame)
         listed = committed[committed["family"] == name]
 
@@ -176,4 +177,4 @@ def test_committed_list_is_the_one_of_the_measured_frames():
             assert size + ("heldout",) in pairs, (name, geometry)
             assert (size + ("train",) in pairs) == (geometry.role in ("blind", "between")), (name, geometry)
 
-    assert Path("reports/sky130/heldout.csv").read_text() == heldout.list_text(heldout.kit_list(lists))
+    assert Path(f"reports/{kit}/heldout.csv").read_text() == heldout.list_text(heldout.kit_list(lists))

@@ -43,8 +43,48 @@ def test_fit_uses_the_hvt_pmos_channel_current_not_its_gidl(build):
 
 
 def test_usable_keeps_points_below_a_tenth_of_non_channel_current():
-    frame = pd.DataFrame({"id": [1.09e-9, 1.11e-9, -1.09e-9, -1.11e-9], "ids": [1e-9, 1e-9, -1e-9, -1e-9]})
-    assert list(measure.usable(frame)) == [True, False, True, False]
+    frame = pd.DataFrame({"ids": [1e-9, 1e-9, -1e-9, -1e-9, 0.0], "non_channel": [0.99e-10, 1.01e-10, 0.99e-10, 1.01e-10, 0.0]})
+    assert list(measure.usable(frame)) == [True, False, True, False, False]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda frame: frame.drop(columns="non_channel"), "no column non_channel"),
+    (lambda frame: frame.drop(columns="ids"), "no column ids"),
+    (lambda frame: frame.assign(ids=frame["ids"].astype(str)), "ids .*not a finite number"),
+    (lambda frame: frame.assign(non_channel=[np.nan, 0.0]), "non_channel .*not a finite number"),
+    (lambda frame: frame.assign(non_channel=[-1e-12, 0.0]), "negative"),
+])
+def test_usable_refuses_a_missing_or_garbled_column(change, message):
+    frame = pd.DataFrame({"ids": [1e-9, 1e-9], "non_channel": [0.0, 0.0]})
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.usable(change(frame))
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_sky130_parts_and_junction_rest_make_the_non_channel_current(polarity):
+    # BSIM4 reports the NMOS-frame magnitudes: 1 nA channel, 50 pA GIDL, 1 pA substrate current;
+    # the terminal current holds 60 pA of junction and gmin current besides
+    values = {"id": np.array([1e-9]), "igidl": np.array([5e-11]), "isub": np.array([1e-12])}
+    terminal = polarity * np.array([1e-9 + 5e-11 + 1e-12 + 6e-11])
+    columns = measure.instance_columns("sky130", polarity, values.__getitem__, terminal)
+    assert columns["ids"][0] == polarity * 1e-9
+    assert columns["igidl"][0] == pytest.approx(polarity * 5e-11)
+    assert columns["non_channel"][0] == pytest.approx(5e-11 + 1e-12 + 6e-11, rel=1e-9)
+    assert not measure.usable(pd.DataFrame(columns)).iloc[0]
+
+
+def test_missing_instance_output_fails():
+    values = {"id": np.array([1e-9]), "igidl": np.array([0.0])}
+
+    def read(name):
+        if name not in values:
+            raise measure.MeasureError(f"plot 'dc' has no vector {name}")
+        return values[name]
+
+    with pytest.raises(measure.MeasureError, match="isub"):
+        measure.instance_columns("sky130", 1, read, np.array([1e-9]))
+    with pytest.raises(measure.MeasureError, match="nokit"):
+        measure.instance_columns("nokit", 1, read, np.array([1e-9]))
 
 
 def test_unknown_kit_fails_with_its_name():
@@ -93,7 +133,7 @@ def _edge_frame(sizes, current):
         for vgs, region in ((0.2, "subthreshold"), (1.0, "above")):
             value = current(geometry.l, region)
             rows.append({"w": geometry.w, "l": geometry.l, "sweep": 1, "vgs": vgs, "vds": 0.05, "vbs": 0.0,
-                         "ids": value, "id": value, "region": region})
+                         "ids": value, "id": value, "non_channel": 0.0, "region": region})
     return pd.DataFrame(rows)
 
 

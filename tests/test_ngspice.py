@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 
@@ -102,3 +103,19 @@ def test_error_lines_are_found():
     assert ngspice.error_lines("doAnalyses: TRAN:  Timestep too small\n")
     assert ngspice.error_lines("unrecognized parameter (xyz) - ignored\n")
     assert not ngspice.error_lines("Note: No compatibility mode selected!\n")
+
+
+def test_include_through_an_unset_variable_fails_naming_it(tmp_path, monkeypatch):
+    monkeypatch.delenv("MUSTER_NO_SUCH_FOLDER", raising=False)
+    deck = "* variable probe\n.include $MUSTER_NO_SUCH_FOLDER/models.spice\n.end\n"
+    with pytest.raises(ngspice.NgspiceError, match=r"\$MUSTER_NO_SUCH_FOLDER.*MUSTER_NO_SUCH_FOLDER is not set"):
+        ngspice.opened_files(deck, "", dict(os.environ), tmp_path)
+    (tmp_path / "models.spice").write_text("* empty\n")
+    found = ngspice.opened_files(deck, "", {"MUSTER_NO_SUCH_FOLDER": str(tmp_path)}, tmp_path)
+    assert found == [(tmp_path / "models.spice").resolve()]
+
+
+def test_osdi_line_through_an_unset_variable_fails_naming_it(tmp_path):
+    init = "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n"
+    with pytest.raises(ngspice.NgspiceError, match=r"\.spiceinit names \$PDK .*PDK is not set"):
+        ngspice.opened_files("* no includes\n.end\n", init, {"PDK_ROOT": str(tmp_path)})

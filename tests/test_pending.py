@@ -35,19 +35,31 @@ def test_garbled_list_fails():
         rows("a:b  one two three\na:b  four five six\n")
 
 
+KITS = ("sky130", "sg13g2")
+
+
 @pytest.mark.kit
-def test_every_family_is_released_or_listed():
-    device_list = devices.load("sky130")
+@pytest.mark.parametrize("kit", KITS)
+def test_every_family_is_released_or_listed(kit):
+    device_list = devices.load(kit)
     listed = rows(PENDING.read_text())
-    release = Path("build/release/sky130.toml")
-    released = set()
-    if release.is_file():
-        released = {name for name, entry in tomllib.loads(release.read_text())["family"].items() if entry["released"]}
+    release = Path(f"build/release/{kit}.toml")
+    if not release.is_file():
+        pytest.fail(f"{release} is missing; run 'muster-card check {kit}' first")
+    released = {name for name, entry in tomllib.loads(release.read_text())["family"].items() if entry["released"]}
     families = list(device_list.families) + list(device_list.unbuilt)
-    missing = [name for name in families if name not in released and f"muster:family:sky130/{name}" not in listed]
+    missing = [name for name in families if name not in released and f"muster:family:{kit}/{name}" not in listed]
     assert not missing, f"families neither released nor listed: {missing}"
-    stale = [name for name in released if f"muster:family:sky130/{name}" in listed]
+    stale = [name for name in released if f"muster:family:{kit}/{name}" in listed]
     assert not stale, f"released families still listed: {stale}"
+
+
+def test_a_kit_without_a_cell_table_has_its_liberty_listed():
+    from muster_card import cli
+    listed = rows(PENDING.read_text())
+    for kit in KITS:
+        if not cli.has_cells(kit):
+            assert f"muster:unbuilt:{kit}-liberty" in listed, f"{kit} has no cells and no pending row for them"
 
 
 def family_figures(entry):
@@ -90,10 +102,11 @@ def test_a_family_row_of_older_figures_is_stale(key, value):
 
 
 @pytest.mark.kit
-def test_every_family_row_quotes_the_current_release_list():
-    release = Path("build/release/sky130.toml")
+@pytest.mark.parametrize("kit", KITS)
+def test_every_family_row_quotes_the_current_release_list(kit):
+    release = Path(f"build/release/{kit}.toml")
     if not release.is_file():
-        pytest.fail(f"{release} is missing; run 'muster-card check sky130' first")
+        pytest.fail(f"{release} is missing; run 'muster-card check {kit}' first")
     families = tomllib.loads(release.read_text())["family"]
-    stale = stale_rows(rows(PENDING.read_text()), families)
+    stale = stale_rows(rows(PENDING.read_text()), families, kit)
     assert not stale, "rows of signoff/pending that quote older figures: " + "; ".join(stale)

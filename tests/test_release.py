@@ -20,6 +20,14 @@ def test_subthreshold_rule_never_falls_below_five_percent():
     assert release.subthreshold_rule(pd.DataFrame({"decades": [0.0149]})) == pytest.approx(0.03)
 
 
+def test_unbinned_family_takes_the_floor_and_gives_no_jumps():
+    assert release.subthreshold_rule(None, binned=False) == pytest.approx(0.03)
+    with pytest.raises(release.ReleaseCheckError, match="unbinned"):
+        release.subthreshold_rule(pd.DataFrame({"decades": [0.0]}), binned=False)
+    with pytest.raises(release.ReleaseCheckError, match="no bin-edge"):
+        release.subthreshold_rule(None)
+
+
 def test_subthreshold_rule_needs_a_measurement():
     with pytest.raises(release.ReleaseCheckError, match="no bin-edge"):
         release.subthreshold_rule(pd.DataFrame({"decades": []}))
@@ -28,9 +36,14 @@ def test_subthreshold_rule_needs_a_measurement():
 @pytest.mark.kit
 def test_stated_bounds_follow_the_rule_on_the_measured_edges():
     device_list = devices.load("sky130")
-    for name in device_list.families:
+    for name, family in device_list.families.items():
         stated = release.family_bound(device_list, name)
         assert stated == pytest.approx(release.subthreshold_rule(measure.load_edges("sky130", name)))
+        assert family.binned
+    device_list = devices.load("sg13g2")
+    for name, family in device_list.families.items():
+        assert not family.binned
+        assert release.family_bound(device_list, name) == pytest.approx(release.subthreshold_rule(None, False))
 
 
 def test_a_family_without_a_stated_bound_fails(tmp_path):
@@ -73,7 +86,7 @@ def test_a_card_that_misses_is_not_released_and_the_cells_refuse_it(tmp_path, mo
                          widths=(ranges["wmin"], ranges["wmax"]), tnom=25.0, command="a test that plants a card")
         (build / "fit" / "sky130").mkdir(parents=True, exist_ok=True)
         errors = {"above_worst_pct": 1.0, "below_worst_decades": 0.01, "on_worst_pct": 0.5}
-        weighting = {"points": {"sizes": ["0.65/0.15"], "count": 1}, "staged": errors, "chosen": 2, "target": 2.5,
+        weighting = {"points": {"sizes": ["0.65/0.15"], "count": 1}, "staged": errors, "chosen": 2, "target": None,
                      "passes": [dict(errors, power=2, rms=0.1, worst=0.2)]}
         (build / "fit" / "sky130" / f"{name}.json").write_text(json.dumps({"stages": [], "weighting": weighting,
                                                                            "at_bounds": []}))

@@ -234,12 +234,13 @@ def test_a_missing_or_garbled_scan_file_fails(build):
     with pytest.raises(measure.MeasureError, match="run 'muster-card measure sky130'"):
         measure.load_scan("sky130", "nfet_01v8", build)
     frame = pd.DataFrame({"w": [1.0], "l": [0.15], "current": ["on"], "vgs": [1.8], "vds": [1.8], "vbs": [0.0],
-                          "id": [1e-4], "ids": [1e-4], "igidl": [0.0], "isub": [0.0]})
+                          "id": [1e-4], "ids": [1e-4], "igidl": [0.0], "isub": [0.0], "non_channel": [0.0]})
     _scan_file(build, frame)
     assert len(measure.load_scan("sky130", "nfet_01v8", build)) == 1
-    _scan_file(build, frame.drop(columns="isub"))
-    with pytest.raises(measure.MeasureError, match="no column isub"):
-        measure.load_scan("sky130", "nfet_01v8", build)
+    for column in ("isub", "non_channel"):
+        _scan_file(build, frame.drop(columns=column))
+        with pytest.raises(measure.MeasureError, match=f"no column {column}"):
+            measure.load_scan("sky130", "nfet_01v8", build)
     _scan_file(build, frame.assign(ids=["1e-4 A"]))
     with pytest.raises(measure.MeasureError, match="ids is not numeric"):
         measure.load_scan("sky130", "nfet_01v8", build)
@@ -279,7 +280,7 @@ def test_scan_frame_signs_the_channel_current_and_drops_unusable_points(device_l
                 vectors[f"@{path}[id]"] = np.array([1e-6])
                 vectors[f"@{path}[igidl]"] = np.array([0.0])
                 vectors[f"@{path}[isub]"] = np.array([0.0])
-        # GIDL a tenth of the channel current at the first size's subthreshold copy
+        # junction current a tenth of the channel current at the first size's subthreshold copy
         vectors["i(vm3_0)"] = np.array([sign * 1.1e-6])
         frame = measure.scan_frame(_Result(vectors), device_list, family)
         assert len(frame) == 3 * len(measure.scan_sizes(family)) - 1

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import itertools
 from dataclasses import dataclass
 
@@ -33,7 +34,8 @@ STAGES = {
     5: "charge",
 }
 
-# Device class the bounds are written for
+# Device class the bounds are written for; a device list may narrow a family's bounds, and the fit
+# then checks the narrowed box over the family's own fitted range
 LENGTH_RANGE = (0.15e-6, 100e-6)
 WIDTH_RANGE = (0.36e-6, 100e-6)
 SUPPLY = 1.8
@@ -49,7 +51,9 @@ def _fixed(name, unit, neutral, neutral_pmos=None, origin="fixed"):
 
 TABLE: tuple[Parameter, ...] = (
     # oxide
-    _fit("tox", "m", 0, 2.5e-9, 6.0e-9, 4.0e-9),
+    # down to 1.5 nm, because SG13G2's 1.2 V oxide is 2.24 nm in the kit's own PSP models; a
+    # device list narrows it for its own oxide
+    _fit("tox", "m", 0, 1.5e-9, 6.0e-9, 4.0e-9),
 
     # threshold and body
     _fit("vth0", "V", 1, 0.1, 1.3, 0.45, mirrored=True),
@@ -123,6 +127,9 @@ TABLE: tuple[Parameter, ...] = (
     _fit("dwc", "m", 5, -5.0e-8, 8.0e-8, 1.0e-8),
     _fit("clc", "m", 5, 0.0, 1.0e-6, 1.0e-7),
     _fit("cle", "-", 5, 0.0, 2.0, 0.6),
+    # bias-dependent overlap, fitted where the cells' off-state Cgd falls with the drain voltage
+    _fit("cgsl", "F/m", 5, 0.0, 1.0e-9, 0.0),
+    _fit("cgdl", "F/m", 5, 0.0, 1.0e-9, 0.0),
     _fit("ckappa", "V", 5, 0.2, 2.0, 0.6),
     _fit("cj", "F/m^2", 5, 0.0, 5.0e-3, 1.0e-3),
     _fit("mj", "-", 5, 0.1, 0.9, 0.4),
@@ -202,8 +209,6 @@ TABLE: tuple[Parameter, ...] = (
     _fixed("ijth", "A", 0.1),
 
     # charge model constants
-    _fixed("cgsl", "F/m", 0.0),
-    _fixed("cgdl", "F/m", 0.0),
     _fixed("elm", "-", 5.0),
     _fixed("vfbcv", "V", -1.0),
     _fixed("acde", "m/V", 1.0),
@@ -243,7 +248,7 @@ def stage_parameters(stage: int | None) -> list[str]:
     return [parameter.name for parameter in TABLE if parameter.stage == stage]
 
 
-def check_values(values: dict[str, float], polarity: int) -> None:
+def check_values(values: dict[str, float], polarity: int, narrowed: dict | None = None) -> None:
     """Refuse a card whose fitted parameters lie outside their bounds or are not finite."""
     _check_polarity(polarity)
     failures = []
@@ -251,7 +256,7 @@ def check_values(values: dict[str, float], polarity: int) -> None:
         if parameter.stage is None or parameter.name not in values:
             continue
         value = values[parameter.name]
-        lower, upper = bounds(parameter.name, polarity)
+        lower, upper = bounds(parameter.name, polarity, narrowed)
         if not np.isfinite(value) or not lower <= value <= upper:
             failures.append(f"{parameter.name} = {value:g} (range {lower:g} to {upper:g} {parameter.unit})")
     if failures:
@@ -269,8 +274,8 @@ def _position(value: float, lower: float, upper: float) -> float:
     return (value - lower) / (upper - lower)
 
 
-def at_bounds(values: dict[str, float], polarity: int, names=None,
-              margin: float = 1e-2) -> list[tuple[str, float, str, float]]:
+def at_bounds(values: dict[str, float], polarity: int, names=None, margin: float = 1e-2,
+              narrowed: dict | None = None) -> list[tuple[str, float, str, float]]:
     """Parameters (all with a range, or those named) within margin of their range from a bound, in table order."""
     found = []
     for parameter in TABLE:
@@ -278,7 +283,7 @@ def at_bounds(values: dict[str, float], polarity: int, names=None,
             continue
         if names is not None and parameter.name not in names:
             continue
-        lower, upper = bounds(parameter.name, polarity)
+        lower, upper = bounds(parameter.name, polarity, narrowed)
         value = values[parameter.name]
         if not np.isfinite(value):
             raise ValueError(f"{parameter.name} = {value} is not finite")
@@ -301,14 +306,39 @@ def neutral_value(name: str, polarity: int) -> float:
     return value
 
 
-def bounds(name: str, polarity: int) -> tuple[float, float]:
+def bounds(name: str, polarity: int, narrowed: dict | None = None) -> tuple[float, float]:
+    """Range of a fitted parameter, or the narrower one a device list gives for its family."""
     _check_polarity(polarity)
     parameter = _record(name)
     if parameter.stage is None:
         raise ValueError(f"{parameter.name} is not fitted and has no bounds")
+    if narrowed and parameter.name in narrowed:
+        return tuple(narrowed[parameter.name])
     if polarity < 0 and parameter.mirrored:
         return -parameter.upper, -parameter.lower
     return parameter.lower, parameter.upper
+
+
+def check_narrowed(narrowed: dict) -> None:
+    """A family's own bounds may only narrow the table's, and never VTH0's, whose sign follows the polarity."""
+    for name, pair in narrowed.items():
+        parameter = _record(name)
+        if parameter.stage is None or parameter.mirrored:
+            raise ValueError(f"{name} has no range a device list may narrow")
+        if not (isinstance(pair, (list, tuple)) and len(pair) == 2):
+            raise ValueError(f"{name}: expected [lower, upper], found {pair!r}")
+        lower, upper = (float(value) for value in pair)
+        if not parameter.lower <= lower < upper <= parameter.upper:
+            raise ValueError(f"{name}: [{lower:g}, {upper:g}] does not narrow the table's "
+                             f"[{parameter.lower:g}, {parameter.upper:g}]")
+
+
+def narrowed_table(narrowed: dict) -> tuple[Parameter, ...]:
+    """The table with a family's narrowed bounds in place."""
+    check_narrowed(narrowed)
+    return tuple(dataclasses.replace(parameter, lower=float(narrowed[parameter.name][0]),
+                                     upper=float(narrowed[parameter.name][1]))
+                 if parameter.name in narrowed else parameter for parameter in TABLE)
 
 
 def neutral(polarity: int) -> dict[str, float]:

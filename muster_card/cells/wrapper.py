@@ -8,8 +8,8 @@ from pathlib import Path
 
 RELEASE = Path("build/release")
 
-# the kit's own length unit in its cell netlists
-_SCALE = {"sky130": "1.0u"}
+# the kit's own length unit in its cell netlists; SG13G2's give w and l in metres
+_SCALE = {"sky130": "1.0u", "sg13g2": None}
 
 
 class ReleaseError(ValueError):
@@ -44,7 +44,7 @@ def read_card(family, device, path):
     words = dict(re.findall(r"(\w+)\s*=\s*(\S+)", rest.lower()))
     if words.get("level") != "8" or words.get("version") not in ("3.3", "3.3.0"):
         raise ReleaseError(f"card of {family} ({path}) is not level 8, version 3.3")
-    expected = "pmos" if "pfet" in device else "nmos"
+    expected = "pmos" if re.search(r"pfet|pmos", device) else "nmos"
     if kind.lower() != expected:
         raise ReleaseError(f"card of {family} ({path}) is {kind.lower()}, while {device} is {expected}")
     return Card(family, device, path, name, kind.lower(), sha256(path))
@@ -86,25 +86,36 @@ def cards_for(kit, families, release=None, root=Path(".")):
     return {family: cards[family] for family in families}
 
 
-def wrapper(card):
+def wrapper(card, kit):
     """A subcircuit with the kit device's name and ports (d g s b) around one BSIM3 instance of the card.
 
-    Fingers become parallel devices of w/nf each. Where the cell gives no perimeter (the HD cells
-    give w and l only), pd = ps = w, so BSIM3 counts the gate-edge sidewall alone.
+    Fingers become parallel devices of w/nf each, and each carries its share of the areas and
+    perimeters. Where a sky130 cell gives no perimeter (the HD cells give w and l only),
+    pd = ps = w, so BSIM3 counts the gate-edge sidewall alone. The SG13G2 cells give every
+    area and perimeter, which pass on as they are.
     """
-    return "\n".join([
-        f".subckt {card.device} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1",
-        f"m0 d g s b {card.model} l={{l}} w={{w/nf}} ad={{ad/nf}} as={{as/nf}}",
-        "+ pd={pd > 0 ? pd/nf : w/nf} ps={ps > 0 ? ps/nf : w/nf} m={nf*mult}",
-        ".ends",
-    ])
+    if kit == "sky130":
+        return "\n".join([
+            f".subckt {card.device} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1",
+            f"m0 d g s b {card.model} l={{l}} w={{w/nf}} ad={{ad/nf}} as={{as/nf}}",
+            "+ pd={pd > 0 ? pd/nf : w/nf} ps={ps > 0 ? ps/nf : w/nf} m={nf*mult}",
+            ".ends",
+        ])
+    if kit == "sg13g2":
+        return "\n".join([
+            f".subckt {card.device} d g s b w=1u l=1u ng=1 m=1 ad=0 as=0 pd=0 ps=0",
+            f"m0 d g s b {card.model} l={{l}} w={{w/ng}} ad={{ad/ng}} as={{as/ng}}",
+            "+ pd={pd/ng} ps={ps/ng} m={ng*m}",
+            ".ends",
+        ])
+    raise ReleaseError(f"kit {kit}: no card wrapper for it")
 
 
 def card_lines(kit, cards):
     """Deck lines that put the cards in place of the kit's model library."""
     if kit not in _SCALE:
         raise ReleaseError(f"kit {kit}: no card deck lines for it")
-    lines = [f".option scale={_SCALE[kit]}"]
+    lines = [f".option scale={_SCALE[kit]}"] if _SCALE[kit] else []
     for card in cards.values():
-        lines += [f".include {card.path.resolve()}", wrapper(card)]
+        lines += [f".include {card.path.resolve()}", wrapper(card, kit)]
     return "\n".join(lines)

@@ -39,11 +39,20 @@ def specification_limits(path=LIMITS):
         raise ReleaseCheckError(f"limits file {path} has no {error}") from None
 
 
-def subthreshold_rule(edges):
-    """Twice the kit's largest jump across a bin edge, never below the 5% bound in decades, rounded up."""
-    if edges.empty:
+def subthreshold_rule(edges, binned=True):
+    """Twice the kit's largest jump across a bin edge, never below the 5% bound in decades, rounded up.
+
+    An unbinned model has no jump, so its bound is that floor; a binned one must have its jumps measured.
+    """
+    if not binned:
+        if edges is not None:
+            raise ReleaseCheckError("an unbinned family has no bin-edge measurement to give")
+        jump = 0.0
+    elif edges is None or edges.empty:
         raise ReleaseCheckError("no bin-edge measurement to fix the subthreshold bound from")
-    value = max(2 * float(edges["decades"].max()), float(np.log10(1.05)))
+    else:
+        jump = float(edges["decades"].max())
+    value = max(2 * jump, float(np.log10(1.05)))
     return float(np.ceil(round(value * 100, 9)) / 100)
 
 
@@ -82,7 +91,7 @@ def design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv):
     vdd = device_list.supply
     rows = []
     for geometry in family.geometries:
-        if geometry.role != "cell":
+        if geometry.role not in device_lists.TUNING_ROLES:
             continue
         on = ((kit_iv["w"] == geometry.w) & (kit_iv["l"] == geometry.l) & (kit_iv["sweep"] == 3)
               & (kit_iv["plan"] == "train") & (kit_iv["vbs"] == 0) & np.isclose(kit_iv["vgs"] * family.polarity, vdd))
@@ -183,7 +192,9 @@ def check_family(device_list, family, build, limits):
         (worst_above, bound_above), (worst_below, bound_below), (tuning_above, bound_above), (tuning_below, bound_below)))
     return {
         "family": family.name, "device": family.device, "polarity": family.polarity, "card": card_path,
-        "vds_linear": device_list.vds_linear, "scan_subthreshold_vgs": family.scan_subthreshold_vgs, "fit": fit, "values": values,
+        "vds_linear": device_list.vds_linear, "scan_subthreshold_vgs": family.scan_subthreshold_vgs,
+        "used_by_cells": any(geometry.role == "cell" for geometry in family.geometries),
+        "bounds": family.bounds, "fit": fit, "values": values,
         "released": released, "worst_above": worst_above, "worst_below": worst_below,
         "tuning_above": tuning_above, "tuning_below": tuning_below,
         "bound_above": bound_above, "bound_below": bound_below,
@@ -192,7 +203,7 @@ def check_family(device_list, family, build, limits):
         "worst_sizes": worst_sizes(geometry_table(table, kit_iv)),
         "targets": design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv),
         "heldout_list": heldout.heldout_list(kit_iv),
-        "edges": measure.load_edges(device_list.kit, family.name, build),
+        "edges": measure.load_edges(device_list.kit, family.name, build) if family.binned else None,
         "smoothness": smoothness.smoothness_table(measure.load_scan(device_list.kit, family.name, build), family,
                                                   values["lint"], values["wint"]),
     }

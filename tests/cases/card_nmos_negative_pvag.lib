@@ -16,23 +16,23 @@
 + drout=0.6 pscbe1=500000000.0 pscbe2=1e-05 pvag=-1.0
 + a1=0.03 a2=0.92 cgso=3.2e-10 cgdo=3.2e-10
 + cgbo=1e-12 cf=1e-10 dlc=1.2e-08 dwc=2e-08
-+ clc=1e-07 cle=0.6 ckappa=0.6 cj=0.001
-+ mj=0.38 pb=0.78 cjsw=2.2e-10 mjsw=0.3
-+ pbsw=0.8 cjswg=2.6e-10 mjswg=0.3 pbswg=0.8
-+ js=1e-06 jsw=2e-12 mobmod=1 capmod=3
-+ nqsmod=0 binunit=1 paramchk=0 acm=0
-+ xpart=0.0 toxm=4.1e-09 ngate=0.0 vbm=-3.0
-+ delta=0.01 rsh=0.0 wr=1.0 b0=0.0
-+ b1=0.0 cit=0.0 ll=0.0 lln=1.0
-+ lw=0.0 lwn=1.0 lwl=0.0 llc=0.0
-+ lwc=0.0 lwlc=0.0 wl=0.0 wln=1.0
-+ ww=0.0 wwn=1.0 wwl=0.0 wlc=0.0
-+ wwc=0.0 wwlc=0.0 xl=0.0 xw=0.0
-+ kt1=-0.11 kt1l=0.0 kt2=0.022 ute=-1.5
-+ ua1=4.31e-09 ub1=-7.61e-18 uc1=-5.6e-11 at=33000.0
-+ prt=0.0 xti=3.0 tcj=0.0 tcjsw=0.0
-+ tcjswg=0.0 tpb=0.0 tpbsw=0.0 tpbswg=0.0
-+ alpha0=0.0 alpha1=0.0 beta0=30.0 nj=1.0
-+ ijth=0.1 cgsl=0.0 cgdl=0.0 elm=5.0
++ clc=1e-07 cle=0.6 cgsl=0.0 cgdl=0.0
++ ckappa=0.6 cj=0.001 mj=0.38 pb=0.78
++ cjsw=2.2e-10 mjsw=0.3 pbsw=0.8 cjswg=2.6e-10
++ mjswg=0.3 pbswg=0.8 js=1e-06 jsw=2e-12
++ mobmod=1 capmod=3 nqsmod=0 binunit=1
++ paramchk=0 acm=0 xpart=0.0 toxm=4.1e-09
++ ngate=0.0 vbm=-3.0 delta=0.01 rsh=0.0
++ wr=1.0 b0=0.0 b1=0.0 cit=0.0
++ ll=0.0 lln=1.0 lw=0.0 lwn=1.0
++ lwl=0.0 llc=0.0 lwc=0.0 lwlc=0.0
++ wl=0.0 wln=1.0 ww=0.0 wwn=1.0
++ wwl=0.0 wlc=0.0 wwc=0.0 wwlc=0.0
++ xl=0.0 xw=0.0 kt1=-0.11 kt1l=0.0
++ kt2=0.022 ute=-1.5 ua1=4.31e-09 ub1=-7.61e-18
++ uc1=-5.6e-11 at=33000.0 prt=0.0 xti=3.0
++ tcj=0.0 tcjsw=0.0 tcjswg=0.0 tpb=0.0
++ tpbsw=0.0 tpbswg=0.0 alpha0=0.0 alpha1=0.0
++ beta0=30.0 nj=1.0 ijth=0.1 elm=5.0
 + vfbcv=-1.0 acde=1.0 moin=15.0 noff=1.0
 + voffcv=0.0

@@ -2,7 +2,7 @@
 
 muster-card extracts one continuous BSIM3v3 card (ngspice level 8, version 3.3) per device family from a process kit's own transistor models, following the unified I-V model and staged extraction of "A Physical and Scalable I-V Model in BSIM3v3 for Analog/Digital Circuit Simulation". It then swaps the cards into the kit's standard cells, characterises them into a small NLDM Liberty per kit, and has `signoff` compare that Liberty with transistor runs on the kit's models.
 
-The first release covers sky130 (nfet_01v8 and pfet_01v8_hvt in sky130_fd_sc_hd__inv_4). What is not built or not met yet is listed in `signoff/pending`.
+The first release covers sky130 (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, with the cells on nfet_01v8 and pfet_01v8_hvt in sky130_fd_sc_hd__inv_4) and IHP SG13G2 (lv_nmos and lv_pmos, measured and fitted; its cells are not built yet). What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -22,7 +22,7 @@ Both commands set up everything first: a virtual environment in `.venv` with the
 | ngspice 45 | every device and cell simulation (batch mode, binary raw files) |
 | `signoff` | the project's sign-off: it reads each Liberty with OpenSTA and Yosys, compares it with the kit's tables, and reruns delays and slews in ngspice |
 | OpenSTA (`sta`), Yosys | run by `signoff` |
-| the process kits under `$PDK_ROOT` | sky130A (sky130_fd_pr models, sky130_fd_sc_hd cells, Liberty and LEF) |
+| the process kits under `$PDK_ROOT` | sky130A (sky130_fd_pr models, sky130_fd_sc_hd cells, Liberty and LEF) and ihp-sg13g2 (its PSP models, loaded as OSDI binaries by the kit's own `.spiceinit`) |
 | Python 3.11 | numpy, scipy, lmfit, pandas, pyarrow, matplotlib, jinja2 and pytest |
 
 pyarrow is installed beside pandas because pandas needs it to write the Parquet frames.

@@ -1,6 +1,6 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit 0a22e33, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit b646b20 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 88.6% at 5/0.25 um, sweep 3, Vgs 0.825 V, Vds 1.8 V, Vbs -1.125 V (bound 5%), and below threshold 0.814 decades at 0.42/0.18 um, sweep 3, Vgs 0.175 V, Vds 1.8 V, Vbs -0.225 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
@@ -162,7 +162,7 @@ The rms error is that of the stage's own weighted ln residual. The last two colu
 
 ## Residual weights
 
-Stage 4a runs from the staged values once with plain least squares and once for each higher power p, minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. Those that meet the 2.5% on-current target at every cell size come first, and among them the card keeps the one with the lowest score, the larger of the two worst errors over their bounds. Where none meets the target, the card keeps the pass with the least on-current error. The tuning set is 1371 points of the sizes 0.52/0.15, 0.65/0.15 um at the training biases, evaluated with the Python model.
+Stage 4a runs from the staged values once with plain least squares and once for each higher power p, minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. The score of a pass is the larger of its two worst errors over their bounds, and the passes within the bounds come first. Next come those that meet the 2.5% on-current target at every cell size, ranked by their score, and then the others by their on-current error. The tuning set is 1371 points of the sizes 0.52/0.15, 0.65/0.15 um at the training biases, evaluated with the Python model.
 
 | joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | training rms ln error | training worst ln error |
 |---|---|---|---|---|---|
@@ -254,6 +254,8 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | dwc | 5.397e-11 | m | 5 | -5e-08 to 8e-08 |
 | clc | 3.1156e-09 | m | 5 | 0 to 1e-06 |
 | cle | 0.157567 | - | 5 | 0 to 2 |
+| cgsl | 0 | F/m | 5 | 0 to 1e-09 |
+| cgdl | 0 | F/m | 5 | 0 to 1e-09 |
 | ckappa | 0.6 | V | 5 | 0.2 to 2 |
 | cj | 0.001 | F/m^2 | 5 | 0 to 0.005 |
 | mj | 0.4 | - | 5 | 0.1 to 0.9 |

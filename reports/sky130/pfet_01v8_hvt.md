@@ -1,6 +1,6 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit 0a22e33, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit b646b20 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 72.7% at 0.6/0.18 um, sweep 3, Vgs -1.05 V, Vds -1.8 V, Vbs 1.35 V (bound 5%), and below threshold 0.678 decades at 5/0.15 um, sweep 1, Vgs -0.225 V, Vds -0.05 V, Vbs 0.225 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
@@ -165,7 +165,7 @@ The rms error is that of the stage's own weighted ln residual. The last two colu
 
 ## Residual weights
 
-Stage 4a runs from the staged values once with plain least squares and once for each higher power p, minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. Those that meet the 2.5% on-current target at every cell size come first, and among them the card keeps the one with the lowest score, the larger of the two worst errors over their bounds. Where none meets the target, the card keeps the pass with the least on-current error. The tuning set is 1966 points of the sizes 0.7/0.15, 0.79/0.15, 1/0.15 um at the training biases, evaluated with the Python model.
+Stage 4a runs from the staged values once with plain least squares and once for each higher power p, minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. The score of a pass is the larger of its two worst errors over their bounds, and the passes within the bounds come first. Next come those that meet the 2.5% on-current target at every cell size, ranked by their score, and then the others by their on-current error. The tuning set is 1966 points of the sizes 0.7/0.15, 0.79/0.15, 1/0.15 um at the training biases, evaluated with the Python model.
 
 | joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | training rms ln error | training worst ln error |
 |---|---|---|---|---|---|
@@ -252,6 +252,8 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | dwc | -7.53058e-10 | m | 5 | -5e-08 to 8e-08 |
 | clc | 3.46892e-15 | m | 5 | 0 to 1e-06 |
 | cle | 2 | - | 5 | 0 to 2 |
+| cgsl | 0 | F/m | 5 | 0 to 1e-09 |
+| cgdl | 0 | F/m | 5 | 0 to 1e-09 |
 | ckappa | 0.6 | V | 5 | 0.2 to 2 |
 | cj | 0.001 | F/m^2 | 5 | 0 to 0.005 |
 | mj | 0.4 | - | 5 | 0.1 to 0.9 |
