@@ -384,10 +384,10 @@ and of a made-up BSIM3 card, or with arithmetic, as each row says.
      - CDSCB up to +0.01 F/(V m^2) lets the swing fall below kT/q ln 10 at reverse body bias
        (23.9 mV/dec at 5/0.15 um and Vbs = -1.8 V on a made-up card, ngspice).
      - medium
-     - Range kept. The fitted cards' steepest swing over the fitted range is given in the
-       closing note of the fit-accuracy step. A card check on the swing joins the positivity
-       check over the fitted range (listed in signoff/pending).
-     - signoff/pending.
+     - Range kept. Each fitted card's steepest swing over its fitted range and body bias is
+       checked against kT/q ln 10, beside the positivity of its sizes there.
+     - tests/test_invariants.py (the swing of an ideal exponential by hand, 59 mV/dec just past
+       the limit, and every fitted card).
    * - D10
      - NCH is weakly fixed on the length series (98.2% of its column explained by the other
        stage 2 columns) and, through the characteristic length, acts like a wider DSUB range

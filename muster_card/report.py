@@ -44,6 +44,10 @@ def family_report(kit, record, limits, label):
         "",
         _markdown(record["regions"], {"count": "{:d}", "worst": "{:.3g}", "median": "{:.3g}"}),
         "",
+        "The same run draws the per-region error histograms and the I-V overlays of the large device, the "
+        f"corner device and the tuning sizes into {' and '.join(str(path) for path in record['pictures'])}, "
+        "which are not committed.",
+        "",
         "The reference paper's figures were measured on silicon and are shown for comparison only: "
         f"{paper['ids_vds_worst_pct']}% (Ids-Vds), {paper['ids_vgs_worst_pct']}% (Ids-Vgs) and "
         f"{paper['across_geometries_worst_pct']}% across geometries.",

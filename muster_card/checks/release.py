@@ -190,7 +190,15 @@ def check_family(device_list, family, build, limits):
     bound_above = limits["above_threshold_worst_pct"]
     released = all(worst.value <= bound for worst, bound in (
         (worst_above, bound_above), (worst_below, bound_below), (tuning_above, bound_above), (tuning_below, bound_below)))
+    from .. import plots
+    figures = build / "reports" / device_list.kit
+    sizes = sorted({(g.w, g.l) for g in family.geometries if g.role in ("large", "corner") + device_lists.TUNING_ROLES})
+    pictures = [plots.error_histograms(table, figures / f"{family.name}-errors.png",
+                                       f"{device_list.kit} {family.name}: card against kit"),
+                plots.overlays(kit_iv, card_iv, sizes, family.polarity, figures / f"{family.name}-iv.png",
+                               f"{device_list.kit} {family.name}: kit (dots) and card (lines)")]
     return {
+        "pictures": pictures,
         "family": family.name, "device": family.device, "polarity": family.polarity, "card": card_path,
         "vds_linear": device_list.vds_linear, "scan_subthreshold_vgs": family.scan_subthreshold_vgs,
         "used_by_cells": any(geometry.role == "cell" for geometry in family.geometries),

@@ -1,6 +1,6 @@
 # sg13g2 lv_nmos
 
-Written by `muster-card check sg13g2` at commit dfe6134 with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
+Written by `muster-card check sg13g2` at commit 8482008 with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 68.3% at 0.3/0.13 um, sweep 1, Vgs 0.775 V, Vds 0.05 V, Vbs -0.75 V (bound 5%), and below threshold 0.312 decades at 0.15/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.75 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
 
@@ -21,6 +21,8 @@ Errors are ngspice on the written card against the kit instance's channel curren
 | subthreshold | heldout | 1612 | decades | 0.312 | 0.0881 |
 | subthreshold | training | 1711 | decades | 0.35 | 0.09 |
 | subthreshold | tuning | 189 | decades | 0.141 | 0.0604 |
+
+The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sg13g2/lv_nmos-errors.png and build/reports/sg13g2/lv_nmos-iv.png, which are not committed.
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
 

@@ -1,6 +1,6 @@
 # sg13g2 lv_pmos
 
-Written by `muster-card check sg13g2` at commit dfe6134 with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_pmos`.
+Written by `muster-card check sg13g2` at commit 8482008 with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_pmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 37.8% at 0.3/0.13 um, sweep 4, Vgs -0.7 V, Vds -1.175 V, Vbs 1.2 V (bound 5%), and below threshold 0.469 decades at 0.2/0.3 um, sweep 3, Vgs 0 V, Vds -1.2 V, Vbs 0 V (bound 0.03 decades). The smallest channel current judged is 5.04e-14 A.
 
@@ -21,6 +21,8 @@ Errors are ngspice on the written card against the kit instance's channel curren
 | subthreshold | heldout | 1867 | decades | 0.469 | 0.0535 |
 | subthreshold | training | 1942 | decades | 0.516 | 0.0605 |
 | subthreshold | tuning | 198 | decades | 0.284 | 0.0508 |
+
+The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sg13g2/lv_pmos-errors.png and build/reports/sg13g2/lv_pmos-iv.png, which are not committed.
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
 

@@ -1,6 +1,6 @@
 # sky130 pfet_01v8
 
-Written by `muster-card check sky130` at commit dfe6134, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
+Written by `muster-card check sky130` at commit 8482008 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 82.1% at 0.42/0.15 um, sweep 3, Vgs -0.775 V, Vds -1.8 V, Vbs 1.125 V (bound 5%), and below threshold 1.12 decades at 5/0.25 um, sweep 3, Vgs -0.425 V, Vds -1.8 V, Vbs 1.125 V (bound 0.03 decades). The smallest channel current judged is 1.13e-13 A.
 
@@ -21,6 +21,8 @@ Errors are ngspice on the written card against the kit instance's channel curren
 | subthreshold | heldout | 4080 | decades | 1.12 | 0.109 |
 | subthreshold | training | 3658 | decades | 1.18 | 0.0978 |
 | subthreshold | tuning | 773 | decades | 0.61 | 0.124 |
+
+The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sky130/pfet_01v8-errors.png and build/reports/sky130/pfet_01v8-iv.png, which are not committed.
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
 

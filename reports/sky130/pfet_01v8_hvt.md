@@ -1,6 +1,6 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit dfe6134, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit 8482008 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 72.7% at 0.6/0.18 um, sweep 3, Vgs -1.05 V, Vds -1.8 V, Vbs 1.35 V (bound 5%), and below threshold 0.678 decades at 5/0.15 um, sweep 1, Vgs -0.225 V, Vds -0.05 V, Vbs 0.225 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
@@ -21,6 +21,8 @@ Errors are ngspice on the written card against the kit instance's channel curren
 | subthreshold | heldout | 4404 | decades | 0.678 | 0.116 |
 | subthreshold | training | 4094 | decades | 0.77 | 0.0908 |
 | subthreshold | tuning | 454 | decades | 0.591 | 0.069 |
+
+The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sky130/pfet_01v8_hvt-errors.png and build/reports/sky130/pfet_01v8_hvt-iv.png, which are not committed.
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
 
