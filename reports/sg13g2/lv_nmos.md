@@ -1,6 +1,6 @@
 # sg13g2 lv_nmos
 
-Written by `muster-card check sg13g2` at commit 8482008 with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
+Written by `muster-card check sg13g2` at commit 409269f with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 68.3% at 0.3/0.13 um, sweep 1, Vgs 0.775 V, Vds 0.05 V, Vbs -0.75 V (bound 5%), and below threshold 0.312 decades at 0.15/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.75 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
 

@@ -1,6 +1,6 @@
 # sky130 pfet_01v8
 
-Written by `muster-card check sky130` at commit 8482008 with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
+Written by `muster-card check sky130` at commit 409269f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 82.1% at 0.42/0.15 um, sweep 3, Vgs -0.775 V, Vds -1.8 V, Vbs 1.125 V (bound 5%), and below threshold 1.12 decades at 5/0.25 um, sweep 3, Vgs -0.425 V, Vds -1.8 V, Vbs 1.125 V (bound 0.03 decades). The smallest channel current judged is 1.13e-13 A.
 
