@@ -1,6 +1,8 @@
 * muster-card I-V sweeps {{ family }} {{ plan }}
 {% for line in model_lines %}{{ line }}
-{% endfor %}.option gmin={{ gmin }} itl1=500 itl2=200
+{% endfor %}* reltol 1e-6: with ngspice's default of 1e-3 the Newton loop stops while the drain
+* source's current is still up to 1e-3 off, ten times the Python-against-ngspice bound
+.option gmin={{ gmin }} itl1=500 itl2=200 reltol=1e-6
 .temp {{ temperature }}
 
 * sweeps 1 and 3: gate and body swept, drain fixed

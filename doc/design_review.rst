@@ -73,8 +73,9 @@ Findings on the plan
      - high
      - Signed currents come from a 0 V source in the drain. The Python model includes the card's
        junction currents, so both sides give the same terminal current.
-     - tests/test_bsim3_iv.py (NMOS and PMOS points). The Gummel deck at Vx = +-0.02 V comes with
-       the card checks (listed in signoff/pending).
+     - tests/test_bsim3_iv.py (NMOS and PMOS points); tests/test_gummel.py (the deck at Vx =
+       +-0.02 V, Python and ngspice); tests/test_agreement.py (Vth and Vdsat turned once into the
+       terminal sign, and every point of the card decks of every fitted card, PMOS among them).
    * - R9
      - With the drain source placed as usual, PMOS currents already read positive, so a reader
        that drops the sign changes nothing.
@@ -268,14 +269,16 @@ Findings on the passes and the stage 5 list
      - high
      - The list is given per kit: SG13G2 adds the area and sidewall terms, fitted with the cells'
        ad and pd.
-     - Comes with the SG13G2 cards (listed in signoff/pending).
+     - tests/test_extract.py (the stage 5 list of a family with a junction length), and the
+       fitted parameters of reports/sg13g2/lv_nmos.md and lv_pmos.md.
    * - C9
      - CGSL and CGDL held at zero cannot follow SG13G2's overlap, whose off-state Cgd falls 13%
        (NMOS) and 21% (PMOS) from 0 to 1.2 V; the best constant misses by 7.1% and 11.7%.
      - medium
      - SG13G2 fits CGSL, CGDL and CKAPPA on Cgd at Vgs = 0. On sky130 they stay zero, because the
        kit's Cgd is flat there.
-     - Comes with the SG13G2 cards (listed in signoff/pending).
+     - tests/test_extract.py (the stage 5 list ends with CGSL, CGDL and CKAPPA where the cells give
+       drain areas), and the fitted parameters of reports/sg13g2/lv_nmos.md and lv_pmos.md.
    * - C10
      - The reason given for a neutral CGBO was false: it adds a constant term at every bias.
      - low

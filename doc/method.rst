@@ -42,7 +42,17 @@ terminal current is 3.1 times the channel current (a run of ``tests/test_sg13g2_
 
 C-V points come from a 1 MHz AC analysis of one device copy per bias point: Cgg from a gate drive,
 and Cgd and the drain junction (gate at 0 V) from a drain drive. The same decks, rendered with the
-wrapped card in place of the kit's library, give the card's figures for the checks.
+wrapped card in place of the kit's library, give the card's figures for the checks, and there they
+also save the threshold and saturation voltage of the wrapped BSIM3 instance.
+
+The I-V decks set ``reltol=1e-6``. With ngspice's default of 1e-3 the Newton loop of a DC sweep may
+stop while the current through a drain source is still up to that fraction off, though every node
+voltage is fixed by a source. On the SG13G2 cards of the CI run of dfe6134 that left ngspice's
+terminal current up to 9.8e-4 from the Python model's (sweeps 2 and 4, just past Vdsat), ten times
+the agreement bound of the card checks. With 1e-6 the same cards agree within 4.3e-13, and the
+SG13G2 kit's channel current, which PSP reports itself, moves by at most 3.1e-12. These figures
+come from both settings run over the same card and kit decks, rendered and read by
+``muster_card.measure``, on the cards and kit data of the pipeline run of 9fd9822.
 
 BSIM3v3.3 form of the equations
 -------------------------------

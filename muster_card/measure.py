@@ -144,7 +144,24 @@ def iv_plan(device_list, family, plan):
     return {"vgs": _sweep(vgs, sign), "vbs": _sweep(vbs, -sign), "vds": _sweep(vds, sign), "vgo": _sweep(vgo, sign)}
 
 
-def render_iv(device_list, family, plan, model_lines, kit_instances=True):
+# what the BSIM3 instance of a wrapped card reports, saved on the check step's card decks; ngspice
+# gives both in the device's own frame (positive for a working PMOS as for an NMOS)
+CARD_INSTANCE_VALUES = ("vth", "vdsat")
+
+
+def card_instance(subckt_instance):
+    """Path of the BSIM3 instance inside the card wrapper (muster_card.cells.wrapper names it m0)."""
+    return f"m.{subckt_instance}.m0".lower()
+
+
+def render_iv(device_list, family, plan, model_lines, kit_instances=True, card_instances=False):
+    """The I-V deck of one family and bias plan.
+
+    kit_instances saves what the kit's transistor reports of itself; card_instances saves the
+    threshold and saturation voltage of the wrapped card's BSIM3 instance instead.
+    """
+    if kit_instances and card_instances:
+        raise MeasureError("a deck holds either the kit's instances or a card's, not both")
     sweeps = iv_plan(device_list, family, plan)
     names = ["v(g)", "v(b)", "v(d)", "v(g2)", "v(b4)", "v(dlin)", "v(dsat)"]
     for index, _ in enumerate(family.geometries):
@@ -153,6 +170,9 @@ def render_iv(device_list, family, plan, model_lines, kit_instances=True):
             if kit_instances:
                 path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
                 names += [f"@{path}[{value}]" for value in instance_values(device_list.kit)]
+            if card_instances:
+                path = card_instance(f"x{sweep}_{index}")
+                names += [f"@{path}[{value}]" for value in CARD_INSTANCE_VALUES]
     saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
     parameters = [device_parameters(device_list.kit, family, geometry.w, geometry.l) for geometry in family.geometries]
     template = _environment().get_template("iv_sweeps.sp.j2")
@@ -170,8 +190,12 @@ def _vector(plot, name):
     raise MeasureError(f"plot '{plot.name}' has no vector {name}")
 
 
-def iv_frame(result, device_list, family, plan, kit_instances=True):
-    """Long frame of one I-V deck: one row per geometry, sweep and bias point."""
+def iv_frame(result, device_list, family, plan, kit_instances=True, card_instances=False):
+    """Long frame of one I-V deck: one row per geometry, sweep and bias point.
+
+    With card_instances the frame gains the columns vth and vdsat as the card's BSIM3 instance
+    reports them, in the device's frame.
+    """
     sweeps = iv_plan(device_list, family, plan)
     plots = [plot for plot in result.plots if plot.name.lower().startswith("dc transfer")]
     if len(plots) != 2:
@@ -211,6 +235,9 @@ def iv_frame(result, device_list, family, plan, kit_instances=True):
                 path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
                 columns.update(instance_columns(device_list.kit, sign, lambda value: _vector(plot, f"@{path}[{value}]"),
                                                 columns["id"]))
+            if card_instances:
+                path = card_instance(f"x{sweep}_{index}")
+                columns.update({value: np.real(_vector(plot, f"@{path}[{value}]")) for value in CARD_INSTANCE_VALUES})
             frames.append(pd.DataFrame(columns))
     frame = pd.concat(frames, ignore_index=True)
     frame["set"] = point_sets(frame)

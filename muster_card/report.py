@@ -1,6 +1,7 @@
 """Short fit reports per family, written by the check step."""
 
 from .bsim3 import params as table
+from .checks import agreement
 
 
 def _markdown(frame, formats):
@@ -51,6 +52,17 @@ def family_report(kit, record, limits, label):
         "The reference paper's figures were measured on silicon and are shown for comparison only: "
         f"{paper['ids_vds_worst_pct']}% (Ids-Vds), {paper['ids_vgs_worst_pct']}% (Ids-Vgs) and "
         f"{paper['across_geometries_worst_pct']}% across geometries.",
+        "",
+        "## Python against ngspice",
+        "",
+        f"The Python model of the card against ngspice's own BSIM3 on the same card, at all "
+        f"{record['agreement_points']} points of the check step's card decks (training, tuning and held-out). "
+        "The current is the signed terminal current from the 0 V drain source, judged relative to ngspice's "
+        "above threshold and in decades below it; Vth and Vdsat are the instance's, turned once into the "
+        "terminal sign. " + ("Every figure is within its bound." if not record["agreement_misses"] else
+                             "Past the bound: " + "; ".join(record["agreement_misses"]) + "."),
+        "",
+        _markdown(agreement.summary_table(record["agreement"]), {"worst": "{:.3g}", "bound": "{:g}"}),
         "",
         "## The kit's own jumps across its bin edges",
         "",

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 RELEASE = Path("build/release")
 
 # the kit's own length unit in its cell netlists; SG13G2's give w and l in metres
@@ -108,6 +110,23 @@ def wrapper(card, kit):
             "+ pd={pd/ng} ps={ps/ng} m={ng*m}",
             ".ends",
         ])
+    raise ReleaseError(f"kit {kit}: no card wrapper for it")
+
+
+def bsim3_geometry(kit, w, ad=0.0, as_=0.0, pd=0.0, ps=0.0, fingers=1):
+    """Width, areas and perimeters that wrapper() hands its BSIM3 instance, per finger, in the
+    units of the subcircuit's parameters (arrays pass through).
+
+    This repeats the rule of the wrapper's instance line, so the Python model can be evaluated on
+    the same instance as ngspice: on sky130 a perimeter of zero becomes the finger's width.
+    """
+    if kit == "sky130":
+        w, ad, as_, pd, ps = (np.asarray(value, dtype=float) for value in (w, ad, as_, pd, ps))
+        return {"w": w / fingers, "ad": ad / fingers, "as_": as_ / fingers,
+                "pd": np.where(pd > 0, pd / fingers, w / fingers), "ps": np.where(ps > 0, ps / fingers, w / fingers)}
+    if kit == "sg13g2":
+        return {key: np.asarray(value, dtype=float) / fingers
+                for key, value in (("w", w), ("ad", ad), ("as_", as_), ("pd", pd), ("ps", ps))}
     raise ReleaseError(f"kit {kit}: no card wrapper for it")
 
 

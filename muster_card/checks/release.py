@@ -16,7 +16,7 @@ from .. import measure, ngspice
 from ..bsim3 import card as cards
 from ..bsim3 import iv
 from ..cells import wrapper
-from . import heldout, regions, smoothness
+from . import agreement, heldout, regions, smoothness
 
 LIMITS = Path("limits/specification.toml")
 MODELS = Path("models")
@@ -69,12 +69,12 @@ def card_frames(device_list, family, card_path, build):
     """ngspice on the wrapped card over the same I-V decks as the kit, and its C-V deck."""
     card = wrapper.read_card(family.name, family.device, card_path)
     lines = wrapper.card_lines(device_list.kit, {family.name: card}).split("\n")
-    jobs = [(measure.render_iv(device_list, family, plan, lines, kit_instances=False),
+    jobs = [(measure.render_iv(device_list, family, plan, lines, kit_instances=False, card_instances=True),
              f"card-iv-{device_list.kit}-{family.name}-{plan}", device_list.kit, build) for plan in measure.PLANS]
     jobs.append((measure.render_cv(device_list, family, lines), f"card-cv-{device_list.kit}-{family.name}",
                  device_list.kit, build))
     results = ngspice.run_decks(jobs)
-    iv_frame = pd.concat([measure.iv_frame(result, device_list, family, plan, kit_instances=False)
+    iv_frame = pd.concat([measure.iv_frame(result, device_list, family, plan, kit_instances=False, card_instances=True)
                           for result, plan in zip(results, measure.PLANS)], ignore_index=True)
     return iv_frame, measure.cv_frame(results[-1], device_list, family)
 
@@ -188,7 +188,14 @@ def check_family(device_list, family, build, limits):
     tuning_above, tuning_below = heldout.summary(table[table["set"] == "tuning"])
     bound_below = family_bound(device_list, family.name)
     bound_above = limits["above_threshold_worst_pct"]
-    released = all(worst.value <= bound for worst, bound in (
+
+    # Python against ngspice's own BSIM3 on every point of the card decks, the held-out ones among them
+    python = agreement.python_values(values, family.polarity, device_list.kit, card_iv, device_list.temperature,
+                                     device_list.gmin, family.junction_length)
+    agreed = agreement.summary(agreement.compare(card_iv, python, region, family.polarity))
+    agreement_misses = agreement.failures(agreed)
+
+    released = not agreement_misses and all(worst.value <= bound for worst, bound in (
         (worst_above, bound_above), (worst_below, bound_below), (tuning_above, bound_above), (tuning_below, bound_below)))
     from .. import plots
     figures = build / "reports" / device_list.kit
@@ -204,6 +211,7 @@ def check_family(device_list, family, build, limits):
         "used_by_cells": any(geometry.role == "cell" for geometry in family.geometries),
         "bounds": family.bounds, "fit": fit, "values": values,
         "released": released, "worst_above": worst_above, "worst_below": worst_below,
+        "agreement": agreed, "agreement_misses": agreement_misses, "agreement_points": len(card_iv),
         "tuning_above": tuning_above, "tuning_below": tuning_below,
         "bound_above": bound_above, "bound_below": bound_below,
         "floor": heldout.floor(kit_iv), "regions": region_table(table),
@@ -237,7 +245,11 @@ def release_text(kit, records):
                   f"below_threshold_worst_decades = {record['worst_below'].value:.4f}",
                   f"tuning_above_threshold_worst_pct = {record['tuning_above'].value:.4f}",
                   f"tuning_below_threshold_worst_decades = {record['tuning_below'].value:.4f}",
-                  f"below_threshold_bound_decades = {record['bound_below']}", ""]
+                  f"below_threshold_bound_decades = {record['bound_below']}",
+                  f"python_ngspice_points = {record['agreement_points']}"]
+        lines += [f"python_ngspice_worst_{quantity} = {record['agreement'][quantity].value:.3e}"
+                  for quantity in agreement.QUANTITIES]
+        lines.append("")
     return "\n".join(lines)
 
 
