@@ -1,10 +1,10 @@
 # sg13g2 lv_nmos
 
-Written by `muster-card check sg13g2` at commit 409269f with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
+Written by `muster-card check sg13g2` at commit 10a014b with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
 
-The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 68.3% at 0.3/0.13 um, sweep 1, Vgs 0.775 V, Vds 0.05 V, Vbs -0.75 V (bound 5%), and below threshold 0.312 decades at 0.15/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.75 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 68.4% at 0.3/0.13 um, sweep 1, Vgs 0.775 V, Vds 0.05 V, Vbs -0.75 V (bound 5%), and below threshold 0.308 decades at 0.15/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.75 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
 
-The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 57.2% at 0.55/0.13 um, sweep 1, Vgs 0.8 V, Vds 0.05 V, Vbs -1.2 V, and below threshold 0.141 decades at 0.74/0.13 um, sweep 3, Vgs 0.1 V, Vds 1.2 V, Vbs -1.2 V.
+The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 57.4% at 0.55/0.13 um, sweep 1, Vgs 0.8 V, Vds 0.05 V, Vbs -1.2 V, and below threshold 0.145 decades at 0.74/0.13 um, sweep 3, Vgs 0.1 V, Vds 1.2 V, Vbs -1.2 V.
 
 ## Error per region
 
@@ -12,19 +12,30 @@ Errors are ngspice on the written card against the kit instance's channel curren
 
 | region | points | count | unit | worst | median |
 |---|---|---|---|---|---|
-| linear | heldout | 3551 | % | 68.3 | 8.09 |
-| linear | training | 3065 | % | 70 | 8.05 |
-| linear | tuning | 158 | % | 57.2 | 20 |
-| saturation | heldout | 7164 | % | 53.6 | 9.92 |
-| saturation | training | 5741 | % | 58.1 | 9.94 |
-| saturation | tuning | 524 | % | 46.3 | 13 |
-| subthreshold | heldout | 1612 | decades | 0.312 | 0.0881 |
-| subthreshold | training | 1711 | decades | 0.35 | 0.09 |
-| subthreshold | tuning | 189 | decades | 0.141 | 0.0604 |
+| linear | heldout | 3544 | % | 68.4 | 8.04 |
+| linear | training | 3067 | % | 70.4 | 7.99 |
+| linear | tuning | 158 | % | 57.4 | 20 |
+| saturation | heldout | 7171 | % | 54.2 | 9.89 |
+| saturation | training | 5739 | % | 58.6 | 9.94 |
+| saturation | tuning | 524 | % | 46.8 | 12.6 |
+| subthreshold | heldout | 1612 | decades | 0.308 | 0.0869 |
+| subthreshold | training | 1711 | decades | 0.354 | 0.0898 |
+| subthreshold | tuning | 189 | decades | 0.145 | 0.0625 |
 
 The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sg13g2/lv_nmos-errors.png and build/reports/sg13g2/lv_nmos-iv.png, which are not committed.
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
+
+## Python against ngspice
+
+The Python model of the card against ngspice's own BSIM3 on the same card, at all 24150 points of the check step's card decks (training, tuning and held-out). The current is the signed terminal current from the 0 V drain source, judged relative to ngspice's above threshold and in decades below it; Vth and Vdsat are the instance's, turned once into the terminal sign. Every figure is within its bound.
+
+| quantity | worst | bound | where |
+|---|---|---|---|
+| current_above | 6.88e-15 | 0.0001 | 0.74/0.13 um, train sweep 3, Vgs 0.5 V, Vds 1.2 V, Vbs -1.2 V |
+| current_below | 1.01e-13 | 0.001 | 0.15/0.35 um, train sweep 3, Vgs 0 V, Vds 1.2 V, Vbs -0.6 V |
+| vth | 5.55e-16 | 0.0001 | 0.22/0.7 um, train sweep 1, Vgs 0 V, Vds 0.05 V, Vbs -1.2 V |
+| vdsat | 4.66e-15 | 0.0001 | 0.8/2 um, train sweep 1, Vgs 1.15 V, Vds 0.05 V, Vbs 0 V |
 
 ## The kit's own jumps across its bin edges
 
@@ -38,16 +49,16 @@ A dense size scan, run with the measure decks' library line, gives the kit's cur
 |---|---|---|---|---|---|
 | L at W = 5 um | on | 0.182 | percent | 0.257 | 13 |
 | L at W = 5 um | linear | 0.0327 | percent | 0.323 | 13 |
-| L at W = 5 um | subthreshold | 0.00271 | decades | 0.205 | 13 |
-| L at W = 0.15 um | on | 0.102 | percent | 0.205 | 13 |
-| L at W = 0.15 um | linear | 0.0453 | percent | 0.205 | 13 |
+| L at W = 5 um | subthreshold | 0.0027 | decades | 0.205 | 13 |
+| L at W = 0.15 um | on | 0.101 | percent | 0.205 | 13 |
+| L at W = 0.15 um | linear | 0.0445 | percent | 0.205 | 13 |
 | L at W = 0.15 um | subthreshold | 0.00262 | decades | 0.205 | 13 |
 | W at L = 2 um | on | 0.0583 | percent | 2.787 | 13 |
 | W at L = 2 um | linear | 0.0307 | percent | 2.787 | 13 |
 | W at L = 2 um | subthreshold | 0.00291 | decades | 2.787 | 13 |
 | W at L = 0.13 um | on | 0.112 | percent | 0.269 | 13 |
-| W at L = 0.13 um | linear | 0.491 | percent | 0.269 | 13 |
-| W at L = 0.13 um | subthreshold | 0.00459 | decades | 0.269 | 13 |
+| W at L = 0.13 um | linear | 0.49 | percent | 0.269 | 13 |
+| W at L = 0.13 um | subthreshold | 0.00458 | decades | 0.269 | 13 |
 
 ## Design targets at the proof cells' sizes
 
@@ -55,8 +66,8 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 
 | w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
 |---|---|---|---|---|---|---|---|
-| 0.55 | 0.13 | 211.61 | 223.06 | +5.41 | 1.107 | 1.079 | -2.50 |
-| 0.74 | 0.13 | 289.97 | 296.44 | +2.23 | 1.485 | 1.447 | -2.58 |
+| 0.55 | 0.13 | 211.61 | 222.32 | +5.06 | 1.107 | 1.079 | -2.53 |
+| 0.74 | 0.13 | 289.97 | 295.48 | +1.90 | 1.485 | 1.446 | -2.61 |
 
 ## Error per size
 
@@ -64,69 +75,69 @@ Each size is judged on the points of each set it has: training (the fit's own po
 
 | w_um | l_um | role | points | count | above_median_pct | above_worst_pct | below_worst_decades |
 |---|---|---|---|---|---|---|---|
-| 0.15 | 0.13 | corner | training | 433 | 20.79 | 43.23 | 0.302 |
-| 0.15 | 0.15 | minimum_width | training | 434 | 12.86 | 49.86 | 0.342 |
-| 0.15 | 0.18 | minimum_width | training | 435 | 8.08 | 26.44 | 0.285 |
-| 0.15 | 0.25 | minimum_width | training | 437 | 3.81 | 26.16 | 0.227 |
-| 0.15 | 0.35 | minimum_width | training | 438 | 5.14 | 28.65 | 0.209 |
-| 0.15 | 0.5 | minimum_width | training | 440 | 8.99 | 31.55 | 0.236 |
-| 0.15 | 1 | minimum_width | training | 440 | 13.69 | 38.68 | 0.255 |
-| 0.15 | 2 | width | training | 440 | 16.22 | 51.14 | 0.327 |
-| 0.25 | 2 | width | training | 440 | 11.31 | 25.68 | 0.144 |
-| 0.3 | 0.13 | minimum_length | training | 434 | 24.95 | 70.01 | 0.195 |
-| 0.4 | 2 | width | training | 440 | 7.34 | 22.94 | 0.100 |
-| 0.5 | 0.13 | minimum_length | training | 434 | 19.32 | 60.12 | 0.114 |
-| 0.8 | 2 | width | training | 440 | 3.78 | 22.04 | 0.194 |
-| 1 | 0.13 | minimum_length | training | 436 | 9.20 | 40.67 | 0.189 |
-| 2 | 0.13 | minimum_length | training | 436 | 7.72 | 31.73 | 0.264 |
-| 2 | 2 | width | training | 440 | 2.74 | 19.56 | 0.224 |
-| 5 | 0.13 | length | training | 438 | 12.34 | 44.37 | 0.350 |
-| 5 | 0.15 | length | training | 438 | 10.84 | 33.61 | 0.246 |
-| 5 | 0.18 | length | training | 440 | 10.54 | 31.83 | 0.266 |
-| 5 | 0.25 | length | training | 440 | 11.07 | 25.25 | 0.250 |
-| 5 | 0.35 | length | training | 441 | 10.14 | 22.49 | 0.208 |
-| 5 | 0.5 | length | training | 441 | 8.78 | 28.74 | 0.204 |
-| 5 | 1 | length | training | 441 | 6.26 | 21.72 | 0.200 |
-| 5 | 2 | large | training | 441 | 4.02 | 14.77 | 0.134 |
-| 0.55 | 0.13 | cell | tuning | 435 | 17.36 | 57.16 | 0.107 |
-| 0.74 | 0.13 | cell | tuning | 436 | 11.35 | 48.34 | 0.141 |
-| 0.15 | 0.13 | corner | heldout | 238 | 21.23 | 42.22 | 0.272 |
-| 0.15 | 0.15 | minimum_width | heldout | 238 | 12.76 | 27.98 | 0.279 |
-| 0.15 | 0.18 | minimum_width | heldout | 239 | 7.50 | 23.45 | 0.216 |
-| 0.15 | 0.25 | minimum_width | heldout | 239 | 3.26 | 26.32 | 0.160 |
-| 0.15 | 0.35 | minimum_width | heldout | 240 | 5.03 | 27.65 | 0.192 |
-| 0.15 | 0.5 | minimum_width | heldout | 240 | 8.97 | 32.17 | 0.218 |
-| 0.15 | 1 | minimum_width | heldout | 240 | 13.84 | 37.60 | 0.237 |
-| 0.15 | 2 | width | heldout | 240 | 16.11 | 50.96 | 0.312 |
-| 0.2 | 0.3 | blind | heldout | 677 | 10.82 | 39.05 | 0.217 |
-| 0.22 | 0.7 | blind | heldout | 680 | 11.04 | 31.08 | 0.191 |
-| 0.25 | 2 | width | heldout | 240 | 11.01 | 25.16 | 0.125 |
-| 0.3 | 0.13 | minimum_length | heldout | 238 | 26.97 | 68.28 | 0.192 |
-| 0.3 | 0.45 | blind | heldout | 680 | 10.72 | 35.12 | 0.208 |
-| 0.4 | 2 | width | heldout | 240 | 6.97 | 19.16 | 0.064 |
-| 0.42 | 0.13 | blind | heldout | 673 | 23.30 | 65.11 | 0.132 |
-| 0.5 | 0.13 | minimum_length | heldout | 239 | 20.09 | 59.16 | 0.115 |
-| 0.55 | 0.13 | cell | heldout | 239 | 18.16 | 56.49 | 0.107 |
-| 0.6 | 0.16 | blind | heldout | 675 | 15.42 | 62.35 | 0.267 |
-| 0.74 | 0.13 | cell | heldout | 239 | 11.84 | 48.03 | 0.098 |
-| 0.8 | 2 | width | heldout | 240 | 3.11 | 18.12 | 0.154 |
-| 1 | 0.13 | minimum_length | heldout | 239 | 7.08 | 40.17 | 0.140 |
-| 1 | 0.7 | between | heldout | 680 | 3.20 | 46.28 | 0.304 |
-| 1.5 | 0.13 | blind | heldout | 675 | 6.99 | 32.11 | 0.237 |
-| 2 | 0.13 | minimum_length | heldout | 239 | 7.26 | 26.51 | 0.203 |
-| 2 | 0.3 | between | heldout | 680 | 8.04 | 48.46 | 0.279 |
-| 2 | 2 | width | heldout | 240 | 2.75 | 16.16 | 0.188 |
-| 3 | 1.2 | between | heldout | 681 | 4.00 | 31.88 | 0.256 |
-| 5 | 0.13 | length | heldout | 239 | 12.91 | 40.50 | 0.272 |
-| 5 | 0.15 | length | heldout | 240 | 9.26 | 31.48 | 0.234 |
-| 5 | 0.18 | length | heldout | 240 | 9.74 | 31.27 | 0.250 |
-| 5 | 0.25 | length | heldout | 240 | 10.60 | 24.34 | 0.238 |
-| 5 | 0.35 | length | heldout | 240 | 9.72 | 20.68 | 0.167 |
-| 5 | 0.5 | length | heldout | 240 | 8.22 | 26.15 | 0.183 |
-| 5 | 1 | length | heldout | 240 | 5.65 | 14.59 | 0.182 |
-| 5 | 2 | large | heldout | 240 | 3.77 | 14.08 | 0.113 |
+| 0.15 | 0.13 | corner | training | 433 | 20.77 | 42.71 | 0.300 |
+| 0.15 | 0.15 | minimum_width | training | 434 | 12.83 | 55.12 | 0.353 |
+| 0.15 | 0.18 | minimum_width | training | 435 | 8.18 | 32.49 | 0.299 |
+| 0.15 | 0.25 | minimum_width | training | 437 | 3.87 | 26.81 | 0.223 |
+| 0.15 | 0.35 | minimum_width | training | 438 | 5.01 | 29.19 | 0.220 |
+| 0.15 | 0.5 | minimum_width | training | 440 | 8.72 | 31.80 | 0.237 |
+| 0.15 | 1 | minimum_width | training | 440 | 13.63 | 38.86 | 0.250 |
+| 0.15 | 2 | width | training | 440 | 16.23 | 51.27 | 0.322 |
+| 0.25 | 2 | width | training | 440 | 11.25 | 26.00 | 0.139 |
+| 0.3 | 0.13 | minimum_length | training | 434 | 25.06 | 70.39 | 0.189 |
+| 0.4 | 2 | width | training | 440 | 7.35 | 23.23 | 0.104 |
+| 0.5 | 0.13 | minimum_length | training | 434 | 19.14 | 60.42 | 0.118 |
+| 0.8 | 2 | width | training | 440 | 3.77 | 22.21 | 0.195 |
+| 1 | 0.13 | minimum_length | training | 436 | 9.46 | 40.89 | 0.194 |
+| 2 | 0.13 | minimum_length | training | 436 | 7.89 | 33.48 | 0.271 |
+| 2 | 2 | width | training | 440 | 2.79 | 18.91 | 0.222 |
+| 5 | 0.13 | length | training | 438 | 12.39 | 45.54 | 0.354 |
+| 5 | 0.15 | length | training | 438 | 10.87 | 31.41 | 0.238 |
+| 5 | 0.18 | length | training | 440 | 10.17 | 29.16 | 0.260 |
+| 5 | 0.25 | length | training | 440 | 11.01 | 25.32 | 0.263 |
+| 5 | 0.35 | length | training | 441 | 10.11 | 22.49 | 0.220 |
+| 5 | 0.5 | length | training | 441 | 8.86 | 28.79 | 0.201 |
+| 5 | 1 | length | training | 441 | 6.29 | 21.46 | 0.201 |
+| 5 | 2 | large | training | 441 | 4.01 | 14.72 | 0.135 |
+| 0.55 | 0.13 | cell | tuning | 435 | 17.08 | 57.44 | 0.111 |
+| 0.74 | 0.13 | cell | tuning | 436 | 11.12 | 48.60 | 0.145 |
+| 0.15 | 0.13 | corner | heldout | 238 | 21.29 | 41.76 | 0.269 |
+| 0.15 | 0.15 | minimum_width | heldout | 238 | 12.79 | 29.82 | 0.289 |
+| 0.15 | 0.18 | minimum_width | heldout | 239 | 7.47 | 26.90 | 0.226 |
+| 0.15 | 0.25 | minimum_width | heldout | 239 | 3.35 | 26.94 | 0.162 |
+| 0.15 | 0.35 | minimum_width | heldout | 240 | 4.90 | 28.09 | 0.202 |
+| 0.15 | 0.5 | minimum_width | heldout | 240 | 8.81 | 32.52 | 0.220 |
+| 0.15 | 1 | minimum_width | heldout | 240 | 13.72 | 37.83 | 0.234 |
+| 0.15 | 2 | width | heldout | 240 | 16.11 | 51.05 | 0.308 |
+| 0.2 | 0.3 | blind | heldout | 677 | 10.69 | 37.79 | 0.211 |
+| 0.22 | 0.7 | blind | heldout | 680 | 11.00 | 31.43 | 0.191 |
+| 0.25 | 2 | width | heldout | 240 | 10.97 | 25.42 | 0.127 |
+| 0.3 | 0.13 | minimum_length | heldout | 238 | 27.37 | 68.40 | 0.184 |
+| 0.3 | 0.45 | blind | heldout | 680 | 10.59 | 35.04 | 0.203 |
+| 0.4 | 2 | width | heldout | 240 | 6.97 | 19.26 | 0.067 |
+| 0.42 | 0.13 | blind | heldout | 673 | 23.26 | 65.45 | 0.134 |
+| 0.5 | 0.13 | minimum_length | heldout | 239 | 20.14 | 59.37 | 0.119 |
+| 0.55 | 0.13 | cell | heldout | 239 | 18.14 | 56.69 | 0.111 |
+| 0.6 | 0.16 | blind | heldout | 675 | 17.51 | 62.42 | 0.261 |
+| 0.74 | 0.13 | cell | heldout | 239 | 11.77 | 48.19 | 0.102 |
+| 0.8 | 2 | width | heldout | 240 | 3.09 | 18.13 | 0.152 |
+| 1 | 0.13 | minimum_length | heldout | 239 | 7.06 | 40.29 | 0.144 |
+| 1 | 0.7 | between | heldout | 680 | 3.23 | 45.13 | 0.302 |
+| 1.5 | 0.13 | blind | heldout | 675 | 7.10 | 32.29 | 0.243 |
+| 2 | 0.13 | minimum_length | heldout | 239 | 7.30 | 28.56 | 0.208 |
+| 2 | 0.3 | between | heldout | 680 | 8.09 | 47.22 | 0.270 |
+| 2 | 2 | width | heldout | 240 | 2.73 | 15.33 | 0.184 |
+| 3 | 1.2 | between | heldout | 681 | 3.98 | 31.14 | 0.254 |
+| 5 | 0.13 | length | heldout | 239 | 12.87 | 41.80 | 0.274 |
+| 5 | 0.15 | length | heldout | 240 | 9.30 | 29.76 | 0.225 |
+| 5 | 0.18 | length | heldout | 240 | 9.52 | 28.79 | 0.245 |
+| 5 | 0.25 | length | heldout | 240 | 10.56 | 24.57 | 0.251 |
+| 5 | 0.35 | length | heldout | 240 | 9.68 | 20.30 | 0.179 |
+| 5 | 0.5 | length | heldout | 240 | 8.32 | 25.90 | 0.180 |
+| 5 | 1 | length | heldout | 240 | 5.61 | 14.50 | 0.181 |
+| 5 | 2 | large | heldout | 240 | 3.76 | 14.07 | 0.113 |
 
-The held-out sizes with the largest worst error above threshold are 0.3/0.13 um (68.3%), 0.42/0.13 um (65.1%), 0.6/0.16 um (62.4%).
+The held-out sizes with the largest worst error above threshold are 0.3/0.13 um (68.4%), 0.42/0.13 um (65.4%), 0.6/0.16 um (62.4%).
 
 ## Stages
 
@@ -140,17 +151,17 @@ The rms error is that of the stage's own weighted ln residual. The last two colu
 | 3 narrow width | 1 | 4399 | 192 | converged | 0.2741 | 42.21 | 0.356 |
 | 4 output resistance | 1 | 6763 | 221 | converged | 0.1744 | 29.06 | 0.356 |
 | 1 threshold and body | 2 | 125 | 120 | converged | 0.01843 | 41.72 | 0.301 |
-| 2 short channel | 2 | 1984 | 1000 | stopped at its count | 0.1001 | 14.37 | 0.123 |
+| 2 short channel | 2 | 1984 | 780 | converged | 0.1001 | 14.37 | 0.123 |
 | 3 narrow width | 2 | 4399 | 81 | converged | 0.1981 | 15.80 | 0.105 |
 | 4 output resistance | 2 | 6763 | 165 | converged | 0.16 | 18.85 | 0.100 |
 | 1 threshold and body | 3 | 125 | 110 | converged | 0.01842 | 17.95 | 0.081 |
 | 2 short channel | 3 | 1984 | 399 | converged | 0.09226 | 11.45 | 0.117 |
 | 3 narrow width | 3 | 4399 | 103 | converged | 0.1938 | 13.89 | 0.094 |
 | 4 output resistance | 3 | 6763 | 110 | converged | 0.1646 | 12.85 | 0.105 |
-| 4a joint pass, plain, keeps its end | 1 | 10496 | 4363 | converged | 0.1157 | 20.51 | 0.290 |
-| 4a joint pass, Lp, p = 4, keeps its end | 1 | 10496 | 6000 | stopped at its count | 0.1528 | 14.77 | 0.134 |
+| 4a joint pass, plain, keeps its end | 1 | 10496 | 4072 | converged | 0.1157 | 20.51 | 0.290 |
+| 4a joint pass, Lp, p = 4, keeps its end | 1 | 10496 | 6000 | stopped at its count | 0.1529 | 14.72 | 0.135 |
 | 4a joint pass, Lp, p = 8, keeps its end | 1 | 10496 | 6000 | stopped at its count | 0.1849 | 13.97 | 0.121 |
-| 5 charge | 1 | 168 | 240 | stopped at its count | 0.07151 | none | none |
+| 5 charge | 1 | 168 | 240 | stopped at its count | 0.07242 | none | none |
 
 ## Residual weights
 
@@ -160,7 +171,7 @@ Stage 4a runs from the staged values once with plain least squares and once for 
 |---|---|---|---|---|---|
 | none (staged values) | 70.20 | 0.193 | 2.28 | | |
 | plain least squares | 54.72 | 0.207 | 11.36 | 0.1157 | 0.6987 |
-| Lp, p = 4 (kept) | 57.16 | 0.141 | 5.41 | 0.1528 | 0.7161 |
+| Lp, p = 4 (kept) | 57.44 | 0.145 | 5.06 | 0.1529 | 0.7189 |
 | Lp, p = 8 | 55.90 | 0.178 | 16.80 | 0.1849 | 0.6572 |
 
 ## Parameters at a bound
@@ -169,104 +180,98 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 
 | parameter | value | bound |
 |---|---|---|
-| ub | 7.55136e-37 | lower (0) |
-| dvt0 | 1.09913e-33 | lower (0) |
-| dvt2 | 0.1 | upper (0.1) |
-| eta0 | 0.00212374 | lower (0) |
-| etab | -0.00103221 | upper (0) |
-| dsub | 2.34437e-25 | lower (0) |
+| ub | 4.05273e-23 | lower (0) |
+| dvt0 | 0.00029995 | lower (0) |
+| dvt2 | 0.0999999 | upper (0.1) |
+| eta0 | 0.00224696 | lower (0) |
+| etab | -0.00102926 | upper (0) |
+| dsub | 2.45137e-07 | lower (0) |
 | prwg | -0.4 | lower (-0.4) |
-| prwb | 0.3 | upper (0.3) |
-| nch | 3e+18 | upper (3e+18) |
-| xj | 2.14495e-08 | lower (2e-08) |
-| k3b | -10 | lower (-10) |
-| dwg | 1e-08 | upper (1e-08) |
+| nch | 2.99979e+18 | upper (3e+18) |
+| xj | 2.21936e-08 | lower (2e-08) |
+| k3b | -9.99997 | lower (-10) |
+| dwg | 9.99998e-09 | upper (1e-08) |
 | dwb | 1e-08 | upper (1e-08) |
 | dvt0w | 10 | upper (10) |
 | dvt2w | 0.5 | upper (0.5) |
-| pclm | 10 | upper (10) |
-| pdiblc1 | 1.99996 | upper (2) |
 | pdiblcb | -1 | lower (-1) |
 | pscbe1 | 1e+07 | lower (1e+07) |
-| pvag | 20 | upper (20) |
-| a1 | 1 | upper (1) |
 | a2 | 0.2 | lower (0.2) |
-| cgso | 9.22593e-15 | lower (0) |
-| cle | 1.99999 | upper (2) |
-| ckappa | 1.99824 | upper (2) |
+| cle | 1.99995 | upper (2) |
+| ckappa | 1.98933 | upper (2) |
 
 ## Fitted parameters
 
 | parameter | value | unit | stage | range |
 |---|---|---|---|---|
 | tox | 2.46925e-09 | m | 0 | 1.5e-09 to 6e-09 |
-| vth0 | 0.186647 | V | 1 | 0.1 to 1.3 |
-| k1 | 0.363758 | V^0.5 | 1 | 0.1 to 1.2 |
-| k2 | -0.04337 | - | 1 | -0.2 to 0.2 |
-| u0 | 0.0277424 | m^2/Vs | 1 | 0.002 to 0.08 |
-| ua | 1.48699e-11 | m/V | 1 | -2e-09 to 5e-09 |
-| ub | 7.55136e-37 | (m/V)^2 | 1 | 0 to 5e-18 |
-| uc | -4.75816e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
-| voff | -0.0779335 | V | 1 | -0.3 to 0 |
-| nfactor | 0.360276 | - | 1 | 0.2 to 3 |
-| lint | 1.98067e-08 | m | 2 | -2e-08 to 5e-08 |
-| dvt0 | 1.09913e-33 | - | 2 | 0 to 20 |
-| dvt1 | 0.211441 | - | 2 | 0.05 to 2 |
-| dvt2 | 0.1 | 1/V | 2 | -0.5 to 0.1 |
-| nlx | 2.00703e-07 | m | 2 | 0 to 5e-07 |
-| eta0 | 0.00212374 | - | 2 | 0 to 2 |
-| etab | -0.00103221 | 1/V | 2 | -1 to 0 |
-| dsub | 2.34437e-25 | - | 2 | 0 to 2 |
-| cdsc | 0.00414542 | F/m^2 | 2 | 0 to 0.02 |
-| cdscd | -0.000703291 | F/(V m^2) | 2 | -0.01 to 0.02 |
-| vsat | 63876.8 | m/s | 2 | 30000 to 300000 |
-| a0 | 1.1523 | - | 2 | 0 to 5 |
-| ags | 0.331039 | 1/V | 2 | 0 to 2 |
-| keta | 0.0223052 | 1/V | 2 | -0.5 to 0.2 |
-| rdsw | 523.242 | ohm um | 2 | 10 to 2000 |
+| vth0 | 0.183927 | V | 1 | 0.1 to 1.3 |
+| k1 | 0.370462 | V^0.5 | 1 | 0.1 to 1.2 |
+| k2 | -0.0458347 | - | 1 | -0.2 to 0.2 |
+| u0 | 0.0276177 | m^2/Vs | 1 | 0.002 to 0.08 |
+| ua | 3.12613e-12 | m/V | 1 | -2e-09 to 5e-09 |
+| ub | 4.05273e-23 | (m/V)^2 | 1 | 0 to 5e-18 |
+| uc | -5.28908e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
+| voff | -0.0777393 | V | 1 | -0.3 to 0 |
+| nfactor | 0.36699 | - | 1 | 0.2 to 3 |
+| lint | 1.93025e-08 | m | 2 | -2e-08 to 5e-08 |
+| dvt0 | 0.00029995 | - | 2 | 0 to 20 |
+| dvt1 | 0.22794 | - | 2 | 0.05 to 2 |
+| dvt2 | 0.0999999 | 1/V | 2 | -0.5 to 0.1 |
+| nlx | 1.97229e-07 | m | 2 | 0 to 5e-07 |
+| eta0 | 0.00224696 | - | 2 | 0 to 2 |
+| etab | -0.00102926 | 1/V | 2 | -1 to 0 |
+| dsub | 2.45137e-07 | - | 2 | 0 to 2 |
+| cdsc | 0.00456122 | F/m^2 | 2 | 0 to 0.02 |
+| cdscd | -0.000750197 | F/(V m^2) | 2 | -0.01 to 0.02 |
+| vsat | 63496.6 | m/s | 2 | 30000 to 300000 |
+| a0 | 1.1125 | - | 2 | 0 to 5 |
+| ags | 0.302458 | 1/V | 2 | 0 to 2 |
+| keta | 0.0209284 | 1/V | 2 | -0.5 to 0.2 |
+| rdsw | 517.254 | ohm um | 2 | 10 to 2000 |
 | prwg | -0.4 | 1/V | 2 | -0.4 to 1 |
-| prwb | 0.3 | 1/V^0.5 | 2 | -0.3 to 0.3 |
-| nch | 3e+18 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
-| xj | 2.14495e-08 | m | 2 | 2e-08 to 4e-07 |
-| cdscb | 0.000312319 | F/(V m^2) | 2 | -0.01 to 0.01 |
-| wint | -2.25883e-08 | m | 3 | -5e-08 to 4e-08 |
-| k3 | 99.6337 | - | 3 | -20 to 200 |
-| k3b | -10 | 1/V | 3 | -10 to 10 |
-| w0 | 4.85982e-06 | m | 3 | 1e-08 to 0.0001 |
-| dwg | 1e-08 | m/V | 3 | -2e-08 to 1e-08 |
+| prwb | 0.293873 | 1/V^0.5 | 2 | -0.3 to 0.3 |
+| nch | 2.99979e+18 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
+| xj | 2.21936e-08 | m | 2 | 2e-08 to 4e-07 |
+| cdscb | 0.00037352 | F/(V m^2) | 2 | -0.01 to 0.01 |
+| wint | -2.25052e-08 | m | 3 | -5e-08 to 4e-08 |
+| k3 | 114.701 | - | 3 | -20 to 200 |
+| k3b | -9.99997 | 1/V | 3 | -10 to 10 |
+| w0 | 5.32595e-06 | m | 3 | 1e-08 to 0.0001 |
+| dwg | 9.99998e-09 | m/V | 3 | -2e-08 to 1e-08 |
 | dwb | 1e-08 | m/V^0.5 | 3 | -2e-08 to 1e-08 |
 | dvt0w | 10 | - | 3 | -10 to 10 |
-| dvt1w | 6.31197e+06 | 1/m | 3 | 100000 to 1e+07 |
+| dvt1w | 6.25872e+06 | 1/m | 3 | 100000 to 1e+07 |
 | dvt2w | 0.5 | 1/V | 3 | -0.5 to 0.5 |
-| pclm | 10 | - | 4 | 0.05 to 10 |
-| pdiblc1 | 1.99996 | - | 4 | 0 to 2 |
-| pdiblc2 | 0.0192314 | - | 4 | 0 to 0.1 |
+| pclm | 9.0784 | - | 4 | 0.05 to 10 |
+| pdiblc1 | 0.552465 | - | 4 | 0 to 2 |
+| pdiblc2 | 0.0182786 | - | 4 | 0 to 0.1 |
 | pdiblcb | -1 | 1/V | 4 | -1 to 0.5 |
-| drout | 1.04124 | - | 4 | 0 to 5 |
+| drout | 0.728397 | - | 4 | 0 to 5 |
 | pscbe1 | 1e+07 | V/m | 4 | 1e+07 to 1e+10 |
-| pscbe2 | 4.30252e-08 | m/V | 4 | 1e-09 to 0.001 |
-| pvag | 20 | - | 4 | 0 to 20 |
-| a1 | 1 | 1/V | 4 | 0 to 1 |
+| pscbe2 | 4.33029e-08 | m/V | 4 | 1e-09 to 0.001 |
+| pvag | 18.0297 | - | 4 | 0 to 20 |
+| a1 | 0.985862 | 1/V | 4 | 0 to 1 |
 | a2 | 0.2 | - | 4 | 0.2 to 1 |
-| cgso | 9.22593e-15 | F/m | 5 | 0 to 1e-09 |
-| cgdo | 2.45484e-10 | F/m | 5 | 0 to 1e-09 |
+| cgso | 1.07193e-10 | F/m | 5 | 0 to 1e-09 |
+| cgdo | 2.44395e-10 | F/m | 5 | 0 to 1e-09 |
 | cgbo | 0 | F/m | 5 | 0 to 1e-09 |
 | cf | 0 | F/m | 5 | 0 to 2e-10 |
-| dlc | 4.65042e-08 | m | 5 | -2e-08 to 5e-08 |
-| dwc | -3.9106e-09 | m | 5 | -5e-08 to 4e-08 |
-| clc | 1.36921e-08 | m | 5 | 0 to 1e-06 |
-| cle | 1.99999 | - | 5 | 0 to 2 |
-| cgsl | 7.24093e-10 | F/m | 5 | 0 to 1e-09 |
-| cgdl | 5.00492e-10 | F/m | 5 | 0 to 1e-09 |
-| ckappa | 1.99824 | V | 5 | 0.2 to 2 |
-| cj | 0.00081027 | F/m^2 | 5 | 0 to 0.005 |
-| mj | 0.291232 | - | 5 | 0.1 to 0.9 |
-| pb | 0.747565 | V | 5 | 0.3 to 1.5 |
-| cjsw | 2.11461e-11 | F/m | 5 | 0 to 1e-09 |
-| mjsw | 0.308316 | - | 5 | 0.05 to 0.9 |
-| pbsw | 1.00405 | V | 5 | 0.3 to 1.5 |
-| cjswg | 9.57256e-11 | F/m | 5 | 0 to 1e-09 |
-| mjswg | 0.402573 | - | 5 | 0.05 to 0.9 |
-| pbswg | 0.670084 | V | 5 | 0.3 to 1.5 |
+| dlc | 4.66777e-08 | m | 5 | -2e-08 to 5e-08 |
+| dwc | -3.88227e-09 | m | 5 | -5e-08 to 4e-08 |
+| clc | 1.38831e-08 | m | 5 | 0 to 1e-06 |
+| cle | 1.99995 | - | 5 | 0 to 2 |
+| cgsl | 6.18412e-10 | F/m | 5 | 0 to 1e-09 |
+| cgdl | 5.03818e-10 | F/m | 5 | 0 to 1e-09 |
+| ckappa | 1.98933 | V | 5 | 0.2 to 2 |
+| cj | 0.000773728 | F/m^2 | 5 | 0 to 0.005 |
+| mj | 0.310072 | - | 5 | 0.1 to 0.9 |
+| pb | 0.678582 | V | 5 | 0.3 to 1.5 |
+| cjsw | 2.02088e-11 | F/m | 5 | 0 to 1e-09 |
+| mjsw | 0.344027 | - | 5 | 0.05 to 0.9 |
+| pbsw | 0.976815 | V | 5 | 0.3 to 1.5 |
+| cjswg | 1.09092e-10 | F/m | 5 | 0 to 1e-09 |
+| mjswg | 0.323494 | - | 5 | 0.05 to 0.9 |
+| pbswg | 0.803754 | V | 5 | 0.3 to 1.5 |
 | js | 1e-06 | A/m^2 | 5 | 0 to 0.01 |
 | jsw | 1e-12 | A/m | 5 | 0 to 1e-08 |

@@ -1,10 +1,10 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit 409269f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit 10a014b, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
-The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 72.7% at 0.6/0.18 um, sweep 3, Vgs -1.05 V, Vds -1.8 V, Vbs 1.35 V (bound 5%), and below threshold 0.678 decades at 5/0.15 um, sweep 1, Vgs -0.225 V, Vds -0.05 V, Vbs 0.225 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 73.4% at 0.6/0.18 um, sweep 3, Vgs -1.05 V, Vds -1.8 V, Vbs 1.35 V (bound 5%), and below threshold 0.683 decades at 5/0.15 um, sweep 1, Vgs -0.225 V, Vds -0.05 V, Vbs 0.225 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
-The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 47.9% at 1/0.15 um, sweep 1, Vgs -0.9 V, Vds -0.05 V, Vbs 0 V, and below threshold 0.591 decades at 1/0.15 um, sweep 1, Vgs -0.3 V, Vds -0.05 V, Vbs 0.45 V.
+The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 47.6% at 1/0.15 um, sweep 1, Vgs -0.9 V, Vds -0.05 V, Vbs 0 V, and below threshold 0.596 decades at 1/0.15 um, sweep 1, Vgs -0.3 V, Vds -0.05 V, Vbs 0.45 V.
 
 ## Error per region
 
@@ -12,19 +12,30 @@ Errors are ngspice on the written card against the kit instance's channel curren
 
 | region | points | count | unit | worst | median |
 |---|---|---|---|---|---|
-| linear | heldout | 3196 | % | 41.2 | 4.62 |
-| linear | training | 2454 | % | 38.7 | 4.17 |
-| linear | tuning | 434 | % | 47.9 | 7.1 |
-| saturation | heldout | 9913 | % | 72.7 | 6.48 |
-| saturation | training | 6394 | % | 43.4 | 5.28 |
-| saturation | tuning | 1078 | % | 38.3 | 6.57 |
-| subthreshold | heldout | 4404 | decades | 0.678 | 0.116 |
-| subthreshold | training | 4094 | decades | 0.77 | 0.0908 |
-| subthreshold | tuning | 454 | decades | 0.591 | 0.069 |
+| linear | heldout | 3195 | % | 41 | 4.62 |
+| linear | training | 2454 | % | 38.5 | 4.2 |
+| linear | tuning | 434 | % | 47.6 | 6.97 |
+| saturation | heldout | 9914 | % | 73.4 | 6.51 |
+| saturation | training | 6394 | % | 44.6 | 5.28 |
+| saturation | tuning | 1078 | % | 38.1 | 6.58 |
+| subthreshold | heldout | 4404 | decades | 0.683 | 0.116 |
+| subthreshold | training | 4094 | decades | 0.775 | 0.0911 |
+| subthreshold | tuning | 454 | decades | 0.596 | 0.0675 |
 
 The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sky130/pfet_01v8_hvt-errors.png and build/reports/sky130/pfet_01v8_hvt-iv.png, which are not committed.
 
 The reference paper's figures were measured on silicon and are shown for comparison only: 1.84% (Ids-Vds), 2.24% (Ids-Vgs) and 5.0% across geometries.
+
+## Python against ngspice
+
+The Python model of the card against ngspice's own BSIM3 on the same card, at all 37504 points of the check step's card decks (training, tuning and held-out). The current is the signed terminal current from the 0 V drain source, judged relative to ngspice's above threshold and in decades below it; Vth and Vdsat are the instance's, turned once into the terminal sign. Every figure is within its bound.
+
+| quantity | worst | bound | where |
+|---|---|---|---|
+| current_above | 1.58e-14 | 0.0001 | 3/2 um, heldout sweep 3, Vgs -1.325 V, Vds -1.8 V, Vbs 1.125 V |
+| current_below | 1.35e-12 | 0.001 | 0.42/2 um, train sweep 1, Vgs -0.75 V, Vds -0.05 V, Vbs 1.8 V |
+| vth | 4.44e-16 | 0.0001 | 0.6/0.18 um, train sweep 4, Vgs -1 V, Vds -1.25 V, Vbs 1.8 V |
+| vdsat | 3.22e-14 | 0.0001 | 1.5/2 um, train sweep 4, Vgs -1 V, Vds -0.1 V, Vbs 1.8 V |
 
 ## The kit's own jumps across its bin edges
 
@@ -72,9 +83,9 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 
 | w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
 |---|---|---|---|---|---|---|---|
-| 0.7 | 0.15 | 93.64 | 93.67 | +0.03 | 0.944 | 0.977 | +3.47 |
-| 0.79 | 0.15 | 105.95 | 105.61 | -0.32 | 1.066 | 1.102 | +3.47 |
-| 1 | 0.15 | 133.73 | 132.75 | -0.74 | 1.348 | 1.394 | +3.45 |
+| 0.7 | 0.15 | 93.64 | 93.64 | -0.00 | 0.944 | 0.977 | +3.49 |
+| 0.79 | 0.15 | 105.95 | 105.57 | -0.35 | 1.066 | 1.103 | +3.48 |
+| 1 | 0.15 | 133.73 | 132.70 | -0.78 | 1.348 | 1.395 | +3.46 |
 
 ## Error per size
 
@@ -82,64 +93,64 @@ Each size is judged on the points of each set it has: training (the fit's own po
 
 | w_um | l_um | role | points | count | above_median_pct | above_worst_pct | below_worst_decades |
 |---|---|---|---|---|---|---|---|
-| 0.42 | 0.15 | corner | training | 649 | 6.72 | 43.42 | 0.483 |
-| 0.42 | 0.18 | minimum_width | training | 643 | 3.37 | 30.69 | 0.494 |
-| 0.42 | 0.25 | minimum_width | training | 632 | 5.73 | 21.65 | 0.572 |
-| 0.42 | 0.35 | minimum_width | training | 619 | 5.14 | 20.15 | 0.625 |
-| 0.42 | 0.5 | minimum_width | training | 610 | 4.41 | 12.43 | 0.760 |
-| 0.42 | 1 | minimum_width | training | 597 | 4.46 | 26.80 | 0.321 |
-| 0.42 | 2 | width | training | 588 | 2.28 | 10.07 | 0.379 |
-| 0.55 | 0.15 | minimum_length | training | 658 | 9.27 | 25.24 | 0.523 |
-| 0.55 | 2 | width | training | 588 | 2.47 | 10.43 | 0.197 |
-| 0.84 | 0.15 | minimum_length | training | 655 | 6.20 | 38.72 | 0.502 |
-| 0.84 | 2 | width | training | 585 | 3.96 | 27.75 | 0.337 |
-| 1.5 | 0.15 | minimum_length | training | 654 | 4.15 | 38.72 | 0.628 |
-| 1.5 | 2 | width | training | 583 | 3.33 | 23.73 | 0.303 |
-| 3 | 2 | width | training | 582 | 3.21 | 19.36 | 0.241 |
-| 5 | 0.15 | length | training | 657 | 5.55 | 30.59 | 0.770 |
-| 5 | 0.18 | length | training | 648 | 9.72 | 33.57 | 0.447 |
-| 5 | 0.25 | length | training | 623 | 6.69 | 24.82 | 0.601 |
-| 5 | 0.35 | length | training | 606 | 7.00 | 22.71 | 0.397 |
-| 5 | 0.5 | length | training | 596 | 9.57 | 22.75 | 0.265 |
-| 5 | 1 | length | training | 589 | 5.44 | 20.61 | 0.202 |
-| 5 | 2 | large | training | 580 | 3.21 | 14.11 | 0.148 |
-| 0.7 | 0.15 | cell | tuning | 657 | 7.28 | 30.29 | 0.397 |
-| 0.79 | 0.15 | cell | tuning | 655 | 6.54 | 35.46 | 0.452 |
-| 1 | 0.15 | cell | tuning | 654 | 6.49 | 47.90 | 0.591 |
-| 0.42 | 0.15 | corner | heldout | 404 | 6.76 | 34.51 | 0.390 |
-| 0.42 | 0.18 | minimum_width | heldout | 401 | 2.87 | 29.96 | 0.413 |
-| 0.42 | 0.25 | minimum_width | heldout | 397 | 4.72 | 21.53 | 0.438 |
-| 0.42 | 0.35 | minimum_width | heldout | 391 | 5.89 | 20.58 | 0.455 |
-| 0.42 | 0.5 | minimum_width | heldout | 389 | 5.42 | 15.19 | 0.604 |
-| 0.42 | 1 | minimum_width | heldout | 384 | 3.90 | 22.46 | 0.255 |
-| 0.42 | 2 | width | heldout | 381 | 2.12 | 6.89 | 0.276 |
-| 0.45 | 0.25 | blind | heldout | 1026 | 4.61 | 32.93 | 0.486 |
-| 0.47 | 0.3 | blind | heldout | 1014 | 5.20 | 34.72 | 0.524 |
-| 0.5 | 0.7 | blind | heldout | 986 | 5.44 | 16.15 | 0.557 |
-| 0.55 | 0.15 | minimum_length | heldout | 408 | 9.15 | 28.32 | 0.383 |
-| 0.55 | 2 | width | heldout | 380 | 2.77 | 6.72 | 0.166 |
-| 0.6 | 0.18 | blind | heldout | 1042 | 15.34 | 72.68 | 0.300 |
-| 0.7 | 0.15 | cell | heldout | 408 | 7.81 | 27.71 | 0.371 |
-| 0.79 | 0.15 | cell | heldout | 408 | 7.57 | 32.77 | 0.466 |
-| 0.84 | 0.15 | minimum_length | heldout | 406 | 7.47 | 33.13 | 0.385 |
-| 0.84 | 2 | width | heldout | 380 | 5.71 | 24.00 | 0.328 |
-| 1 | 0.15 | cell | heldout | 405 | 6.64 | 41.23 | 0.502 |
-| 1 | 0.7 | between | heldout | 977 | 10.34 | 34.88 | 0.534 |
-| 1.2 | 0.15 | blind | heldout | 1059 | 5.15 | 41.01 | 0.608 |
-| 1.5 | 0.15 | minimum_length | heldout | 405 | 4.74 | 38.54 | 0.528 |
-| 1.5 | 2 | width | heldout | 380 | 4.30 | 21.24 | 0.311 |
-| 2 | 0.3 | between | heldout | 1006 | 5.28 | 31.69 | 0.385 |
-| 3 | 1.2 | between | heldout | 966 | 6.06 | 28.30 | 0.343 |
-| 3 | 2 | width | heldout | 379 | 3.61 | 20.02 | 0.226 |
-| 5 | 0.15 | length | heldout | 407 | 5.38 | 32.45 | 0.678 |
-| 5 | 0.18 | length | heldout | 403 | 9.02 | 20.76 | 0.339 |
-| 5 | 0.25 | length | heldout | 393 | 7.04 | 25.34 | 0.546 |
-| 5 | 0.35 | length | heldout | 388 | 8.24 | 17.20 | 0.319 |
-| 5 | 0.5 | length | heldout | 384 | 10.09 | 27.84 | 0.260 |
-| 5 | 1 | length | heldout | 380 | 6.54 | 18.24 | 0.187 |
-| 5 | 2 | large | heldout | 376 | 3.04 | 13.89 | 0.146 |
+| 0.42 | 0.15 | corner | training | 649 | 6.62 | 44.57 | 0.480 |
+| 0.42 | 0.18 | minimum_width | training | 643 | 3.43 | 31.53 | 0.495 |
+| 0.42 | 0.25 | minimum_width | training | 632 | 5.78 | 21.75 | 0.573 |
+| 0.42 | 0.35 | minimum_width | training | 619 | 5.21 | 20.37 | 0.627 |
+| 0.42 | 0.5 | minimum_width | training | 610 | 4.38 | 12.55 | 0.763 |
+| 0.42 | 1 | minimum_width | training | 597 | 4.48 | 26.34 | 0.325 |
+| 0.42 | 2 | width | training | 588 | 2.28 | 10.44 | 0.380 |
+| 0.55 | 0.15 | minimum_length | training | 658 | 9.29 | 25.02 | 0.520 |
+| 0.55 | 2 | width | training | 588 | 2.52 | 10.32 | 0.200 |
+| 0.84 | 0.15 | minimum_length | training | 655 | 6.12 | 38.46 | 0.507 |
+| 0.84 | 2 | width | training | 585 | 3.91 | 27.63 | 0.337 |
+| 1.5 | 0.15 | minimum_length | training | 654 | 4.10 | 38.49 | 0.633 |
+| 1.5 | 2 | width | training | 583 | 3.35 | 23.70 | 0.302 |
+| 3 | 2 | width | training | 582 | 3.17 | 19.29 | 0.240 |
+| 5 | 0.15 | length | training | 657 | 5.57 | 30.34 | 0.775 |
+| 5 | 0.18 | length | training | 648 | 9.76 | 33.72 | 0.451 |
+| 5 | 0.25 | length | training | 623 | 6.69 | 24.99 | 0.604 |
+| 5 | 0.35 | length | training | 606 | 7.06 | 22.94 | 0.399 |
+| 5 | 0.5 | length | training | 596 | 9.60 | 22.87 | 0.267 |
+| 5 | 1 | length | training | 589 | 5.52 | 20.70 | 0.204 |
+| 5 | 2 | large | training | 580 | 3.10 | 13.80 | 0.146 |
+| 0.7 | 0.15 | cell | tuning | 657 | 7.26 | 30.06 | 0.394 |
+| 0.79 | 0.15 | cell | tuning | 655 | 6.52 | 35.19 | 0.457 |
+| 1 | 0.15 | cell | tuning | 654 | 6.46 | 47.64 | 0.596 |
+| 0.42 | 0.15 | corner | heldout | 404 | 6.78 | 34.82 | 0.388 |
+| 0.42 | 0.18 | minimum_width | heldout | 401 | 2.84 | 30.79 | 0.414 |
+| 0.42 | 0.25 | minimum_width | heldout | 397 | 4.84 | 21.75 | 0.438 |
+| 0.42 | 0.35 | minimum_width | heldout | 391 | 5.93 | 20.82 | 0.457 |
+| 0.42 | 0.5 | minimum_width | heldout | 389 | 5.44 | 15.37 | 0.607 |
+| 0.42 | 1 | minimum_width | heldout | 384 | 3.94 | 22.12 | 0.259 |
+| 0.42 | 2 | width | heldout | 381 | 2.15 | 7.13 | 0.275 |
+| 0.45 | 0.25 | blind | heldout | 1026 | 4.62 | 33.09 | 0.487 |
+| 0.47 | 0.3 | blind | heldout | 1014 | 5.22 | 35.00 | 0.525 |
+| 0.5 | 0.7 | blind | heldout | 986 | 5.43 | 16.46 | 0.560 |
+| 0.55 | 0.15 | minimum_length | heldout | 408 | 9.15 | 28.15 | 0.381 |
+| 0.55 | 2 | width | heldout | 380 | 2.79 | 6.66 | 0.169 |
+| 0.6 | 0.18 | blind | heldout | 1042 | 15.36 | 73.40 | 0.304 |
+| 0.7 | 0.15 | cell | heldout | 408 | 7.74 | 27.53 | 0.375 |
+| 0.79 | 0.15 | cell | heldout | 408 | 7.53 | 32.56 | 0.470 |
+| 0.84 | 0.15 | minimum_length | heldout | 406 | 7.35 | 32.94 | 0.390 |
+| 0.84 | 2 | width | heldout | 380 | 5.75 | 23.99 | 0.328 |
+| 1 | 0.15 | cell | heldout | 405 | 6.56 | 41.04 | 0.506 |
+| 1 | 0.7 | between | heldout | 977 | 10.34 | 34.77 | 0.536 |
+| 1.2 | 0.15 | blind | heldout | 1059 | 5.00 | 40.78 | 0.613 |
+| 1.5 | 0.15 | minimum_length | heldout | 405 | 4.57 | 38.37 | 0.532 |
+| 1.5 | 2 | width | heldout | 380 | 4.29 | 21.25 | 0.312 |
+| 2 | 0.3 | between | heldout | 1006 | 5.25 | 32.11 | 0.388 |
+| 3 | 1.2 | between | heldout | 966 | 6.14 | 28.33 | 0.343 |
+| 3 | 2 | width | heldout | 379 | 3.49 | 19.97 | 0.227 |
+| 5 | 0.15 | length | heldout | 407 | 5.48 | 32.26 | 0.683 |
+| 5 | 0.18 | length | heldout | 403 | 9.12 | 20.83 | 0.343 |
+| 5 | 0.25 | length | heldout | 393 | 7.08 | 25.72 | 0.549 |
+| 5 | 0.35 | length | heldout | 388 | 8.26 | 17.37 | 0.321 |
+| 5 | 0.5 | length | heldout | 384 | 10.10 | 28.04 | 0.261 |
+| 5 | 1 | length | heldout | 380 | 6.61 | 18.49 | 0.188 |
+| 5 | 2 | large | heldout | 376 | 2.97 | 13.58 | 0.144 |
 
-The held-out sizes with the largest worst error above threshold are 0.6/0.18 um (72.7%), 1/0.15 um (41.2%), 1.2/0.15 um (41.0%).
+The held-out sizes with the largest worst error above threshold are 0.6/0.18 um (73.4%), 1/0.15 um (41.0%), 1.2/0.15 um (40.8%).
 
 ## Stages
 
@@ -150,20 +161,20 @@ The rms error is that of the stage's own weighted ln residual. The last two colu
 | 0 oxide | 1 | 2 | 8 | converged | 7.211e-05 | none | none |
 | 1 threshold and body | 1 | 110 | 200 | converged | 0.001676 | 5.45 | 0.021 |
 | 2 short channel | 1 | 1779 | 441 | converged | 0.1056 | 13.40 | 0.072 |
-| 3 narrow width | 1 | 4114 | 265 | converged | 0.4917 | 96.01 | 0.556 |
-| 4 output resistance | 1 | 9100 | 600 | stopped at its count | 0.3448 | 115.32 | 0.592 |
+| 3 narrow width | 1 | 4114 | 285 | converged | 0.4917 | 96.01 | 0.556 |
+| 4 output resistance | 1 | 9100 | 600 | stopped at its count | 0.3448 | 115.31 | 0.592 |
 | 1 threshold and body | 2 | 110 | 170 | converged | 0.004678 | 15.25 | 0.066 |
 | 2 short channel | 2 | 1779 | 273 | converged | 0.1019 | 9.77 | 0.054 |
-| 3 narrow width | 2 | 4114 | 171 | converged | 0.2051 | 40.94 | 0.285 |
+| 3 narrow width | 2 | 4114 | 235 | converged | 0.2051 | 40.95 | 0.285 |
 | 4 output resistance | 2 | 9100 | 600 | stopped at its count | 0.1183 | 36.88 | 0.274 |
-| 1 threshold and body | 3 | 110 | 152 | converged | 0.003278 | 8.00 | 0.029 |
+| 1 threshold and body | 3 | 110 | 140 | converged | 0.003278 | 8.00 | 0.029 |
 | 2 short channel | 3 | 1779 | 315 | converged | 0.09677 | 10.86 | 0.064 |
 | 3 narrow width | 3 | 4114 | 132 | converged | 0.1502 | 15.20 | 0.095 |
-| 4 output resistance | 3 | 9100 | 308 | converged | 0.1095 | 14.94 | 0.094 |
-| 4a joint pass, plain, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.09507 | 14.11 | 0.145 |
+| 4 output resistance | 3 | 9100 | 286 | converged | 0.1095 | 14.94 | 0.094 |
+| 4a joint pass, plain, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.09496 | 13.80 | 0.142 |
 | 4a joint pass, Lp, p = 4, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.1743 | 13.72 | 0.123 |
-| 4a joint pass, Lp, p = 8, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.1706 | 11.83 | 0.103 |
-| 5 charge | 1 | 220 | 120 | converged | 0.04186 | none | none |
+| 4a joint pass, Lp, p = 8, keeps its end | 1 | 12936 | 6000 | stopped at its count | 0.1688 | 12.44 | 0.106 |
+| 5 charge | 1 | 220 | 120 | converged | 0.04169 | none | none |
 
 ## Residual weights
 
@@ -172,9 +183,9 @@ Stage 4a runs from the staged values once with plain least squares and once for 
 | joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | training rms ln error | training worst ln error |
 |---|---|---|---|---|---|
 | none (staged values) | 58.53 | 0.619 | 5.79 | | |
-| plain least squares (kept) | 47.90 | 0.591 | 0.74 | 0.09507 | 0.5316 |
+| plain least squares (kept) | 47.64 | 0.596 | 0.78 | 0.09496 | 0.5352 |
 | Lp, p = 4 | 70.44 | 0.430 | 4.04 | 0.1743 | 0.8709 |
-| Lp, p = 8 | 54.31 | 0.357 | 9.62 | 0.1706 | 0.5919 |
+| Lp, p = 8 | 54.81 | 0.359 | 11.00 | 0.1688 | 0.5992 |
 
 ## Parameters at a bound
 
@@ -182,14 +193,14 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 
 | parameter | value | bound |
 |---|---|---|
-| nlx | 3.32674e-09 | lower (0) |
-| xj | 3.99048e-07 | upper (4e-07) |
+| nlx | 3.39819e-09 | lower (0) |
+| xj | 3.99022e-07 | upper (4e-07) |
 | dwg | -2e-08 | lower (-2e-08) |
-| pdiblc1 | 1.19892e-10 | lower (0) |
-| drout | 5 | upper (5) |
-| a1 | 0.00217413 | lower (0) |
-| a2 | 0.204739 | lower (0.2) |
-| clc | 3.46892e-15 | lower (0) |
+| pdiblc1 | 1.18061e-10 | lower (0) |
+| drout | 4.99998 | upper (5) |
+| a1 | 0.00221727 | lower (0) |
+| a2 | 0.204471 | lower (0.2) |
+| clc | 4.03783e-15 | lower (0) |
 | cle | 2 | upper (2) |
 | pbswg | 1.5 | upper (1.5) |
 
@@ -198,61 +209,61 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | parameter | value | unit | stage | range |
 |---|---|---|---|---|
 | tox | 4.29856e-09 | m | 0 | 2.5e-09 to 6e-09 |
-| vth0 | -1.10161 | V | 1 | -1.3 to -0.1 |
-| k1 | 0.554219 | V^0.5 | 1 | 0.1 to 1.2 |
-| k2 | -0.0116059 | - | 1 | -0.2 to 0.2 |
-| u0 | 0.0121517 | m^2/Vs | 1 | 0.002 to 0.08 |
-| ua | -6.67559e-11 | m/V | 1 | -2e-09 to 5e-09 |
-| ub | 5.7545e-19 | (m/V)^2 | 1 | 0 to 5e-18 |
-| uc | -9.50967e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
-| voff | -0.211704 | V | 1 | -0.3 to 0 |
-| nfactor | 1.18629 | - | 1 | 0.2 to 3 |
-| lint | -8.82236e-09 | m | 2 | -2e-08 to 5e-08 |
-| dvt0 | 1.86272 | - | 2 | 0 to 20 |
-| dvt1 | 0.381347 | - | 2 | 0.05 to 2 |
-| dvt2 | -0.0394705 | 1/V | 2 | -0.5 to 0.1 |
-| nlx | 3.32674e-09 | m | 2 | 0 to 5e-07 |
-| eta0 | 0.176045 | - | 2 | 0 to 2 |
-| etab | -0.103531 | 1/V | 2 | -1 to 0 |
-| dsub | 0.784812 | - | 2 | 0 to 2 |
-| cdsc | 0.00507024 | F/m^2 | 2 | 0 to 0.02 |
-| cdscd | -0.000317749 | F/(V m^2) | 2 | -0.01 to 0.02 |
-| vsat | 294211 | m/s | 2 | 30000 to 300000 |
-| a0 | 2.11328 | - | 2 | 0 to 5 |
-| ags | 0.97363 | 1/V | 2 | 0 to 2 |
-| keta | -0.0498 | 1/V | 2 | -0.5 to 0.2 |
-| rdsw | 1752.1 | ohm um | 2 | 10 to 2000 |
-| prwg | 0.00314092 | 1/V | 2 | -0.4 to 1 |
-| prwb | -0.055957 | 1/V^0.5 | 2 | -0.3 to 0.3 |
-| nch | 2.15934e+17 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
-| xj | 3.99048e-07 | m | 2 | 2e-08 to 4e-07 |
-| cdscb | 0.00118525 | F/(V m^2) | 2 | -0.01 to 0.01 |
-| wint | 2.67821e-08 | m | 3 | -5e-08 to 8e-08 |
-| k3 | -15.2013 | - | 3 | -20 to 200 |
-| k3b | 1.79762 | 1/V | 3 | -10 to 10 |
-| w0 | 6.84098e-08 | m | 3 | 1e-08 to 0.0001 |
+| vth0 | -1.10182 | V | 1 | -1.3 to -0.1 |
+| k1 | 0.55404 | V^0.5 | 1 | 0.1 to 1.2 |
+| k2 | -0.0116629 | - | 1 | -0.2 to 0.2 |
+| u0 | 0.0121424 | m^2/Vs | 1 | 0.002 to 0.08 |
+| ua | -6.61457e-11 | m/V | 1 | -2e-09 to 5e-09 |
+| ub | 5.71291e-19 | (m/V)^2 | 1 | 0 to 5e-18 |
+| uc | -9.47446e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
+| voff | -0.211729 | V | 1 | -0.3 to 0 |
+| nfactor | 1.18482 | - | 1 | 0.2 to 3 |
+| lint | -8.87425e-09 | m | 2 | -2e-08 to 5e-08 |
+| dvt0 | 1.86363 | - | 2 | 0 to 20 |
+| dvt1 | 0.380959 | - | 2 | 0.05 to 2 |
+| dvt2 | -0.0393848 | 1/V | 2 | -0.5 to 0.1 |
+| nlx | 3.39819e-09 | m | 2 | 0 to 5e-07 |
+| eta0 | 0.175278 | - | 2 | 0 to 2 |
+| etab | -0.104979 | 1/V | 2 | -1 to 0 |
+| dsub | 0.784882 | - | 2 | 0 to 2 |
+| cdsc | 0.00509666 | F/m^2 | 2 | 0 to 0.02 |
+| cdscd | -0.000314177 | F/(V m^2) | 2 | -0.01 to 0.02 |
+| vsat | 294439 | m/s | 2 | 30000 to 300000 |
+| a0 | 2.108 | - | 2 | 0 to 5 |
+| ags | 0.962425 | 1/V | 2 | 0 to 2 |
+| keta | -0.0489781 | 1/V | 2 | -0.5 to 0.2 |
+| rdsw | 1754.48 | ohm um | 2 | 10 to 2000 |
+| prwg | 0.00609231 | 1/V | 2 | -0.4 to 1 |
+| prwb | -0.051709 | 1/V^0.5 | 2 | -0.3 to 0.3 |
+| nch | 2.16034e+17 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
+| xj | 3.99022e-07 | m | 2 | 2e-08 to 4e-07 |
+| cdscb | 0.00119749 | F/(V m^2) | 2 | -0.01 to 0.01 |
+| wint | 2.662e-08 | m | 3 | -5e-08 to 8e-08 |
+| k3 | -15.2152 | - | 3 | -20 to 200 |
+| k3b | 1.81117 | 1/V | 3 | -10 to 10 |
+| w0 | 6.88492e-08 | m | 3 | 1e-08 to 0.0001 |
 | dwg | -2e-08 | m/V | 3 | -2e-08 to 2e-08 |
-| dwb | -1.50705e-08 | m/V^0.5 | 3 | -2e-08 to 2e-08 |
-| dvt0w | -3.51771 | - | 3 | -10 to 10 |
-| dvt1w | 2.16269e+06 | 1/m | 3 | 100000 to 1e+07 |
-| dvt2w | 0.0911109 | 1/V | 3 | -0.5 to 0.5 |
-| pclm | 0.964551 | - | 4 | 0.05 to 10 |
-| pdiblc1 | 1.19892e-10 | - | 4 | 0 to 2 |
-| pdiblc2 | 0.0186094 | - | 4 | 0 to 0.1 |
-| pdiblcb | 0.388793 | 1/V | 4 | -1 to 0.5 |
-| drout | 5 | - | 4 | 0 to 5 |
-| pscbe1 | 3.82373e+09 | V/m | 4 | 1e+07 to 1e+10 |
-| pscbe2 | 1.06848e-06 | m/V | 4 | 1e-09 to 0.001 |
-| pvag | 16.3266 | - | 4 | 0 to 20 |
-| a1 | 0.00217413 | 1/V | 4 | 0 to 1 |
-| a2 | 0.204739 | - | 4 | 0.2 to 1 |
-| cgso | 1.85793e-10 | F/m | 5 | 0 to 1e-09 |
-| cgdo | 7.47248e-11 | F/m | 5 | 0 to 1e-09 |
+| dwb | -1.48255e-08 | m/V^0.5 | 3 | -2e-08 to 2e-08 |
+| dvt0w | -3.52444 | - | 3 | -10 to 10 |
+| dvt1w | 2.15899e+06 | 1/m | 3 | 100000 to 1e+07 |
+| dvt2w | 0.0916699 | 1/V | 3 | -0.5 to 0.5 |
+| pclm | 0.974897 | - | 4 | 0.05 to 10 |
+| pdiblc1 | 1.18061e-10 | - | 4 | 0 to 2 |
+| pdiblc2 | 0.0186835 | - | 4 | 0 to 0.1 |
+| pdiblcb | 0.390177 | 1/V | 4 | -1 to 0.5 |
+| drout | 4.99998 | - | 4 | 0 to 5 |
+| pscbe1 | 6.66635e+09 | V/m | 4 | 1e+07 to 1e+10 |
+| pscbe2 | 7.32554e-05 | m/V | 4 | 1e-09 to 0.001 |
+| pvag | 16.2806 | - | 4 | 0 to 20 |
+| a1 | 0.00221727 | 1/V | 4 | 0 to 1 |
+| a2 | 0.204471 | - | 4 | 0.2 to 1 |
+| cgso | 1.85637e-10 | F/m | 5 | 0 to 1e-09 |
+| cgdo | 7.47146e-11 | F/m | 5 | 0 to 1e-09 |
 | cgbo | 0 | F/m | 5 | 0 to 1e-09 |
 | cf | 0 | F/m | 5 | 0 to 2e-10 |
-| dlc | -9.09429e-10 | m | 5 | -2e-08 to 5e-08 |
-| dwc | -7.53058e-10 | m | 5 | -5e-08 to 8e-08 |
-| clc | 3.46892e-15 | m | 5 | 0 to 1e-06 |
+| dlc | -9.30595e-10 | m | 5 | -2e-08 to 5e-08 |
+| dwc | -7.60261e-10 | m | 5 | -5e-08 to 8e-08 |
+| clc | 4.03783e-15 | m | 5 | 0 to 1e-06 |
 | cle | 2 | - | 5 | 0 to 2 |
 | cgsl | 0 | F/m | 5 | 0 to 1e-09 |
 | cgdl | 0 | F/m | 5 | 0 to 1e-09 |
@@ -263,8 +274,8 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | cjsw | 2e-10 | F/m | 5 | 0 to 1e-09 |
 | mjsw | 0.3 | - | 5 | 0.05 to 0.9 |
 | pbsw | 0.8 | V | 5 | 0.3 to 1.5 |
-| cjswg | 1.53061e-10 | F/m | 5 | 0 to 1e-09 |
-| mjswg | 0.120397 | - | 5 | 0.05 to 0.9 |
+| cjswg | 1.5308e-10 | F/m | 5 | 0 to 1e-09 |
+| mjswg | 0.120546 | - | 5 | 0.05 to 0.9 |
 | pbswg | 1.5 | V | 5 | 0.3 to 1.5 |
 | js | 1e-06 | A/m^2 | 5 | 0 to 0.01 |
 | jsw | 1e-12 | A/m | 5 | 0 to 1e-08 |
