@@ -34,7 +34,8 @@ Findings on the plan
      - high
      - Missed leakage items stand in signoff/pending with their measured factors, until the
        wrapper carries the kit's GIDL and gate current beside the BSIM3 instance.
-     - signoff arcs on the card variant, which needs a released card (listed in signoff/pending).
+     - The leakage table of the study in reports/sky130/cells.md. signoff's leakage items on the
+       card variant need a released card (listed in signoff/pending).
    * - R3
      - A card 5% low in on-current passes the held-out bound yet uses the whole arc bound of
        inv_4.
@@ -121,16 +122,19 @@ Findings on the plan
      - Swapping unreleased cards into the card Liberty would let a cell built on a card that
        misses by 94% enter the product whenever its arcs happened to land within 5%.
      - high
-     - The card Liberty holds only cells whose cards are all released. The study variant, which
-       writes no Liberty, comes with the cell study (listed in signoff/pending).
-     - The R7 test in tests/test_release.py.
+     - The card Liberty holds only cells whose cards are all released. The study variant puts
+       the fitted cards into the cells whether released or not, and writes no Liberty.
+     - The R7 test in tests/test_release.py, and tests/test_cells_study.py (the writer refuses
+       the study, and one study delay against a second simulation).
    * - R15
      - A left-out row can never go stale, and the family rows quoted figures of an older commit
        with nothing tying them to the current run.
      - medium
-     - A test ties every family row's figures to the current release list. The hashes on
-       left-out rows come with the cell study.
-     - tests/test_pending.py (family rows against build/release/sky130.toml).
+     - A test ties every family row's figures to the current release list. A left-out row ends
+       with the hashes of the cards it was measured with, and the card Liberty writer honours it
+       only while they are the released ones.
+     - tests/test_pending.py (family rows against build/release/KIT.toml) and
+       tests/test_cells_leftout.py (current hash, stale hash, garbled rows).
    * - R16
      - NCH and CDSCB cannot be fitted on the large device (CDSCB's column is zero at L = 2 um,
        NCH's is 99.4% explained by the other stage 1 columns), while at 5/0.15 um NCH moves the
@@ -247,8 +251,9 @@ Cases from a second reading of the plan
        slew and 5.2 fF, past the 2 ps floor.
      - medium
      - The design targets gain the card-against-kit delay at the slowest input slew over every
-       load (see C4). It needs a released card, so it is still open.
-     - reports/sky130/cells.md once the card variant exists; listed in signoff/pending.
+       load (see C4). The study of the fitted cards reports it for every arc. As a target it
+       needs a released card, so the card variant's figure is still open.
+     - The slowest-slew columns of the study in reports/sky130/cells.md.
 
 Findings on the passes and the stage 5 list
 -------------------------------------------

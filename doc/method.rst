@@ -321,7 +321,8 @@ of the card library, which is not written at all when it would hold no cell.
 Cell characterisation
 ---------------------
 
-We characterise the kit's cells ourselves, twice per corner. The ``kit`` variant
+We characterise the kit's cells ourselves, twice per corner, and a third time for the study of
+unreleased cards. The ``kit`` variant
 uses the kit's own models (the ``.lib`` of libs.tech/combined, section ``tt``),
 which are also the models that signoff simulates. The ``card`` variant puts our
 released cards in place of the kit devices and is the product. Both run the same
@@ -425,6 +426,34 @@ negative at the largest slews and light loads. Two more passes took the grid
 to 18 slews by 20 loads, where the worst midpoint is at 0.36 of the bound. The
 cell table holds that grid, so a run normally needs one pass. The card variant
 may still add points of its own.
+
+The study of the fitted cards
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While a family is not released, the card variant cannot hold its cells, yet the question that
+matters most is how far the card's misses move a gate. The ``study`` variant answers it. It wraps
+the fit step's own cards (``build/cards/KIT``) the same way, released or not. Each card must still
+have the SHA-256 that the release list was written for, and the data records every card's hash and
+release state. The study runs the kit variant's final grid of the cell, midpoints included, in one
+pass, so every kit point has a study point beside it. It writes no Liberty, and the Liberty writer
+refuses it. ``reports/KIT/cells.md`` gives, per arc, the worst and median difference of delay and
+transition against the kit variant over all those points, the largest difference at the slowest
+input slew over the loads, and the leakage of each input state with its factor. No bound applies
+to these figures.
+
+Cells left out of the card Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell whose released cards still miss in signoff is left out of the card Liberty by a row of
+``signoff/pending`` keyed ``KIT-card:liberty:CELL/CORNER/present``, the item that signoff then
+reports as missing. The row gives the measured error and the run, and ends with the cards it was
+measured with::
+
+   sky130-card:liberty:sky130_fd_sc_hd__inv_4/tt/present   delay A-Y fall 7.2% (bound 5%), signoff run of commit abc1234; cards: nfet_01v8=<SHA-256>, pfet_01v8_hvt=<SHA-256>
+
+The writer (``muster_card.cells.leftout``) leaves the cell out only while every hash is that of
+the released card. A new card of any of the cell's families stops the Liberty step with the row
+named, so the cell is judged again and the row is renewed or removed.
 
 Data and Liberty
 ~~~~~~~~~~~~~~~~

@@ -39,7 +39,7 @@ def cells_of(kit, model):
     """The kit's cells for a variant; the card variant keeps only cells whose families are all released."""
     from .cells import characterise, wrapper
     cells = list(characterise.cell_table(kit)["cell"])
-    if model == "kit":
+    if model in ("kit", "study"):
         return cells
     released = set(wrapper.released_cards(kit))
     chosen = []
@@ -62,16 +62,24 @@ def _cells(args):
 
 
 def _liberty(args):
-    from .cells import liberty
+    from .cells import leftout, liberty
     corner = _corner(args.kit)
     for model in args.model:
+        if model == "study":
+            print(f"liberty {args.kit} study: not written, because the study of unreleased cards writes no Liberty")
+            continue
         cells = cells_of(args.kit, model)
+        if model == "card":
+            cells, left = leftout.card_cells(args.kit, corner, cells)
+            for cell, key in left.items():
+                print(f"liberty {args.kit} card: {cell} left out by its row {key} in signoff/pending")
         if not cells:
             # a library with no cell is not written, and a stale one is removed, so that
             # nothing downstream reads a library from other cards
             stale = liberty.BUILD / "lib" / args.kit / model / f"{corner}.lib"
             stale.unlink(missing_ok=True)
-            print(f"liberty {args.kit} {model}: not written, because no cell has all its families released")
+            print(f"liberty {args.kit} {model}: not written, because no cell with all its families released "
+                  f"is left")
             continue
         path = liberty.write_liberty(args.kit, model, corner, cells=cells)
         print(f"liberty {args.kit} {model}: {path}")
@@ -108,11 +116,11 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("kit")
         command.add_argument("--family", action="append", help="fit only these families")
-        command.add_argument("--model", action="append", choices=("card", "kit"),
-                             help="cell variants (default: card and kit)")
+        command.add_argument("--model", action="append", choices=("kit", "card", "study"),
+                             help="cell variants (default: kit, card and study; the study takes the kit's grid)")
         command.set_defaults(handler=handler)
     args = parser.parse_args(argv)
-    args.model = args.model or ["card", "kit"]
+    args.model = args.model or ["kit", "card", "study"]
     try:
         kits.get(args.kit)
         args.handler(args)

@@ -22,8 +22,15 @@ def both(tmp_path_factory):
     release = release_list(folder)
     paths = {model: characterise.characterise_cell("sky130", model, "tt", CELL, build=folder / "build",
                                                    release=release, passes=1, start=START)
-             for model in characterise.MODELS}
+             for model in ("card", "kit")}
     return folder, release, paths
+
+
+@pytest.fixture
+def no_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# no left-out row\n")
+    return path
 
 
 def test_variants_give_two_files_each_naming_its_source(both):
@@ -63,9 +70,10 @@ def test_kit_variant_measures_what_a_slow_inverter_should(both):
     assert meta["worst_midpoint_share"] > 0 and len(meta["passes"]) == 1
 
 
-def test_liberty_written_from_the_card_variant(both):
+def test_liberty_written_from_the_card_variant(both, no_rows):
     folder, release, _ = both
-    path = liberty.write_liberty("sky130", "card", "tt", [CELL], build=folder / "build", release=release)
+    path = liberty.write_liberty("sky130", "card", "tt", [CELL], build=folder / "build", release=release,
+                                 pending=no_rows)
     text = path.read_text()
     assert text.startswith("/* Written by muster_card.cells.liberty")
     assert "released cards" in text
@@ -74,13 +82,14 @@ def test_liberty_written_from_the_card_variant(both):
     assert 'normalized_driver_waveform ("driver_waveform_template")' in text
 
 
-def test_liberty_writer_refuses_data_from_other_cards(both, tmp_path):
+def test_liberty_writer_refuses_data_from_other_cards(both, tmp_path, no_rows):
     folder, _, _ = both
     other = tmp_path / "card_nmos.lib"
     other.write_text(Path(CARDS["nfet_01v8"][1]).read_text().replace("vth0=0.42", "vth0=0.43"))
     changed = release_list(tmp_path, {**CARDS, "nfet_01v8": ("sky130_fd_pr__nfet_01v8", other)})
     with pytest.raises(liberty.LibertyError, match="other released cards"):
-        liberty.write_liberty("sky130", "card", "tt", [CELL], build=folder / "build", release=changed)
+        liberty.write_liberty("sky130", "card", "tt", [CELL], build=folder / "build", release=changed,
+                              pending=no_rows)
 
 
 def test_liberty_writer_refuses_data_from_other_kit_files(both, tmp_path):
@@ -97,11 +106,11 @@ def test_liberty_writer_refuses_data_from_other_kit_files(both, tmp_path):
         liberty.write_liberty("sky130", "kit", "tt", [CELL], build=build)
 
 
-def test_liberty_writer_refuses_data_of_the_other_variant(both, tmp_path):
+def test_liberty_writer_refuses_data_of_the_other_variant(both, tmp_path, no_rows):
     _, release, paths = both
     build = tmp_path / "build"
     target = build / "char" / "sky130" / "card" / "tt" / f"{CELL}.parquet"
     target.parent.mkdir(parents=True)
     shutil.copy(paths["kit"], target)
     with pytest.raises(liberty.LibertyError, match="model 'kit'"):
-        liberty.write_liberty("sky130", "card", "tt", [CELL], build=build, release=release)
+        liberty.write_liberty("sky130", "card", "tt", [CELL], build=build, release=release, pending=no_rows)

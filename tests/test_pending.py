@@ -110,3 +110,28 @@ def test_every_family_row_quotes_the_current_release_list(kit):
     families = tomllib.loads(release.read_text())["family"]
     stale = stale_rows(rows(PENDING.read_text()), families, kit)
     assert not stale, "rows of signoff/pending that quote older figures: " + "; ".join(stale)
+
+
+def card_liberty_row_problem(written, listed):
+    """What is wrong when the card Liberty's row and the library disagree, or None."""
+    if written and listed:
+        return "a card Liberty is written, so muster:unbuilt:sky130-card-liberty must go"
+    if not written and not listed:
+        return "no card Liberty is written, so muster:unbuilt:sky130-card-liberty must stand"
+    return None
+
+
+def test_card_liberty_row_problem_in_every_case():
+    assert card_liberty_row_problem(True, True).startswith("a card Liberty is written")
+    assert card_liberty_row_problem(False, False).startswith("no card Liberty")
+    assert card_liberty_row_problem(True, False) is None
+    assert card_liberty_row_problem(False, True) is None
+
+
+@pytest.mark.kit
+def test_card_liberty_row_stands_exactly_while_no_card_liberty_is_written():
+    if not Path("build/release/sky130.toml").is_file():
+        pytest.fail("build/release/sky130.toml is missing; run 'muster-card all sky130' first")
+    problem = card_liberty_row_problem(Path("build/lib/sky130/card/tt.lib").is_file(),
+                                       "muster:unbuilt:sky130-card-liberty" in rows(PENDING.read_text()))
+    assert problem is None, problem

@@ -25,7 +25,7 @@ from . import grid, header as liberty_header, logic, waveform, wrapper
 BUILD = Path("build")
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 TABLES = Path(__file__).resolve().parent
-MODELS = ("card", "kit")
+MODELS = ("card", "kit", "study")
 FORMAT = "1"
 
 # The arc bound that signoff applies (the specification's 5% or 2 ps), and the share of it that we
@@ -138,10 +138,19 @@ def model_lines(kit, model, corner, cell_names, release=None):
         cards = wrapper.cards_for(kit, families, release)
         lines = wrapper.card_lines(kit, cards)
         sources = {f"card:{family}:{card.path}": card.sha256 for family, card in cards.items()}
+    elif model == "study":
+        families = cell_families(kit, cell_names)
+        cards, released = wrapper.fitted_cards(kit, families, release)
+        lines = wrapper.card_lines(kit, cards)
+        sources = {f"card:{family}:{card.path}": card.sha256 for family, card in cards.items()}
     else:
         raise CharacteriseError(f"model is {model!r}, not one of {', '.join(MODELS)}")
     sources[str(netlist)] = wrapper.sha256(netlist)
-    return lines, {"model": model, "kit": kit, "files": sources, "sha256": _digest(sources)}
+    record = {"model": model, "kit": kit, "files": sources, "sha256": _digest(sources)}
+    if model == "study":
+        record["cards"] = {family: {"sha256": card.sha256, "released": released[family]}
+                           for family, card in cards.items()}
+    return lines, record
 
 
 def cell_families(kit, cell_names):
@@ -373,6 +382,8 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
     corner = corner_of(kit, corner_name)
     record = kits.get(kit)
     cell = cell_of(kit, name)
+    if model == "study" and start is None:
+        start, passes = kit_grid(kit, corner_name, name, build), 1
     if start is not None:
         cell.slews, cell.loads = [float(x) for x in start[0]], [float(x) for x in start[1]]
     head = liberty_header.read_header(record.liberty(corner.liberty))
@@ -438,6 +449,22 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
     path = build / "char" / kit / model / corner.name / f"{name}.parquet"
     write_frame(frame, meta, path)
     return path
+
+
+def kit_grid(kit, corner_name, name, build=BUILD):
+    """The kit variant's final slews and loads of a cell, in library units.
+
+    The study runs exactly this grid, midpoints included, so every point of the kit variant has a
+    study point to compare with.
+    """
+    path = Path(build) / "char" / kit / "kit" / corner_name / f"{name}.parquet"
+    if not path.is_file():
+        raise CharacteriseError(f"the study of {name} needs the kit variant's grid, and {path} is missing; "
+                                f"characterise the kit variant first")
+    _, meta = read_frame(path)
+    head = liberty_header.read_header(kits.get(kit).liberty(corner_of(kit, corner_name).liberty))
+    time_unit, load_unit = head.scale("time_unit"), head.scale("capacitive_load")
+    return [_round(s / time_unit) for s in meta["slews"]], [_round(l / load_unit) for l in meta["loads"]]
 
 
 def _worst_midpoints(maps):

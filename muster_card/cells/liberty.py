@@ -9,9 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from .. import kits
-from . import characterise, header as liberty_header, lef, logic
+from . import characterise, header as liberty_header, lef, leftout, logic
 
 BUILD = Path("build")
+# a variant outside these, such as the study of unreleased cards, must never reach a Liberty
+WRITTEN = ("card", "kit")
 TIMING = ("input_net_transition", "total_output_net_capacitance")
 # power templates name the slew either way
 POWER = (TIMING, ("input_transition_time", "total_output_net_capacitance"))
@@ -138,10 +140,21 @@ def check_sources(meta, kit, model, corner, cell, release=None):
 
 # Writer
 
-def write_liberty(kit, model, corner, cells=None, build=BUILD, release=None):
+def write_liberty(kit, model, corner, cells=None, build=BUILD, release=None, pending=leftout.PENDING):
+    if model not in WRITTEN:
+        raise LibertyError(f"the {model} variant writes no Liberty, only {' and '.join(WRITTEN)} do")
     build = Path(build)
     table = characterise.cell_table(kit)
     cells = list(table["cell"]) if cells is None else list(cells)
+
+    # cells left out by their rows in the pending list
+    left_out = {}
+    if model == "card":
+        cells, left_out = leftout.card_cells(kit, corner, cells, release, pending)
+        if left_out and not cells:
+            raise LibertyError(f"every cell of the {kit} card Liberty at {corner} is left out by its row in {pending}: "
+                               f"{', '.join(left_out.values())}")
+
     record = kits.get(kit)
     conditions = characterise.corner_of(kit, corner)
     head = liberty_header.read_header(record.liberty(conditions.liberty))
@@ -160,6 +173,8 @@ def write_liberty(kit, model, corner, cells=None, build=BUILD, release=None):
     digests = sorted({meta["sources"]["sha256"] for _, meta in data.values()})
     out.line(f"/* Written by muster_card.cells.liberty from characterisation data in build/char/{kit}/{model}/{corner}")
     out.line(f"   ({'released cards' if model == 'card' else 'the kit models'}, sources {', '.join(digests)}).")
+    if left_out:
+        out.line(f"   Left out by their rows in {pending}: {', '.join(sorted(left_out))}.")
     out.line(f"   Units, thresholds, conditions, driver waveform and templates come from {head.name}. */")
     out.open("library", _quoted(f"muster_card_{kit}_{model}_{corner}"))
     _library_header(out, head)

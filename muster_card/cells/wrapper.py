@@ -52,17 +52,23 @@ def read_card(family, device, path):
     return Card(family, device, path, name, kind.lower(), sha256(path))
 
 
-def released_cards(kit, release=None, root=Path(".")):
-    """{family: Card} for every released family of the kit's release list, each checked against its hash."""
+def release_list(kit, release=None):
+    """(path, contents) of the kit's release list, which 'muster-card check KIT' writes."""
     path = Path(release) if release else RELEASE / f"{kit}.toml"
     if not path.is_file():
-        raise ReleaseError(f"release list {path} is missing")
+        raise ReleaseError(f"release list {path} is missing; run 'muster-card check {kit}' first")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ReleaseError(f"release list {path} does not read: {error}") from None
     if data.get("kit") != kit:
         raise ReleaseError(f"release list {path} is for kit {data.get('kit')!r}, not {kit}")
+    return path, data
+
+
+def released_cards(kit, release=None, root=Path(".")):
+    """{family: Card} for every released family of the kit's release list, each checked against its hash."""
+    path, data = release_list(kit, release)
     cards = {}
     for family, entry in data.get("family", {}).items():
         if entry.get("released") is not True:
@@ -111,6 +117,29 @@ def wrapper(card, kit):
             ".ends",
         ])
     raise ReleaseError(f"kit {kit}: no card wrapper for it")
+
+
+def fitted_cards(kit, families, release=None, folder=Path("build/cards")):
+    """({family: Card}, {family: released}) of the fit step's own cards, released or not, for the study.
+
+    Each card must be the one that the release list was written for, so the study never pairs a
+    card with another card's release state.
+    """
+    path, data = release_list(kit, release)
+    cards, released = {}, {}
+    for family in families:
+        entry = data.get("family", {}).get(family)
+        if entry is None:
+            raise ReleaseError(f"release list {path} has no family {family}")
+        for key in ("device", "sha256", "released"):
+            if key not in entry:
+                raise ReleaseError(f"release list {path}: family {family} has no {key}")
+        card = read_card(family, entry["device"], Path(folder) / kit / f"{family}.lib")
+        if card.sha256 != entry["sha256"]:
+            raise ReleaseError(f"card of {family} ({card.path}) has SHA-256 {card.sha256}, but the release list "
+                               f"{path} was written for {entry['sha256']}; run 'muster-card check {kit}' again")
+        cards[family], released[family] = card, entry["released"] is True
+    return cards, released
 
 
 def bsim3_geometry(kit, w, ad=0.0, as_=0.0, pd=0.0, ps=0.0, fingers=1):

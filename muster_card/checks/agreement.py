@@ -8,13 +8,12 @@ the held-out ones, against those bounds. The bounds are the plan's; the specific
 file holds none for this check.
 """
 
-from dataclasses import dataclass
-
 import numpy as np
 import pandas as pd
 
 from ..bsim3 import iv
 from ..cells import wrapper
+from .heldout import Worst
 
 CURRENT_RELATIVE = 1e-4
 SUBTHRESHOLD_DECADES = 1e-3
@@ -29,17 +28,6 @@ UNITS = {"current_above": " relative", "current_below": " decades", "vth": " rel
 
 class AgreementError(ValueError):
     pass
-
-
-@dataclass
-class Worst:
-    value: float
-    row: dict
-
-    def describe(self, unit):
-        row = self.row
-        return (f"{self.value:.3g}{unit} at {row['w']:g}/{row['l']:g} um, {row['plan']} sweep {row['sweep']}, "
-                f"Vgs {row['vgs']:g} V, Vds {row['vds']:g} V, Vbs {row['vbs']:g} V")
 
 
 def terminal_sign(values, polarity):

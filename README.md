@@ -10,7 +10,7 @@ Both commands set up everything first: a virtual environment in `.venv` with the
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: measure, fit, check, characterise and write the Liberty files, then run `signoff` on each variant |
+| `make all` | the main job: measure, fit, check, characterise the cells (kit models, released cards, and the study of the fitted cards) and write the Liberty files, then run `signoff` on each variant that has a Liberty |
 | `make test` | the same, then the unit tests, then `signoff` again on what was just built, and the pending list |
 
 `make test` is what CI runs (`.ci/run`). A single step can be rerun alone, for example `.venv/bin/muster-card fit sky130 --family nfet_01v8`, because every step reads only the files that the step before it wrote under `build/`.
@@ -38,7 +38,7 @@ Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. A run that
 | `muster_card/` | the raw reader, the ngspice runner, measurement, the BSIM3 model, extraction, checks, cells and Liberty |
 | `models/` | released cards |
 | `liberty/` | a committed Liberty sample per kit, compared with the rebuilt one by `signoff` |
-| `reports/` | short reports per family, and the held-out list |
+| `reports/` | short reports per family, the cells report with the study of the fitted cards, and the held-out list |
 | `signoff/` | `signoff` configurations, the locked limits, and `pending` |
 | `limits/` | the specification's locked bounds, read by the tests |
 | `tests/` | pytest suites; `cases/` holds inputs we wrote, `fixtures/` files taken from elsewhere, `faults/` the planted faults |

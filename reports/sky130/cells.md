@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` at commit 10a014b with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 
@@ -22,3 +22,30 @@ Worst: 0.864% (sky130_fd_sc_hd__inv_4/tt/delay/A-Y/fall/between).
 ## The card variant against the kit variant
 
 Not run: no cell has all its families released, so the card variant was not characterised.
+## The fitted cards against the kit
+
+The study puts the fitted card of every family into the cells, released or not, and runs the kit variant's own grid and midpoints. It writes no Liberty and no bound applies to it. It shows how far the cards' misses move each arc. Differences are study minus kit, in ps and in percent of the kit's figure. The worst share is the largest difference as a share of the arc bound (5% or 2 ps, whichever is larger), given for scale. The slowest-slew columns give the load at which the difference at the slowest input slew is largest.
+
+### sky130_fd_sc_hd__inv_4
+
+Cards:
+
+| family | sha256 | state |
+|---|---|---|
+| nfet_01v8 | d3b29437aa232cb5 | not released |
+| pfet_01v8_hvt | ba297c892179c8ba | not released |
+
+| arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
+|---|---|---|---|---|---|---|---|---|---|---|
+| A-Y fall | delay | 1365 | -14.47 | 6.07 | 1.75 | 1.94 | 1.5 | -14.47 | -9.05 | 0.035325 |
+| A-Y rise | delay | 1365 | -53.43 | 0.95 | 6.15 | 3.57 | 1.5 | -53.43 | -3.06 | 0.56 |
+| A-Y fall | transition | 1365 | +12.52 | 1.04 | 1.46 | 1.93 | 1.5 | +12.52 | +2.46 | 0.222075 |
+| A-Y rise | transition | 1365 | -130.21 | 2.27 | 10.33 | 7.97 | 1.5 | -127.07 | -8.53 | 0.56 |
+
+Leakage per input state, from the operating point of each state:
+
+| state | kit_pW | study_pW | factor |
+|---|---|---|---|
+| !A | 0.9001 | 1.397 | 1.55 |
+| A | 10.91 | 0.1307 | 0.012 |
+
