@@ -438,8 +438,14 @@ release state. The study runs the kit variant's final grid of the cell, midpoint
 pass, so every kit point has a study point beside it. It writes no Liberty, and the Liberty writer
 refuses it. ``reports/KIT/cells.md`` gives, per arc, the worst and median difference of delay and
 transition against the kit variant over all those points, the largest difference at the slowest
-input slew over the loads, and the leakage of each input state with its factor. No bound applies
-to these figures.
+input slew over the loads, the switching voltage of each arc, and the leakage of each input state
+with its factor. No bound applies to these figures.
+
+Every variant also measures the switching voltage of each arc and side state: a DC sweep of the
+input in 0.5 mV steps with the output unloaded, and the input voltage at which the output crosses
+half the supply, interpolated between steps. The output must cross exactly once, in the arc's
+sense. At slow input slews this voltage sets much of the delay (1 mV moves it by about 1.4 ps at
+1.5 ns), so it shows whether a card moves a gate by its threshold or by its drive.
 
 Cells left out of the card Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,7 +465,8 @@ Data and Liberty
 ~~~~~~~~~~~~~~~~
 
 Each cell is written to ``build/char/KIT/MODEL/CORNER/CELL.parquet``: one row per
-run and figure in SI units, at grid points, midpoints and leakage states. The
+run and figure in SI units, at grid points, midpoints and leakage states, and the switching voltage
+of each arc. The
 file's metadata holds the grid, the passes, the worst midpoints and the sources,
 which are the SHA-256 of each card and the cell netlist (card variant) or of every
 file that the kit's model library opens and the cell netlist (kit variant).

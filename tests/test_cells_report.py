@@ -28,10 +28,10 @@ def test_missing_arcs_section_or_rerun_fails():
 def _char(values):
     rows = []
     for (slew, load), value in values.items():
-        rows.append({"quantity": "delay", "pin": "Y", "related_pin": "A", "edge": "fall", "when": "",
-                     "slew": slew, "load": load, "where": "grid", "value": value})
-        rows.append({"quantity": "transition", "pin": "Y", "related_pin": "A", "edge": "fall", "when": "",
-                     "slew": slew, "load": load, "where": "grid", "value": value})
+        rows.append({"quantity": "delay", "pin": "Y", "related_pin": "A", "edge": "fall", "input_edge": "rise",
+                     "when": "", "slew": slew, "load": load, "where": "grid", "value": value})
+        rows.append({"quantity": "transition", "pin": "Y", "related_pin": "A", "edge": "fall", "input_edge": "rise",
+                     "when": "", "slew": slew, "load": load, "where": "grid", "value": value})
     return pd.DataFrame(rows)
 
 

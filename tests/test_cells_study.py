@@ -75,8 +75,7 @@ def test_the_study_writes_no_liberty(tmp_path, capsys):
     with pytest.raises(liberty.LibertyError, match="study"):
         liberty.write_liberty("sky130", "study", "tt", [CELL], build=tmp_path)
     cli._liberty(type("Arguments", (), {"kit": "sky130", "model": ["study"]})())
-    assert "not written" in capsys.readouterr().out
-    assert not (tmp_path / "lib").exists()
+    assert "study: not written" in capsys.readouterr().out
 
 
 def test_the_study_needs_the_kit_grid(tmp_path):
@@ -86,13 +85,14 @@ def test_the_study_needs_the_kit_grid(tmp_path):
 
 # differences against the kit variant
 
-def _variant(values, leakage=None):
+def _variant(values, leakage=None, switching=0.79):
     """A characterisation frame of one arc: {(slew, load): delay}, the transition the same."""
-    rows = []
+    rows = [{"quantity": "switching_voltage", "pin": "Y", "related_pin": "A", "edge": "", "input_edge": "",
+             "when": "", "slew": np.nan, "load": np.nan, "where": "dc", "value": switching}]
     for (slew, load), value in values.items():
         for quantity in ("delay", "transition"):
-            rows.append({"quantity": quantity, "pin": "Y", "related_pin": "A", "edge": "fall", "when": "",
-                         "slew": slew, "load": load, "where": "grid", "value": value})
+            rows.append({"quantity": quantity, "pin": "Y", "related_pin": "A", "edge": "fall", "input_edge": "rise",
+                         "when": "", "slew": slew, "load": load, "where": "grid", "value": value})
     for state, watts in (leakage or {"A": 10e-12, "!A": 1e-12}).items():
         rows.append({"quantity": "leakage", "pin": "", "related_pin": "", "edge": "", "when": state,
                      "slew": np.nan, "load": np.nan, "where": "state", "value": watts})
@@ -137,6 +137,19 @@ def test_variants_of_other_points_fail():
     study.pop((1e-10, 2e-15))
     with pytest.raises(report.CellsReportError, match="differ in their delay points"):
         report.study_differences(_variant(study), _variant(KIT))
+    twice = _variant(KIT)
+    with pytest.raises(report.CellsReportError, match="stands twice"):
+        report.study_differences(pd.concat([twice, twice[twice["quantity"] == "delay"].iloc[:1]]), _variant(KIT))
+
+
+def test_arcs_of_both_input_edges_stay_apart():
+    kit = _variant(KIT)
+    other = kit.assign(input_edge="fall", value=kit["value"] * 2)
+    study = pd.concat([kit, other.assign(value=other["value"] + 1e-12)])
+    table = report.study_differences(study, pd.concat([kit, other]))
+    delay = table[table["quantity"] == "delay"].set_index("arc")
+    assert delay.loc["A rise-Y fall", "worst_ps"] == 0.0
+    assert delay.loc["A fall-Y fall", "worst_ps"] == pytest.approx(1.0)
 
 
 def test_leakage_factor_by_hand():
@@ -148,6 +161,55 @@ def test_leakage_factor_by_hand():
         report.leakage_factors(_variant(KIT, {"A": 1e-12}), _variant(KIT))
     with pytest.raises(report.CellsReportError, match="not positive"):
         report.leakage_factors(_variant(KIT), _variant(KIT, {"A": 0.0, "!A": 1e-12}))
+
+
+def test_switching_difference_by_hand():
+    table = report.switching_differences(_variant(KIT, switching=0.7930), _variant(KIT, switching=0.7915))
+    assert table["difference_mV"].iloc[0] == pytest.approx(1.5)
+    assert table["arc"].iloc[0] == "A-Y"
+    with pytest.raises(report.CellsReportError, match="switching"):
+        report.switching_differences(_variant(KIT).iloc[1:], _variant(KIT))
+
+
+@pytest.mark.parametrize("sense, vout", [("negative", [1.8, 1.5, 0.3, 0.0]), ("positive", [0.0, 0.3, 1.5, 1.8])])
+def test_switching_voltage_by_hand(sense, vout):
+    # half the swing lies halfway between the middle two steps: 0.8 V + 0.5 x 0.1 V
+    assert characterise.switching_voltage([0.7, 0.8, 0.9, 1.0], vout, 1.8, sense) == pytest.approx(0.85)
+
+
+def test_switching_voltage_refuses_what_is_not_one_crossing():
+    with pytest.raises(characterise.CharacteriseError, match="0 times"):
+        characterise.switching_voltage([0.0, 1.0], [1.8, 1.7], 1.8, "negative")
+    with pytest.raises(characterise.CharacteriseError, match="2 times"):
+        characterise.switching_voltage([0.0, 0.5, 1.0], [1.8, 0.0, 1.8], 1.8, "negative")
+    with pytest.raises(characterise.CharacteriseError, match="does not rise"):
+        characterise.switching_voltage([0.0, 1.0], [1.8, 0.0], 1.8, "positive")
+    with pytest.raises(characterise.CharacteriseError, match="not a number"):
+        characterise.switching_voltage([0.0, 1.0], [1.8, np.nan], 1.8, "negative")
+    with pytest.raises(characterise.CharacteriseError, match="uneven"):
+        characterise.switching_voltage([0.0, 1.0, 2.0], [1.8, 0.0], 1.8, "negative")
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+def test_switching_voltage_against_an_operating_point(tmp_path):
+    """The kit's inv_4 at the input voltage that its DC sweep found: the output must sit at half the
+    supply, where the gain is about -20, so 20 mV covers the 0.5 mV step and catches a swapped sense."""
+    corner = characterise.corner_of("sky130", "tt")
+    cell = characterise.cell_of("sky130", CELL)
+    lines, _ = characterise.model_lines("sky130", "kit", corner, [CELL])
+    supplies = [("VGND", 0.0), ("VNB", 0.0), ("VPB", 1.8), ("VPWR", 1.8)]
+    found = characterise.measure_switching("sky130", "kit", corner, cell, lines, supplies, tmp_path, "dc-kit")
+    volts = found[("A", "Y", "")]
+    deck = "\n".join([
+        "* inv_4 at its switching voltage", lines, f".include {kits.get('sky130').cell_spice()}", ".temp 25",
+        *(f"v{pin} {pin} 0 {level}" for pin, level in supplies), f"vin A 0 {volts!r}",
+        f"xdut {' '.join(cell.ports)} {CELL}", ".op", ".end"]) + "\n"
+    result = ngspice.run_deck(deck, "switching-op", build=tmp_path, kit="sky130")
+    output = float(result.plot("Operating Point")["v(y)"][0])
+    print(f"switching voltage {volts * 1e3:.2f} mV, output there {output * 1e3:.2f} mV")
+    assert 0.5 < volts < 1.2
+    assert output == pytest.approx(0.9, abs=0.02)
 
 
 def test_a_missing_study_file_fails(tmp_path):

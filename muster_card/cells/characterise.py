@@ -327,6 +327,77 @@ def measure_leakage(plot, state, supplies):
     return sum(volts * -float(_vector(plot, f"i(vsup_{pin})", text)[0]) for pin, volts in supplies if volts)
 
 
+# Switching voltage
+
+# input step of the DC sweeps; the crossing is interpolated between steps
+DC_STEP = 0.5e-3
+
+
+@dataclass
+class Sweep:
+    pin: str
+    output: str
+    state: dict
+    sense: str
+    alters: list = field(default_factory=list)
+
+
+def switching_sweeps(cell):
+    """One DC sweep of each arc and side state, the other inputs held at their levels."""
+    sweeps = []
+    for output in cell.outputs:
+        tree = logic.parse(cell.functions[output])
+        for pin in cell.inputs:
+            for state, sense in logic.side_states(tree, cell.inputs, pin):
+                sweeps.append(Sweep(pin, output, state, sense))
+    return sweeps
+
+
+def render_dc(cell, model, corner, lines, sweeps, supplies, netlist):
+    for sweep in sweeps:
+        sweep.alters = [f"alter @vin_{other}[dc] = {corner.voltage * level:g}" for other, level in sweep.state.items()]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template("cell_dc.sp.j2").render(
+        cell=cell.name, model=model, corner=corner.name, model_lines=lines, netlist=netlist,
+        temperature=corner.temperature, supplies=supplies, inputs=cell.inputs, ports=cell.ports,
+        sweeps=sweeps, voltage=corner.voltage, step=DC_STEP)
+
+
+def switching_voltage(vin, vout, swing, sense):
+    """Input voltage at which the output crosses half the swing; the output must cross exactly once,
+    falling for a negative arc and rising for a positive one."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    if len(vin) < 2 or len(vin) != len(vout) or not np.all(np.isfinite(vin)) or not np.all(np.isfinite(vout)):
+        raise CharacteriseError("a DC sweep is too short, uneven or not a number")
+    middle = swing / 2
+    before, after = vout[:-1] - middle, vout[1:] - middle
+    crossings = int(np.count_nonzero((before < 0) & (after >= 0)) + np.count_nonzero((before > 0) & (after <= 0)))
+    if crossings != 1:
+        raise CharacteriseError(f"the output crosses {middle:g} V {crossings} times in the DC sweep, not once")
+    edge = "fall" if sense == "negative" else "rise"
+    try:
+        return float(waveform.crossing(vin, vout, middle, edge))
+    except waveform.MeasureError as error:
+        raise CharacteriseError(f"the output of a {sense} arc does not {edge} through {middle:g} V: {error}") from None
+
+
+def measure_switching(kit, model, corner, cell, lines, supplies, build, name):
+    """{(pin, output, when): switching voltage} of every arc, from one DC deck."""
+    sweeps = switching_sweeps(cell)
+    deck = render_dc(cell, model, corner, lines, sweeps, supplies, kits.get(kit).cell_spice())
+    result = ngspice.run_deck(deck, name=name, kit=kit, build=build)
+    if len(result.plots) != len(sweeps):
+        raise CharacteriseError(f"{cell.name}: ngspice wrote {len(result.plots)} DC plots, expected {len(sweeps)}")
+    found = {}
+    for sweep, plot in zip(sweeps, result.plots):
+        text = f"{cell.name} {sweep.pin}->{sweep.output} DC sweep"
+        found[(sweep.pin, sweep.output, logic.when(sweep.state))] = switching_voltage(
+            _vector(plot, f"v({sweep.pin})", text), _vector(plot, f"v({sweep.output})", text), corner.voltage,
+            sweep.sense)
+    return found
+
+
 # Reduction over side states
 
 def slowest(candidates):
@@ -440,7 +511,9 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
             new_slews, new_loads = sorted(set(new_slews) | set(more_slews)), sorted(set(new_loads) | set(more_loads))
         slews, loads = new_slews, new_loads
 
-    frame = _frame(cell, known, leakage, slews, loads, points)
+    switching = measure_switching(kit, model, corner, cell, lines, supplies, build,
+                                  f"dc-{kit}-{model}-{corner.name}-{name}")
+    frame = _frame(cell, known, leakage, slews, loads, points, switching)
     meta = {"format": FORMAT, "kit": kit, "model": model, "corner": corner.name, "cell": name,
             "sources": sources, "slews": slews, "loads": loads, "passes": history,
             "midpoint_share": MIDPOINT_SHARE, "worst_midpoint_share": worst,
@@ -476,7 +549,7 @@ def _worst_midpoints(maps):
     return found
 
 
-def _frame(cell, known, leakage, slews, loads, points):
+def _frame(cell, known, leakage, slews, loads, points, switching=None):
     rows = []
     for run in arc_runs(cell, slews, loads, points):
         values = known[run.key]
@@ -490,6 +563,9 @@ def _frame(cell, known, leakage, slews, loads, points):
     for state, watts in leakage.items():
         rows.append({"quantity": "leakage", "pin": "", "related_pin": "", "edge": "", "input_edge": "",
                      "when": logic.when(dict(state)), "slew": np.nan, "load": np.nan, "where": "state", "value": watts})
+    for (pin, output, when), volts in (switching or {}).items():
+        rows.append({"quantity": "switching_voltage", "pin": output, "related_pin": pin, "edge": "", "input_edge": "",
+                     "when": when, "slew": np.nan, "load": np.nan, "where": "dc", "value": volts})
     return pd.DataFrame(rows)
 
 

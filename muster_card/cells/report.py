@@ -46,7 +46,7 @@ def characteriser_rows(report):
 def variant_differences(card, kit):
     """Worst and median difference of the card variant's delays and slews against the kit variant's,
     over the grid points that both hold, per arc."""
-    keys = ["pin", "related_pin", "edge", "when", "slew", "load"]
+    keys = ["pin", "related_pin", "edge", "input_edge", "when", "slew", "load"]
     rows = []
     for quantity in ("delay", "transition"):
         first = card[(card["quantity"] == quantity) & (card["where"] == "grid")].set_index(keys)["value"]
@@ -54,13 +54,14 @@ def variant_differences(card, kit):
         joined = pd.concat([first.rename("card"), second.rename("kit")], axis=1, join="inner")
         if joined.empty:
             raise CellsReportError(f"card and kit variants share no {quantity} point")
-        for (pin, related, edge, when), group in joined.groupby(level=["pin", "related_pin", "edge", "when"]):
+        for (pin, related, edge, input_edge, when), group in joined.groupby(
+                level=["pin", "related_pin", "edge", "input_edge", "when"]):
             difference = (group["card"] - group["kit"]) * 1e12
             bound = np.maximum(ARC_PERCENT / 100 * group["kit"].abs() * 1e12, ARC_FLOOR_PS)
             share = (difference.abs() / bound).to_numpy()
             worst = int(np.argmax(share))
-            rows.append({"arc": f"{related}-{pin} {edge}{(' when ' + when) if when else ''}", "quantity": quantity,
-                         "points": len(group), "worst_ps": float(difference.iloc[worst]),
+            rows.append({"arc": f"{related} {input_edge}-{pin} {edge}{(' when ' + when) if when else ''}",
+                         "quantity": quantity, "points": len(group), "worst_ps": float(difference.iloc[worst]),
                          "worst_share_of_bound": float(share[worst]),
                          "median_abs_ps": float(difference.abs().median())})
     return pd.DataFrame(rows)
@@ -83,7 +84,7 @@ def largest(values):
 def study_differences(study, kit):
     """Per arc, the study variant's delays and slews against the kit variant's over every point of
     the kit's grid and its midpoints, and at the slowest input slew over the loads."""
-    keys = ["pin", "related_pin", "edge", "when", "slew", "load"]
+    keys = ["pin", "related_pin", "edge", "input_edge", "when", "slew", "load"]
     rows = []
     for quantity in ("delay", "transition"):
         sides = []
@@ -97,7 +98,11 @@ def study_differences(study, kit):
             raise CellsReportError(f"study and kit variants differ in their {quantity} points, for example {missing}")
         if joined.empty:
             raise CellsReportError(f"the variants hold no {quantity} point")
-        for (pin, related, edge, when), group in joined.groupby(level=["pin", "related_pin", "edge", "when"]):
+        if joined.index.duplicated().any():
+            raise CellsReportError(f"a {quantity} point stands twice in a variant, for example "
+                                   f"{joined.index[joined.index.duplicated()][0]}")
+        arcs = ["pin", "related_pin", "edge", "input_edge", "when"]
+        for (pin, related, edge, input_edge, when), group in joined.groupby(level=arcs):
             difference = ((group["study"] - group["kit"]) * 1e12).to_numpy()
             relative = ((group["study"] / group["kit"] - 1) * 100).to_numpy()
             # a delay near zero makes any percentage huge, so the worst is also given as a share of
@@ -108,14 +113,29 @@ def study_differences(study, kit):
             slews = group.index.get_level_values("slew")
             slowest = np.flatnonzero(slews == slews.max())
             at_slowest = slowest[largest(difference[slowest])]
-            rows.append({"arc": f"{related}-{pin} {edge}{(' when ' + when) if when else ''}", "quantity": quantity,
-                         "points": len(group), "worst_ps": difference[worst], "worst_share": share[worst_share],
+            rows.append({"arc": f"{related} {input_edge}-{pin} {edge}{(' when ' + when) if when else ''}",
+                         "quantity": quantity, "points": len(group), "worst_ps": difference[worst],
+                         "worst_share": share[worst_share],
                          "median_abs_ps": float(np.median(np.abs(difference))),
                          "median_abs_pct": float(np.median(np.abs(relative))),
                          "slowest_slew_ns": slews.max() * 1e9, "at_slowest_ps": difference[at_slowest],
                          "at_slowest_pct": relative[at_slowest],
                          "at_slowest_load_pf": group.index.get_level_values("load")[at_slowest] * 1e12})
     return pd.DataFrame(rows)
+
+
+def switching_differences(study, kit):
+    """Switching voltage of each arc in both variants, from their DC sweeps, and the difference."""
+    keys = ["related_pin", "pin", "when"]
+    sides = [frame[frame["quantity"] == "switching_voltage"].set_index(keys)["value"].rename(name)
+             for frame, name in ((study, "study"), (kit, "kit"))]
+    joined = pd.concat(sides, axis=1)
+    if joined.empty or joined.isna().any().any():
+        raise CellsReportError("study and kit variants do not hold the same switching voltages")
+    return pd.DataFrame({"arc": [f"{related}-{pin}{(' when ' + when) if when else ''}"
+                                 for related, pin, when in joined.index],
+                         "kit_mV": joined["kit"].to_numpy() * 1e3, "study_mV": joined["study"].to_numpy() * 1e3,
+                         "difference_mV": (joined["study"] - joined["kit"]).to_numpy() * 1e3})
 
 
 def leakage_factors(study, kit):
@@ -199,6 +219,10 @@ def study_section(kit, corner, build):
                          {"points": "{:d}", "worst_ps": "{:+.2f}", "worst_share": "{:.2f}", "median_abs_ps": "{:.2f}",
                           "median_abs_pct": "{:.2f}", "slowest_slew_ns": "{:g}", "at_slowest_ps": "{:+.2f}",
                           "at_slowest_pct": "{:+.2f}", "at_slowest_load_pf": "{:g}"}), "",
+                  "Switching voltage of each arc, the input voltage at which the unloaded output crosses half "
+                  "the supply in a DC sweep:", "",
+                  _table(switching_differences(study, kit_frame), {"kit_mV": "{:.1f}", "study_mV": "{:.1f}",
+                                                                   "difference_mV": "{:+.1f}"}), "",
                   "Leakage per input state, from the operating point of each state:", "",
                   _table(leakage_factors(study, kit_frame), {"kit_pW": "{:.4g}", "study_pW": "{:.4g}",
                                                              "factor": "{:.3g}"}), ""]

@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` at commit 10a014b with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` at commit ec43cb8 with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 
@@ -37,10 +37,16 @@ Cards:
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A-Y fall | delay | 1365 | -14.47 | 6.07 | 1.75 | 1.94 | 1.5 | -14.47 | -9.05 | 0.035325 |
-| A-Y rise | delay | 1365 | -53.43 | 0.95 | 6.15 | 3.57 | 1.5 | -53.43 | -3.06 | 0.56 |
-| A-Y fall | transition | 1365 | +12.52 | 1.04 | 1.46 | 1.93 | 1.5 | +12.52 | +2.46 | 0.222075 |
-| A-Y rise | transition | 1365 | -130.21 | 2.27 | 10.33 | 7.97 | 1.5 | -127.07 | -8.53 | 0.56 |
+| A rise-Y fall | delay | 1365 | -14.47 | 6.07 | 1.75 | 1.94 | 1.5 | -14.47 | -9.05 | 0.035325 |
+| A fall-Y rise | delay | 1365 | -53.43 | 0.95 | 6.15 | 3.57 | 1.5 | -53.43 | -3.06 | 0.56 |
+| A rise-Y fall | transition | 1365 | +12.52 | 1.04 | 1.46 | 1.93 | 1.5 | +12.52 | +2.46 | 0.222075 |
+| A fall-Y rise | transition | 1365 | -130.21 | 2.27 | 10.33 | 7.97 | 1.5 | -127.07 | -8.53 | 0.56 |
+
+Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
+
+| arc | kit_mV | study_mV | difference_mV |
+|---|---|---|---|
+| A-Y | 791.5 | 793.0 | +1.5 |
 
 Leakage per input state, from the operating point of each state:
 
