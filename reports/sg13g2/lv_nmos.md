@@ -1,6 +1,6 @@
 # sg13g2 lv_nmos
 
-Written by `muster-card check sg13g2` at commit 10a014b with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
+Written by `muster-card check sg13g2` at commit 377f95f with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 68.4% at 0.3/0.13 um, sweep 1, Vgs 0.775 V, Vds 0.05 V, Vbs -0.75 V (bound 5%), and below threshold 0.308 decades at 0.15/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.75 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
 
@@ -32,10 +32,10 @@ The Python model of the card against ngspice's own BSIM3 on the same card, at al
 
 | quantity | worst | bound | where |
 |---|---|---|---|
-| current_above | 6.88e-15 | 0.0001 | 0.74/0.13 um, train sweep 3, Vgs 0.5 V, Vds 1.2 V, Vbs -1.2 V |
-| current_below | 1.01e-13 | 0.001 | 0.15/0.35 um, train sweep 3, Vgs 0 V, Vds 1.2 V, Vbs -0.6 V |
-| vth | 5.55e-16 | 0.0001 | 0.22/0.7 um, train sweep 1, Vgs 0 V, Vds 0.05 V, Vbs -1.2 V |
-| vdsat | 4.66e-15 | 0.0001 | 0.8/2 um, train sweep 1, Vgs 1.15 V, Vds 0.05 V, Vbs 0 V |
+| current_above | 6.88e-15 | 0.0001 | 0.74/0.13 um, sweep 3, Vgs 0.5 V, Vds 1.2 V, Vbs -1.2 V |
+| current_below | 1.01e-13 | 0.001 | 0.15/0.35 um, sweep 3, Vgs 0 V, Vds 1.2 V, Vbs -0.6 V |
+| vth | 5.55e-16 | 0.0001 | 0.22/0.7 um, sweep 1, Vgs 0 V, Vds 0.05 V, Vbs -1.2 V |
+| vdsat | 4.66e-15 | 0.0001 | 0.8/2 um, sweep 1, Vgs 1.15 V, Vds 0.05 V, Vbs 0 V |
 
 ## The kit's own jumps across its bin edges
 

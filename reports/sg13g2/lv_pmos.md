@@ -1,6 +1,6 @@
 # sg13g2 lv_pmos
 
-Written by `muster-card check sg13g2` at commit 10a014b with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_pmos`.
+Written by `muster-card check sg13g2` at commit 377f95f with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_pmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 37.9% at 0.3/0.13 um, sweep 4, Vgs -0.7 V, Vds -1.175 V, Vbs 1.2 V (bound 5%), and below threshold 0.47 decades at 0.2/0.3 um, sweep 3, Vgs 0 V, Vds -1.2 V, Vbs 0 V (bound 0.03 decades). The smallest channel current judged is 5.04e-14 A.
 
@@ -32,10 +32,10 @@ The Python model of the card against ngspice's own BSIM3 on the same card, at al
 
 | quantity | worst | bound | where |
 |---|---|---|---|
-| current_above | 2.75e-14 | 0.0001 | 0.8/2 um, heldout sweep 1, Vgs -0.475 V, Vds -0.05 V, Vbs 0.75 V |
-| current_below | 9.49e-14 | 0.001 | 5/2 um, train sweep 3, Vgs -0.05 V, Vds -1.2 V, Vbs 0.6 V |
-| vth | 5.55e-16 | 0.0001 | 1/0.13 um, heldout sweep 3, Vgs -0.025 V, Vds -1.2 V, Vbs 0.15 V |
-| vdsat | 1.37e-13 | 0.0001 | 0.25/2 um, train sweep 1, Vgs -0.1 V, Vds -0.05 V, Vbs 0.3 V |
+| current_above | 2.75e-14 | 0.0001 | 0.8/2 um, sweep 1, Vgs -0.475 V, Vds -0.05 V, Vbs 0.75 V |
+| current_below | 9.49e-14 | 0.001 | 5/2 um, sweep 3, Vgs -0.05 V, Vds -1.2 V, Vbs 0.6 V |
+| vth | 5.55e-16 | 0.0001 | 1/0.13 um, sweep 3, Vgs -0.025 V, Vds -1.2 V, Vbs 0.15 V |
+| vdsat | 1.37e-13 | 0.0001 | 0.25/2 um, sweep 1, Vgs -0.1 V, Vds -0.05 V, Vbs 0.3 V |
 
 ## The kit's own jumps across its bin edges
 

@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` at commit ec43cb8 with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` at commit 377f95f with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 

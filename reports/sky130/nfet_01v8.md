@@ -1,6 +1,6 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit 10a014b, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit 377f95f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 88.6% at 5/0.25 um, sweep 3, Vgs 0.825 V, Vds 1.8 V, Vbs -1.125 V (bound 5%), and below threshold 0.814 decades at 0.42/0.18 um, sweep 3, Vgs 0.175 V, Vds 1.8 V, Vbs -0.225 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
@@ -32,10 +32,10 @@ The Python model of the card against ngspice's own BSIM3 on the same card, at al
 
 | quantity | worst | bound | where |
 |---|---|---|---|
-| current_above | 2.12e-14 | 0.0001 | 0.52/0.15 um, train sweep 1, Vgs 0.85 V, Vds 0.05 V, Vbs -0.9 V |
-| current_below | 3.01e-13 | 0.001 | 5/0.18 um, train sweep 1, Vgs 0.3 V, Vds 0.05 V, Vbs -0.9 V |
-| vth | 1.33e-15 | 0.0001 | 5/2 um, heldout sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.225 V |
-| vdsat | 7.22e-15 | 0.0001 | 1.5/2 um, train sweep 3, Vgs 0.95 V, Vds 1.8 V, Vbs -1.8 V |
+| current_above | 2.12e-14 | 0.0001 | 0.52/0.15 um, sweep 1, Vgs 0.85 V, Vds 0.05 V, Vbs -0.9 V |
+| current_below | 3.01e-13 | 0.001 | 5/0.18 um, sweep 1, Vgs 0.3 V, Vds 0.05 V, Vbs -0.9 V |
+| vth | 1.33e-15 | 0.0001 | 5/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.225 V |
+| vdsat | 7.22e-15 | 0.0001 | 1.5/2 um, sweep 3, Vgs 0.95 V, Vds 1.8 V, Vbs -1.8 V |
 
 ## The kit's own jumps across its bin edges
 

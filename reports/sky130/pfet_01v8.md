@@ -1,6 +1,6 @@
 # sky130 pfet_01v8
 
-Written by `muster-card check sky130` at commit 10a014b, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
+Written by `muster-card check sky130` at commit 377f95f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 81.4% at 0.42/0.15 um, sweep 3, Vgs -0.775 V, Vds -1.8 V, Vbs 1.125 V (bound 5%), and below threshold 1.12 decades at 5/0.25 um, sweep 3, Vgs -0.425 V, Vds -1.8 V, Vbs 1.125 V (bound 0.03 decades). The smallest channel current judged is 1.13e-13 A.
 
@@ -32,10 +32,10 @@ The Python model of the card against ngspice's own BSIM3 on the same card, at al
 
 | quantity | worst | bound | where |
 |---|---|---|---|
-| current_above | 1.33e-14 | 0.0001 | 0.55/2 um, heldout sweep 3, Vgs -1.175 V, Vds -1.8 V, Vbs 1.125 V |
-| current_below | 5.95e-13 | 0.001 | 5/0.5 um, train sweep 3, Vgs -0.8 V, Vds -1.8 V, Vbs 1.8 V |
-| vth | 4.44e-16 | 0.0001 | 0.42/0.15 um, train sweep 4, Vgs -1 V, Vds -0.7 V, Vbs 1.8 V |
-| vdsat | 8.1e-15 | 0.0001 | 0.42/2 um, train sweep 1, Vgs -1.2 V, Vds -0.05 V, Vbs 1.35 V |
+| current_above | 1.33e-14 | 0.0001 | 0.55/2 um, sweep 3, Vgs -1.175 V, Vds -1.8 V, Vbs 1.125 V |
+| current_below | 5.95e-13 | 0.001 | 5/0.5 um, sweep 3, Vgs -0.8 V, Vds -1.8 V, Vbs 1.8 V |
+| vth | 4.44e-16 | 0.0001 | 0.42/0.15 um, sweep 4, Vgs -1 V, Vds -0.7 V, Vbs 1.8 V |
+| vdsat | 8.1e-15 | 0.0001 | 0.42/2 um, sweep 1, Vgs -1.2 V, Vds -0.05 V, Vbs 1.35 V |
 
 ## The kit's own jumps across its bin edges
 

@@ -1,6 +1,6 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit 10a014b, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit 377f95f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 73.4% at 0.6/0.18 um, sweep 3, Vgs -1.05 V, Vds -1.8 V, Vbs 1.35 V (bound 5%), and below threshold 0.683 decades at 5/0.15 um, sweep 1, Vgs -0.225 V, Vds -0.05 V, Vbs 0.225 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
@@ -32,10 +32,10 @@ The Python model of the card against ngspice's own BSIM3 on the same card, at al
 
 | quantity | worst | bound | where |
 |---|---|---|---|
-| current_above | 1.58e-14 | 0.0001 | 3/2 um, heldout sweep 3, Vgs -1.325 V, Vds -1.8 V, Vbs 1.125 V |
-| current_below | 1.35e-12 | 0.001 | 0.42/2 um, train sweep 1, Vgs -0.75 V, Vds -0.05 V, Vbs 1.8 V |
-| vth | 4.44e-16 | 0.0001 | 0.6/0.18 um, train sweep 4, Vgs -1 V, Vds -1.25 V, Vbs 1.8 V |
-| vdsat | 3.22e-14 | 0.0001 | 1.5/2 um, train sweep 4, Vgs -1 V, Vds -0.1 V, Vbs 1.8 V |
+| current_above | 1.58e-14 | 0.0001 | 3/2 um, sweep 3, Vgs -1.325 V, Vds -1.8 V, Vbs 1.125 V |
+| current_below | 1.35e-12 | 0.001 | 0.42/2 um, sweep 1, Vgs -0.75 V, Vds -0.05 V, Vbs 1.8 V |
+| vth | 4.44e-16 | 0.0001 | 0.6/0.18 um, sweep 4, Vgs -1 V, Vds -1.25 V, Vbs 1.8 V |
+| vdsat | 3.22e-14 | 0.0001 | 1.5/2 um, sweep 4, Vgs -1 V, Vds -0.1 V, Vbs 1.8 V |
 
 ## The kit's own jumps across its bin edges
 
