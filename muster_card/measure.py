@@ -12,6 +12,7 @@ import pandas as pd
 
 from . import devices as device_lists
 from . import kits, ngspice
+from .cells import wrapper
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PLANS = ("train", "heldout")
@@ -149,11 +150,6 @@ def iv_plan(device_list, family, plan):
 CARD_INSTANCE_VALUES = ("vth", "vdsat")
 
 
-def card_instance(subckt_instance):
-    """Path of the BSIM3 instance inside the card wrapper (muster_card.cells.wrapper names it m0)."""
-    return f"m.{subckt_instance}.m0".lower()
-
-
 def render_iv(device_list, family, plan, model_lines, kit_instances=True, card_instances=False):
     """The I-V deck of one family and bias plan.
 
@@ -171,7 +167,7 @@ def render_iv(device_list, family, plan, model_lines, kit_instances=True, card_i
                 path = instance(device_list.kit, f"x{sweep}_{index}", family.device)
                 names += [f"@{path}[{value}]" for value in instance_values(device_list.kit)]
             if card_instances:
-                path = card_instance(f"x{sweep}_{index}")
+                path = wrapper.instance_path(f"x{sweep}_{index}")
                 names += [f"@{path}[{value}]" for value in CARD_INSTANCE_VALUES]
     saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
     parameters = [device_parameters(device_list.kit, family, geometry.w, geometry.l) for geometry in family.geometries]
@@ -236,7 +232,7 @@ def iv_frame(result, device_list, family, plan, kit_instances=True, card_instanc
                 columns.update(instance_columns(device_list.kit, sign, lambda value: _vector(plot, f"@{path}[{value}]"),
                                                 columns["id"]))
             if card_instances:
-                path = card_instance(f"x{sweep}_{index}")
+                path = wrapper.instance_path(f"x{sweep}_{index}")
                 columns.update({value: np.real(_vector(plot, f"@{path}[{value}]")) for value in CARD_INSTANCE_VALUES})
             frames.append(pd.DataFrame(columns))
     frame = pd.concat(frames, ignore_index=True)

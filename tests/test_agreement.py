@@ -184,10 +184,10 @@ def test_fitted_cards_agree_with_ngspice_on_every_point(kit, name, build):
     kit_iv, _ = measure.load(kit, name, ngspice.BUILD)
     card_iv, _ = release.card_frames(device_list, family, path, build)
     values = card.read_card(path).params
-    vdsat = release.python_vdsat(values, family.polarity, kit_iv, device_list.temperature, device_list.gmin)
-    region = regions.classify(kit_iv, regions.thresholds(kit_iv, device_list.supply, device_list.vds_linear), vdsat)
     python = agreement.python_values(values, family.polarity, kit, card_iv, device_list.temperature,
                                      device_list.gmin, family.junction_length)
+    region = regions.classify(kit_iv, regions.thresholds(kit_iv, device_list.supply, device_list.vds_linear),
+                              python["vdsat"])
     table = agreement.compare(card_iv, python, region, family.polarity)
     assert set(table.loc[kit_iv["set"].to_numpy() == "heldout", "plan"]) == {"train", "heldout"}
     found = agreement.summary(table)

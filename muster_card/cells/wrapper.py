@@ -94,6 +94,15 @@ def cards_for(kit, families, release=None, root=Path(".")):
     return {family: cards[family] for family in families}
 
 
+# the BSIM3 instance inside every wrapper
+INSTANCE = "m0"
+
+
+def instance_path(subckt_instance):
+    """ngspice's path of the wrapped BSIM3 instance in a subcircuit instance, for @path[value]."""
+    return f"m.{subckt_instance}.{INSTANCE}".lower()
+
+
 def wrapper(card, kit):
     """A subcircuit with the kit device's name and ports (d g s b) around one BSIM3 instance of the card.
 
@@ -105,14 +114,14 @@ def wrapper(card, kit):
     if kit == "sky130":
         return "\n".join([
             f".subckt {card.device} d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0 mult=1",
-            f"m0 d g s b {card.model} l={{l}} w={{w/nf}} ad={{ad/nf}} as={{as/nf}}",
+            f"{INSTANCE} d g s b {card.model} l={{l}} w={{w/nf}} ad={{ad/nf}} as={{as/nf}}",
             "+ pd={pd > 0 ? pd/nf : w/nf} ps={ps > 0 ? ps/nf : w/nf} m={nf*mult}",
             ".ends",
         ])
     if kit == "sg13g2":
         return "\n".join([
             f".subckt {card.device} d g s b w=1u l=1u ng=1 m=1 ad=0 as=0 pd=0 ps=0",
-            f"m0 d g s b {card.model} l={{l}} w={{w/ng}} ad={{ad/ng}} as={{as/ng}}",
+            f"{INSTANCE} d g s b {card.model} l={{l}} w={{w/ng}} ad={{ad/ng}} as={{as/ng}}",
             "+ pd={pd/ng} ps={ps/ng} m={ng*m}",
             ".ends",
         ])

@@ -14,7 +14,6 @@ import pandas as pd
 from .. import devices as device_lists
 from .. import measure, ngspice
 from ..bsim3 import card as cards
-from ..bsim3 import iv
 from ..cells import wrapper
 from . import agreement, heldout, regions, smoothness
 
@@ -77,13 +76,6 @@ def card_frames(device_list, family, card_path, build):
     iv_frame = pd.concat([measure.iv_frame(result, device_list, family, plan, kit_instances=False, card_instances=True)
                           for result, plan in zip(results, measure.PLANS)], ignore_index=True)
     return iv_frame, measure.cv_frame(results[-1], device_list, family)
-
-
-def python_vdsat(values, polarity, frame, temperature, gmin):
-    result = iv.evaluate(values, polarity, frame["w"].to_numpy() * 1e-6, frame["l"].to_numpy() * 1e-6,
-                         frame["vds"].to_numpy(), frame["vgs"].to_numpy(), 0.0, frame["vbs"].to_numpy(),
-                         temp=temperature, gmin=gmin)
-    return result.vdsat
 
 
 def design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv):
@@ -175,9 +167,16 @@ def check_family(device_list, family, build, limits):
 
     kit_iv, kit_cv = measure.load(device_list.kit, family.name, build)
     card_iv, card_cv = card_frames(device_list, family, card_path, build)
+    keys = ["w", "l", "plan", "sweep", "vgs", "vds", "vbs"]
+    if len(kit_iv) != len(card_iv) or not (kit_iv[keys].to_numpy() == card_iv[keys].to_numpy()).all():
+        raise ReleaseCheckError(f"{family.name}: the card decks and the kit decks do not hold the same points")
+
+    # the Python model at every point: its Vdsat splits linear from saturation, and the agreement
+    # check below compares it with ngspice
+    python = agreement.python_values(values, family.polarity, device_list.kit, card_iv, device_list.temperature,
+                                     device_list.gmin, family.junction_length)
     table_of_thresholds = regions.thresholds(kit_iv, device_list.supply, device_list.vds_linear)
-    vdsat = python_vdsat(values, family.polarity, kit_iv, device_list.temperature, device_list.gmin)
-    region = regions.classify(kit_iv, table_of_thresholds, vdsat)
+    region = regions.classify(kit_iv, table_of_thresholds, python["vdsat"])
 
     # every usable point gets an error; the held-out and the tuning points decide the release
     everything = kit_iv.copy()
@@ -190,8 +189,6 @@ def check_family(device_list, family, build, limits):
     bound_above = limits["above_threshold_worst_pct"]
 
     # Python against ngspice's own BSIM3 on every point of the card decks, the held-out ones among them
-    python = agreement.python_values(values, family.polarity, device_list.kit, card_iv, device_list.temperature,
-                                     device_list.gmin, family.junction_length)
     agreed = agreement.summary(agreement.compare(card_iv, python, region, family.polarity))
     agreement_misses = agreement.failures(agreed)
 
