@@ -4,7 +4,12 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 export TMPDIR ?= /tmp
-export OPENBLAS_NUM_THREADS ?= 1
+
+# numeric kernels, pinned so that every x86-64 host with AVX2 computes the same bits as this one;
+# muster_card/pins.py holds the same values and refuses to run under others
+export OPENBLAS_NUM_THREADS := 1
+export OPENBLAS_CORETYPE := Haswell
+export NPY_DISABLE_CPU_FEATURES := X86_V4,AVX512_ICL,AVX512_SPR
 
 .PHONY: all test setup pipeline unit signoff reports pending clean
 
@@ -14,10 +19,11 @@ test: setup pipeline unit signoff reports
 
 setup: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml constraints.txt build-constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --no-cache-dir --upgrade pip
-	$(BIN)/pip install --quiet --no-cache-dir -e '.[test]'
+	$(BIN)/pip install --quiet --no-cache-dir -c constraints.txt pip
+	$(BIN)/pip install --quiet --no-cache-dir -c constraints.txt --build-constraint build-constraints.txt -e '.[test]'
+	$(BIN)/python -m muster_card.pins
 	touch $@
 
 pipeline:

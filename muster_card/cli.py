@@ -1,15 +1,10 @@
 """muster-card: measure, fit, check, cells, liberty, all."""
 
 import argparse
-import os
 import sys
 import time
 
-# one BLAS thread: the fit's small linear algebra gains nothing from more, and idle BLAS
-# threads spin on a shared machine; this must be set before numpy loads
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-from . import kits
+from . import kits, pins
 
 STEPS = ("measure", "fit", "check", "cells", "liberty")
 
@@ -122,6 +117,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.model = args.model or ["kit", "card", "study"]
     try:
+        pins.check()
         kits.get(args.kit)
         args.handler(args)
     except (kits.KitError, RuntimeError, ValueError, LookupError, OSError) as error:

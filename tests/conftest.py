@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from muster_card import pins
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -28,3 +30,4 @@ def tools():
             raise RuntimeError(f"{tool} is not on PATH; the tests need it")
     if not os.environ.get("PDK_ROOT"):
         raise RuntimeError("PDK_ROOT is not set; the tests need the process kits")
+    pins.check()
