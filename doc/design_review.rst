@@ -153,6 +153,51 @@ Findings on the plan
        figures are reported for the final card alone.
      - The residual weights table in reports/sky130/FAMILY.md names the points it used;
        tests/test_extract.py (the score and the tuning errors).
+   * - R18
+     - The cell budget did not follow from inv_4's 116 s. Each of its two arcs runs an 18 by 20
+       grid and every midpoint (1,365 transients) in both variants, so the other nine cells (52
+       arcs and side states) would take about 50 minutes, and CI would end at 64 to 80 minutes on
+       two cores.
+     - high
+     - CI runs each committed grid with its centre points only, ``muster-card grid KIT`` runs the
+       full midpoint map when a grid changes, and the study takes every other slew and load.
+       Parallel load instances in one transient were no faster (5.1 s against 5.5 s for 20 loads
+       of inv_4) and are not used.
+     - Not built yet: the cuts come with the rest of the sky130 cells (build step 4), whose rows
+       stand in signoff/pending. Until then the CI step times are given with each landing.
+   * - R19
+     - Pinned versions alone do not give the same bits on another host. numpy's AVX-512 paths
+       changed the last bit of 9,112 of 200,000 exp results, and an SVD changed in 144 of 216
+       outputs between 2 and 8 OpenBLAS threads. The fit turns such bits into another card
+       (pfet_01v8 held-out worst 81.4% against 144.5%).
+     - high
+     - Every package is pinned in constraints.txt (the build backend in build-constraints.txt),
+       and the Makefile fixes one OpenBLAS thread, the Haswell core type and numpy's dispatch
+       without AVX-512. Every step and every test session refuses another version or setting.
+     - tests/test_pins.py, and two clean-clone CI runs under Python 3.11 and 3.13 that must give
+       the same SHA-256 for every card. The fit's stability figure comes with the floor study
+       (build step 3b).
+   * - R20
+     - A family that misses the held-out bound stands on the list with its error, yet a test
+       failed on a row that named held-out accuracy, so either CI fails until every card meets
+       5% or a gate sits on the list.
+     - medium
+     - The gates are the held-out bounds on every released card, the Python-against-ngspice
+       agreement and the timed paths, and a miss of any of them fails CI. What a gate keeps out
+       (an unreleased family, a cell left out of a Liberty) stands on the list by name with its
+       measured error.
+     - tests/test_pending.py (a row that names a gate fails, and a family row without its
+       measured error fails).
+   * - R21
+     - The design targets added up to more than the arc bound: on-current 2.5% low, capacitance
+       1.5% high and the characteriser 1% off give 1.015/0.975 x 1.01 = 1.051, and at slow input
+       slews the delay is set by the mid-swing current, which 10 mV of threshold moves by 2.5 to
+       5%.
+     - medium
+     - The targets become on-current and mid-swing current (Vdd/2) within 2%, capacitance within
+       1% and the characteriser within 1%, which give 1.041.
+     - Not built yet: the fit and the family reports still use 2.5% and 1.5%, and the new
+       targets come with the geometry terms (build step 3b).
 
 Findings on the changes to the plan
 -----------------------------------

@@ -318,6 +318,14 @@ build/release/KIT.toml with the card's hash and copies the card to models/KIT. T
 Liberty writer read released cards only, and a cell whose families are not all released is left out
 of the card library, which is not written at all when it would hold no cell.
 
+Our own accuracy gates are the held-out bounds on every released card, the Python-against-ngspice
+agreement on every point of the card decks, and the timed paths (not built yet). A miss of any of
+them fails CI, and none of them ever stands in ``signoff/pending``. What a gate keeps out does
+stand there, by name and with its measured error: an unreleased family as
+``muster:family:KIT/FAMILY`` with its held-out and tuning worst, and a cell left out of a Liberty
+as ``KIT-card:liberty:CELL/CORNER/present``. ``tests/test_pending.py`` fails on a row that names a
+gate and on a family row without its measured error.
+
 Cell characterisation
 ---------------------
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits, measure, ngspice
+from . import kits, ngspice
 from .bsim3.card import parse_value
 
 LIMITS = ("lmin", "lmax", "wmin", "wmax")
@@ -173,7 +173,7 @@ def opened_model_files(device_list, model_lines=None):
     sections the decks never load (SG13G2's mismatch models), so the bins are read from the loaded
     ones alone.
     """
-    lines = measure.kit_model_lines(device_list) if model_lines is None else list(model_lines)
+    lines = device_list.model_lines() if model_lines is None else list(model_lines)
     kit = kits.get(device_list.kit)
     environment = {**os.environ, **kit.environment()}
     found, seen = [], set()
@@ -247,3 +247,20 @@ def model_bin_edges(device_list, family, model_lines=None):
     lengths = sorted({value for found in bins for value in (found.lmin, found.lmax) if lmin < value < lmax})
     widths = sorted({value for found in bins for value in (found.wmin, found.wmax) if wmin < value < wmax})
     return lengths, widths
+
+
+def check_bin_edges(device_list, family):
+    """The device list's bin edges must be those of the models the decks load, so that the edge
+    table covers every edge. A family listed as unbinned must have unbinned models."""
+    if not family.binned:
+        try:
+            bins = model_bins(device_list, family)
+        except UnbinnedModels:
+            return
+        raise BinningError(f"{family.name}: {device_list.path} gives binned = false, but the kit models of "
+                           f"{family.device} have {len(bins)} bins")
+    edges_l, edges_w = model_bin_edges(device_list, family)
+    listed_l, listed_w = ([round(value, 6) for value in edges] for edges in (family.edges_l, family.edges_w))
+    if listed_l != edges_l or listed_w != edges_w:
+        raise BinningError(f"{family.name}: {device_list.path} gives bin_edges_l = {family.edges_l}, "
+                           f"bin_edges_w = {family.edges_w}, but the kit models give {edges_l} and {edges_w}")

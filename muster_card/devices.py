@@ -88,6 +88,10 @@ class DeviceList:
     families: dict
     unbuilt: list = field(default_factory=list)
 
+    def model_lines(self):
+        """The library line of the kit's models at this list's section, as every measure deck loads it."""
+        return kits.get(self.kit).model_lines(self.library_section)
+
     def vgs_training(self):
         return _grid(0.0, self.supply, self.vgs_step)
 

@@ -11,7 +11,7 @@ import numpy as np
 import pandas as pd
 
 from . import devices as device_lists
-from . import kits, ngspice
+from . import binning, kits, ngspice
 from .cells import wrapper
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -311,36 +311,14 @@ def cv_frame(result, device_list, family, points=None):
     return pd.DataFrame(rows)
 
 
-def kit_model_lines(device_list):
-    return kits.get(device_list.kit).model_lines(device_list.library_section)
-
-
-def check_bin_edges(device_list, family):
-    """The device list's bin edges must be those of the models the decks load, so that the edge
-    table covers every edge. A family listed as unbinned must have unbinned models."""
-    from . import binning
-    if not family.binned:
-        try:
-            bins = binning.model_bins(device_list, family)
-        except binning.UnbinnedModels:
-            return
-        raise MeasureError(f"{family.name}: {device_list.path} gives binned = false, but the kit models of "
-                           f"{family.device} have {len(bins)} bins")
-    edges_l, edges_w = binning.model_bin_edges(device_list, family)
-    listed_l, listed_w = ([round(value, 6) for value in edges] for edges in (family.edges_l, family.edges_w))
-    if listed_l != edges_l or listed_w != edges_w:
-        raise MeasureError(f"{family.name}: {device_list.path} gives bin_edges_l = {family.edges_l}, "
-                           f"bin_edges_w = {family.edges_w}, but the kit models give {edges_l} and {edges_w}")
-
-
 def measure(kit, build=None, device_folder=None):
     """Run every I-V, C-V and scan deck of the kit's device list on the kit models, and the edge deck
     of every binned family; write the frames of each family."""
     build = Path(build or ngspice.BUILD)
     device_list = device_lists.load(kit, device_folder)
     for family in device_list.families.values():
-        check_bin_edges(device_list, family)
-    model_lines = kit_model_lines(device_list)
+        binning.check_bin_edges(device_list, family)
+    model_lines = device_list.model_lines()
     jobs, keys = [], []
     for name, family in device_list.families.items():
         for plan in PLANS:
@@ -472,7 +450,7 @@ def edge_jumps(frame, groups, region):
 def edge_deck(device_list, family):
     groups = edge_geometries(family, family.edges_l, family.edges_w)
     edged = dataclasses.replace(family, geometries=[size for _, sides in groups for side in sides for size in side])
-    return render_iv(device_list, edged, "train", kit_model_lines(device_list)), edged, groups
+    return render_iv(device_list, edged, "train", device_list.model_lines()), edged, groups
 
 
 def edge_table(result, device_list, edged, pairs):

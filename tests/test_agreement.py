@@ -155,7 +155,7 @@ def test_python_values_carry_the_junction_of_the_decks():
     direct = iv.evaluate(values, 1, 0.5e-6, 0.13e-6, 0.05, 0.0, 0.0, -1.2, temp=25.0, ad=0.17e-12, as_=0.17e-12,
                          pd=1.68e-6, ps=1.68e-6, gmin=1e-15)
     bare = iv.evaluate(values, 1, 0.5e-6, 0.13e-6, 0.05, 0.0, 0.0, -1.2, temp=25.0, gmin=1e-15)
-    assert found["id"][0] == pytest.approx(float(direct.id), rel=1e-12)
+    assert found["id"][0] == pytest.approx(float(direct.id), rel=1e-12, abs=0)
     assert abs(float(direct.id) - float(bare.id)) > 1e-3 * abs(float(direct.id))
     assert found["vth"][0] == pytest.approx(float(direct.vth), rel=1e-12)
 

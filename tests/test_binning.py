@@ -33,7 +33,7 @@ def test_device_list_edges_are_those_of_the_kit_models():
     device_list = devices.load("sky130")
     for family in device_list.families.values():
         assert binning.model_bin_edges(device_list, family) == (family.edges_l, family.edges_w)
-        measure.check_bin_edges(device_list, family)
+        binning.check_bin_edges(device_list, family)
 
 
 @pytest.mark.kit
@@ -55,9 +55,9 @@ def test_a_moved_bin_limit_gives_another_edge_and_measure_refuses(nfet, tmp_path
     def no_run(jobs, count=None):
         pytest.fail("measure ran its decks with bin edges that differ from the models'")
 
-    monkeypatch.setattr(measure, "kit_model_lines", lambda device_list: lines)
+    monkeypatch.setattr(devices.DeviceList, "model_lines", lambda device_list: lines)
     monkeypatch.setattr(ngspice, "run_decks", no_run)
-    with pytest.raises(measure.MeasureError, match=r"nfet_01v8.*\[0\.18, 0\.25, 0\.5, 1\.0\].*0\.26"):
+    with pytest.raises(binning.BinningError, match=r"nfet_01v8.*\[0\.18, 0\.25, 0\.5, 1\.0\].*0\.26"):
         measure.measure("sky130", build=build)
 
 
@@ -125,3 +125,18 @@ def test_a_missing_library_section_or_include_fails(nfet, tmp_path):
     (tmp_path / "models.spice").unlink()
     with pytest.raises(binning.BinningError, match="models.spice, which is not a file"):
         binning.model_bin_edges(device_list, family, lines)
+
+
+def test_a_model_inside_an_outer_subcircuit_is_not_top_level(nfet, tmp_path):
+    # the outer subcircuit holds a nested one before the model, so the model's depth is one
+    device_list, family = nfet
+    inside = (".subckt outer a b\n.subckt inner a b\n.ends inner\n"
+              + _bin(1, "1.5E-7", "2E-6", "4.2E-7") + ".ends outer\n")
+    lines = _tree(tmp_path, [])
+    models = tmp_path / "models.spice"
+    models.write_text(models.read_text() + inside)
+    with pytest.raises(binning.BinningError, match="no binned model nshort_model"):
+        binning.model_bin_edges(device_list, family, lines)
+
+    models.write_text(models.read_text() + _bin(2, "1.5E-7", "2E-6", "4.2E-7"))
+    assert [found.name for found in binning.model_bins(device_list, family, lines)] == ["nshort_model.2"]

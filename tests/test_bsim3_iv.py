@@ -275,8 +275,8 @@ def test_broadcasts_over_bias_and_geometry():
 def test_geometry_and_zero_bias_resistance():
     values = _nmos()
     leff, weff = iv.geometry(values, 1e-6, 0.15e-6)
-    assert leff == pytest.approx(0.15e-6 - 2 * values["lint"], rel=1e-12)
-    assert weff == pytest.approx(1e-6 - 2 * values["wint"], rel=1e-12)
+    assert leff == pytest.approx(0.15e-6 - 2 * values["lint"], rel=1e-12, abs=0)
+    assert weff == pytest.approx(1e-6 - 2 * values["wint"], rel=1e-12, abs=0)
     assert iv.rds_zero_bias(values, 1e-6, 0.15e-6) == pytest.approx(values["rdsw"] / (weff * 1e6), rel=1e-12)
 
 
@@ -284,7 +284,7 @@ def test_u0_in_cm2_gives_the_same_current():
     values = _nmos()
     metric = iv.evaluate(values, 1, 1e-6, 1e-6, 1.0, 1.2, 0.0, 0.0).id
     legacy = iv.evaluate(dict(values, u0=values["u0"] * 1e4), 1, 1e-6, 1e-6, 1.0, 1.2, 0.0, 0.0).id
-    assert legacy == pytest.approx(metric, rel=1e-12)
+    assert legacy == pytest.approx(metric, rel=1e-12, abs=0)
 
 
 def test_refuses_what_it_does_not_model():

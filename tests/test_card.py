@@ -73,7 +73,7 @@ def test_writer_refuses_bad_input():
     ("1e-3", 1e-3), ("1.0E+2", 100.0), ("2.5e-9", 2.5e-9),
 ])
 def test_parse_value(text, value):
-    assert card.parse_value(text) == pytest.approx(value, rel=1e-15)
+    assert card.parse_value(text) == pytest.approx(value, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("text", ["abc", "", "1.5x", "1..2", "1e", "u1", "1 2", "3.3.0", "--1"])
@@ -96,14 +96,14 @@ def test_reads_ngspice_style(tmp_path):
     read = card.read_card(path)
     assert read.name == "Nfet" and read.polarity == 1 and read.version == "3.3.0"
     assert read.params == pytest.approx({"tox": 4.1e-9, "vth0": 0.42, "u0": 0.038,
-                                         "lint": 15e-9, "nch": 3.2e17}, rel=1e-15)
+                                         "lint": 15e-9, "nch": 3.2e17}, rel=1e-15, abs=0)
     assert read.comments == ["a card as a vendor might write it"]
 
 
 @pytest.mark.parametrize("u0, expected", [(1.0, 1.0), (1.0001, 1.0001e-4), (0.04, 0.04), (400.0, 0.04)])
 def test_u0_above_one_is_cm2(u0, expected):
     read = card.parse_cards(f".model n nmos level=8 version=3.3 u0={u0!r}\n")[0]
-    assert read.params["u0"] == pytest.approx(expected, rel=1e-15)
+    assert read.params["u0"] == pytest.approx(expected, rel=1e-15, abs=0)
 
 
 def test_vtho_is_vth0():

@@ -44,9 +44,16 @@ def test_bilinear_refuses_a_table_of_another_shape():
 
 
 def test_bound_takes_the_larger_of_percent_and_floor():
-    assert grid.bound(100e-12, 5, 2e-12) == pytest.approx(5e-12)
-    assert grid.bound(10e-12, 5, 2e-12) == pytest.approx(2e-12)
-    assert grid.bound(-100e-12, 5, 2e-12) == pytest.approx(5e-12)
+    assert grid.bound(100e-12, 5, 2e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert grid.bound(10e-12, 5, 2e-12) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert grid.bound(-100e-12, 5, 2e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
+
+
+def test_bound_just_past_the_crossover_in_picoseconds():
+    # 5% of 40 ps is the 2 ps floor
+    assert grid.bound(39e-12, 5, 2e-12) == 2e-12
+    assert grid.bound(41e-12, 5, 2e-12) == pytest.approx(2.05e-12, rel=1e-9, abs=0)
+    assert grid.bound(200e-12, 5, 2e-12) == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 def _measured(function, slews, loads):

@@ -18,9 +18,9 @@ def test_case_header_reads_thresholds_units_and_waveform():
     assert head.thresholds["output_threshold_pct_rise"] == 55
     assert head.thresholds["slew_upper_threshold_pct_fall"] == 90
     assert head.slew_derate == 0.5
-    assert head.scale("time_unit") == pytest.approx(1e-9)
-    assert head.scale("capacitive_load") == pytest.approx(1e-12)
-    assert head.scale("leakage_power_unit") == pytest.approx(1e-9)
+    assert head.scale("time_unit") == pytest.approx(1e-9, rel=1e-12, abs=0)
+    assert head.scale("capacitive_load") == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert head.scale("leakage_power_unit") == pytest.approx(1e-9, rel=1e-12, abs=0)
     assert head.operating_conditions == {"name": "tt_025C_1v80", "voltage": 1.8, "process": 1.0,
                                          "temperature": 25.0, "tree_type": "balanced_tree"}
     assert head.voltage_map == [("VGND", 0.0), ("VPWR", 1.8)]

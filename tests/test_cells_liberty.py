@@ -14,8 +14,8 @@ def test_max_capacitance_lies_where_the_slower_edge_reaches_the_limit():
     fall = np.array([[0, 0, 0], [0.1e-9, 0.5e-9, 1.0e-9]])
     # rise reaches 1.5 ns at 0.9 / 1.4 of the way from 10 fF to 100 fF
     expected = 1e-14 + (0.9 / 1.4) * 9e-14
-    assert liberty.max_capacitance(LOADS, rise, fall, 1.5e-9) == pytest.approx(expected)
-    assert liberty.max_capacitance(LOADS, fall, rise, 1.5e-9) == pytest.approx(expected)
+    assert liberty.max_capacitance(LOADS, rise, fall, 1.5e-9) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert liberty.max_capacitance(LOADS, fall, rise, 1.5e-9) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_max_capacitance_is_the_last_load_when_the_limit_is_not_reached():
@@ -63,9 +63,9 @@ def test_tables_take_the_slowest_state_and_its_own_transition(order):
     frame = pd.DataFrame(_rows(dict(list(states.items())[::order])))
     slews, loads, tables = liberty.timing_tables(frame)["A", "Y", "fall"]
     assert list(slews) == [1e-11, 1e-10] and list(loads) == [1e-15, 1e-14]
-    assert tables["delay"][0, 0] == pytest.approx(12e-12 * 1.01)
-    assert tables["transition"][0, 0] == pytest.approx(40e-12 * 1.01)
-    assert tables["energy"][1, 1] == pytest.approx(2e-15 * 1.1)
+    assert tables["delay"][0, 0] == pytest.approx(12e-12 * 1.01, rel=1e-9, abs=0)
+    assert tables["transition"][0, 0] == pytest.approx(40e-12 * 1.01, rel=1e-9, abs=0)
+    assert tables["energy"][1, 1] == pytest.approx(2e-15 * 1.1, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -73,7 +73,7 @@ def test_pin_capacitance_takes_the_greatest_state(order):
     states = {"B": (10e-12, 50e-12, 1e-15, 9e-15), "!B": (12e-12, 40e-12, 2e-15, 8.1e-15)}
     frame = pd.DataFrame(_rows(dict(list(states.items())[::order])))
     rise, fall = liberty.pin_capacitance(frame, "A", 1.8)
-    assert rise == pytest.approx(5e-15) and fall == pytest.approx(5e-15)
+    assert rise == pytest.approx(5e-15, rel=1e-9, abs=0) and fall == pytest.approx(5e-15, rel=1e-9, abs=0)
 
 
 def test_pin_capacitance_fails_without_charge():

@@ -277,4 +277,4 @@ def test_one_study_delay_against_a_second_simulation(tmp_path):
     result = ngspice.run_deck(deck, "study-second-simulation", build=tmp_path / "second", kit="sky130")
     second = _crossing(result.log, "tout") - _crossing(result.log, "tin")
     print(f"study {study * 1e12:.3f} ps, second simulation {second * 1e12:.3f} ps")
-    assert study == pytest.approx(second, rel=0.01)
+    assert study == pytest.approx(second, rel=0.01, abs=0)

@@ -62,8 +62,8 @@ def test_last_crossing_passes_over_an_early_glitch():
 def test_charge_of_a_triangle():
     time = np.linspace(0, 10e-9, 11)
     current = np.interp(time, [0, 5e-9, 10e-9], [0, 2e-3, 0])
-    assert waveform.charge(time, current) == pytest.approx(10e-12, rel=1e-12)
-    assert waveform.charge(time, current, 0, 5e-9) == pytest.approx(5e-12, rel=1e-12)
+    assert waveform.charge(time, current) == pytest.approx(10e-12, rel=1e-12, abs=0)
+    assert waveform.charge(time, current, 0, 5e-9) == pytest.approx(5e-12, rel=1e-12, abs=0)
     with pytest.raises(waveform.MeasureError):
         waveform.charge(time, current, 0, 11e-9)
 

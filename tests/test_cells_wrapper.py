@@ -92,7 +92,7 @@ def test_wrapped_card_carries_the_current_of_a_bare_card_instance(tmp_path):
             plot = result.plot("Operating Point")
             currents[name, kind] = np.array([plot[f"i(vd{k})"][0] for k in range(len(biases))])
         assert np.all(np.abs(currents["bare", kind]) > 1e-7)
-        assert currents["wrapped", kind] == pytest.approx(currents["bare", kind], rel=1e-9)
+        assert currents["wrapped", kind] == pytest.approx(currents["bare", kind], rel=1e-9, abs=0)
 
 
 @pytest.mark.ngspice
@@ -118,7 +118,7 @@ def test_fitted_card_capbd_follows_the_kit():
         result = ngspice.run_deck("\n".join(lines) + "\n", name=f"cells-capbd-{model}", kit="sky130")
         plot = result.plot("Operating Point")
         values[model] = np.array([plot[name][0] for name in saves])
-    assert values["kit"][0] == pytest.approx(0.155e-15, rel=0.02)
+    assert values["kit"][0] == pytest.approx(0.155e-15, rel=0.02, abs=0)
     worst = float(np.max(np.abs(values["card"] / values["kit"] - 1)))
     listed.judge("muster:miss:capbd-nfet_01v8", worst <= 0.10,
                  f"the fitted card's capbd is {worst:.1%} from the kit's at worst over 0, 0.9 and 1.8 V")
@@ -170,7 +170,7 @@ def test_sg13g2_wrapped_card_carries_the_current_of_a_bare_card_instance(tmp_pat
             currents[name] = np.array([plot[f"i({source}{k})"][0] for source in ("vd", "vb", "vf")
                                        for k in range(len(biases))])
         assert np.all(np.abs(currents["bare"]) > 1e-16)
-        assert currents["wrapped"] == pytest.approx(currents["bare"], rel=1e-9)
+        assert currents["wrapped"] == pytest.approx(currents["bare"], rel=1e-9, abs=0)
 
 
 @pytest.mark.ngspice
@@ -183,7 +183,7 @@ def test_sg13g2_measure_decks_give_the_card_the_kit_instances_junction_geometry(
     cards = _sg13g2_cards()
     for family in device_list.families.values():
         card_lines = wrapper.card_lines("sg13g2", {family.name: cards[family.name]}).split("\n")
-        kit_lines = measure.kit_model_lines(device_list)
+        kit_lines = device_list.model_lines()
         for render in (lambda lines: measure.render_iv(device_list, family, "train", lines, kit_instances=False),
                        lambda lines: measure.render_cv(device_list, family, lines)):
             card_deck, kit_deck = render(card_lines), render(kit_lines)
@@ -201,5 +201,5 @@ def test_sg13g2_measure_decks_give_the_card_the_kit_instances_junction_geometry(
             plot = ngspice.run_deck(deck, f"cells-geometry-{model}", kit="sg13g2", build=tmp_path).plot("AC Analysis")
             values[model] = np.array([np.real(plot[f"v({name})" if f"v({name})" in plot.vectors else name][0])
                                       for name in names])
-        assert values["card"] == pytest.approx(values["kit"], rel=1e-12)
-        assert values["kit"][0] == pytest.approx(family.large[0] * 0.34e-12, rel=1e-9)
+        assert values["card"] == pytest.approx(values["kit"], rel=1e-12, abs=0)
+        assert values["kit"][0] == pytest.approx(family.large[0] * 0.34e-12, rel=1e-9, abs=0)

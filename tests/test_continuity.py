@@ -104,6 +104,30 @@ def test_bad_grid_fails(x, y, message):
         continuity.worst_kink(x, y)
 
 
+@pytest.mark.parametrize("moved, fails", [(0.5e-6, False), (1.5e-6, True)])
+def test_one_point_moved_against_the_spacing_tolerance(moved, fails):
+    # one inner point off by a share of the step, either side of the tolerance of 1e-6
+    x = np.arange(21) * 1e-3
+    x[10] += moved * 1e-3
+    y = x ** 2
+    if fails:
+        with pytest.raises(ContinuityError, match="evenly spaced"):
+            continuity.worst_kink(x, y)
+    else:
+        continuity.worst_kink(x, y)
+
+
+def test_card_grids_run_in_one_millivolt_steps_to_the_supply():
+    # the limit of 3 was set on these grids
+    rows = continuity.sweeps(1.8, 0.05)
+    assert len(rows) == 4 + len(continuity.OUTPUT_GATE_FRACTIONS)
+    for name, swept, grid, _ in rows:
+        assert len(grid) == 1800, name
+        assert np.diff(grid) == pytest.approx(np.full(1799, 1e-3), rel=1e-9, abs=0)
+        first, last = (0.0, 1.799) if swept == "vgs" else (0.001, 1.8)
+        assert grid[0] == pytest.approx(first, abs=1e-12) and grid[-1] == pytest.approx(last, rel=1e-12)
+
+
 # the test cards, so that a lost Vdseff smoothing is caught whatever the fitted cards
 
 def _test_card(polarity):
@@ -142,7 +166,7 @@ def test_derivatives_against_terminal_differences():
     # a device-frame rise is a terminal fall
     gm = (ids(-0.9, -1.2 - step) - ids(-0.9, -1.2 + step)) / (2 * step)
     gds = (ids(-0.9 - step, -1.2) - ids(-0.9 + step, -1.2)) / (2 * step)
-    assert values["ids"][0] == pytest.approx(ids(-0.9, -1.2), rel=1e-12)
+    assert values["ids"][0] == pytest.approx(ids(-0.9, -1.2), rel=1e-12, abs=0)
     assert values["ids"][0] < 0
     assert values["gm"][0] == pytest.approx(gm, rel=1e-4)
     assert values["gds"][0] == pytest.approx(gds, rel=1e-3)
@@ -157,9 +181,9 @@ def test_grid_that_misses_threshold_fails():
 
 def test_family_sizes():
     sizes = continuity.family_sizes((0.15, 2.0, 0.42, 5.0))
-    assert sizes[0] == pytest.approx((0.42e-6, 0.15e-6))
-    assert sizes[1] == pytest.approx((np.sqrt(2.1) * 1e-6, np.sqrt(0.3) * 1e-6))
-    assert sizes[2] == pytest.approx((5e-6, 2e-6))
+    assert sizes[0] == pytest.approx((0.42e-6, 0.15e-6), rel=1e-12, abs=0)
+    assert sizes[1] == pytest.approx((np.sqrt(2.1) * 1e-6, np.sqrt(0.3) * 1e-6), rel=1e-12, abs=0)
+    assert sizes[2] == pytest.approx((5e-6, 2e-6), rel=1e-12, abs=0)
 
 
 # the fitted cards

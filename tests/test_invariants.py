@@ -3,7 +3,9 @@ import pytest
 
 import listed
 
+from conftest import CASES
 from muster_card import ngspice
+from muster_card.bsim3 import card as cards
 from muster_card.checks import invariants
 from muster_card.checks.invariants import ROUNDING, InvariantError
 
@@ -223,3 +225,57 @@ def test_ngspice_gds_matches_the_python_difference(build):
     w, l = invariants.ngspice_sizes(card)[instances[0][0]]
     python, _ = invariants._gds(card, w, l, inner[45], outer[1], 0.0)
     assert gds[0, 1, 45] == pytest.approx(float(python), rel=1e-3)
+
+
+
+# the committed test cards, so that the probes are tested whatever the fitted cards
+
+TEST_RANGE = (0.15, 2.0, 0.42, 5.0)
+
+
+def committed_card(polarity, **changes):
+    """A test card as a fitted card; a changed one has no file, so that only the Python model sees it."""
+    path = CASES / ("card_nmos.lib" if polarity > 0 else "card_pmos.lib")
+    written = cards.read_card(path)
+    return invariants.FittedCard("nokit", "test", None if changes else path, written.name, polarity,
+                                 dict(written.params, **changes), 1.8, 25.0, 1e-12, TEST_RANGE)
+
+
+@pytest.mark.parametrize("polarity", [1, -1], ids=["nmos", "pmos"])
+def test_committed_card_is_positive_over_its_range(polarity):
+    findings = invariants.positivity(committed_card(polarity))
+    assert not findings.failures()
+
+
+def test_rds_negative_at_zero_vgsteff_and_full_body_bias_fails():
+    # 1 + PRWB (sqrt(phi + 1.8) - sqrt(phi)) is below zero there, and PRWG lifts it at any Vgsteff of 1 V or more
+    findings = invariants.positivity(committed_card(1, prwb=-2.0, prwg=2.0))
+    rds = findings.figures["rds"]
+    assert not rds.worst.passed and rds.worst.figure < 0
+    assert rds.where.endswith("Vgsteff 0 V, Vbs -1.8 V")
+    assert [failure.split(":")[0] for failure in findings.failures()] == ["rds"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("polarity", [1, -1], ids=["nmos", "pmos"])
+def test_ngspice_on_a_committed_card(polarity, build):
+    fitted = committed_card(polarity)
+    transfer = invariants.ngspice_decks(fitted)["transfer"][0]
+    step = 1.8 / (invariants.NGSPICE_POINTS - 1)
+    dc = next(line.split() for line in transfer.splitlines() if line.startswith(".dc"))
+    assert [float(word) for word in dc[2:5]] == pytest.approx([0.0, polarity * 1.8, polarity * step], rel=1e-12)
+    findings = invariants.ngspice_checks(fitted, build)
+    report(findings)
+    assert set(findings.figures) == {"gds", "monotonic in Vgs", "monotonic in Vds"}
+    assert not findings.failures()
+
+
+@pytest.mark.parametrize("below, fails", [(0.0, True), (1e-12, False)])
+def test_output_deck_needs_a_threshold_below_the_supply(monkeypatch, below, fails):
+    fitted = committed_card(1)
+    monkeypatch.setattr(invariants, "_device_current", lambda *args: (np.ones(1), np.array(1.8 - below)))
+    if fails:
+        with pytest.raises(InvariantError, match="threshold 1.8 V is not below the supply"):
+            invariants.ngspice_decks(fitted)
+    else:
+        assert set(invariants.ngspice_decks(fitted)) == {"transfer", "output"}

@@ -29,15 +29,15 @@ def test_fit_uses_the_hvt_pmos_channel_current_not_its_gidl(build):
                 & (frame["vbs"] == 0) & (frame["vgs"] == 0)]
     assert len(row) == 1
 
-    deck = PROBE.format(models="\n".join(measure.kit_model_lines(device_list)), vd=-1.8, vg=0.0,
+    deck = PROBE.format(models="\n".join(device_list.model_lines()), vd=-1.8, vg=0.0,
                         device="sky130_fd_pr__pfet_01v8_hvt", w=1.0, l=0.15)
     plot = ngspice.run_deck(deck, "probe", kit="sky130", build=build).plot("Operating Point")
     channel = plot["i(@m.x1.msky130_fd_pr__pfet_01v8_hvt[id])"][0]
     terminal = plot["i(vm)"][0]
 
     assert abs(terminal) > 100 * abs(channel)
-    assert row["ids"].iloc[0] == pytest.approx(-abs(channel), rel=0.02)
-    assert row["id"].iloc[0] == pytest.approx(terminal, rel=0.02)
+    assert row["ids"].iloc[0] == pytest.approx(-abs(channel), rel=0.02, abs=0)
+    assert row["id"].iloc[0] == pytest.approx(terminal, rel=0.02, abs=0)
     # such a point is left out of the fit and the held-out checks
     assert not measure.usable(row).iloc[0]
 
@@ -68,8 +68,8 @@ def test_sky130_parts_and_junction_rest_make_the_non_channel_current(polarity):
     terminal = polarity * np.array([1e-9 + 5e-11 + 1e-12 + 6e-11])
     columns = measure.instance_columns("sky130", polarity, values.__getitem__, terminal)
     assert columns["ids"][0] == polarity * 1e-9
-    assert columns["igidl"][0] == pytest.approx(polarity * 5e-11)
-    assert columns["non_channel"][0] == pytest.approx(5e-11 + 1e-12 + 6e-11, rel=1e-9)
+    assert columns["igidl"][0] == pytest.approx(polarity * 5e-11, rel=1e-9, abs=0)
+    assert columns["non_channel"][0] == pytest.approx(5e-11 + 1e-12 + 6e-11, rel=1e-9, abs=0)
     assert not measure.usable(pd.DataFrame(columns)).iloc[0]
 
 

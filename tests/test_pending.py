@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -99,6 +100,26 @@ def test_a_family_row_quoting_the_release_figures_passes():
                                         ("tuning_below_threshold_worst_decades", 0.7951)])
 def test_a_family_row_of_older_figures_is_stale(key, value):
     assert stale_rows(rows(ROW), {"nfet_01v8": dict(ENTRY, **{key: value})})
+
+
+def test_a_family_row_without_its_measured_error_is_stale():
+    row = "muster:family:sky130/nfet_01v8  not released: misses the held-out bound of 5% above threshold\n"
+    assert stale_rows(rows(row), {"nfet_01v8": ENTRY}) == [
+        "nfet_01v8: the row does not say 'held-out worst 94.1% above threshold'"]
+
+
+MEASURED = re.compile(r"held-out worst \d+(\.\d)?% above threshold .*and \d+\.\d\d decades below")
+
+
+def rows_without_measured_error(listed):
+    return [key for key, reason in listed.items() if key.startswith("muster:family:") and not MEASURED.search(reason)]
+
+
+def test_a_family_row_must_give_its_measured_error():
+    assert rows_without_measured_error(rows(ROW)) == []
+    assert rows_without_measured_error(rows("muster:family:sky130/nfet_01v8  not released yet, see the report\n")) \
+        == ["muster:family:sky130/nfet_01v8"]
+    assert rows_without_measured_error(rows(PENDING.read_text())) == []
 
 
 @pytest.mark.kit

@@ -98,7 +98,7 @@ def test_junction_length_is_the_cells_own_rule():
             continue
         w = value(words["w"])
         for area, perimeter in (("ad", "pd"), ("as", "ps")):
-            assert value(words[area]) == pytest.approx(w * 0.34e-6, rel=1e-3), line
+            assert value(words[area]) == pytest.approx(w * 0.34e-6, rel=1e-3, abs=0), line
             assert value(words[perimeter]) == pytest.approx(2 * (w + 0.34e-6), rel=1e-3), line
         checked += 1
     assert checked > 500
@@ -106,7 +106,7 @@ def test_junction_length_is_the_cells_own_rule():
 
 def test_decks_give_every_instance_the_cells_drain_and_source_geometry(device_list):
     family = device_list.families["lv_nmos"]
-    lines = measure.kit_model_lines(device_list)
+    lines = device_list.model_lines()
     decks = [measure.render_iv(device_list, family, "train", lines), measure.render_cv(device_list, family, lines),
              measure.render_scan(device_list, family, lines)]
     pattern = re.compile(r"^x\S+ .* sg13_lv_nmos w=(\S+)u l=(\S+)u ad=(\S+)p as=(\S+)p pd=(\S+)u ps=(\S+)u$", re.M)
@@ -123,7 +123,7 @@ def test_decks_give_every_instance_the_cells_drain_and_source_geometry(device_li
 def test_sky130_decks_keep_bare_sizes():
     device_list = devices.load("sky130")
     family = device_list.families["nfet_01v8"]
-    deck = measure.render_iv(device_list, family, "train", measure.kit_model_lines(device_list))
+    deck = measure.render_iv(device_list, family, "train", device_list.model_lines())
     assert "x1_0 d1_0 g 0 b sky130_fd_pr__nfet_01v8 w=5.0 l=2.0\n" in deck
     assert " ad=" not in deck
 
@@ -134,7 +134,7 @@ def test_models_are_unbinned_and_say_so(device_list):
     for family in device_list.families.values():
         with pytest.raises(binning.UnbinnedModels, match=rf"{family.device} are unbinned.*_psp"):
             binning.model_bin_edges(device_list, family)
-        measure.check_bin_edges(device_list, family)
+        binning.check_bin_edges(device_list, family)
 
 
 def test_unbinned_family_listed_as_binned_or_the_other_way_fails(tmp_path):
@@ -142,14 +142,14 @@ def test_unbinned_family_listed_as_binned_or_the_other_way_fails(tmp_path):
     (tmp_path / "sg13g2.toml").write_text(text.replace("binned = false\n", "bin_edges_l = [0.5]\nbin_edges_w = []\n"))
     listed = devices.load("sg13g2", tmp_path)
     with pytest.raises(binning.UnbinnedModels, match="unbinned"):
-        measure.check_bin_edges(listed, listed.families["lv_nmos"])
+        binning.check_bin_edges(listed, listed.families["lv_nmos"])
 
     text = (ROOT / "devices/sky130.toml").read_text()
     text = re.sub(r"bin_edges_l = .*\nbin_edges_w = .*\n", "binned = false\n", text)
     (tmp_path / "sky130.toml").write_text(text)
     listed = devices.load("sky130", tmp_path)
-    with pytest.raises(measure.MeasureError, match=r"binned = false, but the kit models .* have \d+ bins"):
-        measure.check_bin_edges(listed, listed.families["nfet_01v8"])
+    with pytest.raises(binning.BinningError, match=r"binned = false, but the kit models .* have \d+ bins"):
+        binning.check_bin_edges(listed, listed.families["nfet_01v8"])
 
 
 def test_unbinned_scan_has_thirteen_sizes_on_each_series(device_list):
@@ -202,7 +202,7 @@ def test_scan_subthreshold_gate_voltage_is_below_every_sizes_threshold(measured,
 
 def _probe(device_list, family, vd, vb, w, l, build):
     path = measure.instance("sg13g2", "x1", family.device)
-    deck = PROBE.format(models="\n".join(measure.kit_model_lines(device_list)), vd=vd, vb=vb, device=family.device,
+    deck = PROBE.format(models="\n".join(device_list.model_lines()), vd=vd, vb=vb, device=family.device,
                         parameters=measure.device_parameters("sg13g2", family, w, l),
                         saves=" ".join(f"@{path}[{value}]" for value in PSP_OUTPUTS))
     plot = ngspice.run_deck(deck, "probe", kit="sg13g2", build=build).plot("Operating Point")
@@ -221,8 +221,8 @@ def test_stored_channel_current_is_psps_own_ids_off_and_reverse_biased(measured,
     assert len(row) == 1 and row["vds"].iloc[0] == 1.2
 
     psp, terminal = _probe(device_list, family, 1.2, -1.2, 0.74, 0.13, build)
-    assert row["ids"].iloc[0] == pytest.approx(psp["ids"], rel=0.02)
-    assert row["id"].iloc[0] == pytest.approx(terminal, rel=0.02)
+    assert row["ids"].iloc[0] == pytest.approx(psp["ids"], rel=0.02, abs=0)
+    assert row["id"].iloc[0] == pytest.approx(terminal, rel=0.02, abs=0)
     assert row["id"].iloc[0] > 2.5 * row["ids"].iloc[0]
     assert row["ig_drain"].iloc[0] > 2 * row["ids"].iloc[0]
     assert not measure.usable(row).iloc[0]
@@ -230,8 +230,8 @@ def test_stored_channel_current_is_psps_own_ids_off_and_reverse_biased(measured,
     # PSP's drain current is its channel, avalanche and GIDL currents, less the gate current
     # from the drain into the gate and the drain junction's current towards the drain
     closed = psp["ids"] + psp["iavl"] + psp["igidl"] - psp["igd"] - psp["ijd"]
-    assert psp["ide"] == pytest.approx(closed, rel=1e-6)
-    assert row["ig_drain"].iloc[0] == pytest.approx(-psp["igd"], rel=0.02)
+    assert psp["ide"] == pytest.approx(closed, rel=1e-6, abs=0)
+    assert row["ig_drain"].iloc[0] == pytest.approx(-psp["igd"], rel=0.02, abs=0)
 
 
 @pytest.mark.ngspice
@@ -242,15 +242,15 @@ def test_pmos_parts_are_signed_into_their_terminals(measured, device_list, build
     row = frame[(frame["w"] == 1.12) & (frame["l"] == 0.13) & (frame["sweep"] == 3) & (frame["plan"] == "train")
                 & (frame["vgs"] == 0) & (frame["vbs"] == 1.2)]
     psp, terminal = _probe(device_list, family, -1.2, 1.2, 1.12, 0.13, build)
-    assert row["ids"].iloc[0] == pytest.approx(-psp["ids"], rel=0.02) and psp["ids"] > 0
-    assert row["ig_drain"].iloc[0] == pytest.approx(psp["igd"], rel=0.02) and row["ig_drain"].iloc[0] < 0
-    assert row["igidl"].iloc[0] < 0 and row["id"].iloc[0] == pytest.approx(terminal, rel=0.02)
+    assert row["ids"].iloc[0] == pytest.approx(-psp["ids"], rel=0.02, abs=0) and psp["ids"] > 0
+    assert row["ig_drain"].iloc[0] == pytest.approx(psp["igd"], rel=0.02, abs=0) and row["ig_drain"].iloc[0] < 0
+    assert row["igidl"].iloc[0] < 0 and row["id"].iloc[0] == pytest.approx(terminal, rel=0.02, abs=0)
     parts = row[list(measure.DRAIN_PARTS["sg13g2"])].sum(axis=1).iloc[0]
     # what the parts leave of the terminal current is the drain junction's (41 fA) and gmin's (1.2 fA)
     rest = row["id"].iloc[0] - row["ids"].iloc[0] - parts
     assert rest == pytest.approx(psp["ijd"], abs=2e-15) and abs(psp["ijd"]) > 2e-14
     assert row["non_channel"].iloc[0] == pytest.approx(abs(rest) + row[list(measure.NON_CHANNEL_PARTS["sg13g2"])]
-                                                       .abs().sum(axis=1).iloc[0], rel=1e-12)
+                                                       .abs().sum(axis=1).iloc[0], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
@@ -262,8 +262,8 @@ def test_psp_parts_make_the_non_channel_current(polarity):
     terminal = polarity * np.array([4e-13 + 8e-13 + 6e-15 + 1e-18 + junction])
     columns = measure.instance_columns("sg13g2", polarity, values.__getitem__, terminal)
     assert columns["ids"][0] == polarity * 4e-13
-    assert columns["ig_drain"][0] == pytest.approx(polarity * 8e-13)
-    assert columns["non_channel"][0] == pytest.approx(8e-13 + 1e-21 + 6e-15 + 1e-18 + junction, rel=1e-9)
+    assert columns["ig_drain"][0] == pytest.approx(polarity * 8e-13, rel=1e-9, abs=0)
+    assert columns["non_channel"][0] == pytest.approx(8e-13 + 1e-21 + 6e-15 + 1e-18 + junction, rel=1e-9, abs=0)
     frame = pd.DataFrame(columns)
     assert not measure.usable(frame).iloc[0]
     # with the gate current into the drain gone, GIDL sets the total at 9.8% and at 10.2% of the channel

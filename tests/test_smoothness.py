@@ -250,7 +250,7 @@ def test_a_missing_or_garbled_scan_file_fails(build):
 
 
 def test_scan_deck_carries_the_measure_decks_library_line(device_list):
-    lines = measure.kit_model_lines(device_list)
+    lines = device_list.model_lines()
     assert lines
     for family in device_list.families.values():
         deck = measure.render_scan(device_list, family, lines).splitlines()

@@ -6,7 +6,7 @@ The first release covers sky130 (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, with th
 
 ## Commands
 
-Both commands set up everything first: a virtual environment in `.venv` with the packages of `pyproject.toml`.
+Both commands set up everything first: a virtual environment in `.venv` with the packages of `pyproject.toml`, each at the version that `constraints.txt` pins.
 
 | command | what it does |
 |---|---|
@@ -23,9 +23,13 @@ Both commands set up everything first: a virtual environment in `.venv` with the
 | `signoff` | the project's sign-off: it reads each Liberty with OpenSTA and Yosys, compares it with the kit's tables, and reruns delays and slews in ngspice |
 | OpenSTA (`sta`), Yosys | run by `signoff` |
 | the process kits under `$PDK_ROOT` | sky130A (sky130_fd_pr models, sky130_fd_sc_hd cells, Liberty and LEF) and ihp-sg13g2 (its PSP models, loaded as OSDI binaries by the kit's own `.spiceinit`) |
-| Python 3.11 | numpy, scipy, lmfit, pandas, pyarrow, matplotlib, jinja2 and pytest |
+| Python 3.11 or 3.13 (`python3` on PATH) | numpy, scipy, lmfit, pandas, pyarrow, matplotlib, jinja2 and pytest |
 
 pyarrow is installed beside pandas because pandas needs it to write the Parquet frames.
+
+## Pinned versions and kernels
+
+The fit is a long chain of local steps, most of which end on their evaluation count, so the last bit of one residual can move the card. A clean clone of 2b1f51e whose venv took numpy 2.5.5 and scipy 1.18.1 under Python 3.13, in place of numpy 2.4.6 and scipy 1.17.1 under Python 3.11, gave a pfet_01v8 card whose held-out worst was 144.5% instead of 81.4%. `make setup` therefore installs every package at the version in `constraints.txt` (and the build backend at the one in `build-constraints.txt`), and the Makefile fixes the numeric kernels: one OpenBLAS thread, OpenBLAS's Haswell core type, and numpy's CPU dispatch without its AVX-512 paths (`NPY_DISABLE_CPU_FEATURES`), so that every x86-64 host with AVX2 computes the same bits. Python 3.11 is the interpreter of the committed figures, and Python 3.13 takes the same wheels and gives the same cards. Every `muster-card` step and every test session stops with a message when a package or a kernel setting differs from its pin, so run them through `make` or with the Makefile's settings exported.
 
 Only a `signoff` run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items that all stand in `signoff/pending`, so it is not signed off. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
