@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` at commit 377f95f with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` at commit d9dcd53 with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 
@@ -32,15 +32,15 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | d3b29437aa232cb5 | not released |
-| pfet_01v8_hvt | ba297c892179c8ba | not released |
+| nfet_01v8 | ad0c93c61256d50a | not released |
+| pfet_01v8_hvt | cdf9e0f0a466fcdb | not released |
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A rise-Y fall | delay | 1365 | -14.47 | 6.07 | 1.75 | 1.94 | 1.5 | -14.47 | -9.05 | 0.035325 |
-| A fall-Y rise | delay | 1365 | -53.43 | 0.95 | 6.15 | 3.57 | 1.5 | -53.43 | -3.06 | 0.56 |
-| A rise-Y fall | transition | 1365 | +12.52 | 1.04 | 1.46 | 1.93 | 1.5 | +12.52 | +2.46 | 0.222075 |
-| A fall-Y rise | transition | 1365 | -130.21 | 2.27 | 10.33 | 7.97 | 1.5 | -127.07 | -8.53 | 0.56 |
+| A rise-Y fall | delay | 1365 | -14.48 | 6.08 | 1.78 | 1.96 | 1.5 | -14.48 | -9.06 | 0.035325 |
+| A fall-Y rise | delay | 1365 | -52.96 | 0.95 | 6.14 | 3.55 | 1.5 | -52.96 | -3.04 | 0.56 |
+| A rise-Y fall | transition | 1365 | +12.51 | 1.04 | 1.47 | 1.93 | 1.5 | +12.51 | +2.46 | 0.222075 |
+| A fall-Y rise | transition | 1365 | -128.83 | 2.27 | 10.27 | 7.90 | 1.5 | -125.68 | -8.43 | 0.56 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
@@ -53,5 +53,5 @@ Leakage per input state, from the operating point of each state:
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
 | !A | 0.9001 | 1.397 | 1.55 |
-| A | 10.91 | 0.1307 | 0.012 |
+| A | 10.91 | 0.128 | 0.0117 |
 

@@ -1,10 +1,10 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit 377f95f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit d9dcd53, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
-The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 88.6% at 5/0.25 um, sweep 3, Vgs 0.825 V, Vds 1.8 V, Vbs -1.125 V (bound 5%), and below threshold 0.814 decades at 0.42/0.18 um, sweep 3, Vgs 0.175 V, Vds 1.8 V, Vbs -0.225 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
+The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 88.7% at 5/0.25 um, sweep 3, Vgs 0.825 V, Vds 1.8 V, Vbs -1.125 V (bound 5%), and below threshold 0.814 decades at 0.42/0.18 um, sweep 3, Vgs 0.175 V, Vds 1.8 V, Vbs -0.225 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
-The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 50.6% at 0.65/0.15 um, sweep 1, Vgs 0.9 V, Vds 0.05 V, Vbs -0.9 V, and below threshold 0.442 decades at 0.65/0.15 um, sweep 3, Vgs 0.2 V, Vds 1.8 V, Vbs -1.8 V.
+The proof cells' sizes at the training biases are a tuning set: the design targets below look at them, so they are judged apart, against the same bounds. There the worst error above threshold is 50.5% at 0.65/0.15 um, sweep 1, Vgs 0.9 V, Vds 0.05 V, Vbs -0.9 V, and below threshold 0.442 decades at 0.65/0.15 um, sweep 3, Vgs 0.2 V, Vds 1.8 V, Vbs -1.8 V.
 
 ## Error per region
 
@@ -12,15 +12,15 @@ Errors are ngspice on the written card against the kit instance's channel curren
 
 | region | points | count | unit | worst | median |
 |---|---|---|---|---|---|
-| linear | heldout | 4463 | % | 63.9 | 4 |
-| linear | training | 3728 | % | 72.2 | 3.47 |
-| linear | tuning | 284 | % | 50.6 | 5.46 |
-| saturation | heldout | 10331 | % | 88.6 | 7.37 |
-| saturation | training | 7390 | % | 94.8 | 7 |
-| saturation | tuning | 722 | % | 44.6 | 2.55 |
+| linear | heldout | 4464 | % | 63.9 | 4 |
+| linear | training | 3728 | % | 72.3 | 3.48 |
+| linear | tuning | 284 | % | 50.5 | 5.46 |
+| saturation | heldout | 10330 | % | 88.7 | 7.37 |
+| saturation | training | 7390 | % | 94.9 | 7.01 |
+| saturation | tuning | 722 | % | 44.5 | 2.54 |
 | subthreshold | heldout | 3673 | decades | 0.814 | 0.138 |
-| subthreshold | training | 3296 | decades | 0.787 | 0.116 |
-| subthreshold | tuning | 365 | decades | 0.442 | 0.0712 |
+| subthreshold | training | 3296 | decades | 0.786 | 0.116 |
+| subthreshold | tuning | 365 | decades | 0.442 | 0.0708 |
 
 The same run draws the per-region error histograms and the I-V overlays of the large device, the corner device and the tuning sizes into build/reports/sky130/nfet_01v8-errors.png and build/reports/sky130/nfet_01v8-iv.png, which are not committed.
 
@@ -32,10 +32,10 @@ The Python model of the card against ngspice's own BSIM3 on the same card, at al
 
 | quantity | worst | bound | where |
 |---|---|---|---|
-| current_above | 2.12e-14 | 0.0001 | 0.52/0.15 um, sweep 1, Vgs 0.85 V, Vds 0.05 V, Vbs -0.9 V |
-| current_below | 3.01e-13 | 0.001 | 5/0.18 um, sweep 1, Vgs 0.3 V, Vds 0.05 V, Vbs -0.9 V |
-| vth | 1.33e-15 | 0.0001 | 5/2 um, sweep 1, Vgs 0.025 V, Vds 0.05 V, Vbs -0.225 V |
-| vdsat | 7.22e-15 | 0.0001 | 1.5/2 um, sweep 3, Vgs 0.95 V, Vds 1.8 V, Vbs -1.8 V |
+| current_above | 9.55e-15 | 0.0001 | 2/0.3 um, sweep 3, Vgs 0.95 V, Vds 1.8 V, Vbs -1.8 V |
+| current_below | 7.79e-14 | 0.001 | 3/2 um, sweep 3, Vgs 0.45 V, Vds 1.8 V, Vbs -1.8 V |
+| vth | 3.33e-16 | 0.0001 | 5/0.15 um, sweep 3, Vgs 0.425 V, Vds 1.8 V, Vbs -0.225 V |
+| vdsat | 6.55e-15 | 0.0001 | 0.42/2 um, sweep 1, Vgs 1.55 V, Vds 0.05 V, Vbs -1.35 V |
 
 ## The kit's own jumps across its bin edges
 
@@ -83,8 +83,8 @@ On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate 
 
 | w_um | l_um | kit_on_uA | card_on_uA | on_error_pct | kit_cgg_fF | card_cgg_fF | cgg_error_pct |
 |---|---|---|---|---|---|---|---|
-| 0.52 | 0.15 | 229.74 | 227.06 | -1.17 | 0.788 | 0.793 | +0.66 |
-| 0.65 | 0.15 | 296.14 | 297.67 | +0.52 | 0.985 | 0.992 | +0.69 |
+| 0.52 | 0.15 | 229.74 | 227.14 | -1.13 | 0.788 | 0.793 | +0.66 |
+| 0.65 | 0.15 | 296.14 | 297.79 | +0.56 | 0.985 | 0.992 | +0.69 |
 
 ## Error per size
 
@@ -92,62 +92,62 @@ Each size is judged on the points of each set it has: training (the fit's own po
 
 | w_um | l_um | role | points | count | above_median_pct | above_worst_pct | below_worst_decades |
 |---|---|---|---|---|---|---|---|
-| 0.42 | 0.15 | corner | training | 677 | 12.93 | 37.36 | 0.406 |
-| 0.42 | 0.18 | minimum_width | training | 668 | 5.82 | 27.34 | 0.787 |
-| 0.42 | 0.25 | minimum_width | training | 688 | 17.00 | 42.90 | 0.478 |
-| 0.42 | 0.35 | minimum_width | training | 685 | 5.90 | 14.42 | 0.284 |
-| 0.42 | 0.5 | minimum_width | training | 681 | 3.74 | 81.69 | 0.248 |
-| 0.42 | 1 | minimum_width | training | 681 | 3.25 | 38.36 | 0.162 |
-| 0.42 | 2 | width | training | 679 | 4.43 | 39.40 | 0.291 |
-| 0.55 | 0.15 | minimum_length | training | 684 | 3.20 | 46.02 | 0.391 |
-| 0.55 | 2 | width | training | 676 | 8.01 | 50.76 | 0.257 |
-| 0.84 | 0.15 | minimum_length | training | 691 | 4.02 | 63.78 | 0.489 |
-| 0.84 | 2 | width | training | 676 | 10.20 | 30.80 | 0.274 |
-| 1.5 | 0.15 | minimum_length | training | 699 | 2.99 | 38.05 | 0.317 |
-| 1.5 | 2 | width | training | 679 | 8.55 | 12.75 | 0.219 |
-| 3 | 2 | width | training | 685 | 4.57 | 9.64 | 0.135 |
-| 5 | 0.15 | length | training | 711 | 6.65 | 33.00 | 0.480 |
-| 5 | 0.18 | length | training | 700 | 3.45 | 50.73 | 0.301 |
-| 5 | 0.25 | length | training | 691 | 6.62 | 94.83 | 0.295 |
-| 5 | 0.35 | length | training | 693 | 3.83 | 35.88 | 0.188 |
-| 5 | 0.5 | length | training | 692 | 3.56 | 38.12 | 0.269 |
-| 5 | 1 | length | training | 689 | 3.66 | 13.86 | 0.261 |
-| 5 | 2 | large | training | 689 | 3.36 | 14.60 | 0.082 |
-| 0.52 | 0.15 | cell | tuning | 683 | 3.70 | 35.01 | 0.403 |
-| 0.65 | 0.15 | cell | tuning | 688 | 3.07 | 50.64 | 0.442 |
-| 0.42 | 0.15 | corner | heldout | 414 | 15.10 | 40.38 | 0.322 |
-| 0.42 | 0.18 | minimum_width | heldout | 411 | 4.47 | 26.72 | 0.814 |
-| 0.42 | 0.25 | minimum_width | heldout | 419 | 17.13 | 40.03 | 0.479 |
-| 0.42 | 0.35 | minimum_width | heldout | 419 | 6.54 | 14.31 | 0.258 |
-| 0.42 | 0.5 | minimum_width | heldout | 417 | 4.03 | 70.14 | 0.237 |
-| 0.42 | 1 | minimum_width | heldout | 417 | 3.00 | 33.72 | 0.166 |
-| 0.42 | 2 | width | heldout | 416 | 4.35 | 25.29 | 0.220 |
-| 0.45 | 0.25 | blind | heldout | 1107 | 15.07 | 47.95 | 0.497 |
-| 0.47 | 0.3 | blind | heldout | 1105 | 10.07 | 30.14 | 0.381 |
-| 0.5 | 0.7 | blind | heldout | 1096 | 6.30 | 57.74 | 0.186 |
-| 0.52 | 0.15 | cell | heldout | 416 | 3.67 | 35.56 | 0.346 |
-| 0.55 | 0.15 | minimum_length | heldout | 418 | 2.77 | 46.27 | 0.345 |
-| 0.55 | 2 | width | heldout | 416 | 8.31 | 35.45 | 0.242 |
-| 0.6 | 0.18 | blind | heldout | 1105 | 4.88 | 45.05 | 0.347 |
-| 0.65 | 0.15 | cell | heldout | 419 | 2.80 | 51.25 | 0.386 |
-| 0.84 | 0.15 | minimum_length | heldout | 419 | 4.36 | 63.92 | 0.423 |
-| 0.84 | 2 | width | heldout | 416 | 10.59 | 22.68 | 0.260 |
-| 1 | 0.7 | between | heldout | 1096 | 11.15 | 51.81 | 0.421 |
-| 1.2 | 0.15 | blind | heldout | 1117 | 3.98 | 54.13 | 0.403 |
-| 1.5 | 0.15 | minimum_length | heldout | 423 | 2.63 | 38.09 | 0.243 |
-| 1.5 | 2 | width | heldout | 416 | 8.83 | 13.63 | 0.204 |
-| 2 | 0.3 | between | heldout | 1103 | 6.97 | 82.22 | 0.284 |
-| 3 | 1.2 | between | heldout | 1105 | 3.09 | 12.27 | 0.310 |
-| 3 | 2 | width | heldout | 420 | 4.66 | 9.48 | 0.132 |
-| 5 | 0.15 | length | heldout | 427 | 7.84 | 34.38 | 0.477 |
-| 5 | 0.18 | length | heldout | 424 | 3.45 | 49.98 | 0.288 |
-| 5 | 0.25 | length | heldout | 422 | 6.09 | 88.61 | 0.286 |
-| 5 | 0.35 | length | heldout | 422 | 3.62 | 29.82 | 0.178 |
-| 5 | 0.5 | length | heldout | 422 | 3.07 | 29.97 | 0.236 |
-| 5 | 1 | length | heldout | 420 | 2.89 | 14.62 | 0.253 |
-| 5 | 2 | large | heldout | 420 | 3.48 | 14.50 | 0.076 |
+| 0.42 | 0.15 | corner | training | 677 | 12.92 | 37.29 | 0.406 |
+| 0.42 | 0.18 | minimum_width | training | 668 | 5.87 | 27.22 | 0.786 |
+| 0.42 | 0.25 | minimum_width | training | 688 | 17.04 | 42.95 | 0.478 |
+| 0.42 | 0.35 | minimum_width | training | 685 | 5.92 | 14.49 | 0.284 |
+| 0.42 | 0.5 | minimum_width | training | 681 | 3.72 | 81.80 | 0.248 |
+| 0.42 | 1 | minimum_width | training | 681 | 3.29 | 38.44 | 0.163 |
+| 0.42 | 2 | width | training | 679 | 4.41 | 39.44 | 0.291 |
+| 0.55 | 0.15 | minimum_length | training | 684 | 3.20 | 45.94 | 0.390 |
+| 0.55 | 2 | width | training | 676 | 7.96 | 50.77 | 0.257 |
+| 0.84 | 0.15 | minimum_length | training | 691 | 3.98 | 63.73 | 0.489 |
+| 0.84 | 2 | width | training | 676 | 10.19 | 30.77 | 0.274 |
+| 1.5 | 0.15 | minimum_length | training | 699 | 2.94 | 38.08 | 0.318 |
+| 1.5 | 2 | width | training | 679 | 8.57 | 12.67 | 0.219 |
+| 3 | 2 | width | training | 685 | 4.53 | 9.62 | 0.135 |
+| 5 | 0.15 | length | training | 711 | 6.61 | 33.10 | 0.480 |
+| 5 | 0.18 | length | training | 700 | 3.44 | 50.81 | 0.300 |
+| 5 | 0.25 | length | training | 691 | 6.66 | 94.92 | 0.295 |
+| 5 | 0.35 | length | training | 693 | 3.82 | 35.75 | 0.187 |
+| 5 | 0.5 | length | training | 692 | 3.57 | 38.02 | 0.269 |
+| 5 | 1 | length | training | 689 | 3.67 | 13.85 | 0.261 |
+| 5 | 2 | large | training | 689 | 3.38 | 14.61 | 0.082 |
+| 0.52 | 0.15 | cell | tuning | 683 | 3.69 | 34.95 | 0.402 |
+| 0.65 | 0.15 | cell | tuning | 688 | 3.05 | 50.55 | 0.442 |
+| 0.42 | 0.15 | corner | heldout | 414 | 15.10 | 40.37 | 0.321 |
+| 0.42 | 0.18 | minimum_width | heldout | 411 | 4.51 | 26.59 | 0.814 |
+| 0.42 | 0.25 | minimum_width | heldout | 419 | 17.16 | 40.08 | 0.479 |
+| 0.42 | 0.35 | minimum_width | heldout | 419 | 6.58 | 14.38 | 0.258 |
+| 0.42 | 0.5 | minimum_width | heldout | 417 | 3.97 | 70.13 | 0.238 |
+| 0.42 | 1 | minimum_width | heldout | 417 | 3.02 | 33.81 | 0.166 |
+| 0.42 | 2 | width | heldout | 416 | 4.38 | 25.35 | 0.219 |
+| 0.45 | 0.25 | blind | heldout | 1107 | 15.10 | 47.96 | 0.497 |
+| 0.47 | 0.3 | blind | heldout | 1105 | 10.08 | 30.15 | 0.380 |
+| 0.5 | 0.7 | blind | heldout | 1096 | 6.23 | 57.81 | 0.186 |
+| 0.52 | 0.15 | cell | heldout | 416 | 3.65 | 35.50 | 0.346 |
+| 0.55 | 0.15 | minimum_length | heldout | 418 | 2.79 | 46.19 | 0.344 |
+| 0.55 | 2 | width | heldout | 416 | 8.29 | 35.47 | 0.242 |
+| 0.6 | 0.18 | blind | heldout | 1105 | 4.89 | 45.08 | 0.347 |
+| 0.65 | 0.15 | cell | heldout | 419 | 2.80 | 51.16 | 0.385 |
+| 0.84 | 0.15 | minimum_length | heldout | 419 | 4.35 | 63.87 | 0.423 |
+| 0.84 | 2 | width | heldout | 416 | 10.58 | 22.62 | 0.260 |
+| 1 | 0.7 | between | heldout | 1096 | 11.13 | 51.83 | 0.421 |
+| 1.2 | 0.15 | blind | heldout | 1117 | 3.97 | 54.14 | 0.403 |
+| 1.5 | 0.15 | minimum_length | heldout | 423 | 2.60 | 38.09 | 0.243 |
+| 1.5 | 2 | width | heldout | 416 | 8.79 | 13.58 | 0.204 |
+| 2 | 0.3 | between | heldout | 1103 | 6.95 | 82.08 | 0.284 |
+| 3 | 1.2 | between | heldout | 1105 | 3.11 | 12.39 | 0.310 |
+| 3 | 2 | width | heldout | 420 | 4.62 | 9.51 | 0.132 |
+| 5 | 0.15 | length | heldout | 427 | 7.80 | 34.43 | 0.476 |
+| 5 | 0.18 | length | heldout | 424 | 3.47 | 50.03 | 0.288 |
+| 5 | 0.25 | length | heldout | 422 | 6.11 | 88.70 | 0.286 |
+| 5 | 0.35 | length | heldout | 422 | 3.65 | 29.71 | 0.178 |
+| 5 | 0.5 | length | heldout | 422 | 3.06 | 30.08 | 0.236 |
+| 5 | 1 | length | heldout | 420 | 2.90 | 14.74 | 0.253 |
+| 5 | 2 | large | heldout | 420 | 3.49 | 14.52 | 0.076 |
 
-The held-out sizes with the largest worst error above threshold are 5/0.25 um (88.6%), 2/0.3 um (82.2%), 0.42/0.5 um (70.1%).
+The held-out sizes with the largest worst error above threshold are 5/0.25 um (88.7%), 2/0.3 um (82.1%), 0.42/0.5 um (70.1%).
 
 ## Stages
 
@@ -158,20 +158,20 @@ The rms error is that of the stage's own weighted ln residual. The last two colu
 | 0 oxide | 1 | 2 | 11 | converged | 5.946e-05 | none | none |
 | 1 threshold and body | 1 | 163 | 160 | converged | 0.001967 | 14.23 | 0.092 |
 | 2 short channel | 1 | 2345 | 463 | converged | 0.07544 | 10.61 | 0.105 |
-| 3 narrow width | 1 | 5189 | 172 | converged | 0.2301 | 33.32 | 0.212 |
-| 4 output resistance | 1 | 9924 | 600 | stopped at its count | 0.1826 | 33.50 | 0.214 |
-| 1 threshold and body | 2 | 163 | 70 | converged | 0.002342 | 16.95 | 0.113 |
-| 2 short channel | 2 | 2345 | 400 | converged | 0.07322 | 10.81 | 0.103 |
-| 3 narrow width | 2 | 5189 | 100 | converged | 0.2195 | 23.88 | 0.179 |
-| 4 output resistance | 2 | 9924 | 600 | stopped at its count | 0.1945 | 23.84 | 0.179 |
-| 1 threshold and body | 3 | 163 | 80 | converged | 0.002261 | 14.74 | 0.105 |
-| 2 short channel | 3 | 2345 | 483 | converged | 0.0795 | 11.80 | 0.107 |
-| 3 narrow width | 3 | 5189 | 90 | converged | 0.2159 | 17.28 | 0.174 |
-| 4 output resistance | 3 | 9924 | 600 | stopped at its count | 0.1978 | 17.08 | 0.173 |
-| 4a joint pass, plain, keeps its end | 1 | 14414 | 6000 | stopped at its count | 0.1488 | 15.96 | 0.194 |
-| 4a joint pass, Lp, p = 4, keeps its end | 1 | 14414 | 6000 | stopped at its count | 0.1767 | 14.60 | 0.076 |
-| 4a joint pass, Lp, p = 8, keeps its end | 1 | 14414 | 6000 | stopped at its count | 0.2436 | 19.00 | 0.135 |
-| 5 charge | 1 | 300 | 141 | converged | 0.02027 | none | none |
+| 3 narrow width | 1 | 5189 | 172 | converged | 0.2301 | 33.31 | 0.212 |
+| 4 output resistance | 1 | 9924 | 600 | stopped at its count | 0.1825 | 33.51 | 0.214 |
+| 1 threshold and body | 2 | 163 | 70 | converged | 0.002341 | 17.83 | 0.118 |
+| 2 short channel | 2 | 2345 | 400 | converged | 0.07374 | 11.42 | 0.106 |
+| 3 narrow width | 2 | 5189 | 100 | converged | 0.2197 | 24.20 | 0.182 |
+| 4 output resistance | 2 | 9924 | 369 | converged | 0.1947 | 24.30 | 0.182 |
+| 1 threshold and body | 3 | 163 | 73 | converged | 0.002231 | 14.96 | 0.108 |
+| 2 short channel | 3 | 2345 | 399 | converged | 0.07899 | 12.21 | 0.107 |
+| 3 narrow width | 3 | 5189 | 90 | converged | 0.216 | 16.90 | 0.174 |
+| 4 output resistance | 3 | 9924 | 600 | stopped at its count | 0.1974 | 16.66 | 0.173 |
+| 4a joint pass, plain, keeps its end | 1 | 14414 | 6000 | stopped at its count | 0.1459 | 15.59 | 0.182 |
+| 4a joint pass, Lp, p = 4, keeps its end | 1 | 14414 | 6000 | stopped at its count | 0.1767 | 14.61 | 0.076 |
+| 4a joint pass, Lp, p = 8, keeps its end | 1 | 14414 | 6000 | stopped at its count | 0.2414 | 18.94 | 0.143 |
+| 5 charge | 1 | 300 | 130 | converged | 0.02031 | none | none |
 
 ## Residual weights
 
@@ -179,10 +179,10 @@ Stage 4a runs from the staged values once with plain least squares and once for 
 
 | joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | training rms ln error | training worst ln error |
 |---|---|---|---|---|---|
-| none (staged values) | 80.40 | 0.984 | 5.99 | | |
-| plain least squares | 62.06 | 0.475 | 5.21 | 0.1488 | 1.225 |
-| Lp, p = 4 (kept) | 50.64 | 0.438 | 1.17 | 0.1767 | 1.279 |
-| Lp, p = 8 | 49.51 | 0.394 | 13.28 | 0.2436 | 1.126 |
+| none (staged values) | 82.64 | 0.975 | 6.10 | | |
+| plain least squares | 62.63 | 0.544 | 4.73 | 0.1459 | 1.137 |
+| Lp, p = 4 (kept) | 50.55 | 0.438 | 1.13 | 0.1767 | 1.278 |
+| Lp, p = 8 | 41.18 | 0.394 | 15.18 | 0.2414 | 1.1 |
 
 ## Parameters at a bound
 
@@ -192,19 +192,19 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 |---|---|---|
 | eta0 | 2 | upper (2) |
 | dsub | 2 | upper (2) |
-| ags | 3.73554e-14 | lower (0) |
+| ags | 4.81093e-14 | lower (0) |
 | prwg | -0.4 | lower (-0.4) |
-| nch | 3e+18 | upper (3e+18) |
+| nch | 2.99812e+18 | upper (3e+18) |
 | xj | 2e-08 | lower (2e-08) |
 | w0 | 1e-08 | lower (1e-08) |
 | dwg | -2e-08 | lower (-2e-08) |
 | dwb | 2e-08 | upper (2e-08) |
 | pclm | 0.05 | lower (0.05) |
-| pscbe2 | 1.01027e-09 | lower (1e-09) |
-| pvag | 1.49835e-28 | lower (0) |
+| pscbe1 | 9.9733e+09 | upper (1e+10) |
+| pvag | 6.46819e-35 | lower (0) |
 | a1 | 1 | upper (1) |
 | a2 | 0.2 | lower (0.2) |
-| clc | 3.09088e-09 | lower (0) |
+| clc | 3.06434e-09 | lower (0) |
 | mjswg | 0.9 | upper (0.9) |
 
 ## Fitted parameters
@@ -212,62 +212,62 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | parameter | value | unit | stage | range |
 |---|---|---|---|---|
 | tox | 4.11782e-09 | m | 0 | 2.5e-09 to 6e-09 |
-| vth0 | 0.565629 | V | 1 | 0.1 to 1.3 |
-| k1 | 0.617231 | V^0.5 | 1 | 0.1 to 1.2 |
-| k2 | -0.054356 | - | 1 | -0.2 to 0.2 |
-| u0 | 0.0257518 | m^2/Vs | 1 | 0.002 to 0.08 |
-| ua | -1.22593e-09 | m/V | 1 | -2e-09 to 5e-09 |
-| ub | 1.91448e-18 | (m/V)^2 | 1 | 0 to 5e-18 |
-| uc | 4.54066e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
-| voff | -0.0621263 | V | 1 | -0.3 to 0 |
-| nfactor | 0.772087 | - | 1 | 0.2 to 3 |
-| lint | 3.44094e-08 | m | 2 | -2e-08 to 5e-08 |
-| dvt0 | 3.17224 | - | 2 | 0 to 20 |
-| dvt1 | 0.724134 | - | 2 | 0.05 to 2 |
-| dvt2 | -0.217423 | 1/V | 2 | -0.5 to 0.1 |
-| nlx | 7.06928e-08 | m | 2 | 0 to 5e-07 |
+| vth0 | 0.565829 | V | 1 | 0.1 to 1.3 |
+| k1 | 0.615918 | V^0.5 | 1 | 0.1 to 1.2 |
+| k2 | -0.0540019 | - | 1 | -0.2 to 0.2 |
+| u0 | 0.0263323 | m^2/Vs | 1 | 0.002 to 0.08 |
+| ua | -1.16048e-09 | m/V | 1 | -2e-09 to 5e-09 |
+| ub | 1.86486e-18 | (m/V)^2 | 1 | 0 to 5e-18 |
+| uc | 4.67597e-11 | m/V^2 | 1 | -3e-10 to 3e-10 |
+| voff | -0.0620547 | V | 1 | -0.3 to 0 |
+| nfactor | 0.772572 | - | 1 | 0.2 to 3 |
+| lint | 3.43975e-08 | m | 2 | -2e-08 to 5e-08 |
+| dvt0 | 3.1748 | - | 2 | 0 to 20 |
+| dvt1 | 0.725789 | - | 2 | 0.05 to 2 |
+| dvt2 | -0.217693 | 1/V | 2 | -0.5 to 0.1 |
+| nlx | 7.07171e-08 | m | 2 | 0 to 5e-07 |
 | eta0 | 2 | - | 2 | 0 to 2 |
-| etab | -0.781689 | 1/V | 2 | -1 to 0 |
+| etab | -0.771059 | 1/V | 2 | -1 to 0 |
 | dsub | 2 | - | 2 | 0 to 2 |
-| cdsc | 0.000216486 | F/m^2 | 2 | 0 to 0.02 |
-| cdscd | 0.00138336 | F/(V m^2) | 2 | -0.01 to 0.02 |
-| vsat | 113136 | m/s | 2 | 30000 to 300000 |
-| a0 | 0.267419 | - | 2 | 0 to 5 |
-| ags | 3.73554e-14 | 1/V | 2 | 0 to 2 |
-| keta | -0.031183 | 1/V | 2 | -0.5 to 0.2 |
-| rdsw | 807.395 | ohm um | 2 | 10 to 2000 |
+| cdsc | 0.000216583 | F/m^2 | 2 | 0 to 0.02 |
+| cdscd | 0.00139002 | F/(V m^2) | 2 | -0.01 to 0.02 |
+| vsat | 113068 | m/s | 2 | 30000 to 300000 |
+| a0 | 0.265019 | - | 2 | 0 to 5 |
+| ags | 4.81093e-14 | 1/V | 2 | 0 to 2 |
+| keta | -0.0306904 | 1/V | 2 | -0.5 to 0.2 |
+| rdsw | 805.348 | ohm um | 2 | 10 to 2000 |
 | prwg | -0.4 | 1/V | 2 | -0.4 to 1 |
-| prwb | -0.252254 | 1/V^0.5 | 2 | -0.3 to 0.3 |
-| nch | 3e+18 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
+| prwb | -0.250493 | 1/V^0.5 | 2 | -0.3 to 0.3 |
+| nch | 2.99812e+18 | 1/cm^3 | 2 | 2e+16 to 3e+18 |
 | xj | 2e-08 | m | 2 | 2e-08 to 4e-07 |
-| cdscb | -0.000246507 | F/(V m^2) | 2 | -0.01 to 0.01 |
-| wint | 4.90575e-08 | m | 3 | -5e-08 to 8e-08 |
-| k3 | -1.79809 | - | 3 | -20 to 200 |
-| k3b | 1.63223 | 1/V | 3 | -10 to 10 |
+| cdscb | -0.000246733 | F/(V m^2) | 2 | -0.01 to 0.01 |
+| wint | 4.91551e-08 | m | 3 | -5e-08 to 8e-08 |
+| k3 | -1.79968 | - | 3 | -20 to 200 |
+| k3b | 1.63207 | 1/V | 3 | -10 to 10 |
 | w0 | 1e-08 | m | 3 | 1e-08 to 0.0001 |
 | dwg | -2e-08 | m/V | 3 | -2e-08 to 2e-08 |
 | dwb | 2e-08 | m/V^0.5 | 3 | -2e-08 to 2e-08 |
-| dvt0w | -2.95781 | - | 3 | -10 to 10 |
-| dvt1w | 2.14226e+06 | 1/m | 3 | 100000 to 1e+07 |
-| dvt2w | 0.0410257 | 1/V | 3 | -0.5 to 0.5 |
+| dvt0w | -2.93335 | - | 3 | -10 to 10 |
+| dvt1w | 2.136e+06 | 1/m | 3 | 100000 to 1e+07 |
+| dvt2w | 0.0405166 | 1/V | 3 | -0.5 to 0.5 |
 | pclm | 0.05 | - | 4 | 0.05 to 10 |
-| pdiblc1 | 0.0581157 | - | 4 | 0 to 2 |
-| pdiblc2 | 0.00488109 | - | 4 | 0 to 0.1 |
-| pdiblcb | -0.249873 | 1/V | 4 | -1 to 0.5 |
-| drout | 0.206464 | - | 4 | 0 to 5 |
-| pscbe1 | 3.95871e+09 | V/m | 4 | 1e+07 to 1e+10 |
-| pscbe2 | 1.01027e-09 | m/V | 4 | 1e-09 to 0.001 |
-| pvag | 1.49835e-28 | - | 4 | 0 to 20 |
+| pdiblc1 | 0.0584215 | - | 4 | 0 to 2 |
+| pdiblc2 | 0.00487622 | - | 4 | 0 to 0.1 |
+| pdiblcb | -0.252209 | 1/V | 4 | -1 to 0.5 |
+| drout | 0.207415 | - | 4 | 0 to 5 |
+| pscbe1 | 9.9733e+09 | V/m | 4 | 1e+07 to 1e+10 |
+| pscbe2 | 1.87714e-09 | m/V | 4 | 1e-09 to 0.001 |
+| pvag | 6.46819e-35 | - | 4 | 0 to 20 |
 | a1 | 1 | 1/V | 4 | 0 to 1 |
 | a2 | 0.2 | - | 4 | 0.2 to 1 |
-| cgso | 2.55361e-10 | F/m | 5 | 0 to 1e-09 |
-| cgdo | 2.48197e-10 | F/m | 5 | 0 to 1e-09 |
+| cgso | 2.55391e-10 | F/m | 5 | 0 to 1e-09 |
+| cgdo | 2.48195e-10 | F/m | 5 | 0 to 1e-09 |
 | cgbo | 0 | F/m | 5 | 0 to 1e-09 |
 | cf | 0 | F/m | 5 | 0 to 2e-10 |
-| dlc | 9.88566e-09 | m | 5 | -2e-08 to 5e-08 |
-| dwc | 5.31694e-11 | m | 5 | -5e-08 to 8e-08 |
-| clc | 3.09088e-09 | m | 5 | 0 to 1e-06 |
-| cle | 0.157264 | - | 5 | 0 to 2 |
+| dlc | 9.88393e-09 | m | 5 | -2e-08 to 5e-08 |
+| dwc | 4.96372e-11 | m | 5 | -5e-08 to 8e-08 |
+| clc | 3.06434e-09 | m | 5 | 0 to 1e-06 |
+| cle | 0.156495 | - | 5 | 0 to 2 |
 | cgsl | 0 | F/m | 5 | 0 to 1e-09 |
 | cgdl | 0 | F/m | 5 | 0 to 1e-09 |
 | ckappa | 0.6 | V | 5 | 0.2 to 2 |
@@ -279,6 +279,6 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | pbsw | 0.8 | V | 5 | 0.3 to 1.5 |
 | cjswg | 2.02058e-10 | F/m | 5 | 0 to 1e-09 |
 | mjswg | 0.9 | - | 5 | 0.05 to 0.9 |
-| pbswg | 1.44362 | V | 5 | 0.3 to 1.5 |
+| pbswg | 1.44333 | V | 5 | 0.3 to 1.5 |
 | js | 1e-06 | A/m^2 | 5 | 0 to 0.01 |
 | jsw | 1e-12 | A/m | 5 | 0 to 1e-08 |
