@@ -13,7 +13,7 @@ Both commands set up everything first: a virtual environment in `.venv` with the
 | `make all` | the main job: measure, fit, check, characterise the cells (kit models, released cards, and the study of the fitted cards) and write the Liberty files, then run `signoff` on each variant that has a Liberty |
 | `make test` | the same, then the unit tests, then `signoff` again on what was just built, and the pending list |
 
-`make test` is what CI runs (`.ci/run`). A single step can be rerun alone, for example `.venv/bin/muster-card fit sky130 --family nfet_01v8`, because every step reads only the files that the step before it wrote under `build/`.
+`make test` is what CI runs (`.ci/run`). A single step can be rerun alone, for example `.venv/bin/muster-card fit sky130 --family nfet_01v8` with the Makefile's three kernel settings exported (see below), because every step reads only the files that the step before it wrote under `build/`.
 
 ## Tools the project needs
 
