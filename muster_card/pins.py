@@ -71,12 +71,27 @@ def kernel_problems(environment):
             for name, value in KERNELS.items() if environment.get(name) != value]
 
 
+def dispatch_problems(features=None):
+    """numpy's dispatch targets that the pin switches off but numpy still uses, or does not know."""
+    if features is None:
+        from numpy._core._multiarray_umath import __cpu_features__ as features
+    problems = []
+    for name in KERNELS["NPY_DISABLE_CPU_FEATURES"].split(","):
+        if name not in features:
+            problems.append(f"numpy knows no dispatch target {name}")
+        elif features[name]:
+            problems.append(f"numpy still dispatches to {name}")
+    return problems
+
+
 def check(path=CONSTRAINTS, environment=None, version_of=installed_version):
     """Raise PinError naming every package or kernel setting that differs from its pin."""
     if not path.is_file():
         raise PinError(f"{path} is missing, so the package versions cannot be checked")
     problems = package_problems(read_pins(path.read_text(), path.name), version_of)
     problems += kernel_problems(os.environ if environment is None else environment)
+    if environment is None and not problems:
+        problems += dispatch_problems()
     if problems:
         raise PinError("this environment would not give the committed cards bit for bit; run through 'make', "
                        "which installs the pins and sets the kernels:\n  " + "\n  ".join(problems))

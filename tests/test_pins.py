@@ -77,3 +77,16 @@ def test_a_garbled_constraints_file_fails(text, message):
 def test_a_missing_constraints_file_fails(tmp_path):
     with pytest.raises(pins.PinError, match="missing"):
         pins.check(tmp_path / "constraints.txt", dict(pins.KERNELS))
+
+
+def test_numpy_dispatch_left_on_or_unknown_fails():
+    off = {"X86_V3": True, "X86_V4": False, "AVX512_ICL": False, "AVX512_SPR": False}
+    assert pins.dispatch_problems(off) == []
+    assert pins.dispatch_problems(dict(off, X86_V4=True)) == ["numpy still dispatches to X86_V4"]
+    assert pins.dispatch_problems(dict(off, AVX512_SPR=True)) == ["numpy still dispatches to AVX512_SPR"]
+    renamed = {key: value for key, value in off.items() if key != "AVX512_ICL"}
+    assert pins.dispatch_problems(renamed) == ["numpy knows no dispatch target AVX512_ICL"]
+
+
+def test_numpy_runs_without_its_avx512_paths():
+    assert pins.dispatch_problems() == []
