@@ -227,7 +227,6 @@ def test_ngspice_gds_matches_the_python_difference(build):
     assert gds[0, 1, 45] == pytest.approx(float(python), rel=1e-3)
 
 
-
 # the committed test cards, so that the probes are tested whatever the fitted cards
 
 TEST_RANGE = (0.15, 2.0, 0.42, 5.0)
