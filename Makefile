@@ -10,6 +10,9 @@ export TMPDIR ?= /tmp
 export OPENBLAS_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Haswell
 export NPY_DISABLE_CPU_FEATURES := X86_V4,AVX512_ICL,AVX512_SPR
+# glibc hands each freed model array back to the kernel and faults it in again on the next
+# evaluation; a 64 MB trim threshold keeps them, which speeds the fit and changes no result
+export MALLOC_TRIM_THRESHOLD_ := 67108864
 
 .PHONY: all test setup pipeline unit signoff reports pending clean
 

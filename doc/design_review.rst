@@ -41,7 +41,8 @@ Findings on the plan
        inv_4.
      - high
      - Design targets at the proof cells' sizes: on-current within 2.5%, gate capacitance
-       within 1.5%, the characteriser within 1%.
+       within 1.5%, the characteriser within 1% (since tightened by R21 to 2%, 2% for the
+       mid-swing current, and 1%).
      - reports/sky130/FAMILY.md (on-current and Cgg), reports/sky130/cells.md (characteriser).
    * - R4
      - The HD netlists give no drain or source geometry, so a BSIM3 card with pd = 0 has no
@@ -196,8 +197,9 @@ Findings on the plan
      - medium
      - The targets become on-current and mid-swing current (Vdd/2) within 2%, capacitance within
        1% and the characteriser within 1%, which give 1.041.
-     - Not built yet: the fit and the family reports still use 2.5% and 1.5%, and the new
-       targets come with the geometry terms (build step 3b).
+     - ``extract.CURRENT_TARGETS`` and ``extract.CGG_TARGET``: the fit ranks its passes by the
+       on-current and the mid-swing current at the cell sizes against 2%, and the family report
+       gives both with Cgg against 1% (tests/test_extract.py, the design-target tests).
 
 Findings on the changes to the plan
 -----------------------------------
@@ -528,3 +530,90 @@ says.
      - The report gives the on-current and Cgg at the tuning sizes for comparison and says that
        no target applies there.
      - reports/sky130/pfet_01v8.md.
+
+Findings on stage 4b
+--------------------
+
+Before stage 4b was settled, one reviewer read the specification, the plan and a proposal for it:
+the corner values as the fit's variables, every other stage 1 to 4 parameter but LINT and WINT
+free beside them, and plain and p = 4 passes. The proposal quoted whole fits of nfet_01v8 and
+lv_nmos with and without the other parameters free.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - Freeing the other parameters was argued from held-out figures (lv_nmos 40.1% against
+       22.6%), while the plan makes such choices on the tuning set only (reasoned).
+     - high
+     - Not adopted. On the tuning set the same runs score nfet_01v8 9.83 against 4.90 (better
+       free) and lv_nmos 6.53 against 8.16 (worse free), so the tuning set gives no rule for it.
+       Stage 4b moves the binned parameters alone, as the plan's table has it.
+     - doc/method.rst, Geometry terms.
+   * - G2
+     - About 10 more minutes of fit would take the plan's own budget, with the estimated steps,
+       to 58 minutes (recomputed from the Budgets table).
+     - high
+     - Gone with G1. With the binned parameters alone the fit steps took 489 s (sky130) and
+       288 s (SG13G2) on two cores in a local run of the same code.
+     - The closing note's CI step times.
+   * - G3
+     - Boxing each parameter at its corners bounds no combined quantity. The proposal's own
+       case: the hvt PMOS and lv_nmos cards fail the continuity check at the shortest narrowest
+       size, where UA's corner value sits at its lower bound and the mobility denominator falls
+       through ngspice's smoothing point.
+     - high
+     - No bound is moved for it. Both misses stand in signoff/pending with their figures, and the
+       continuity test of the fitted cards judges them against the list. A constraint on the
+       mobility denominator is not built.
+     - tests/test_continuity.py (the fitted cards).
+   * - G4
+     - The figures do not support a gain from the free parameters (nfet_01v8 61.5% against 61.9%
+       above threshold, 0.698 against 0.804 decade below).
+     - medium
+     - Agreed, see G1.
+     -
+   * - G5
+     - Both proposed passes stopped at their count, where a converged pass moves less under a
+       tiny change (reasoned from the plan's Reproducible runs).
+     - medium
+     - With the binned parameters alone the plain pass converged on all five families, between
+       1,391 and 3,842 evaluations. The floor study gives the stability figure of every family.
+     - The stage tables of the family reports, reports/KIT/floor.md.
+   * - G6
+     - The pass choice was read as using the proof-cell sizes, which the plan lists as held out.
+     - medium
+     - No change. The tuning set is the proof cells' sizes at the training biases. Their points
+       at the held-out biases are judged as held out and take no part in the choice.
+     - doc/method.rst, Extraction and release.
+   * - G7
+     - Six significant digits of a P term can move a corner by far more than the 1e-9 margin
+       (a constructed case).
+     - medium
+     - The card writer gives every value as the shortest text that reads back to the same
+       double, and the fit checks the corners again on the card as it reads back and stops,
+       naming the parameter and corner.
+     - muster_card/extract.py (fit_family); tests/test_geometry_terms.py (the corner check).
+   * - G8
+     - The large device's anchor weight was not stated for stage 4b.
+     - low
+     - Stage 4b takes stage 4a's data and weights, the anchor included.
+     - muster_card/extract.py (fit_current).
+   * - G9
+     - The p = 8 pass was dropped on one run's record.
+     - low
+     - Kept as a change: in that run it was kept on no family by the tuning-set rule, and its count
+       went to the plain pass. doc/method.rst says so.
+     - doc/method.rst, Geometry terms.
+   * - G10
+     - The report must name each corner value at a bound and the end state of each pass.
+     - low
+     - The list of parameters at a bound gives binned parameters per corner, and the stage table
+       gives both passes of stage 4b.
+     - reports/KIT/FAMILY.md.

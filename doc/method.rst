@@ -67,8 +67,18 @@ something else, we follow ngspice. The differences are listed below by the
 paper's equation number.
 
 Only ``mobMod=1`` is modelled. ``evaluate()`` refuses a card with another
-mobility model or with non-zero binning terms (``lvth0``, ``wu0``, ``pk1`` and so
-on), because it would silently give another current than ngspice.
+mobility model, because it would silently give another current than ngspice.
+
+Binning terms (``lvth0``, ``wu0``, ``pk1`` and so on) are evaluated as ngspice's
+size-dependent setup does. With BINUNIT = 1 a parameter's effective value is
+p + lp/Leff + wp/Weff + pp/(Leff Weff) with Leff and Weff in µm, taken from the
+size-dependent Leff and Weff before any bias term, and every later step
+(temperature scaling, the U0 conversion from cm²/Vs, Φs, Xdep0, Vbsc, Rds0 with
+the binned WR) uses the effective values. Terms on every binned name that the DC
+current reads are modelled. A card with terms and another BINUNIT is refused.
+Terms on NSUB, GAMMA1, GAMMA2, VBX and XT change nothing, because ngspice ignores
+those parameters when K1 and K2 are given, and terms on charge-only parameters do
+not enter the DC model.
 
 Operation
 ~~~~~~~~~
@@ -243,8 +253,9 @@ Card contents
 ~~~~~~~~~~~~~
 
 The writer gives every parameter of the table in ``muster_card.bsim3.params`` an
-explicit value, U0 in m²/Vs and TNOM in °C. It writes no binning terms, so the
-size-dependent values equal the base values. Some parameters are deliberately
+explicit value, U0 in m²/Vs and TNOM in °C, and then the L, W and P terms of the
+18 parameters that stage 4b bins, zero where a card has none. Terms on other
+parameters are written only where given. Some parameters are deliberately
 left out:
 
 * NSUB, XT, VBX, GAMMA1 and GAMMA2, because ngspice ignores them when K1 and K2
@@ -259,7 +270,9 @@ to TOX, so K1ox equals K1.
 The reader accepts ngspice cards in general: ``+`` continuations, ``key=value``
 with or without spaces, any case, parentheses around the parameter list,
 ``$`` and ``;`` comments, and the scale factors T, G, MEG, K, MIL, M, U, N, P, F, A.
-Like ngspice it takes U0 above 1 as cm²/Vs and divides it by 1e4. An unparsable
+Like ngspice it takes U0 above 1 as cm²/Vs and divides it by 1e4. ngspice does
+that to the binned effective value, so a card with U0 above 1 and a U0 term is
+refused rather than converted the wrong way. An unparsable
 value, a parameter without a value, a missing or wrong LEVEL (8 and 49 are
 BSIM3) or VERSION (3.3, 3.3.0 or 3.30) raises ``CardError`` with the file and line.
 
@@ -272,7 +285,15 @@ geometry from L = 0.15 µm to 100 µm and W = 0.36 µm to 100 µm, at Vgsteff fr
 1.8 V and Vbs from 0 to -1.8 V. ``params.check_positive()`` shows this on every
 corner of the bound box of the parameters involved (LINT, WINT, DLC, DWC, DWG,
 DWB, VSAT, RDSW, PRWG, PRWB). Rds and the bias-dependent width are taken before
-ngspice's smoothing floors, so the bounds are safe without them.
+ngspice's smoothing floors, so the bounds are safe without them. A binned
+parameter is bounded through its effective values at the four corners of the
+fitted range, between which every size's value lies (see Geometry terms below).
+
+ngspice ignores LMIN, LMAX, WMIN and WMAX on a model whose name has no numeric
+suffix, as ours has not, and evaluates the terms at any size. The cells step
+therefore refuses a cell device whose length, or width per finger, lies outside
+its family's fitted range, naming the cell, the device and the range, before
+any run.
 
 Agreement with ngspice
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -325,6 +346,54 @@ stand there, by name and with its measured error: an unreleased family as
 ``muster:family:KIT/FAMILY`` with its held-out and tuning worst, and a cell left out of a Liberty
 as ``KIT-card:liberty:CELL/CORNER/present``. ``tests/test_pending.py`` fails on a row that names a
 gate and on a family row without its measured error.
+
+Geometry terms
+~~~~~~~~~~~~~~
+
+Stage 4b gives 18 parameters (VTH0, K1, K2, U0, UA, UB, VSAT, RDSW, NFACTOR, VOFF, ETA0, PCLM,
+PDIBLC2, KETA, A0, DVT0, NLX and K3) an L, a W and a P term with BINUNIT = 1 and one bin over the
+fitted range, so each effective value is p + lp/Leff + wp/Weff + pp/(Leff Weff) with Leff and Weff
+in um. Every other parameter stays at its stage 4a value. The effective value is bilinear in
+1/Leff and 1/Weff, so we do not move the four numbers of a parameter directly. The fit moves the
+parameter's effective values at the four corners of the fitted range instead, each boxed by the
+parameter's own range, and the card's value and terms are solved from them. A bilinear value lies
+between its corner values, so every size inside the range stays inside the parameter's range, and
+the box is exact where a bound on the terms themselves would be a set of linear constraints that
+the bounded least-squares solver cannot take. The box is drawn 1e-9 of the range inside the bound,
+so that rounding in the solve for the terms never carries a corner across it, and
+``terms.check_corner_bounds`` then checks the finished card against the bound itself.
+
+The Jacobian costs one model evaluation per parameter, not four. A step of a parameter's own
+value moves its effective value equally at every size, which gives each point's derivative by its
+own effective value, and the column of one corner value is that times the point's bilinear weight
+for the corner. ``tests/test_geometry_terms.py`` compares such a column with a central difference
+in the corner value itself. Stage 4b runs a plain pass and a p = 4 pass, each from the stage 4a
+card with its data and weights (the large device's anchor included) and 4,800 model evaluations,
+Jacobian columns included, and keeps one by the tuning-set rule of stage 4a. Its passes rank by
+both current targets, the on-current and the mid-swing current (2% each), because at slow input
+slews the mid-swing current sets a gate's delay. A first run with 2,400 evaluations and a p = 8
+pass as well kept the plain pass on all five families, and it stopped at its count on three, so the
+p = 8 pass gave its count to the others. Only the binned parameters move. A trial that freed every
+other stage 1 to 4 parameter but LINT and WINT as well scored better on the nfet_01v8 tuning set
+and worse on lv_nmos's, and cost about three minutes more per family, so it was not taken (finding
+G1 of the design review).
+
+The fit evaluates the model tens of thousands of times, so its cost was profiled on the nfet
+training frame of the CI run of f4a45de (14,414 points of 21 sizes, median of 20 evaluations in a
+fresh process). Most of the 21 to 23 ms an evaluation took went to page faults, because glibc
+handed every freed array back to the kernel. The model now works out the size-dependent values once
+per run of equal sizes, skips a branch of ``np.where`` that no point takes, and frees its
+intermediates stage by stage, which gives the same bits in 8.9 to 9.7 ms without terms and 9.8 to
+10.4 ms with all 18 parameters binned. The Makefile also sets glibc's trim threshold to 64 MB,
+which keeps the freed arrays for the next evaluation.
+
+WR is fitted in stage 3 within 0.5 to 2. The kit instance puts RSH times NRS in series with source
+and drain, with NRS falling as 1/W and RSH itself falling with W, so the series resistance has a
+1/W^2 part that RDSW/Weff with WR = 1 cannot follow.
+
+The mid-swing current is read from sweep 2 at |Vgs| = |Vds| = Vdd/2, so the sky130 PMOS families
+now step their output sweeps from 0.9 V (0.9, 1.2, 1.5 and 1.8 V, held out at 1.05, 1.35 and
+1.65 V). SG13G2's output sweeps already hold 0.6 V.
 
 Cell characterisation
 ---------------------

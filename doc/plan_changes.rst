@@ -97,8 +97,9 @@ The card keeps one of the three by its figures on the tuning set (the cell sizes
 sizes of a family no cell uses). The score of a pass is the larger of the worst error above
 threshold over 5% and the worst error below threshold over the family's decade bound, and the
 passes within the bounds come first. For a family that proof cells use, the on-current sets a
-gate's delay, so next come the passes that meet the 2.5% on-current target at every cell size,
-ranked by their score, and then the others by their on-current error. For a family no cell uses
+gate's delay, so next come the passes that meet the 2% targets on the on-current and on the
+mid-swing current at every cell size, ranked by their score, and then the others by the larger of
+the two errors over its target. For a family no cell uses
 the score alone ranks them. A choice by the score alone, in a run of ``muster-card all sky130``
 made while this rule was drafted, kept the eighth-power pass on both sky130 families and put
 their on-current 9.6 to 13.6% high at the cell sizes. No blind or between size takes part in the

@@ -80,6 +80,12 @@ def _liberty(args):
         print(f"liberty {args.kit} {model}: {path}")
 
 
+def _floor(args):
+    from . import floor
+    json_path, report_path = floor.floor_kit(args.kit, families=args.family, stability=args.stability)
+    print(f"floor {args.kit}: {json_path}, {report_path}")
+
+
 def _corner(kit):
     from . import devices
     return devices.load(kit).corner
@@ -114,6 +120,12 @@ def main(argv=None):
         command.add_argument("--model", action="append", choices=("kit", "card", "study"),
                              help="cell variants (default: kit, card and study; the study takes the kit's grid)")
         command.set_defaults(handler=handler)
+    command = commands.add_parser("floor", help="size floor of each family's card form, run outside CI")
+    command.add_argument("kit")
+    command.add_argument("--family", action="append", help="study only these families")
+    command.add_argument("--no-stability", dest="stability", action="store_false",
+                         help="leave out the whole fits of the stability figure")
+    command.set_defaults(handler=_floor, model=None)
     args = parser.parse_args(argv)
     args.model = args.model or ["kit", "card", "study"]
     try:

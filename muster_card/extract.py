@@ -10,18 +10,21 @@ from pathlib import Path
 import lmfit
 import numpy as np
 import pandas as pd
+import scipy.optimize
 
 from . import devices as device_lists
 from . import measure, ngspice
 from .bsim3 import card as cards
-from .bsim3 import iv, params as table
-from .checks import regions
+from .bsim3 import iv, params as table, terms
+from .checks import regions, release
 
 JOINT = "4a"
 JOINT_NAME = "joint pass"
+GEOMETRY = "4b"
+GEOMETRY_NAME = "geometry terms"
 
 # evaluation count of each stage, past which the stage is reported as stopped at its count
-EVALUATIONS = {1: 600, 2: 1000, 3: 800, 4: 600, JOINT: 6000, 5: 240}
+EVALUATIONS = {1: 600, 2: 1000, 3: 800, 4: 600, JOINT: 6000, GEOMETRY: 4800, 5: 240}
 OXIDE_STEPS = 40
 PASSES = 3
 
@@ -30,8 +33,22 @@ PASSES = 3
 # subthreshold point so that one at its bound costs what one at 5% above threshold does.
 JOINT_POWERS = (2, 4, 8)
 
-# the plan's design target for the on-current at the proof cells' sizes, in percent
-ON_CURRENT_TARGET = 2.5
+# Stage 4b runs plain and p = 4 passes from the stage 4a card. Its Jacobian takes one model
+# evaluation per binned parameter, so its count is of model evaluations, Jacobian columns included.
+# With 2,400 evaluations a pass and p = 8 as well, the plain pass was kept on all five families and
+# stopped at its count on three, so the p = 8 pass gave way to a longer count.
+GEOMETRY_POWERS = (2, 4)
+
+# Forward-difference step of a binned parameter's own Jacobian column, as a fraction of the larger
+# magnitude of its range. At 1e-8 the model's rounding shows (VTH0's column off by 1e-5 against a
+# central difference), at 1e-6 the curvature does (2e-6).
+GEOMETRY_STEP = 1e-7
+
+# design targets at the proof cells' sizes, in percent, as the check step judges them
+ON_CURRENT_TARGET = release.DESIGN_TARGETS["on"]
+MID_SWING_TARGET = release.DESIGN_TARGETS["mid"]
+CGG_TARGET = release.DESIGN_TARGETS["cgg"]
+CURRENT_TARGETS = {"on_worst_pct": ON_CURRENT_TARGET, "mid_worst_pct": MID_SWING_TARGET}
 
 CONVERGED = "converged"
 STOPPED = "stopped at its count"
@@ -176,7 +193,7 @@ def worst(residual):
     return float(np.max(np.abs(residual)))
 
 
-def _arrays(frame, weight):
+def point_arrays(frame, weight):
     return {"w": frame["w"].to_numpy() * 1e-6, "l": frame["l"].to_numpy() * 1e-6,
             "vd": frame["vds"].to_numpy(), "vg": frame["vgs"].to_numpy(), "vb": frame["vbs"].to_numpy(),
             "ids": frame["ids"].to_numpy(), "weight": np.asarray(weight, dtype=float)}
@@ -374,7 +391,7 @@ def large_errors(family, points, values, temperature, gmin):
 def card_ratio(values, polarity, frame, temperature, gmin):
     """The card's current over the kit's at each point of frame, the subthreshold mask, and the
     error in decades (infinite where the card has the wrong sign or none)."""
-    data = _arrays(frame, np.ones(len(frame)))
+    data = point_arrays(frame, np.ones(len(frame)))
     ratio = model_current(values, polarity, data, temperature, gmin) / data["ids"]
     below = (frame["region"] == "subthreshold").to_numpy()
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -418,18 +435,136 @@ def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power
     return fitted, record
 
 
+class GeometryTerms:
+    """Stage 4b's variables: the effective values of each binned parameter at the four corners of
+    the fitted range, each divided by the larger magnitude of its range.
+
+    The card's value and its L, W and P terms follow from the four corner values. The optimiser
+    keeps each corner value inside the parameter's range less a hair (CORNER_MARGIN of the range),
+    so that the rounding of the step back to terms never carries a corner past its bound.
+    """
+
+    CORNER_MARGIN = 1e-9
+
+    def __init__(self, values, polarity, ranges, data, names=terms.NAMES, narrowed=None):
+        self.names = list(names)
+        self.values = dict(values)
+        self.corners_l, self.corners_w = terms.corner_inverses(values, ranges)
+        inverse_l, inverse_w = terms.inverse_size(values, data["w"], data["l"])
+        self.weights = terms.corner_weights(self.corners_l, self.corners_w, inverse_l, inverse_w)
+        start, lower, upper, scales = [], [], [], []
+        for name in self.names:
+            low, high = table.bounds(name, polarity, narrowed)
+            scale = max(abs(low), abs(high))
+            margin = self.CORNER_MARGIN * (high - low)
+            corner = terms.effective(values, name, self.corners_l, self.corners_w)
+            start += list(np.clip(corner, low + margin, high - margin) / scale)
+            lower += [(low + margin) / scale] * len(terms.CORNERS)
+            upper += [(high - margin) / scale] * len(terms.CORNERS)
+            scales.append(scale)
+        self.start = np.array(start)
+        self.lower, self.upper = np.array(lower), np.array(upper)
+        self.scales = np.array(scales)
+
+    def card(self, vector):
+        corners = len(terms.CORNERS)
+        result = self.values
+        for index, name in enumerate(self.names):
+            corner_values = vector[corners * index:corners * (index + 1)] * self.scales[index]
+            result = terms.from_corners(result, name, corner_values, self.corners_l, self.corners_w)
+        return result
+
+    def jacobian(self, card, residual, residual_of, step=GEOMETRY_STEP, central=False):
+        """The Jacobian in the scaled corner values, one model evaluation per binned parameter.
+
+        A step of a parameter's own value moves its effective value by the same amount at every
+        size, which gives each point's derivative by its own effective value. The derivative by a
+        corner value is that times the point's weight for the corner (the chain rule). The fit
+        takes forward differences; central ones, at two evaluations a parameter, are for checks.
+        """
+        columns = []
+        for index, name in enumerate(self.names):
+            size = step * self.scales[index]
+            ahead = residual_of(dict(card, **{name: card[name] + size}))
+            if central:
+                own = (ahead - residual_of(dict(card, **{name: card[name] - size}))) / (2 * size)
+            else:
+                own = (ahead - residual) / size
+            columns.append(own[:, None] * self.weights * self.scales[index])
+        return np.hstack(columns)
+
+
+def geometry_pass(values, data, polarity, temperature, gmin, ranges, max_evaluations, power=2, passage=1,
+                  narrowed=None):
+    """Stage 4b: L, W and P terms of the binned parameters, jointly over every training point from
+    the stage 4a card, minimising the sum of |weighted ln error|^power.
+
+    max_evaluations counts model evaluations, the Jacobian's included. The pass ends on the better
+    of its start and its end by that sum.
+    """
+    if power < 2:
+        raise FitError(f"the geometry pass takes a power of 2 or more, not {power}")
+    variables = GeometryTerms(values, polarity, ranges, data, narrowed=narrowed)
+    base = np.asarray(data["weight"], dtype=float)
+    count = [0]
+
+    def errors(card):
+        count[0] += 1
+        return base * log_ratio(model_current(card, polarity, data, temperature, gmin), data["ids"])
+
+    def residual_of(card):
+        return powered(errors(card), power)
+
+    last = {}
+
+    def residual(vector):
+        last["vector"], last["residual"] = np.array(vector), residual_of(variables.card(vector))
+        return last["residual"]
+
+    def jacobian(vector):
+        if "vector" in last and np.array_equal(last["vector"], vector):
+            current = last["residual"]
+        else:
+            current = residual_of(variables.card(vector))
+        return variables.jacobian(variables.card(vector), current, residual_of)
+
+    def objective(residual):
+        return float(np.sum(np.abs(residual) ** power))
+
+    start = errors(values)
+    iterations = max(1, max_evaluations // (len(variables.names) + 1))
+    result = scipy.optimize.least_squares(residual, variables.start, jac=jacobian,
+                                          bounds=(variables.lower, variables.upper), method="trf",
+                                          x_scale="jac", max_nfev=iterations)
+    state = STOPPED if result.status == 0 else CONVERGED if result.status > 0 else f"ended: {result.message}"
+    fitted = variables.card(result.x)
+    end = errors(fitted)
+    evaluations = count[0]
+    kept = "end"
+    if not objective(end) < objective(start):
+        fitted, end, kept = dict(values), start, "start"
+    label = "plain" if power == 2 else f"Lp, p = {power:g}"
+    names = [term for name in variables.names for term in (name,) + terms.term_names(name)]
+    record = StageRecord(GEOMETRY, f"{GEOMETRY_NAME}, {label}, keeps its {kept}", passage, names, len(end),
+                         evaluations, state, float(np.sqrt(np.mean(end ** 2))), worst(end))
+    return fitted, record
+
+
 def tuning_errors(family, tuning, values, temperature, gmin, supply):
-    """Worst error of a card on the tuning points: percent above threshold, decades below, and the
-    on-current's percent at |Vgs| = |Vds| = supply and zero body bias."""
+    """Worst error of a card on the tuning points: percent above threshold, decades below, and in
+    percent the on-current (|Vgs| = |Vds| = supply) and the mid-swing current (|Vgs| = |Vds| =
+    supply/2), both at zero body bias."""
     if tuning.empty:
         raise FitError(f"{family.name}: no tuning point to compare the joint passes on")
     ratio, below, decades = card_ratio(values, family.polarity, tuning, temperature, gmin)
-    on = (np.isclose(np.abs(tuning["vgs"]), supply) & np.isclose(np.abs(tuning["vds"]), supply)
-          & (tuning["vbs"] == 0)).to_numpy()
-    if not on.any():
-        raise FitError(f"{family.name}: the tuning set has no on-current point")
-    return {"above_worst_pct": worst((ratio[~below] - 1.0) * 100), "below_worst_decades": worst(decades[below]),
-            "on_worst_pct": worst((ratio[on] - 1.0) * 100)}
+    figures = {"above_worst_pct": worst((ratio[~below] - 1.0) * 100), "below_worst_decades": worst(decades[below])}
+    for figure, bias in (("on_worst_pct", supply), ("mid_worst_pct", supply / 2)):
+        chosen = (np.isclose(np.abs(tuning["vgs"]), bias) & np.isclose(np.abs(tuning["vds"]), bias)
+                  & (tuning["vbs"] == 0)).to_numpy()
+        if not chosen.any():
+            raise FitError(f"{family.name}: the tuning set has no point at |Vgs| = |Vds| = {bias:g} V")
+        figures[figure] = worst((ratio[chosen] - 1.0) * 100)
+    return figures
 
 
 def bound_equal_weight(bounds):
@@ -447,14 +582,14 @@ def weighting_score(errors, bounds):
     return max(errors["above_worst_pct"] / above_bound, errors["below_worst_decades"] / below_bound)
 
 
-def better_pass(tuning, bounds, target=None):
-    """Index of the joint pass to keep, from each pass's tuning errors.
+def better_pass(tuning, bounds, targets=None):
+    """Index of the pass to keep, from each pass's tuning errors.
 
-    Passes whose tuning figures meet the bounds come first. With an on-current target (for a
-    family that proof cells use), the passes that meet it come next, ranked by their score, and
-    then the others by their on-current error, because the on-current sets a gate's delay.
-    Without one, the score alone ranks them. Of equal figures the first, plain least squares,
-    stays.
+    Passes whose tuning figures meet the bounds come first. With design targets, {figure: percent}
+    for a family that proof cells use, the passes that meet every target come next, ranked by their
+    score, and then the others by the largest of their figures over its target, because the
+    on-current and the mid-swing current set a gate's delay. Without targets the score alone ranks
+    them. Of equal figures the first, plain least squares, stays.
     """
     if not tuning:
         raise FitError("no joint pass to choose from")
@@ -462,10 +597,10 @@ def better_pass(tuning, bounds, target=None):
 
     def rank(index):
         outside = scores[index] > 1.0
-        if target is None:
+        if not targets:
             return (outside, 0, scores[index])
-        on = tuning[index]["on_worst_pct"]
-        return (outside, 0, scores[index]) if on <= target else (outside, 1, on)
+        over = max(tuning[index][figure] / limit for figure, limit in targets.items())
+        return (outside, 0, scores[index]) if over <= 1.0 else (outside, 1, over)
 
     return min(range(len(tuning)), key=rank)
 
@@ -480,17 +615,26 @@ def tuning_points(device_list, frame):
     return chosen
 
 
-def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None, bounds=None):
+def nudged(values, nudge):
+    """Start values with every fitted parameter moved by nudge of itself, for the stability figure."""
+    fitted = {name for number in (1, 2, 3, 4) for name in table.stage_parameters(number)}
+    return {name: value * (1.0 + nudge) if name in fitted else value for name, value in values.items()}
+
+
+def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None, bounds=None, nudge=0.0):
     """Stages 1 to 4 and the joint pass 4a on the measured I-V frame; stage 0 gives tox.
 
     bounds, the held-out bounds (percent above threshold, decades below), decide between the
-    plain and the Lp joint passes on the tuning set (see better_pass()). Returns the values, the
-    stage records and the comparison of the joint passes.
+    plain and the Lp joint passes on the tuning set (see better_pass()). nudge moves every start
+    value by that fraction of itself. Returns the values, the stage records and the comparison of
+    the joint passes.
     """
     evaluations = dict(EVALUATIONS, **(evaluations or {}))
     points = fit_points(frame)
     points["region"] = regions.classify(points, training_thresholds(device_list, frame))
     values = start_values(device_list, family, frame, tox)
+    if nudge:
+        values = nudged(values, nudge)
     temperature, gmin = device_list.temperature, device_list.gmin
     records = []
     for passage in range(1, passes + 1):
@@ -499,40 +643,57 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
             selected, weight = stage_data(family, points, number)
             if selected.empty:
                 raise FitError(f"{family.name}: stage {number} has no usable training point")
-            values, record = run_stage(values, names, _arrays(selected, weight), family.polarity,
+            values, record = run_stage(values, names, point_arrays(selected, weight), family.polarity,
                                        temperature, gmin, number, table.STAGES[number],
                                        passage, evaluations[number], family.bounds)
             record.large_above_pct, record.large_below_decades = large_errors(family, points, values, temperature,
                                                                               gmin)
             records.append(record)
 
-    # stage 4a, plain and Lp, each from the staged values
+    # stages 4a and 4b, each as plain and Lp passes from the same start, chosen on the tuning set
     selected, weight = stage_data(family, points, JOINT)
     below = (selected["region"] == "subthreshold").to_numpy()
     powered_weight = weight
     if bounds is not None:
         powered_weight = np.where(below, weight / SUBTHRESHOLD_WEIGHT * bound_equal_weight(bounds), weight)
     tuning = tuning_points(device_list, frame)
-    supply = device_list.supply
-    candidates = []
-    for power in JOINT_POWERS:
-        fitted, record = joint_pass(values, _arrays(selected, weight if power == 2 else powered_weight),
-                                    family.polarity, temperature, gmin, evaluations[JOINT], power=power,
-                                    narrowed=family.bounds)
-        record.large_above_pct, record.large_below_decades = large_errors(family, points, fitted, temperature, gmin)
-        candidates.append((fitted, record, tuning_errors(family, tuning, fitted, temperature, gmin, supply)))
-    comparison = {"points": describe_points(tuning),
-                  "staged": tuning_errors(family, tuning, values, temperature, gmin, supply), "passes": []}
-    for power, (_, record, errors) in zip(JOINT_POWERS, candidates):
-        comparison["passes"].append(dict(errors, power=power, rms=record.rms, worst=record.worst))
     used_by_cells = any(geometry.role == "cell" for geometry in family.geometries)
-    target = ON_CURRENT_TARGET if used_by_cells else None
-    comparison["target"] = target
-    chosen = 0 if bounds is None else better_pass([errors for _, _, errors in candidates], bounds, target)
-    comparison["chosen"] = JOINT_POWERS[chosen]
-    values = candidates[chosen][0]
-    records += [record for _, record, _ in candidates]
-    return values, records, comparison
+    targets = CURRENT_TARGETS if used_by_cells else None
+
+    def passes(run, powers, start):
+        candidates = []
+        for power in powers:
+            fitted, record = run(start, point_arrays(selected, weight if power == 2 else powered_weight), power)
+            record.large_above_pct, record.large_below_decades = large_errors(family, points, fitted, temperature,
+                                                                              gmin)
+            candidates.append((fitted, record, tuning_errors(family, tuning, fitted, temperature, gmin,
+                                                             device_list.supply)))
+        comparison = {"points": describe_points(tuning),
+                      "staged": tuning_errors(family, tuning, start, temperature, gmin, device_list.supply),
+                      "passes": [dict(errors, power=power, rms=record.rms, worst=record.worst)
+                                 for power, (_, record, errors) in zip(powers, candidates)],
+                      "targets": targets}
+        chosen = 0 if bounds is None else better_pass([errors for _, _, errors in candidates], bounds, targets)
+        comparison["chosen"] = powers[chosen]
+        return candidates[chosen][0], [record for _, record, _ in candidates], comparison
+
+    def joint(start, data, power):
+        return joint_pass(start, data, family.polarity, temperature, gmin, evaluations[JOINT], power=power,
+                          narrowed=family.bounds)
+
+    ranges = fitted_range(family)
+
+    def geometry(start, data, power):
+        return geometry_pass(start, data, family.polarity, temperature, gmin, ranges, evaluations[GEOMETRY],
+                             power=power, narrowed=family.bounds)
+
+    values, joint_records, comparison = passes(joint, JOINT_POWERS, values)
+    values, geometry_records, comparison["geometry"] = passes(geometry, GEOMETRY_POWERS, values)
+    try:
+        terms.check_corner_bounds(values, family.polarity, ranges, family.bounds)
+    except terms.TermError as error:
+        raise FitError(f"{family.name}: {error}") from None
+    return values, records + joint_records + geometry_records, comparison
 
 
 def describe_points(frame):
@@ -768,18 +929,36 @@ def write_card(path, family, values, device_list, command=None):
 
 def heldout_bounds(device_list, family):
     """The bounds that judge the card: percent above threshold (specification), decades below (device list)."""
-    from .checks import release
     limits = release.specification_limits()
     return limits["above_threshold_worst_pct"], release.family_bound(device_list, family.name)
 
 
+def binned(values):
+    """The parameters whose L, W or P term is not zero."""
+    return [name for name in terms.NAMES if any(values.get(term, 0.0) != 0.0 for term in terms.term_names(name))]
+
+
 def at_bounds(values, family):
-    """Fitted parameters that end at one of their bounds, for the report."""
-    fitted = [name for number in (0, 1, 2, 3, 4) for name in table.stage_parameters(number)]
+    """Fitted parameters that end at one of their bounds, for the report.
+
+    A binned parameter is judged by its effective values at the four corners of the fitted range,
+    because its own value belongs to no size in the range.
+    """
+    with_terms = binned(values)
+    fitted = [name for number in (0, 1, 2, 3, 4) for name in table.stage_parameters(number) if name not in with_terms]
     fitted += list(charge_parameters(family))
-    return [{"parameter": name, "value": value, "side": side, "bound": bound}
-            for name, value, side, bound in table.at_bounds(values, family.polarity, fitted,
-                                                            narrowed=family.bounds)]
+    found = [{"parameter": name, "value": value, "side": side, "bound": bound}
+             for name, value, side, bound in table.at_bounds(values, family.polarity, fitted,
+                                                             narrowed=family.bounds)]
+    if with_terms:
+        inverse_l, inverse_w = terms.corner_inverses(values, fitted_range(family))
+    for name in with_terms:
+        for (length, width), value in zip(terms.CORNERS, terms.effective(values, name, inverse_l, inverse_w)):
+            for _, _, side, bound in table.at_bounds({name: float(value)}, family.polarity, [name],
+                                                     narrowed=family.bounds):
+                found.append({"parameter": f"{name} at {length}, {width}", "value": float(value), "side": side,
+                              "bound": bound})
+    return found
 
 
 def check_bounds_box(family):
@@ -792,22 +971,31 @@ def check_bounds_box(family):
         raise FitError(f"{family.name}: {error}") from None
 
 
-def fit_family(device_list, family, build):
+def fit_family(device_list, family, build, nudge=0.0):
     check_bounds_box(family)
     kit_iv, kit_cv = load_frames(device_list.kit, family.name, build)
     runner = CardRunner(device_list, family, build / "fit" / device_list.kit / "work", build)
     values = table.complete({}, family.polarity)
     tox, oxide = fit_oxide(device_list, family, kit_cv, runner, values)
-    values, records, weighting = fit_current(device_list, family, kit_iv, tox, bounds=heldout_bounds(device_list,
-                                                                                                     family))
+    values, records, weighting = fit_current(device_list, family, kit_iv, tox,
+                                             bounds=heldout_bounds(device_list, family), nudge=nudge)
     values, charge = fit_charge(device_list, family, kit_cv, runner, values)
     errors = training_errors(device_list, family, kit_iv, values)
     records = [oxide] + records + [charge]
-    table.check_values(values, family.polarity, family.bounds)
+    with_terms = binned(values)
+    table.check_values({name: value for name, value in values.items() if name not in with_terms}, family.polarity,
+                       family.bounds)
 
     card_path = build / "cards" / device_list.kit / f"{family.name}.lib"
     card_path.parent.mkdir(parents=True, exist_ok=True)
     write_card(card_path, family, values, device_list, command=f"muster-card fit {device_list.kit}")
+    # the corners again on the card as ngspice reads it, so that no rounding of the text can carry one
+    # past its bound
+    try:
+        terms.check_corner_bounds(cards.read_card(card_path).params, family.polarity, fitted_range(family),
+                                  family.bounds)
+    except terms.TermError as error:
+        raise FitError(f"{family.name}: the written card {card_path}: {error}") from None
     write_json(build / "fit" / device_list.kit / f"{family.name}.json",
                {"family": family.name, "kit": device_list.kit, "values": values, "card": str(card_path),
                 "stages": [record.as_dict() for record in records], "cv_runs": runner.runs,

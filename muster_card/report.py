@@ -1,6 +1,7 @@
 """Short fit reports per family, written by the check step."""
 
 from .bsim3 import params as table
+from .bsim3 import terms
 from .checks import agreement
 
 
@@ -98,16 +99,7 @@ def family_report(kit, record, limits, label):
         "",
         "## Design targets at the proof cells' sizes",
         "",
-        ("On-current is at |Vgs| = |Vds| = Vdd and zero body bias (target 2.5%), and gate capacitance "
-         "is Cgg at |Vgs| = Vdd and Vds = 0 (target 1.5%)." if record["used_by_cells"] else
-         "No proof cell uses this family, so the table gives the same figures at its tuning sizes for "
-         "comparison, and no target applies. On-current is at |Vgs| = |Vds| = Vdd and zero body bias, and "
-         "gate capacitance is Cgg at |Vgs| = Vdd and Vds = 0."),
-        "",
-        _markdown(record["targets"], {"w_um": "{:g}", "l_um": "{:g}", "kit_on_uA": "{:.2f}", "card_on_uA": "{:.2f}",
-                                      "on_error_pct": "{:+.2f}", "kit_cgg_fF": "{:.3f}", "card_cgg_fF": "{:.3f}",
-                                      "cgg_error_pct": "{:+.2f}"}),
-        "",
+    ] + _targets(record) + [
         "## Error per size",
         "",
         "Each size is judged on the points of each set it has: training (the fit's own points), tuning "
@@ -122,6 +114,7 @@ def family_report(kit, record, limits, label):
         + ", ".join(f"{row.w_um:g}/{row.l_um:g} um ({row.above_worst_pct:.1f}%)"
                     for row in record["worst_sizes"].itertuples()) + ".",
         "",
+    ] + _threshold(record) + _departure(record) + [
         "## Stages",
         "",
         "The rms error is that of the stage's own weighted ln residual. The last two columns give the large "
@@ -146,6 +139,7 @@ def family_report(kit, record, limits, label):
             lower, upper = table.bounds(parameter.name, polarity, record["bounds"])
             lines.append(f"| {parameter.name} | {record['values'][parameter.name]:.6g} | {parameter.unit} | "
                          f"{parameter.stage} | {lower:g} to {upper:g} |")
+    lines += [""] + _terms(record)
     return "\n".join(lines) + "\n"
 
 
@@ -155,33 +149,45 @@ def _figure(value, digits):
     return f"{value:.{digits}f}"
 
 
-def _weighting(comparison):
-    points = comparison["points"]
+def _pass_table(comparison, stage):
     lines = [
-        "Stage 4a runs from the staged values once with plain least squares and once for each higher power p, "
-        "minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. "
-        "The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above "
-        "threshold does. The passes are compared on the tuning set only, never on held-out or blind sizes. "
-        "The score of a pass is the larger of its two worst errors over their bounds, and the passes within "
-        "the bounds come first. "
-        + (f"Next come those that meet the {comparison['target']:g}% on-current target at every cell size, "
-           "ranked by their score, and then the others by their on-current error. "
-           if comparison["target"] is not None else
-           "No proof cell uses this family, so no on-current target applies and the score alone ranks them. ")
-        + f"The tuning set is {points['count']} points of the sizes {', '.join(points['sizes'])} um at the "
-        "training biases, evaluated with the Python model.",
-        "",
-        "| joint pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | "
-        "training rms ln error | training worst ln error |",
-        "|---|---|---|---|---|---|",
-        f"| none (staged values) | {comparison['staged']['above_worst_pct']:.2f} | "
-        f"{comparison['staged']['below_worst_decades']:.3f} | {comparison['staged']['on_worst_pct']:.2f} | | |",
+        f"| stage {stage} pass | tuning worst above (%) | tuning worst below (decades) | tuning on-current worst (%) | "
+        "tuning mid-swing worst (%) | training rms ln error | training worst ln error |",
+        "|---|---|---|---|---|---|---|",
+        f"| none (its start) | {comparison['staged']['above_worst_pct']:.2f} | "
+        f"{comparison['staged']['below_worst_decades']:.3f} | {comparison['staged']['on_worst_pct']:.2f} | "
+        f"{comparison['staged']['mid_worst_pct']:.2f} | | |",
     ]
     for row in comparison["passes"]:
         name = "plain least squares" if row["power"] == 2 else f"Lp, p = {row['power']:g}"
         kept = " (kept)" if comparison["chosen"] == row["power"] else ""
         lines.append(f"| {name}{kept} | {row['above_worst_pct']:.2f} | {row['below_worst_decades']:.3f} | "
-                     f"{row['on_worst_pct']:.2f} | {row['rms']:.4g} | {row['worst']:.4g} |")
+                     f"{row['on_worst_pct']:.2f} | {row['mid_worst_pct']:.2f} | {row['rms']:.4g} | "
+                     f"{row['worst']:.4g} |")
+    return lines
+
+
+def _weighting(comparison):
+    points = comparison["points"]
+    targets = comparison["targets"]
+    lines = [
+        "Stage 4a runs from the staged values once with plain least squares and once for each higher power p, "
+        "minimising the sum of the p-th powers of the weighted ln errors, so that the worst points pull harder. "
+        "Stage 4b then runs the same passes from the stage 4a card, on the geometry terms alone. "
+        "The Lp passes weigh a subthreshold point so that one at its decade bound costs what one 5% off above "
+        "threshold does. The passes of each stage are compared on the tuning set only, never on held-out or blind "
+        "sizes. The score of a pass is the larger of its two worst errors over their bounds, and the passes within "
+        "the bounds come first. "
+        + (f"Next come those that meet the {targets['on_worst_pct']:g}% on-current and the "
+           f"{targets['mid_worst_pct']:g}% mid-swing current targets at every cell size, ranked by their score, "
+           "and then the others by the larger of the two figures over its target. "
+           if targets else
+           "No proof cell uses this family, so no current target applies and the score alone ranks them. ")
+        + f"The tuning set is {points['count']} points of the sizes {', '.join(points['sizes'])} um at the "
+        "training biases, evaluated with the Python model.",
+        "",
+    ]
+    lines += _pass_table(comparison, "4a") + [""] + _pass_table(comparison["geometry"], "4b")
     return lines
 
 
@@ -193,4 +199,109 @@ def _at_bounds(found):
              "| parameter | value | bound |", "|---|---|---|"]
     for row in found:
         lines.append(f"| {row['parameter']} | {row['value']:.6g} | {row['side']} ({row['bound']:g}) |")
+    return lines
+
+
+TARGET_NAMES = {"on": "on-current", "mid": "mid-swing current", "cgg": "Cgg"}
+
+
+def _targets(record):
+    targets = record["design_targets"]
+    supply = record["supply"]
+    where = (f"On-current is at |Vgs| = |Vds| = Vdd and zero body bias (sweep 3, target {targets['on']:g}%), "
+             f"mid-swing current at |Vgs| = |Vds| = Vdd/2 = {supply / 2:g} V and zero body bias (sweep 2 of the "
+             f"training plan, target {targets['mid']:g}%), and gate capacitance is Cgg at |Vgs| = Vdd and Vds = 0 "
+             f"(target {targets['cgg']:g}%). The mid-swing current sets the delay at slow input slews.")
+    if record["used_by_cells"]:
+        text = where
+    else:
+        text = ("No proof cell uses this family, so the table gives the same figures at its tuning sizes for "
+                "comparison, and the targets are named beside them only. " + where)
+    rows = []
+    for row in record["targets"].itertuples():
+        outside = [TARGET_NAMES[quantity] for quantity in TARGET_NAMES if not getattr(row, f"{quantity}_meets")]
+        # four digits, because the mid-swing current of a long device lies below threshold
+        rows.append(f"| {row.w_um:g}/{row.l_um:g} | {row.kit_on_uA:.4g} | {row.card_on_uA:.4g} | "
+                    f"{row.on_error_pct:+.2f} | {row.kit_mid_uA:.4g} | {row.card_mid_uA:.4g} | "
+                    f"{row.mid_error_pct:+.2f} | {row.kit_cgg_fF:.3f} | {row.card_cgg_fF:.3f} | "
+                    f"{row.cgg_error_pct:+.2f} | {', '.join(outside) if outside else 'none'} |")
+    return [text, "",
+            "| W/L (um) | kit on (uA) | card on (uA) | on error (%) | kit mid-swing (uA) | card mid-swing (uA) | "
+            "mid-swing error (%) | kit Cgg (fF) | card Cgg (fF) | Cgg error (%) | outside its target |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"] + rows + [""]
+
+
+def _threshold(record):
+    found = record["threshold"]
+    summary = found["summary"]
+    figures = []
+    for drain in ("low", "full"):
+        figure = summary[drain]
+        figures.append(f"at {drain} drain bias (|Vds| = {figure['vds_V']:g} V) the median magnitude over "
+                       f"{figure['count']} thresholds is {figure['median_mV']:.1f} mV and the worst is "
+                       f"{figure['worst_mV']:+.1f} mV at {figure['at']} um and Vbs = {figure['vbs_V']:g} V")
+    sizes = found["sizes"]
+    formats = {"w_um": "{:g}", "l_um": "{:g}"}
+    formats.update({column: "{:+.1f}" for column in sizes.columns if column.endswith("(mV)")})
+    return [
+        "## Threshold error",
+        "",
+        "The threshold is the gate voltage magnitude at which the current magnitude reaches 1e-7 A times W/L, "
+        "interpolated in log of current, on sweep 1 (low drain bias) and sweep 3 (|Vds| = Vdd), the same "
+        "criterion that classifies the regions. The kit's is read from its channel current and the card's "
+        "from ngspice's terminal current on the card decks. The error is the card's threshold less the kit's, "
+        "so a positive error is a card that turns on too late. Over every size, body bias and both bias plans, "
+        + ", and ".join(figures) + ".",
+        "",
+        "The table gives every size at zero and at full body bias of the training plan, each at low and at "
+        "full drain bias, in mV. The biases are magnitudes.",
+        "",
+        _markdown(sizes, formats),
+        "",
+    ]
+
+
+def _departure(record):
+    found = record["threshold"]
+    worst = found["summary"]["departure"]
+    return [
+        "## The kit's own departure from a cubic in size",
+        "",
+        "Along each series of training sizes, the kit's own threshold is fitted by the least-squares cubic in "
+        "1/Leff (lengths at one width) or 1/Weff (widths at one length), with the card's Leff and Weff, at "
+        "every body bias and drain bias. Each row gives the residual of largest magnitude over the body "
+        "biases of both plans, with the size and the body bias (a magnitude) where it stands. A card whose "
+        "effective values are smooth in size cannot follow the kit's threshold closer than this, so the "
+        "threshold error above is read beside it. The largest is "
+        f"{worst['worst_mV']:+.1f} mV ({worst['series']}, {worst['at']} um, |Vds| = {worst['vds_V']:g} V, "
+        f"Vbs = {worst['vbs_V']:g} V).",
+        "",
+        _markdown(found["series"].assign(vbs_V=found["series"]["vbs_V"].abs()).rename(
+            columns={"vds_V": "drain bias (V)", "worst_mV": "worst (mV)", "at": "at (um)", "vbs_V": "body bias (V)"}),
+                  {"sizes": "{:d}", "drain bias (V)": "{:g}", "worst (mV)": "{:+.1f}", "body bias (V)": "{:g}"}),
+        "",
+    ]
+
+
+def _terms(record):
+    ranges = record["ranges"]
+    corners = [(ranges[width], ranges[length]) for length, width in terms.CORNERS]
+    header = " | ".join(f"at {w * 1e6:g}/{l * 1e6:g}" for w, l in corners)
+    lines = [
+        "## Geometry terms",
+        "",
+        "Stage 4b gives the binned parameters L, W and P terms with BINUNIT = 1 and one bin over the fitted "
+        "range, so each effective value is p + lp/Leff + wp/Weff + pp/(Leff Weff), with Leff and Weff in um. "
+        "The value is bilinear in 1/Leff and 1/Weff, so it takes its extremes at the four corners of the "
+        "fitted range, given as W/L in um. A term's unit is the parameter's times um (um^2 for the P term). "
+        "A parameter whose terms are all zero has the same value at every size.",
+        "",
+        f"| parameter | unit | value | L term | W term | P term | {header} |",
+        "|" + "---|" * (6 + len(corners)),
+    ]
+    for row in record["corners"]:
+        name = row["parameter"]
+        cells = [f"{row[key]:.5g}" for key in ("value",) + tuple(prefix + name for prefix in terms.PREFIXES)]
+        cells += [f"{row[f'{length}_{width}']:.5g}" for length, width in terms.CORNERS]
+        lines.append(f"| {name} | {table.BY_NAME[name].unit} | " + " | ".join(cells) + " |")
     return lines

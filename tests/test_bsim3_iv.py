@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from muster_card import ngspice, raw
-from muster_card.bsim3 import card, iv
+from muster_card.bsim3 import card, iv, params
 
 from conftest import CASES
 
@@ -47,10 +47,10 @@ BIASES = (
 REGIONS = tuple(dict.fromkeys(region for region, *_ in BIASES))
 
 
-def instances(polarity):
+def instances(polarity, geometries=GEOMETRIES):
     """One instance per geometry and bias, with terminal voltages in the device's sign."""
     rows = []
-    for w, l, junctions in GEOMETRIES:
+    for w, l, junctions in geometries:
         area = w * JUNCTION_LENGTH if junctions else 0.0
         perimeter = 2.0 * (w + JUNCTION_LENGTH) if junctions else 0.0
         for region, vd, vg, vs, vb in BIASES:
@@ -93,8 +93,8 @@ def vector(plot, *names):
     raise KeyError(f"operating point has none of {names}")
 
 
-def simulate(polarity, build, temp=25.0, path=None):
-    rows = instances(polarity)
+def simulate(polarity, build, temp=25.0, path=None, geometries=GEOMETRIES):
+    rows = instances(polarity, geometries)
     result = ngspice.run_deck(deck(polarity, rows, temp, path), f"bsim3-{polarity:+d}-{temp:g}", build=build)
     assert "unrecognized parameter" not in result.log, result.log
     plot = raw.plot_named(result.plots, "Operating Point")
@@ -293,11 +293,25 @@ def test_refuses_what_it_does_not_model():
         iv.evaluate({k: v for k, v in values.items() if k != "k3b"}, 1, 1e-6, 1e-6, 1, 1, 0, 0)
     with pytest.raises(ValueError, match="mobmod"):
         iv.evaluate(dict(values, mobmod=2), 1, 1e-6, 1e-6, 1, 1, 0, 0)
-    with pytest.raises(ValueError, match="lvth0"):
-        iv.evaluate(dict(values, lvth0=1e-9), 1, 1e-6, 1e-6, 1, 1, 0, 0)
     with pytest.raises(ValueError, match="polarity"):
         iv.evaluate(values, 0, 1e-6, 1e-6, 1, 1, 0, 0)
     iv.evaluate(dict(values, lvth0=0.0, lint=values["lint"]), 1, 1e-6, 1e-6, 1, 1, 0, 0)
+
+
+def test_refuses_terms_it_cannot_bin():
+    values = _nmos()
+    for binunit in (0, 2):
+        with pytest.raises(ValueError, match=f"binunit={binunit}"):
+            iv.evaluate(dict(values, lvth0=1e-3, binunit=binunit), 1, 1e-6, 1e-6, 1, 1, 0, 0)
+    with pytest.raises(ValueError, match="wk1.*no binunit"):
+        iv.evaluate({key: value for key, value in dict(values, wk1=1e-3).items() if key != "binunit"},
+                    1, 1e-6, 1e-6, 1, 1, 0, 0)
+    with pytest.raises(ValueError, match="lvtho"):
+        iv.evaluate(dict(values, lvtho=1e-3), 1, 1e-6, 1e-6, 1, 1, 0, 0)
+    with pytest.raises(ValueError, match="binunit=0"):
+        iv.size_quantities(dict(values, pu0=1e-4, binunit=0), 1e-6, 1e-6)
+    # a binunit other than 1 is no matter without terms
+    iv.evaluate(dict(values, binunit=0, lvth0=0.0), 1, 1e-6, 1e-6, 1, 1, 0, 0)
 
 
 @pytest.mark.kit
@@ -306,11 +320,211 @@ def test_refuses_what_it_does_not_model():
                                                  ("sky130", "pfet_01v8", -1), ("sg13g2", "lv_nmos", 1),
                                                  ("sg13g2", "lv_pmos", -1)])
 def test_matches_ngspice_on_the_fitted_cards(kit, name, polarity, build):
-    """The cards that 'muster-card fit KIT' wrote, with NCH, XJ and CDSCB fitted."""
+    """The cards that 'muster-card fit KIT' wrote, at the corners and the middle of their fitted range,
+    because the geometry terms hold only inside it."""
     path = ngspice.BUILD.resolve() / "cards" / kit / f"{name}.lib"
     if not path.is_file():
         pytest.fail(f"{path} is missing; run 'muster-card fit {kit}' first")
-    rows = simulate(polarity, build, path=path)
+    fitted = card.read_card(path).params
+    middle_w, middle_l = float(np.sqrt(fitted["wmin"] * fitted["wmax"])), float(np.sqrt(fitted["lmin"] * fitted["lmax"]))
+    geometries = ((middle_w, fitted["lmin"], False), (fitted["wmin"], middle_l, True),
+                  (fitted["wmax"], fitted["lmax"], True))
+    rows = simulate(polarity, build, path=path, geometries=geometries)
     worst, _ = compare(rows, polarity, path=path)
     report(polarity, worst)
     assert not failures(worst)
+
+
+# L, W and P terms
+
+def _by_hand(values, w, l):
+    """values with every binned parameter set to its effective value at one size, and no terms."""
+    leff, weff = iv.geometry(values, w, l)
+    result = {key: value for key, value in values.items()
+              if not (key[:1] in "lwp" and key[1:] in iv.BINNED_NAMES)}
+    for name in iv.DC_BINNED & set(result):
+        result[name] = (values[name] + values.get("l" + name, 0.0) * (1e-6 / leff)
+                        + values.get("w" + name, 0.0) * (1e-6 / weff)
+                        + values.get("p" + name, 0.0) * (1e-12 / (leff * weff)))
+    return result
+
+
+def _every_term(values):
+    """values with L, W and P terms on every binned name that the DC current reads, each term moving
+    its parameter by at most 6%, 4% and 2% over GEOMETRIES, with alternating signs. NGATE's and
+    PSCBE2's L terms take them past the ends of their branches at the 0.15 um device."""
+    values = dict(values, alpha1=5.0, kt1l=1.0e-9, prt=50.0, a2=1.0)
+    leff, weff = iv.geometry(values, np.array([w for w, _, _ in GEOMETRIES]),
+                             np.array([l for _, l, _ in GEOMETRIES]))
+    largest_l, largest_w, largest_lw = np.max(1e-6 / leff), np.max(1e-6 / weff), np.max(1e-12 / (leff * weff))
+    for index, name in enumerate(sorted(iv.DC_BINNED - {"vfb"})):
+        sign = 1.0 if index % 2 == 0 else -1.0
+        values["l" + name] = sign * 0.06 * values[name] / largest_l
+        values["w" + name] = -sign * 0.04 * values[name] / largest_w
+        values["p" + name] = sign * 0.02 * values[name] / largest_lw
+    for name, end in (("ngate", 5.0e17), ("pscbe2", -0.5 * values["pscbe2"])):
+        values.update({"l" + name: (end - values[name]) / largest_l, "w" + name: 0.0, "p" + name: 0.0})
+    return values
+
+
+def test_lvth0_raises_a_short_threshold_by_its_term():
+    """At zero body bias and low Vds, LVTH0 moves Vth by LVTH0 x 1e-6/Leff, exactly as the plain card
+    with VTH0 moved by hand, so more at 0.15 um than at 2 um."""
+    values = _nmos()
+    lvth0 = 0.005
+    moved = {}
+    for length in (0.15e-6, 2.0e-6):
+        leff, _ = iv.geometry(values, 1e-6, length)
+        shift = lvth0 * (1e-6 / leff)
+        plain = iv.evaluate(values, 1, 1e-6, length, 0.05, 1.2, 0.0, 0.0)
+        termed = iv.evaluate(dict(values, lvth0=lvth0), 1, 1e-6, length, 0.05, 1.2, 0.0, 0.0)
+        by_hand = iv.evaluate(dict(values, vth0=values["vth0"] + shift), 1, 1e-6, length, 0.05, 1.2, 0.0, 0.0)
+        assert termed.vth == by_hand.vth and termed.id == by_hand.id
+        # tolerance: a few ulp of Vth (0.4 V) against shifts of 2.5 mV and more
+        assert termed.vth - plain.vth == pytest.approx(shift, rel=1e-12, abs=0)
+        assert termed.id < plain.id
+        moved[length] = float(termed.vth - plain.vth)
+    assert moved[0.15e-6] > 10.0 * moved[2.0e-6] > 0.0
+
+
+def test_every_term_acts_as_its_value_set_by_hand():
+    """Each size of an array gets its own effective values, as the plain card with them set by hand,
+    the branches of NGATE, PSCBE2 and the A2 clamp taken per point among them."""
+    values = _every_term(dict(_nmos(), ngate=5.0e19, paramchk=1, alpha0=1.0e-6, beta0=10.0))
+    w = np.array([w for w, _, _ in GEOMETRIES])[:, None]
+    l = np.array([l for _, l, _ in GEOMETRIES])[:, None]
+    vd = np.array([0.05, 1.8, -0.3, 1.2])[None, :]
+    vg = np.array([1.8, 0.3, 1.0, 0.9])[None, :]
+    vb = np.array([0.0, -1.0, -0.5, 0.3])[None, :]
+    together = iv.evaluate(values, 1, w, l, vd, vg, 0.0, vb, temp=60.0)
+    for row in range(w.shape[0]):
+        by_hand = iv.evaluate(_by_hand(values, w[row, 0], l[row, 0]), 1, w[row, 0], l[row, 0], vd[0], vg[0], 0.0,
+                              vb[0], temp=60.0)
+        assert np.array_equal(together.id[row], by_hand.id)
+        assert np.array_equal(together.vth[row], by_hand.vth)
+        assert np.array_equal(together.vdsat[row], by_hand.vdsat)
+    ngate = _by_hand(values, w[0, 0], l[0, 0])["ngate"], _by_hand(values, w[2, 0], l[2, 0])["ngate"]
+    assert ngate[0] < 1e18 < ngate[1]
+    pscbe2 = _by_hand(values, w[0, 0], l[0, 0])["pscbe2"], _by_hand(values, w[2, 0], l[2, 0])["pscbe2"]
+    assert pscbe2[0] < 0.0 < pscbe2[1]
+
+
+def test_u0_in_cm2_is_converted_after_binning():
+    values = _nmos()
+    leff, _ = iv.geometry(values, 1e-6, 0.15e-6)
+    termed = iv.evaluate(dict(values, u0=380.0, lu0=10.0), 1, 1e-6, 0.15e-6, 1.0, 1.2, 0.0, 0.0)
+    by_hand = iv.evaluate(dict(values, u0=380.0 + 10.0 * (1e-6 / leff)), 1, 1e-6, 0.15e-6, 1.0, 1.2, 0.0, 0.0)
+    assert termed.id == by_hand.id
+
+
+def test_terms_of_zero_change_nothing():
+    values = _nmos()
+    assert all(values[name] == 0.0 for name in params.TERM_NAMES)
+    bare = {key: value for key, value in values.items() if key not in params.TERM_NAMES}
+    vg = np.linspace(0.0, 1.8, 7)
+    for w, l, _ in GEOMETRIES:
+        assert np.array_equal(iv.evaluate(values, 1, w, l, 1.2, vg, 0.0, -0.5).id,
+                              iv.evaluate(bare, 1, w, l, 1.2, vg, 0.0, -0.5).id)
+
+
+@pytest.mark.parametrize("name", ["lcf", "wclc", "pnoff", "lnsub", "wgamma1", "pgamma2", "lvbx", "wxt", "lvfb"])
+def test_terms_the_dc_current_does_not_read_change_nothing(name):
+    """Charge terms, and NSUB, GAMMA1, GAMMA2, VBX and XT, which ngspice ignores when K1 and K2 are
+    given; VFB's terms count only on a card that gives VFB."""
+    values = _nmos()
+    plain = iv.evaluate(values, 1, 1e-6, 0.15e-6, 1.2, 0.9, 0.0, -0.5)
+    termed = iv.evaluate(dict(values, **{name: 0.1}), 1, 1e-6, 0.15e-6, 1.2, 0.9, 0.0, -0.5)
+    assert termed.id == plain.id
+
+
+def test_vfb_terms_move_poly_depletion_where_the_card_gives_vfb():
+    values = dict(_nmos(), ngate=2.0e19, vfb=-0.9)
+    leff, _ = iv.geometry(values, 1e-6, 0.15e-6)
+    termed = iv.evaluate(dict(values, lvfb=0.05), 1, 1e-6, 0.15e-6, 0.05, 1.8, 0.0, 0.0)
+    by_hand = iv.evaluate(dict(values, vfb=-0.9 + 0.05 * (1e-6 / leff)), 1, 1e-6, 0.15e-6, 0.05, 1.8, 0.0, 0.0)
+    plain = iv.evaluate(values, 1, 1e-6, 0.15e-6, 0.05, 1.8, 0.0, 0.0)
+    assert termed.id == by_hand.id != plain.id
+
+
+def test_size_quantities_take_the_terms():
+    values = dict(_nmos(), prwg=0.15)
+    w, l = np.array([0.42e-6, 5e-6]), np.array([0.15e-6, 2e-6])
+    leff, weff = iv.geometry(values, w, l)
+    termed = dict(values, lvsat=2000.0, wrdsw=-20.0, pwr=0.01, ldwg=1e-10, wprwg=0.01)
+    plain = iv.size_quantities(values, w, l, vgsteff=0.5)
+    found = iv.size_quantities(termed, w, l, vgsteff=0.5)
+    by_hand = [iv.size_quantities(_by_hand(termed, w[index], l[index]), w[index], l[index], vgsteff=0.5)
+               for index in range(2)]
+    for quantity in ("vsat", "rds", "weff_bias"):
+        assert np.array_equal(found[quantity], [by_hand[0][quantity], by_hand[1][quantity]]), quantity
+        assert np.all(found[quantity] != plain[quantity]), quantity
+    assert found["vsat"] == pytest.approx(values["vsat"] + 2000.0 * (1e-6 / leff), rel=1e-15, abs=0)
+    assert found["leff"] == pytest.approx(leff, rel=1e-15, abs=0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("temp", [25.0, 85.0])
+def test_matches_ngspice_with_terms_on_every_binned_name(build, tmp_path, temp):
+    """L, W and P terms on every name that the DC current reads, on the card of the rarer branches."""
+    base = card.read_card(_rare_branches(tmp_path)).params
+    values = {key: value for key, value in _every_term(base).items()
+              if key not in ("lmin", "lmax", "wmin", "wmax", "tnom")}
+    path = card.write_card(tmp_path / "every.lib", "teste", 1, values, lengths=(0.15e-6, 100e-6),
+                           widths=(0.36e-6, 100e-6), tnom=25.0)
+    written = card.read_card(path).params
+    assert all(written["l" + name] != 0.0 for name in iv.DC_BINNED - {"vfb"})
+    rows = simulate(1, build, temp=temp, path=path)
+    worst, _ = compare(rows, 1, temp=temp, path=path)
+    report(1, worst)
+    assert not failures(worst), failures(worst)
+
+    # the same card without its terms is far off ngspice's
+    bare = {key: value for key, value in values.items() if not (key[:1] in "lwp" and key[1:] in iv.BINNED_NAMES)}
+    plain = card.write_card(tmp_path / "plain.lib", "teste", 1, bare,
+                            lengths=(0.15e-6, 100e-6), widths=(0.36e-6, 100e-6), tnom=25.0)
+    worst, _ = compare(rows, 1, temp=temp, path=plain)
+    assert max(errors["current"] for region, errors in worst.items() if region != "subthreshold") > 0.01
+
+
+@pytest.mark.parametrize("path", [CARDS[1], CASES / "card_nmos_terms.lib"], ids=["plain", "terms"])
+def test_runs_of_one_size_give_the_bits_of_each_point(path):
+    """A frame of a few sizes, each in a run of points as a fit holds them, is worked out once per
+    size and spread; the same points one at a time, or shuffled, give the same bits."""
+    values = card.read_card(path).params
+    generator = np.random.default_rng(7)
+    sizes = [(0.42e-6, 0.15e-6), (5e-6, 0.15e-6), (1e-6, 2e-6)]
+    count = 40
+    w = np.repeat([w for w, _ in sizes], count)
+    l = np.repeat([l for _, l in sizes], count)
+    vd = generator.uniform(-0.3, 1.8, w.size)
+    vg = generator.uniform(0.0, 1.8, w.size)
+    vb = generator.uniform(-1.8, 0.3, w.size)
+    temp = np.repeat([25.0, 25.0, 85.0], count)
+    together = iv.evaluate(values, 1, w, l, vd, vg, 0.0, vb, temp=temp)
+    assert together.reverse.any() and (~together.reverse).any()
+    order = generator.permutation(w.size)
+    shuffled = iv.evaluate(values, 1, w[order], l[order], vd[order], vg[order], 0.0, vb[order], temp=temp[order])
+    for field in ("ids", "id", "vth", "vdsat", "leff", "weff", "vsat_t", "isub", "ibd"):
+        assert np.array_equal(getattr(shuffled, field), getattr(together, field)[order]), field
+    for index in range(0, w.size, 7):
+        alone = iv.evaluate(values, 1, w[index], l[index], vd[index], vg[index], 0.0, vb[index], temp=temp[index])
+        assert alone.id == together.id[index] and alone.vth == together.vth[index], index
+
+
+@pytest.mark.parametrize("count, runs, spread", [(63, 3, False), (64, 3, True), (64, 16, True), (64, 17, False)])
+def test_spreading_at_its_limits_gives_the_bits_of_each_point(count, runs, spread, monkeypatch):
+    """Fewer than 64 points, or more runs than a quarter of the points, are worked out point by
+    point, the rest once per run; each way gives the bits of the points taken one at a time."""
+    values = card.read_card(CASES / "card_nmos_terms.lib").params
+    chunks = np.array_split(np.arange(count), runs)
+    widths = np.linspace(0.42e-6, 5e-6, runs)
+    w = np.concatenate([np.full(len(chunk), width) for chunk, width in zip(chunks, widths)])
+    vg = np.linspace(0.2, 1.8, count)
+    sizes = []
+    size = iv._size
+    monkeypatch.setattr(iv, "_size", lambda card, polarity, w, l, temp: sizes.append(np.size(w)) or
+                        size(card, polarity, w, l, temp))
+    together = iv.evaluate(values, 1, w, 0.15e-6, 1.2, vg, 0.0, -0.4)
+    assert sizes == [runs if spread else count]
+    for index in (0, count // 2, count - 1):
+        assert together.id[index] == iv.evaluate(values, 1, w[index], 0.15e-6, 1.2, vg[index], 0.0, -0.4).id

@@ -27,7 +27,7 @@ def test_round_trip_keeps_every_value(tmp_path):
     expected.update(lmin=0.15e-6, lmax=100e-6, wmin=0.36e-6, wmax=100e-6, tnom=25.0)
     assert read.name == "roundn" and read.polarity == 1 and read.level == 8 and read.version == "3.3"
     assert read.params == expected
-    assert set(read.params) == {parameter.name for parameter in params.TABLE}
+    assert set(read.params) == {parameter.name for parameter in params.TABLE} | set(params.TERM_NAMES)
 
 
 def test_pmos_round_trip_keeps_sign(tmp_path):
@@ -47,7 +47,8 @@ def test_first_line_says_generated(tmp_path):
 
 def test_committed_cards_are_what_the_script_writes(tmp_path):
     _make_cards().main(tmp_path)
-    for name in ("card_nmos.lib", "card_pmos.lib", "card_nmos_negative_pvag.lib"):
+    for name in ("card_nmos.lib", "card_pmos.lib", "card_nmos_negative_pvag.lib", "card_nmos_terms.lib",
+                 "card_pmos_terms.lib"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
     first = (CASES / "card_nmos.lib").read_text().splitlines()[0]
     assert "tests/cases/make_cards.py" in first
@@ -64,6 +65,64 @@ def test_writer_refuses_bad_input():
         card.format_card("x", 1, {}, lengths=(1e-6, 0.5e-6), widths=(1e-6, 2e-6), tnom=25.0)
     with pytest.raises(ValueError, match="integer"):
         card.format_card("x", 1, {"mobmod": 1.5}, **OPTIONS)
+
+
+def _model_lines(text):
+    return [line for line in text.splitlines() if line.startswith("+ ")]
+
+
+def test_terms_follow_the_base_parameters_in_a_block():
+    """All 54 terms of the fitted parameters, zero unless given, after the base parameters."""
+    plain = _model_lines(card.format_card("x", 1, {}, **OPTIONS))
+    base = [line for line in plain if not any(f" {term}=" in f" {line[2:]}" for term in params.TERM_NAMES)]
+    block = plain[len(base):]
+    assert plain[:len(base)] == base and len(block) == -(-len(params.TERM_NAMES) // card.PER_LINE)
+    written = [item.split("=")[0] for line in block for item in line[2:].split()]
+    assert written == list(params.TERM_NAMES)
+    assert all(item.endswith("=0.0") for line in block for item in line[2:].split())
+    assert all(len(line[2:].split()) == card.PER_LINE for line in block[:-1])
+    assert " binunit=1 " in " ".join(base) + " "
+
+
+def test_terms_round_trip(tmp_path):
+    values = dict(_make_cards().NMOS, lvth0=0.0123456789, wu0=-1.5e-4, ppclm=-0.01, lwr=0.02, pk3b=0.3)
+    read = card.read_card(card.write_card(tmp_path / "terms.lib", "termn", 1, values, **OPTIONS)).params
+    for name in ("lvth0", "wu0", "ppclm", "lwr", "pk3b"):
+        assert read[name] == values[name], name
+    assert read["wvth0"] == 0.0 and "wwr" not in read
+    # terms outside the 54 come after them, by parameter
+    text = card.format_card("x", 1, dict(pwr=1.0, lk3b=2.0, lwr=3.0), **OPTIONS)
+    tail = [item.split("=")[0] for line in _model_lines(text) for item in line[2:].split()][-3:]
+    assert tail == ["lk3b", "lwr", "pwr"]
+
+
+def test_writer_refuses_terms_with_another_binunit():
+    with pytest.raises(ValueError, match="binunit=0"):
+        card.format_card("x", 1, {"binunit": 0, "wk1": 0.01}, **OPTIONS)
+    with pytest.raises(ValueError, match="binunit=2"):
+        card.format_card("x", 1, {"binunit": 2, "lwr": 0.01}, **OPTIONS)
+    assert " binunit=0 " in card.format_card("x", 1, {"binunit": 0}, **OPTIONS)
+    with pytest.raises(KeyError, match="lnotaparam"):
+        card.format_card("x", 1, {"lnotaparam": 1.0}, **OPTIONS)
+
+
+@pytest.mark.parametrize("u0, term", [("380", "lu0"), ("380", "wu0"), ("380", "pu0"), ("1.0001", "lu0")])
+def test_reader_refuses_u0_terms_with_u0_in_cm2(tmp_path, u0, term):
+    path = tmp_path / "cm2.lib"
+    path.write_text(f".model n nmos level=8 version=3.3\n+ u0={u0} vth0=0.4\n+ {term}=2.0\n")
+    with pytest.raises(card.CardError, match=f"{term} = 2 is given with u0 = {float(u0):g}") as raised:
+        card.read_card(path)
+    assert f"{path}:3:" in str(raised.value) and "(line 2)" in str(raised.value)
+
+
+@pytest.mark.parametrize("text, u0, term", [
+    ("u0=380 lu0=0", 0.038, 0.0),
+    ("u0=0.038 lu0=2e-4", 0.038, 2e-4),
+    ("u0=1.0 lu0=2e-4", 1.0, 2e-4),
+])
+def test_reader_keeps_u0_terms_it_can(text, u0, term):
+    read = card.parse_cards(f".model n nmos level=8 version=3.3 {text}\n")[0].params
+    assert read["u0"] == pytest.approx(u0, rel=1e-15, abs=0) and read["lu0"] == term
 
 
 @pytest.mark.parametrize("text, value", [
@@ -165,7 +224,7 @@ def test_read_card_picks_by_name(tmp_path):
 def test_table_stages_match_the_plan():
     assert params.stage_parameters(0) == ["tox"]
     assert params.stage_parameters(1) == ["vth0", "k1", "k2", "u0", "ua", "ub", "uc", "voff", "nfactor"]
-    assert params.stage_parameters(3) == ["wint", "k3", "k3b", "w0", "dwg", "dwb", "dvt0w", "dvt1w", "dvt2w"]
+    assert params.stage_parameters(3) == ["wint", "k3", "k3b", "w0", "dwg", "dwb", "dvt0w", "dvt1w", "dvt2w", "wr"]
     assert len(params.stage_parameters(2)) == 20 and len(params.stage_parameters(4)) == 10
     assert len(params.stage_parameters(5)) == 22
     for parameter in params.TABLE:

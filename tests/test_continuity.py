@@ -8,6 +8,7 @@ from muster_card.bsim3 import card, iv
 from muster_card.checks import continuity
 from muster_card.checks.continuity import ContinuityError
 
+import listed
 from conftest import CASES
 
 # sizes of the test cards' made-up process, (w, l) in metres
@@ -201,4 +202,9 @@ def test_fitted_card_is_continuous(kit, name):
                                   device_list.vds_linear, continuity.family_sizes(family.fitted_range()),
                                   device_list.temperature)
     _report(f"{kit} {name}", rows)
-    assert not _failures(rows)
+    failed = _failures(rows)
+    worst = max(failed, key=lambda row: row["ratio"]) if failed else None
+    listed.judge(f"muster:miss:continuity-{name}", not failed,
+                 f"{kit} {name}: {len(failed)} sweeps jump, worst {worst['quantity']} {worst['ratio']:.3g} times its "
+                 f"neighbours' at {worst['w'] * 1e6:g}/{worst['l'] * 1e6:g} um, {worst['sweep']}, near {worst['where']:g} V"
+                 if failed else "")

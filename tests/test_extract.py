@@ -378,25 +378,40 @@ def test_weighting_score_is_the_worse_of_the_two_over_their_bounds():
     assert extract.weighting_score(below, bounds) < extract.weighting_score(above, bounds)
 
 
+def _with_mid_swing(frame, card):
+    """frame with one point per size at Vgs = Vds = 0.9 V, half the 1.8 V supply, made by the card."""
+    sizes = frame[["w", "l"]].drop_duplicates().to_numpy()
+    ids = iv.evaluate(card, 1, sizes[:, 0] * 1e-6, sizes[:, 1] * 1e-6, 0.9, 0.9, 0.0, 0.0, temp=25.0, gmin=1e-15).ids
+    middle = pd.DataFrame({"w": sizes[:, 0], "l": sizes[:, 1], "vds": 0.9, "vgs": 0.9, "vbs": 0.0, "ids": ids,
+                           "region": "above"})
+    return pd.concat([frame, middle], ignore_index=True)
+
+
 def test_tuning_errors_pick_the_worst_in_either_order():
     card = params.complete({"vth0": 0.48, "u0": 0.032}, 1)
-    frame = _points_of(card)
+    frame = _with_mid_swing(_points_of(card), card)
     frame.loc[5, "ids"] *= 1.10
     frame.loc[40, "ids"] *= 1.04
     frame.loc[0, "ids"] *= 2.0
     # on-current points (Vgs = Vds = 1.8 V): the 5/2 um device's 2% low, the corner device's 1% high
     frame.loc[17, "ids"] *= 1 / 0.98
     frame.loc[53, "ids"] *= 1 / 1.01
+    # mid-swing points (Vgs = Vds = 0.9 V): one 1.5% low, one 3% high
+    frame.loc[54, "ids"] *= 1 / 0.985
+    frame.loc[56, "ids"] *= 1 / 1.03
     forward = extract.tuning_errors(_family(), frame, card, 25.0, 1e-15, 1.8)
     backward = extract.tuning_errors(_family(), frame.iloc[::-1].reset_index(drop=True), card, 25.0, 1e-15, 1.8)
     assert forward == backward
     assert forward["above_worst_pct"] == pytest.approx(100 * (1 - 1 / 1.10), rel=1e-9)
     assert forward["below_worst_decades"] == pytest.approx(np.log10(2.0), rel=1e-9)
     assert forward["on_worst_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert forward["mid_worst_pct"] == pytest.approx(3.0, rel=1e-9)
     with pytest.raises(extract.FitError, match="no tuning point"):
         extract.tuning_errors(_family(), frame.iloc[:0], card, 25.0, 1e-15, 1.8)
-    with pytest.raises(extract.FitError, match="no on-current point"):
+    with pytest.raises(extract.FitError, match=r"no point at \|Vgs\| = \|Vds\| = 1.2 V"):
         extract.tuning_errors(_family(), frame, card, 25.0, 1e-15, 1.2)
+    with pytest.raises(extract.FitError, match=r"no point at \|Vgs\| = \|Vds\| = 0.9 V"):
+        extract.tuning_errors(_family(), frame.iloc[:54], card, 25.0, 1e-15, 1.8)
 
 
 def test_minimum_width_lengths_are_fitted_in_the_width_stage():
@@ -430,40 +445,49 @@ def test_large_device_error_is_that_of_its_own_points_only():
         extract.large_errors(_family(), frame[~large], card, 25.0, 1e-15)
 
 
+TARGETS = {"on_worst_pct": 2.0, "mid_worst_pct": 2.0}
+
+
 def test_the_better_pass_is_picked_in_either_order_and_a_tie_keeps_the_first():
     bounds = (5.0, 0.03)
-    plain = {"above_worst_pct": 10.0, "below_worst_decades": 0.05, "on_worst_pct": 1.0}
-    worst = {"above_worst_pct": 9.0, "below_worst_decades": 0.03, "on_worst_pct": 2.5}
-    for target in (None, 2.5):
-        assert extract.better_pass([plain, worst], bounds, target) == 1
-        assert extract.better_pass([worst, plain], bounds, target) == 0
-        assert extract.better_pass([worst, dict(worst)], bounds, target) == 0
+    plain = {"above_worst_pct": 10.0, "below_worst_decades": 0.05, "on_worst_pct": 1.0, "mid_worst_pct": 1.0}
+    worst = {"above_worst_pct": 9.0, "below_worst_decades": 0.03, "on_worst_pct": 2.0, "mid_worst_pct": 1.5}
+    for targets in (None, TARGETS):
+        assert extract.better_pass([plain, worst], bounds, targets) == 1
+        assert extract.better_pass([worst, plain], bounds, targets) == 0
+        assert extract.better_pass([worst, dict(worst)], bounds, targets) == 0
     with pytest.raises(extract.FitError, match="no joint pass"):
         extract.better_pass([], bounds)
 
 
-def test_a_pass_that_meets_the_on_current_target_comes_first():
+@pytest.mark.parametrize("figure", ["on_worst_pct", "mid_worst_pct"])
+def test_a_pass_that_meets_both_current_targets_comes_first(figure):
     bounds = (5.0, 0.03)
-    meets = {"above_worst_pct": 40.0, "below_worst_decades": 0.4, "on_worst_pct": 2.5}
-    misses = {"above_worst_pct": 8.0, "below_worst_decades": 0.05, "on_worst_pct": 2.51}
-    assert extract.better_pass([misses, meets], bounds, 2.5) == 1
-    assert extract.better_pass([meets, misses], bounds, 2.5) == 0
-    # none meets it: the least on-current error
-    further = dict(misses, on_worst_pct=7.0)
-    assert extract.better_pass([further, misses], bounds, 2.5) == 1
-    assert extract.better_pass([misses, further], bounds, 2.5) == 0
-    assert extract.better_pass([misses, dict(misses)], bounds, 2.5) == 0
+    meets = {"above_worst_pct": 40.0, "below_worst_decades": 0.4, "on_worst_pct": 2.0, "mid_worst_pct": 2.0}
+    misses = dict(meets, above_worst_pct=8.0, below_worst_decades=0.05, **{figure: 2.01})
+    assert extract.better_pass([misses, meets], bounds, TARGETS) == 1
+    assert extract.better_pass([meets, misses], bounds, TARGETS) == 0
+    # none meets them: the least figure over its target
+    further = dict(misses, **{figure: 7.0})
+    assert extract.better_pass([further, misses], bounds, TARGETS) == 1
+    assert extract.better_pass([misses, further], bounds, TARGETS) == 0
+    assert extract.better_pass([misses, dict(misses)], bounds, TARGETS) == 0
     # a family no proof cell uses has no target, and the score alone decides
     assert extract.better_pass([misses, meets], bounds) == 0
     assert extract.better_pass([meets, misses], bounds) == 1
 
 
-def test_a_pass_within_the_bounds_comes_before_the_on_current_target():
+def test_a_pass_within_the_bounds_comes_before_the_current_targets():
     bounds = (5.0, 0.03)
-    within = {"above_worst_pct": 5.0, "below_worst_decades": 0.025, "on_worst_pct": 2.8}
-    outside = {"above_worst_pct": 4.0, "below_worst_decades": 0.0301, "on_worst_pct": 0.1}
-    assert extract.better_pass([outside, within], bounds, 2.5) == 1
-    assert extract.better_pass([within, outside], bounds, 2.5) == 0
+    within = {"above_worst_pct": 5.0, "below_worst_decades": 0.025, "on_worst_pct": 2.8, "mid_worst_pct": 3.0}
+    outside = {"above_worst_pct": 4.0, "below_worst_decades": 0.0301, "on_worst_pct": 0.1, "mid_worst_pct": 0.1}
+    assert extract.better_pass([outside, within], bounds, TARGETS) == 1
+    assert extract.better_pass([within, outside], bounds, TARGETS) == 0
+
+
+def test_design_targets_are_the_plans():
+    assert extract.CURRENT_TARGETS == {"on_worst_pct": 2.0, "mid_worst_pct": 2.0}
+    assert extract.CGG_TARGET == 1.0
 
 
 def test_bound_equal_weight_makes_both_bounds_cost_alike():

@@ -85,9 +85,10 @@ def test_a_card_that_misses_is_not_released_and_the_cells_refuse_it(tmp_path, mo
         cards.write_card(path, name, family.polarity, values, lengths=(ranges["lmin"], ranges["lmax"]),
                          widths=(ranges["wmin"], ranges["wmax"]), tnom=25.0, command="a test that plants a card")
         (build / "fit" / "sky130").mkdir(parents=True, exist_ok=True)
-        errors = {"above_worst_pct": 1.0, "below_worst_decades": 0.01, "on_worst_pct": 0.5}
-        weighting = {"points": {"sizes": ["0.65/0.15"], "count": 1}, "staged": errors, "chosen": 2, "target": None,
-                     "passes": [dict(errors, power=2, rms=0.1, worst=0.2)]}
+        errors = {"above_worst_pct": 1.0, "below_worst_decades": 0.01, "on_worst_pct": 0.5, "mid_worst_pct": 0.7}
+        passes = {"points": {"sizes": ["0.65/0.15"], "count": 1}, "staged": errors, "chosen": 2, "targets": None,
+                  "passes": [dict(errors, power=2, rms=0.1, worst=0.2)]}
+        weighting = dict(passes, geometry=passes)
         (build / "fit" / "sky130" / f"{name}.json").write_text(json.dumps({"stages": [], "weighting": weighting,
                                                                            "at_bounds": []}))
 
@@ -154,3 +155,76 @@ def test_per_size_table_of_nothing_judged_fails():
     with pytest.raises(release.ReleaseCheckError, match="no heldout size"):
         release.worst_sizes(release.geometry_table(table[table["set"] == "training"],
                                                    kit[table["set"] == "training"]))
+
+
+# design targets
+
+def _target_frames(polarity, card_on, card_middle, card_cgg):
+    """One tuning size with its on-current, mid-swing and Cgg points among neighbours that must not be taken."""
+    sign = polarity
+    rows = [(3, 1.8, 1.8, 0.0, 100e-6, card_on), (3, 1.8, 1.8, -0.9, 80e-6, 80e-6),
+            (2, 0.9, 0.9, 0.0, 50e-6, card_middle), (2, 0.9, 1.8, 0.0, 60e-6, 60e-6),
+            (2, 1.8, 0.9, 0.0, 90e-6, 90e-6), (4, 0.9, 0.9, -0.9, 40e-6, 40e-6)]
+    kit_iv = pd.DataFrame([{"w": 0.65, "l": 0.15, "plan": "train", "sweep": sweep, "vgs": sign * vgs,
+                            "vds": sign * vds, "vbs": -sign * vbs, "ids": sign * kit} for sweep, vgs, vds, vbs, kit, _
+                           in rows])
+    card_iv = kit_iv.assign(id=[sign * card for *_, card in rows]).drop(columns="ids")
+    kit_cv = pd.DataFrame([{"w": 0.65, "l": 0.15, "drive": "g", "vgs": sign * vgs, "vds": sign * vds, "cgg": cgg}
+                           for vgs, vds, cgg in ((1.8, 0.0, 2e-15), (-1.8, 0.0, 1.5e-15), (1.8, 1.8, 1.8e-15))])
+    card_cv = kit_cv.assign(cgg=[card_cgg, 1.5e-15, 1.8e-15])
+    return kit_iv, card_iv, kit_cv, card_cv
+
+
+def _target_family(polarity):
+    geometries = [devices.Geometry(5.0, 2.0, "large"), devices.Geometry(0.65, 0.15, "cell")]
+    return devices.Family("nfet_test", "nfet_test", polarity, geometries, [], [], (5.0, 2.0))
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_design_targets_against_a_hand_calculation(polarity):
+    from types import SimpleNamespace
+
+    device_list = SimpleNamespace(supply=1.8)
+    family = _target_family(polarity)
+    # kit 100 uA on, 50 uA mid-swing and 2 fF: just outside each target, then just inside
+    outside = release.design_targets(device_list, family, *_target_frames(polarity, 97.9e-6, 51.05e-6, 2.021e-15))
+    row = outside.iloc[0]
+    assert row["kit_on_uA"] == pytest.approx(100.0) and row["card_on_uA"] == pytest.approx(97.9)
+    assert row["on_error_pct"] == pytest.approx(-2.1)
+    assert row["kit_mid_uA"] == pytest.approx(50.0) and row["mid_error_pct"] == pytest.approx(2.1)
+    assert row["kit_cgg_fF"] == pytest.approx(2.0) and row["cgg_error_pct"] == pytest.approx(1.05)
+    assert not row["on_meets"] and not row["mid_meets"] and not row["cgg_meets"]
+
+    inside = release.design_targets(device_list, family, *_target_frames(polarity, 98.1e-6, 50.95e-6, 2.019e-15))
+    row = inside.iloc[0]
+    assert row["on_error_pct"] == pytest.approx(-1.9) and row["mid_error_pct"] == pytest.approx(1.9)
+    assert row["cgg_error_pct"] == pytest.approx(0.95)
+    assert row["on_meets"] and row["mid_meets"] and row["cgg_meets"]
+    assert len(inside) == 1
+
+
+def test_a_missing_design_target_point_names_its_size_and_bias():
+    from types import SimpleNamespace
+
+    device_list = SimpleNamespace(supply=1.8)
+    family = _target_family(1)
+    kit_iv, card_iv, kit_cv, card_cv = _target_frames(1, 98e-6, 50e-6, 2e-15)
+    kept = ~((kit_iv["sweep"] == 2) & (kit_iv["vgs"] == 0.9) & (kit_iv["vds"] == 0.9))
+    with pytest.raises(release.ReleaseCheckError, match=r"nfet_test: 0 mid-swing \(\|Vgs\| = \|Vds\| = 0.9 V, "
+                                                        r"Vbs = 0, sweep 2\) points at 0.65/0.15 um"):
+        release.design_targets(device_list, family, kit_iv[kept], card_iv[kept], kit_cv, card_cv)
+    kept = ~((kit_iv["sweep"] == 3) & (kit_iv["vbs"] == 0))
+    with pytest.raises(release.ReleaseCheckError, match=r"0 on-current \(\|Vgs\| = \|Vds\| = 1.8 V, Vbs = 0"):
+        release.design_targets(device_list, family, kit_iv[kept], card_iv[kept], kit_cv, card_cv)
+    with pytest.raises(release.ReleaseCheckError, match=r"0 gate-capacitance \(\|Vgs\| = 1.8 V, Vds = 0\) points"):
+        release.design_targets(device_list, family, kit_iv, card_iv, kit_cv.iloc[1:], card_cv.iloc[1:])
+
+
+def test_the_card_range_must_be_the_device_list_range():
+    family = devices.load("sky130").families["nfet_01v8"]
+    values = {"lmin": 0.15e-6, "lmax": 2e-6, "wmin": 0.42e-6, "wmax": 5e-6}
+    assert release.card_range(family, values) == values
+    with pytest.raises(release.ReleaseCheckError, match="is not the device list's"):
+        release.card_range(family, dict(values, lmin=0.18e-6))
+    with pytest.raises(release.ReleaseCheckError, match="the card states no wmax"):
+        release.card_range(family, {key: value for key, value in values.items() if key != "wmax"})

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from muster_card.bsim3 import iv
 from muster_card.bsim3 import params as table
 
 LEVELS = (8, 49)
@@ -60,12 +61,21 @@ def _format_value(name: str, value: float) -> str:
     return repr(float(value))
 
 
+def _other_term(name: str) -> bool:
+    """An L, W or P term of a binned parameter outside the fitted ones (LWR, say)."""
+    name = name.lower()
+    return name not in table.TERM_NAMES and name[:1] in "lwp" and name[1:] in iv.BINNED_NAMES \
+        and name[1:] != "vtho"
+
+
 def format_card(name: str, polarity: int, values: dict[str, float], *,
                 lengths: tuple[float, float], widths: tuple[float, float],
                 tnom: float, command: str | None = None, note: str | None = None) -> str:
-    """Card text with every table parameter given explicitly.
+    """Card text with every table parameter and every fitted term given explicitly.
 
-    values may hold any subset of the table; the rest take their neutral values.
+    values may hold any subset of the table and of the L, W and P terms of
+    TERM_PARAMETERS; the rest take their neutral values (zero for a term).
+    Terms of other binned parameters are written after those, where given.
     U0 must be in m^2/Vs.  command, if given, names the command that wrote the
     file in the first comment line.
     """
@@ -73,9 +83,14 @@ def format_card(name: str, polarity: int, values: dict[str, float], *,
         raise ValueError(f"polarity must be +1 (nmos) or -1 (pmos), not {polarity!r}")
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", name):
         raise ValueError(f"bad model name {name!r}")
-    card = table.complete(values, polarity)
+    others = {key.lower(): float(value) for key, value in values.items() if _other_term(key)}
+    card = table.complete({key: value for key, value in values.items() if not _other_term(key)}, polarity)
     if card["u0"] > 1.0:
         raise ValueError(f"u0 = {card['u0']} looks like cm^2/Vs; the card takes m^2/Vs")
+    terms = list(table.TERM_NAMES) + sorted(others, key=lambda term: (term[1:], "lwp".index(term[0])))
+    card.update(others)
+    if card["binunit"] != 1 and any(card[term] != 0.0 for term in terms):
+        raise ValueError(f"terms are written with binunit=1 only, not binunit={card['binunit']:g}")
     lmin, lmax = lengths
     wmin, wmax = widths
     if not (0.0 < lmin < lmax and 0.0 < wmin < wmax):
@@ -94,9 +109,10 @@ def format_card(name: str, polarity: int, values: dict[str, float], *,
         lines += [f"* {line}" if line else "*" for line in note.splitlines()]
     kind = "nmos" if polarity > 0 else "pmos"
     lines.append(f".model {name} {kind} level=8 version=3.3")
-    for start in range(0, len(order), PER_LINE):
-        chunk = order[start:start + PER_LINE]
-        lines.append("+ " + " ".join(f"{key}={_format_value(key, card[key])}" for key in chunk))
+    for block in (order, terms):
+        for start in range(0, len(block), PER_LINE):
+            chunk = block[start:start + PER_LINE]
+            lines.append("+ " + " ".join(f"{key}={_format_value(key, card[key])}" for key in chunk))
     return "\n".join(lines) + "\n"
 
 
@@ -157,6 +173,7 @@ def _parse_model(tokens, filename: str, comments) -> Card:
                         "not nmos or pmos")
 
     values: dict[str, float] = {}
+    lines: dict[str, int] = {}
     level = version = None
     rest = tokens[3:]
     index = 0
@@ -187,6 +204,7 @@ def _parse_model(tokens, filename: str, comments) -> Card:
             level = value
             continue
         values[key] = value
+        lines[key] = line
 
     if level is None:
         raise CardError(f"{filename}:{start}: model {name} gives no level")
@@ -200,6 +218,13 @@ def _parse_model(tokens, filename: str, comments) -> Card:
 
     # ngspice reads U0 above 1 as cm^2/Vs
     if values.get("u0", 0.0) > 1.0:
+        # ngspice converts U0 after binning, at each size where the sum is above 1, so the terms
+        # are in cm^2/Vs only at some sizes and the reader cannot convert them
+        for term in ("lu0", "wu0", "pu0"):
+            if values.get(term, 0.0) != 0.0:
+                raise CardError(f"{filename}:{lines[term]}: {term} = {values[term]:g} is given with "
+                                f"u0 = {values['u0']:g} in cm^2/Vs (line {lines['u0']}); give u0 and its terms "
+                                "in m^2/Vs")
         values["u0"] = values["u0"] / 1.0e4
     before = [text for text, line in comments if line < start]
     return Card(name=name, polarity=1 if kind == "nmos" else -1, params=values,

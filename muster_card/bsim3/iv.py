@@ -46,6 +46,16 @@ BINNED_NAMES = frozenset((
     "clc cle vfbcv acde moin noff voffcv"
 ).split())
 
+# Base names whose L, W and P terms reach the DC current. The rest are charge-model names, VTHO
+# (refused, see _terms), and NSUB, GAMMA1, GAMMA2, VBX and XT, which ngspice ignores because
+# every card here gives K1, K2 and NCH. Terms on VFB count only where the card gives VFB.
+DC_BINNED = frozenset((
+    "cdsc cdscb cdscd cit nfactor xj vsat at a0 ags a1 a2 keta nch ngate vbm vfb k1 kt1 kt1l "
+    "k2 kt2 k3 k3b w0 nlx dvt0 dvt1 dvt2 dvt0w dvt1w dvt2w drout dsub vth0 ua ua1 ub ub1 uc uc1 "
+    "u0 ute voff delta rdsw prwg prwb prt eta0 etab pclm pdiblc1 pdiblc2 pdiblcb pscbe1 pscbe2 "
+    "pvag wr dwg dwb b0 b1 alpha0 alpha1 beta0"
+).split())
+
 
 @dataclass
 class Result:
@@ -79,6 +89,19 @@ class Result:
     reverse: np.ndarray
 
 
+def _select(condition, chosen, other):
+    """np.where(condition, chosen(), other()), except that where every point takes one branch
+    the other is never computed."""
+    if np.all(condition):
+        value = np.asarray(chosen(), dtype=float)
+    elif not np.any(condition):
+        value = np.asarray(other(), dtype=float)
+    else:
+        return np.where(condition, chosen(), other())
+    shape = np.broadcast_shapes(np.shape(condition), value.shape)
+    return value if value.shape == shape else np.broadcast_to(value, shape).copy()
+
+
 def _lower(params: dict) -> dict:
     return {str(name).lower(): np.asarray(value, dtype=float) for name, value in params.items()}
 
@@ -89,15 +112,28 @@ def _need(card: dict, names) -> None:
         raise ValueError(f"card lacks {', '.join(missing)}")
 
 
+def _terms(card: dict) -> list[str]:
+    """Base names with a nonzero L, W or P term, after checking BINUNIT."""
+    names = sorted(name for name, value in card.items()
+                   if name[:1] in "lwp" and name[1:] in BINNED_NAMES and value.any())
+    if not names:
+        return []
+    # ngspice takes VTHO as another spelling of VTH0, but evaluate() reads only vth0
+    spelled = [name for name in names if name[1:] == "vtho"]
+    if spelled:
+        raise ValueError(f"terms {', '.join(spelled)} must be spelled with vth0")
+    if "binunit" not in card:
+        raise ValueError(f"card has binning terms ({', '.join(names)}) but gives no binunit")
+    if np.any(card["binunit"] != 1):
+        raise ValueError(f"binning terms are modelled with binunit=1 only, card has binunit={card['binunit']}")
+    return sorted({name[1:] for name in names} & DC_BINNED)
+
+
 def _check_card(params: dict) -> dict:
     card = _lower(params)
     _need(card, REQUIRED)
     if int(card["mobmod"]) != 1:
         raise ValueError(f"only mobmod=1 is modelled, card has mobmod={card['mobmod']}")
-    binned = sorted(name for name, value in card.items()
-                    if name[:1] in "lwp" and name[1:] in BINNED_NAMES and np.any(value != 0))
-    if binned:
-        raise ValueError(f"binning terms are not modelled: {', '.join(binned)}")
     return card
 
 
@@ -128,12 +164,32 @@ def geometry(params: dict, w, l):
     return leff, weff
 
 
-def _size(card: dict, polarity: int, w, l, temp) -> dict:
-    """Temperature- and size-dependent values, as ngspice's setup stage computes them."""
+def _binned(card: dict, leff, weff) -> dict:
+    """The card with each binned parameter at its effective value for the given sizes (BINUNIT = 1)."""
+    names = _terms(card)
+    if "vfb" not in card and "vfb" in names:
+        names.remove("vfb")
+    if not names:
+        return card
+    inverse_l = 1.0e-6 / leff
+    inverse_w = 1.0e-6 / weff
+    inverse_lw = 1.0e-12 / (leff * weff)
+    local = dict(card)
+    zero = np.asarray(0.0)
+    for name in names:
+        local[name] = (card[name] + card.get("l" + name, zero) * inverse_l + card.get("w" + name, zero) * inverse_w
+                       + card.get("p" + name, zero) * inverse_lw)
+    return local
+
+
+def _size(card: dict, polarity: int, w, l, temp) -> tuple[dict, dict]:
+    """The card at its effective values, and the temperature- and size-dependent values, as
+    ngspice's setup stage computes them."""
     temperature = np.asarray(temp, dtype=float) + CELSIUS_TO_KELVIN
     tnom = card["tnom"] + CELSIUS_TO_KELVIN
     ratio = temperature / tnom
     leff, weff, leff_cv, weff_cv = _lengths(card, w, l)
+    card = _binned(card, leff, weff)
     s = {"leff": leff, "weff": weff, "leff_cv": leff_cv, "weff_cv": weff_cv,
          "temperature": temperature, "tnom": tnom, "temp_ratio": ratio - 1.0}
 
@@ -199,22 +255,70 @@ def _size(card: dict, polarity: int, w, l, temp) -> dict:
     scale = np.where(temperature != tnom, np.exp(exponent / card["nj"]), 1.0)
     s["js"] = np.maximum(card["js"] * scale, 0.0)
     s["jsw"] = np.maximum(card["jsw"] * scale, 0.0)
-    return s
+    return card, s
+
+
+# fewest points for which _spread() looks for runs of one size
+RUN_MINIMUM = 64
+
+
+class _Repeated(dict):
+    """Values of one run each, repeated over the points of their runs at each reading.
+
+    They are not kept, because an array read in one stage of _channel() is then freed when the
+    stage returns (see there), and repeating a value costs less than a page fault.
+    """
+
+    def __init__(self, values: dict, counts, shape):
+        super().__init__((name, value) for name, value in values.items() if not value.ndim)
+        self.runs = {name: value for name, value in values.items() if value.ndim}
+        self.counts, self.shape = counts, shape
+
+    def __missing__(self, name):
+        return np.repeat(self.runs[name], self.counts).reshape(self.shape)
+
+    def __contains__(self, name):
+        return super().__contains__(name) or name in self.runs
+
+    def get(self, name, default=None):
+        return self[name] if name in self else default
+
+
+def _spread(card: dict, polarity: int, w, l, temp) -> tuple[dict, dict]:
+    """_size() of points of one shape, worked out once per run of equal w, l and temp and
+    repeated over the run when read.
+
+    A fit evaluates thousands of bias points at a few sizes, and its frames keep each size's
+    points together. Points in another order, or a card with array values, take _size() as it
+    is; either way every point gets the same bits.
+    """
+    if w.size < RUN_MINIMUM or any(value.ndim for value in card.values()):
+        return _size(card, polarity, w, l, temp)
+    w_flat, l_flat, temp_flat = w.ravel(), l.ravel(), temp.ravel()
+    change = (w_flat[1:] != w_flat[:-1]) | (l_flat[1:] != l_flat[:-1])
+    one_temp = bool(np.all(temp_flat == temp_flat[0]))
+    if not one_temp:
+        change |= temp_flat[1:] != temp_flat[:-1]
+    starts = np.concatenate(([0], np.flatnonzero(change) + 1))
+    if 4 * len(starts) > w.size:
+        return _size(card, polarity, w, l, temp)
+    counts = np.diff(np.append(starts, w.size))
+    local, s = _size(card, polarity, w_flat[starts], l_flat[starts],
+                     temp_flat[0] if one_temp else temp_flat[starts])
+    return _Repeated(local, counts, w.shape), _Repeated(s, counts, w.shape)
 
 
 def _body(s: dict, vbs):
-    """Smoothed body bias Vbseff and the surface potential terms."""
+    """Smoothed body bias Vbseff, the square root of the surface potential and Xdep."""
     vbsc = s["vbsc"]
     t0 = vbs - vbsc - 0.001
     vbseff = vbsc + 0.5 * (t0 + np.sqrt(t0 * t0 - 0.004 * vbsc))
     vbseff = np.maximum(vbseff, vbs)
     phi = s["phi"]
-    forward = vbseff > 0.0
     with np.errstate(invalid="ignore"):
-        phis = np.where(forward, phi * phi / (phi + vbseff), phi - vbseff)
-        sqrt_phis = np.where(forward, s["phis3"] / (phi + 0.5 * vbseff), np.sqrt(phi - vbseff))
+        sqrt_phis = _select(vbseff > 0.0, lambda: s["phis3"] / (phi + 0.5 * vbseff), lambda: np.sqrt(phi - vbseff))
     xdep = s["xdep0"] * sqrt_phis / s["sqrt_phi"]
-    return vbseff, phis, sqrt_phis, xdep
+    return vbseff, sqrt_phis, xdep
 
 
 def size_quantities(params: dict, w, l, temp=25.0, vgsteff=0.0, vbs=0.0, polarity=1) -> dict:
@@ -225,8 +329,8 @@ def size_quantities(params: dict, w, l, temp=25.0, vgsteff=0.0, vbs=0.0, polarit
     """
     card = _lower(params)
     _need(card, REQUIRED)
-    s = _size(card, polarity, w, l, temp)
-    _, _, sqrt_phis, _ = _body(s, np.asarray(vbs, dtype=float))
+    card, s = _size(card, polarity, w, l, temp)
+    _, sqrt_phis, _ = _body(s, np.asarray(vbs, dtype=float))
     body = sqrt_phis - s["sqrt_phi"]
     vgsteff = np.asarray(vgsteff, dtype=float)
     return {
@@ -243,25 +347,27 @@ def size_quantities(params: dict, w, l, temp=25.0, vgsteff=0.0, vbs=0.0, polarit
 def rds_zero_bias(params: dict, w, l, temp=25.0):
     """Source plus drain resistance at Vgsteff = 0 and Vbs = 0 (RDSW scaled by Weff)."""
     card = _check_card(params)
-    return _size(card, 1, w, l, temp)["rds0"]
+    return _size(card, 1, w, l, temp)[1]["rds0"]
 
 
 def _diode(v, area, perimeter, s: dict, card: dict, gmin):
     """Junction current from bulk into the source or drain, with gmin as ngspice adds it."""
     nvtm = s["vtm"] * card["nj"]
     empty = (area <= 0.0) & (perimeter <= 0.0)
-    isat = np.where(empty, DEFAULT_SAT_CURRENT, area * s["js"] + perimeter * s["jsw"])
+    isat = _select(empty, lambda: DEFAULT_SAT_CURRENT, lambda: area * s["js"] + perimeter * s["jsw"])
     ijth = card["ijth"]
     with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
-        exponential = isat * (np.exp(v / nvtm) - 1.0) + gmin * v
+        def exponential():
+            return isat * (np.exp(v / nvtm) - 1.0) + gmin * v
+
         if ijth == 0.0:
-            current = exponential
+            current = exponential()
         else:
             vjm = nvtm * np.log(ijth / isat + 1.0)
             is_evjm = isat * np.exp(vjm / nvtm)
-            linear = is_evjm - isat + is_evjm / nvtm * (v - vjm) + gmin * v
-            current = np.where(v < vjm, exponential, linear)
-    return np.where(isat <= 0.0, gmin * v, current)
+            current = _select(v < vjm, exponential,
+                              lambda: is_evjm - isat + is_evjm / nvtm * (v - vjm) + gmin * v)
+    return _select(isat <= 0.0, lambda: gmin * v, lambda: current)
 
 
 def saturation_voltage(abulk, esat_l, vgst2vtm, wvcox_rds, lam):
@@ -270,197 +376,260 @@ def saturation_voltage(abulk, esat_l, vgst2vtm, wvcox_rds, lam):
     With no resistance and lambda of one the quadratic degenerates, and ngspice
     uses the intrinsic form instead.
     """
-    intrinsic = esat_l * vgst2vtm / (abulk * esat_l + vgst2vtm)
-    a = abulk * (abulk * wvcox_rds - 1.0 + 1.0 / lam)
-    b = -(vgst2vtm * (2.0 / lam - 1.0) + abulk * esat_l + 3.0 * (vgst2vtm * (abulk * wvcox_rds)))
-    c = vgst2vtm * (esat_l + 2.0 * (vgst2vtm * wvcox_rds))
+    def intrinsic():
+        return esat_l * vgst2vtm / (abulk * esat_l + vgst2vtm)
+
+    def extrinsic():
+        a = abulk * (abulk * wvcox_rds - 1.0 + 1.0 / lam)
+        b = -(vgst2vtm * (2.0 / lam - 1.0) + abulk * esat_l + 3.0 * (vgst2vtm * (abulk * wvcox_rds)))
+        c = vgst2vtm * (esat_l + 2.0 * (vgst2vtm * wvcox_rds))
+        return (-b - np.sqrt(b * b - 2.0 * (2.0 * a) * c)) / (2.0 * a)
+
     with np.errstate(divide="ignore", invalid="ignore"):
-        extrinsic = (-b - np.sqrt(b * b - 2.0 * (2.0 * a) * c)) / (2.0 * a)
-    return np.where((wvcox_rds == 0.0) & (lam == 1.0), intrinsic, extrinsic)
+        return _select((wvcox_rds == 0.0) & (lam == 1.0), intrinsic, extrinsic)
 
 
-def _channel(card: dict, s: dict, polarity: int, vds, vgs, vbs) -> dict:
-    """Channel current in the device frame (vds >= 0), with its intermediates."""
+def _smooth(value, threshold, above, below):
+    """above(value) where value >= threshold, else below(value): the smoothing of ngspice's clamps."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return _select(value >= threshold, lambda: above(value), lambda: below(value))
+
+
+def _threshold(card: dict, s: dict, polarity: int, vds, vbseff, sqrt_phis, xdep):
+    """Vth, and Theta0 that the swing factor takes too."""
     leff, weff = s["leff"], s["weff"]
-    cox, vtm, tox = s["cox"], s["vtm"], card["tox"]
-    vbseff, phis, sqrt_phis, xdep = _body(s, vbs)
-
-    # threshold voltage
     sqrt_xdep = np.sqrt(xdep)
     v0 = s["vbi"] - s["phi"]
-    t0 = card["dvt2"] * vbseff
-    with np.errstate(divide="ignore", invalid="ignore"):
-        t1 = np.where(t0 >= -0.5, 1.0 + t0, (1.0 + 3.0 * t0) / (3.0 + 8.0 * t0))
+    t1 = _smooth(card["dvt2"] * vbseff, -0.5, lambda t0: 1.0 + t0, lambda t0: (1.0 + 3.0 * t0) / (3.0 + 8.0 * t0))
     lt1 = s["factor1"] * sqrt_xdep * t1
-    t0 = card["dvt2w"] * vbseff
-    with np.errstate(divide="ignore", invalid="ignore"):
-        t1 = np.where(t0 >= -0.5, 1.0 + t0, (1.0 + 3.0 * t0) / (3.0 + 8.0 * t0))
+    t1 = _smooth(card["dvt2w"] * vbseff, -0.5, lambda t0: 1.0 + t0, lambda t0: (1.0 + 3.0 * t0) / (3.0 + 8.0 * t0))
     ltw = s["factor1"] * sqrt_xdep * t1
 
     t0 = -0.5 * card["dvt1"] * leff / lt1
-    t1 = np.where(t0 > -EXP_THRESHOLD, np.exp(np.maximum(t0, -EXP_THRESHOLD)), MIN_EXP)
+    t1 = _select(t0 > -EXP_THRESHOLD, lambda: np.exp(np.maximum(t0, -EXP_THRESHOLD)), lambda: MIN_EXP)
     theta0 = t1 * (1.0 + 2.0 * t1)
     short_channel = card["dvt0"] * theta0 * v0
 
     t0 = -0.5 * card["dvt1w"] * weff * leff / ltw
-    t1 = np.where(t0 > -EXP_THRESHOLD, np.exp(np.maximum(t0, -EXP_THRESHOLD)), MIN_EXP)
+    t1 = _select(t0 > -EXP_THRESHOLD, lambda: np.exp(np.maximum(t0, -EXP_THRESHOLD)), lambda: MIN_EXP)
     narrow_channel = card["dvt0w"] * (t1 * (1.0 + 2.0 * t1)) * v0
 
     lateral = (s["k1ox"] * (np.sqrt(1.0 + card["nlx"] / leff) - 1.0) * s["sqrt_phi"]
                + (card["kt1"] + card["kt1l"] / leff + card["kt2"] * vbseff) * s["temp_ratio"])
-    narrow_width = tox * s["phi"] / (weff + card["w0"])
+    narrow_width = card["tox"] * s["phi"] / (weff + card["w0"])
 
     eta = card["eta0"] + card["etab"] * vbseff
     with np.errstate(divide="ignore", invalid="ignore"):
-        eta = np.where(eta < 1.0e-4, (2.0e-4 - eta) / (3.0 - 2.0e4 * eta), eta)
+        eta = _select(eta < 1.0e-4, lambda: (2.0e-4 - eta) / (3.0 - 2.0e4 * eta), lambda: eta)
     dibl = eta * s["theta0vb0"] * vds
 
     vth = (polarity * card["vth0"] - card["k1"] * s["sqrt_phi"] + s["k1ox"] * sqrt_phis
            - s["k2ox"] * vbseff - short_channel - narrow_channel
            + (card["k3"] + card["k3b"] * vbseff) * narrow_width + lateral - dibl)
+    return vth, theta0
+
+
+def _overdrive(card: dict, s: dict, vds, vgs, vbseff, xdep, theta0, vth):
+    """Vgsteff, through the swing factor and poly gate depletion."""
+    cox, vtm = s["cox"], s["vtm"]
 
     # subthreshold swing factor
     depletion = card["nfactor"] * EPSSI / xdep
     coupling = card["cdsc"] + card["cdscb"] * vbseff + card["cdscd"] * vds
     swing = (depletion + coupling * theta0 + card["cit"]) / cox
-    with np.errstate(divide="ignore", invalid="ignore"):
-        n = np.where(swing >= -0.5, 1.0 + swing, (1.0 + 3.0 * swing) / (3.0 + 8.0 * swing))
+    n = _smooth(swing, -0.5, lambda t0: 1.0 + t0, lambda t0: (1.0 + 3.0 * t0) / (3.0 + 8.0 * t0))
 
     # poly gate depletion
     ngate = card["ngate"]
     vgs_eff = vgs
-    if 1.0e18 < ngate < 1.0e25:
+    depleted = (ngate > 1.0e18) & (ngate < 1.0e25)
+    if np.any(depleted):
         onset = s["vfb"] + s["phi"]
         t1 = 1.0e6 * CHARGE * EPSSI * ngate / (cox * cox)
-        with np.errstate(invalid="ignore"):
+        with np.errstate(divide="ignore", invalid="ignore"):
             t4 = np.sqrt(1.0 + 2.0 * (vgs - onset) / t1)
-        t2 = t1 * (t4 - 1.0)
-        vpoly = 0.5 * t2 * t2 / t1
-        t7 = 1.12 - vpoly - 0.05
-        t5 = 1.12 - 0.5 * (t7 + np.sqrt(t7 * t7 + 0.224))
-        vgs_eff = np.where(vgs > onset, vgs - t5, vgs)
+            t2 = t1 * (t4 - 1.0)
+            vpoly = 0.5 * t2 * t2 / t1
+            t7 = 1.12 - vpoly - 0.05
+            t5 = 1.12 - 0.5 * (t7 + np.sqrt(t7 * t7 + 0.224))
+        vgs_eff = np.where(depleted & (vgs > onset), vgs - t5, vgs)
     vgst = vgs_eff - vth
 
     # effective gate overdrive
     twice_nvtm = 2.0 * n * vtm
     vgst_nvt = vgst / twice_nvtm
     exp_arg = (2.0 * card["voff"] - vgst) / twice_nvtm
-    with np.errstate(over="ignore", invalid="ignore"):
-        weak = vtm * s["cdep0"] / cox * np.exp((vgst - card["voff"]) / (n * vtm))
+
+    def weak():
+        return vtm * s["cdep0"] / cox * np.exp((vgst - card["voff"]) / (n * vtm))
+
+    def moderate():
         t1 = twice_nvtm * np.log(1.0 + np.exp(vgst_nvt))
         t2 = 1.0 + twice_nvtm * (cox / (vtm * s["cdep0"]) * np.exp(exp_arg))
-        moderate = t1 / t2
-    vgsteff = np.where(vgst_nvt > EXP_THRESHOLD, vgst,
-                       np.where(exp_arg > EXP_THRESHOLD, weak, moderate))
+        return t1 / t2
+
+    with np.errstate(over="ignore", invalid="ignore"):
+        return _select(vgst_nvt > EXP_THRESHOLD, lambda: vgst,
+                       lambda: _select(exp_arg > EXP_THRESHOLD, weak, moderate))
+
+
+def _bulk_charge(card: dict, s: dict, vgsteff, vbseff, sqrt_phis, xdep):
+    """Abulk."""
+    leff = s["leff"]
+    t1 = 0.5 * s["k1ox"] / sqrt_phis
+    junction = np.sqrt(card["xj"] * xdep)
+    t5 = leff / (leff + 2.0 * junction)
+    abulk0 = 1.0 + t1 * (card["a0"] * t5 + card["b0"] / (s["weff"] + card["b1"]))
+    abulk = abulk0 - t1 * (card["ags"] * card["a0"] * (t5 * (t5 * t5))) * vgsteff
+    abulk = _smooth(abulk, 0.1, lambda t0: t0, lambda t0: (0.2 - t0) / (3.0 - 20.0 * t0))
+    return abulk * _smooth(card["keta"] * vbseff, -0.9, lambda t2: 1.0 / (1.0 + t2),
+                           lambda t2: (17.0 + 20.0 * t2) / (0.8 + t2))
+
+
+def _mobility(card: dict, s: dict, vgsteff, vth, vbseff):
+    """Ueff of mobMod=1."""
+    t3 = (vgsteff + vth + vth) / card["tox"]
+    t5 = t3 * ((s["ua"] + s["uc"] * vbseff) + s["ub"] * t3)
+    denominator = _smooth(t5, -0.8, lambda t5: 1.0 + t5, lambda t5: (0.6 + t5) / (7.0 + 10.0 * t5))
+    return s["u0temp"] / denominator
+
+
+def _lambda(s: dict, vgsteff):
+    """The saturation factor lambda of A1 and A2."""
+    a1, a2 = s["a1"], s["a2"]
+
+    def rising():
+        t0 = 1.0 - a2
+        t1 = t0 - a1 * vgsteff - 0.0001
+        return a2 + t0 - 0.5 * (t1 + np.sqrt(t1 * t1 + 0.0004 * t0))
+
+    def falling():
+        t1 = a2 + a1 * vgsteff - 0.0001
+        return 0.5 * (t1 + np.sqrt(t1 * t1 + 0.0004 * a2))
+
+    with np.errstate(invalid="ignore"):
+        return _select(a1 == 0.0, lambda: a2, lambda: _select(a1 > 0.0, rising, falling))
+
+
+def _early_voltage(card: dict, s: dict, vgsteff, vbseff, abulk, vdsat, vgst2vtm, esat_l, wvcox_rds, lam,
+                   diff_vds):
+    """VA from Vdsat, channel length modulation, DIBL and the gate."""
+    t9 = wvcox_rds * vgsteff
+    vasat = ((esat_l + vdsat + 2.0 * t9 * (1.0 - 0.5 * abulk * vdsat / vgst2vtm))
+             / (2.0 / lam - 1.0 + wvcox_rds * abulk))
+
+    # channel length modulation
+    with np.errstate(divide="ignore", invalid="ignore"):
+        vaclm = _select((card["pclm"] > 0.0) & (diff_vds > 1.0e-10),
+                        lambda: (s["leff"] * (abulk + vgsteff / esat_l) / (card["pclm"] * abulk * s["litl"]))
+                        * diff_vds,
+                        lambda: MAX_EXP)
+
+    # drain-induced barrier lowering
+    def dibl():
+        t8 = abulk * vdsat
+        t0 = (vgst2vtm - vgst2vtm * t8 / (vgst2vtm + t8)) / s["theta_rout"]
+        return t0 * _smooth(card["pdiblcb"] * vbseff, -0.9, lambda t7: 1.0 / (1.0 + t7),
+                            lambda t7: (17.0 + 20.0 * t7) / (0.8 + t7))
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        vadibl = _select(s["theta_rout"] > 0.0, dibl, lambda: MAX_EXP)
+
+    # gate dependence
+    t9 = card["pvag"] / esat_l * vgsteff
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gate_factor = _select(t9 > -0.9, lambda: 1.0 + t9, lambda: (0.8 + t9) / (17.0 + 20.0 * t9))
+    return vasat + gate_factor * (vaclm * vadibl / (vaclm + vadibl))
+
+
+def _channel(card: dict, s: dict, polarity: int, vds, vgs, vbs) -> dict:
+    """Channel current in the device frame (vds >= 0), with its intermediates.
+
+    Each stage is a function of its own, so that its intermediates are freed when it returns.
+    A fit's frames make arrays of some hundred kB, and glibc hands freed memory of that size back
+    to the kernel, so every array alive at once costs fresh page faults on the next call.
+    """
+    leff, weff = s["leff"], s["weff"]
+    cox, vtm = s["cox"], s["vtm"]
+    vbseff, sqrt_phis, xdep = _body(s, vbs)
+    vth, theta0 = _threshold(card, s, polarity, vds, vbseff, sqrt_phis, xdep)
+    vgsteff = _overdrive(card, s, vds, vgs, vbseff, xdep, theta0, vth)
+    del theta0
 
     # bias-dependent width and series resistance
     body = sqrt_phis - s["sqrt_phi"]
     weff_bias = weff - 2.0 * (card["dwg"] * vgsteff + card["dwb"] * body)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        weff_bias = np.where(weff_bias < 2.0e-8,
-                             2.0e-8 * (4.0e-8 - weff_bias) / (6.0e-8 - 2.0 * weff_bias), weff_bias)
+    weff_bias = _smooth(weff_bias, 2.0e-8, lambda t0: t0, lambda t0: 2.0e-8 * (4.0e-8 - t0) / (6.0e-8 - 2.0 * t0))
     t0 = card["prwg"] * vgsteff + card["prwb"] * body
-    with np.errstate(divide="ignore", invalid="ignore"):
-        rds = s["rds0"] * np.where(t0 >= -0.9, 1.0 + t0, (0.8 + t0) / (17.0 + 20.0 * t0))
+    rds = s["rds0"] * _smooth(t0, -0.9, lambda t0: 1.0 + t0, lambda t0: (0.8 + t0) / (17.0 + 20.0 * t0))
+    del body, t0
 
-    # bulk charge factor
-    t1 = 0.5 * s["k1ox"] / sqrt_phis
-    junction = np.sqrt(card["xj"] * xdep)
-    t5 = leff / (leff + 2.0 * junction)
-    abulk0 = 1.0 + t1 * (card["a0"] * t5 + card["b0"] / (weff + card["b1"]))
-    abulk = abulk0 - t1 * (card["ags"] * card["a0"] * (t5 * (t5 * t5))) * vgsteff
-    with np.errstate(divide="ignore", invalid="ignore"):
-        abulk = np.where(abulk < 0.1, (0.2 - abulk) / (3.0 - 20.0 * abulk), abulk)
-        t2 = card["keta"] * vbseff
-        abulk = abulk * np.where(t2 >= -0.9, 1.0 / (1.0 + t2), (17.0 + 20.0 * t2) / (0.8 + t2))
-
-    # mobility, mobMod=1
-    t3 = (vgsteff + vth + vth) / tox
-    t5 = t3 * ((s["ua"] + s["uc"] * vbseff) + s["ub"] * t3)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        denominator = np.where(t5 >= -0.8, 1.0 + t5, (0.6 + t5) / (7.0 + 10.0 * t5))
-    ueff = s["u0temp"] / denominator
+    abulk = _bulk_charge(card, s, vgsteff, vbseff, sqrt_phis, xdep)
+    del sqrt_phis, xdep
+    ueff = _mobility(card, s, vgsteff, vth, vbseff)
 
     # saturation voltage
     vsat = s["vsattemp"]
     wvcox_rds = weff_bias * vsat * cox * rds
     esat_l = 2.0 * vsat / ueff * leff
-    a1, a2 = s["a1"], s["a2"]
-    with np.errstate(invalid="ignore"):
-        t0 = 1.0 - a2
-        t1 = t0 - a1 * vgsteff - 0.0001
-        rising = a2 + t0 - 0.5 * (t1 + np.sqrt(t1 * t1 + 0.0004 * t0))
-        t1 = a2 + a1 * vgsteff - 0.0001
-        falling = 0.5 * (t1 + np.sqrt(t1 * t1 + 0.0004 * a2))
-    lam = np.where(a1 == 0.0, a2, np.where(a1 > 0.0, rising, falling))
+    lam = _lambda(s, vgsteff)
     vgst2vtm = vgsteff + 2.0 * vtm
     vdsat = saturation_voltage(abulk, esat_l, vgst2vtm, wvcox_rds, lam)
 
     # effective drain voltage
     delta = card["delta"]
     t1 = vdsat - vds - delta
-    vdseff = vdsat - 0.5 * (t1 + np.sqrt(t1 * t1 + 4.0 * delta * vdsat))
-    vdseff = np.where(vds == 0.0, 0.0, vdseff)
-
-    # Early voltage at Vdsat
-    t9 = wvcox_rds * vgsteff
-    vasat = ((esat_l + vdsat + 2.0 * t9 * (1.0 - 0.5 * abulk * vdsat / vgst2vtm))
-             / (2.0 / lam - 1.0 + wvcox_rds * abulk))
-
-    vdseff = np.minimum(vdseff, vds)
+    smoothed = vdsat - 0.5 * (t1 + np.sqrt(t1 * t1 + 4.0 * delta * vdsat))
+    vdseff = np.minimum(_select(vds == 0.0, lambda: 0.0, lambda: smoothed), vds)
+    del t1, smoothed
     diff_vds = vds - vdseff
 
-    # channel length modulation
-    with np.errstate(divide="ignore", invalid="ignore"):
-        vaclm = (leff * (abulk + vgsteff / esat_l) / (card["pclm"] * abulk * s["litl"])) * diff_vds
-    vaclm = np.where((card["pclm"] > 0.0) & (diff_vds > 1.0e-10), vaclm, MAX_EXP)
-
-    # drain-induced barrier lowering
-    t8 = abulk * vdsat
-    with np.errstate(divide="ignore", invalid="ignore"):
-        vadibl = (vgst2vtm - vgst2vtm * t8 / (vgst2vtm + t8)) / s["theta_rout"]
-        t7 = card["pdiblcb"] * vbseff
-        vadibl = np.where(t7 >= -0.9, vadibl * (1.0 / (1.0 + t7)),
-                          vadibl * ((17.0 + 20.0 * t7) / (0.8 + t7)))
-    vadibl = np.where(s["theta_rout"] > 0.0, vadibl, MAX_EXP)
-
-    # gate dependence and the combined Early voltage
-    t9 = card["pvag"] / esat_l * vgsteff
-    with np.errstate(divide="ignore", invalid="ignore"):
-        gate_factor = np.where(t9 > -0.9, 1.0 + t9, (0.8 + t9) / (17.0 + 20.0 * t9))
-    va = vasat + gate_factor * (vaclm * vadibl / (vaclm + vadibl))
+    va = _early_voltage(card, s, vgsteff, vbseff, abulk, vdsat, vgst2vtm, esat_l, wvcox_rds, lam, diff_vds)
+    del wvcox_rds, lam
 
     # substrate current induced body effect
     pscbe1, pscbe2 = card["pscbe1"], card["pscbe2"]
-    if pscbe2 > 0.0:
-        with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
-            vascbe = np.where(diff_vds > pscbe1 * s["litl"] / EXP_THRESHOLD,
-                              leff * np.exp(pscbe1 * s["litl"] / diff_vds) / pscbe2,
-                              MAX_EXP * leff / pscbe2)
-    else:
-        vascbe = np.full_like(diff_vds, MAX_EXP)
+
+    def vascbe():
+        return _select(diff_vds > pscbe1 * s["litl"] / EXP_THRESHOLD,
+                       lambda: leff * np.exp(pscbe1 * s["litl"] / diff_vds) / pscbe2,
+                       lambda: MAX_EXP * leff / pscbe2)
+
+    with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+        vascbe = _select(pscbe2 > 0.0, vascbe, lambda: MAX_EXP)
 
     # drain current
     beta = ueff * (cox * weff_bias / leff)
     fgche1 = vgsteff * (1.0 - 0.5 * abulk * vdseff / vgst2vtm)
     fgche2 = 1.0 + vdseff / esat_l
     gche = beta * fgche1 / fgche2
+    del beta, fgche1, fgche2, esat_l, vgst2vtm
     idl = gche * (vdseff / (1.0 + gche * rds))
     idsa = idl * (1.0 + diff_vds / va)
     ids = idsa * (1.0 + diff_vds / vascbe)
+    del gche, idl, va, vascbe
 
     # impact-ionisation current from drain to bulk
     alpha = card["alpha0"] + card["alpha1"] * leff
     beta0 = card["beta0"]
+
+    def isub():
+        factor = _select(diff_vds > beta0 / EXP_THRESHOLD,
+                         lambda: alpha / leff * diff_vds * np.exp(-beta0 / diff_vds),
+                         lambda: alpha / leff * MIN_EXP * diff_vds)
+        return factor * idsa
+
     with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
-        factor = np.where(diff_vds > beta0 / EXP_THRESHOLD,
-                          alpha / leff * diff_vds * np.exp(-beta0 / diff_vds),
-                          alpha / leff * MIN_EXP * diff_vds)
-    isub = np.where((alpha <= 0.0) | (beta0 <= 0.0), 0.0, factor * idsa)
+        isub = _select((alpha <= 0.0) | (beta0 <= 0.0), lambda: 0.0, isub)
 
     return {"ids": ids, "isub": isub, "vth": vth, "vdsat": vdsat, "vgsteff": vgsteff,
             "vdseff": vdseff, "abulk": abulk, "rds": rds, "weff_bias": weff_bias,
             "ueff": ueff, "vbseff": vbseff}
+
+
+def _signed(polarity: int, value):
+    """polarity times value; an NMOS keeps the array itself, which saves a copy."""
+    return value if polarity == 1 else polarity * value
 
 
 def evaluate(params: dict, polarity: int, w, l, vd, vg, vs, vb, temp=25.0,
@@ -476,14 +645,16 @@ def evaluate(params: dict, polarity: int, w, l, vd, vg, vs, vb, temp=25.0,
     if polarity not in (1, -1):
         raise ValueError(f"polarity must be +1 (nmos) or -1 (pmos), not {polarity!r}")
     card = _check_card(params)
-    w, l, vd, vg, vs, vb, temp, ad, as_, pd, ps = np.broadcast_arrays(
-        *(np.asarray(value, dtype=float) for value in (w, l, vd, vg, vs, vb, temp, ad, as_, pd, ps)))
-    s = _size(card, polarity, w, l, temp)
+    # the junctions keep their own shapes, so a single area is worked on once
+    ad, as_, pd, ps = (np.asarray(value, dtype=float) for value in (ad, as_, pd, ps))
+    w, l, vd, vg, vs, vb, temp, *_ = np.broadcast_arrays(
+        *(np.asarray(value, dtype=float) for value in (w, l, vd, vg, vs, vb, temp)), ad, as_, pd, ps)
+    card, s = _spread(card, polarity, w, l, temp)
 
     # device-frame voltages
-    vds = polarity * (vd - vs)
-    vgs = polarity * (vg - vs)
-    vbs = polarity * (vb - vs)
+    vds = _signed(polarity, vd - vs)
+    vgs = _signed(polarity, vg - vs)
+    vbs = _signed(polarity, vb - vs)
     vbd = vbs - vds
     vgd = vgs - vds
 
@@ -492,15 +663,15 @@ def evaluate(params: dict, polarity: int, w, l, vd, vg, vs, vb, temp=25.0,
 
     # source/drain interchange for Vds < 0
     reverse = vds < 0.0
-    channel = _channel(card, s, polarity, np.where(reverse, -vds, vds),
-                       np.where(reverse, vgd, vgs), np.where(reverse, vbd, vbs))
+    channel = _channel(card, s, polarity, _select(reverse, lambda: -vds, lambda: vds),
+                       _select(reverse, lambda: vgd, lambda: vgs), _select(reverse, lambda: vbd, lambda: vbs))
     ids = channel["ids"]
-    channel_into_drain = np.where(reverse, -ids, ids)
-    drain_total = channel_into_drain + np.where(reverse, 0.0, channel["isub"]) - ibd
+    channel_into_drain = _select(reverse, lambda: -ids, lambda: ids)
+    drain_total = channel_into_drain + _select(reverse, lambda: 0.0, lambda: channel["isub"]) - ibd
 
     return Result(
-        ids=polarity * channel_into_drain,
-        id=polarity * drain_total,
+        ids=_signed(polarity, channel_into_drain),
+        id=_signed(polarity, drain_total),
         vth=channel["vth"],
         vdsat=channel["vdsat"],
         leff=s["leff"],
@@ -512,8 +683,8 @@ def evaluate(params: dict, polarity: int, w, l, vd, vg, vs, vb, temp=25.0,
         vgsteff=channel["vgsteff"],
         vdseff=channel["vdseff"],
         ueff=channel["ueff"],
-        isub=polarity * channel["isub"],
-        ibd=polarity * ibd,
-        ibs=polarity * ibs,
+        isub=_signed(polarity, channel["isub"]),
+        ibd=_signed(polarity, ibd),
+        ibs=_signed(polarity, ibs),
         reverse=reverse,
     )

@@ -104,6 +104,9 @@ TABLE: tuple[Parameter, ...] = (
     _fit("dvt0w", "-", 3, -10.0, 10.0, 0.0),
     _fit("dvt1w", "1/m", 3, 1.0e5, 1.0e7, 5.3e6),
     _fit("dvt2w", "1/V", 3, -0.5, 0.5, -0.032),
+    # Width exponent of RDSW. The kit's source and drain resistors (RSH times NRS, both falling
+    # with W) add a 1/W^2 part to the series resistance, which WR between 1 and 2 follows.
+    _fit("wr", "-", 3, 0.5, 2.0, 1.0),
 
     # output resistance
     _fit("pclm", "-", 4, 0.05, 10.0, 1.3),
@@ -158,7 +161,6 @@ TABLE: tuple[Parameter, ...] = (
     _fixed("vbm", "V", -3.0),
     _fixed("delta", "V", 0.01),
     _fixed("rsh", "ohm/sq", 0.0),
-    _fixed("wr", "-", 1.0),
     _fixed("b0", "m", 0.0),
     _fixed("b1", "m", 0.0),
     _fixed("cit", "F/m^2", 0.0),
@@ -225,6 +227,12 @@ TABLE: tuple[Parameter, ...] = (
 )
 
 BY_NAME: dict[str, Parameter] = {parameter.name: parameter for parameter in TABLE}
+
+# Parameters that take L, W and P terms in stage 4b, in the order of the card (see terms.py). A
+# term's neutral value is zero, so a card without stage 4b is the card of one size-free bin.
+TERM_PARAMETERS = ("vth0", "k1", "k2", "u0", "ua", "ub", "vsat", "rdsw", "nfactor", "voff", "eta0", "pclm",
+                   "pdiblc2", "keta", "a0", "dvt0", "nlx", "k3")
+TERM_NAMES = tuple(prefix + name for name in TERM_PARAMETERS for prefix in ("l", "w", "p"))
 
 INTEGER_NAMES = frozenset({"mobmod", "capmod", "nqsmod", "binunit", "paramchk", "acm"})
 
@@ -346,6 +354,7 @@ def neutral(polarity: int) -> dict[str, float]:
     _check_polarity(polarity)
     card = {parameter.name: neutral_value(parameter.name, polarity) for parameter in TABLE}
     card["toxm"] = card["tox"]
+    card.update((term, 0.0) for term in TERM_NAMES)
     return card
 
 
@@ -353,7 +362,8 @@ def complete(values: dict[str, float], polarity: int) -> dict[str, float]:
     """Neutral card overlaid with the given values; TOXM follows TOX unless given."""
     card = neutral(polarity)
     for name, value in values.items():
-        card[_record(name).name] = float(value)
+        key = name.lower() if name.lower() in TERM_NAMES else _record(name).name
+        card[key] = float(value)
     if "toxm" not in {name.lower() for name in values}:
         card["toxm"] = card["tox"]
     return card

@@ -20,6 +20,8 @@ import pyarrow as pa
 import pyarrow.parquet as parquet
 
 from .. import kits, ngspice
+from ..bsim3.card import parse_value
+from ..devices import load as load_device_list
 from . import grid, header as liberty_header, logic, waveform, wrapper
 
 BUILD = Path("build")
@@ -160,6 +162,130 @@ def cell_families(kit, cell_names):
     if unknown:
         raise CharacteriseError(f"kit devices {', '.join(sorted(unknown))} have no family in the {kit} cell table")
     return sorted({table["families"][device] for device in devices})
+
+
+# Device sizes
+
+# A device on an edge of its family's fitted range is taken. The tolerance, in um, is far below
+# 1 nm and only absorbs the rounding of the netlist's numbers (0.42u in metres reads back as
+# 0.41999999999999993 um).
+SIZE_TOLERANCE = 1e-6
+
+
+@dataclass
+class Transistor:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def finger_width(self):
+        return self.w / self.fingers
+
+    def text(self):
+        width = f"w = {self.w:.6g} um"
+        if self.fingers > 1:
+            width += f" in {self.fingers} fingers of {self.finger_width:.6g} um"
+        return f"device {self.name} ({self.model}), {width}, l = {self.l:.6g} um"
+
+
+def _statements(path):
+    """The statements of a SPICE file, continuation lines joined and comment lines left out."""
+    statements = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def _size(value, key, where):
+    try:
+        return parse_value(value)
+    except ValueError:
+        raise CharacteriseError(f"{where} has {key}={value}, which is not a number") from None
+
+
+def _instances(path, name):
+    """(instance, model, {parameter: value}, where) of every m and x line of a subcircuit."""
+    found, inside = [], False
+    for statement in _statements(path):
+        words = re.sub(r"\s*=\s*", "=", statement).split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+            continue
+        if not inside:
+            continue
+        if keyword == ".ends":
+            return found
+        if keyword[0] not in "mx":
+            continue
+        model = [word for word in words if "=" not in word][-1]
+        values = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+        found.append((words[0], model, values, f"{path}: {name} device {words[0]} ({model})"))
+    raise CharacteriseError(f"{path} has no subcircuit {name}")
+
+
+def _transistor(instance, model, values, where, unit):
+    """The device in um, unit being um per length unit of the netlist. Fingers are nf (sky130) or
+    ng (SG13G2), and the wrapper gives each finger w / fingers."""
+    for key in ("w", "l"):
+        if key not in values:
+            raise CharacteriseError(f"{where} gives no {key}")
+    key = "nf" if "nf" in values else "ng"
+    fingers = _size(values.get(key, "1"), key, where)
+    if fingers < 1 or fingers != int(fingers):
+        raise CharacteriseError(f"{where} has {key}={values[key]}, not a whole number of fingers")
+    return Transistor(instance, model, _size(values["w"], "w", where) * unit, _size(values["l"], "l", where) * unit,
+                      int(fingers))
+
+
+def model_families(kit):
+    """{kit model: Family} of the cell table's families, from the kit's device list."""
+    listed = load_device_list(kit)
+    found = {}
+    for model, family in cell_table(kit).get("families", {}).items():
+        if family not in listed.families:
+            raise CharacteriseError(f"the {kit} cell table gives {model} the family {family}, "
+                                    f"which {listed.path} does not build")
+        found[model] = listed.families[family]
+    return found
+
+
+def check_sizes(kit, cell_names, netlist=None, families=None):
+    """Refuse the cells if any transistor's length, or width per finger, lies outside its family's
+    fitted range.
+
+    The cards carry one size bin over the fitted range, and ngspice extrapolates their binning
+    terms past it without a warning, because it ignores LMIN, LMAX, WMIN and WMAX on a model name
+    with no numeric suffix. families ({kit model: Family}) defaults to the cell table's.
+    """
+    netlist = netlist or kits.get(kit).cell_spice()
+    families = model_families(kit) if families is None else families
+    scale = wrapper.netlist_scale(kit)
+    unit = (parse_value(scale) if scale else 1.0) * 1e6
+    outside = []
+    for name in cell_names:
+        for instance, model, values, where in _instances(netlist, name):
+            if model not in families:
+                raise CharacteriseError(f"{where} maps to no family of kit {kit}")
+            device, family = _transistor(instance, model, values, where, unit), families[model]
+            lmin, lmax, wmin, wmax = family.fitted_range()
+            if (lmin - SIZE_TOLERANCE <= device.l <= lmax + SIZE_TOLERANCE
+                    and wmin - SIZE_TOLERANCE <= device.finger_width <= wmax + SIZE_TOLERANCE):
+                continue
+            outside.append(f"{name} {device.text()}, outside the fitted range of {family.name} "
+                           f"(l = {lmin:g} to {lmax:g} um, w = {wmin:g} to {wmax:g} um)")
+    if outside:
+        raise CharacteriseError("cell devices lie outside their family's fitted range, where ngspice would "
+                                "extrapolate the card's binning terms: " + "; ".join(outside))
 
 
 def current_sources(kit, model, corner_name, cell_names, release=None):
@@ -453,6 +579,7 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
     corner = corner_of(kit, corner_name)
     record = kits.get(kit)
     cell = cell_of(kit, name)
+    check_sizes(kit, [name])
     if model == "study" and start is None:
         start, passes = kit_grid(kit, corner_name, name, build), 1
     if start is not None:
@@ -601,6 +728,7 @@ def characterise(kit, model, corner, cells, build=BUILD, release=None, workers=N
     """Characterise cells side by side, one ngspice process per cell; returns their files."""
     if model not in MODELS:
         raise CharacteriseError(f"model is {model!r}, not one of {', '.join(MODELS)}")
+    check_sizes(kit, cells)
     count = max(1, min(len(cells), workers or 3))
     with ThreadPoolExecutor(max_workers=count) as pool:
         futures = [pool.submit(characterise_cell, kit, model, corner, name, Path(build), release) for name in cells]

@@ -168,6 +168,13 @@ def bsim3_geometry(kit, w, ad=0.0, as_=0.0, pd=0.0, ps=0.0, fingers=1):
     raise ReleaseError(f"kit {kit}: no card wrapper for it")
 
 
+def netlist_scale(kit):
+    """The .option scale under which the kit's cell netlists are read, or None where they are in metres."""
+    if kit not in _SCALE:
+        raise ReleaseError(f"kit {kit}: the scale of its cell netlists is not known")
+    return _SCALE[kit]
+
+
 def card_lines(kit, cards):
     """Deck lines that put the cards in place of the kit's model library."""
     if kit not in _SCALE:

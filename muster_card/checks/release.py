@@ -14,12 +14,17 @@ import pandas as pd
 from .. import devices as device_lists
 from .. import measure, ngspice
 from ..bsim3 import card as cards
+from ..bsim3 import terms
 from ..cells import wrapper
-from . import agreement, heldout, regions, smoothness
+from . import agreement, heldout, regions, smoothness, threshold
 
 LIMITS = Path("limits/specification.toml")
 MODELS = Path("models")
 REPORTS = Path("reports")
+
+# design targets in percent at the proof cells' sizes: on-current, mid-swing current and Cgg; the
+# fit ranks its passes by the first two
+DESIGN_TARGETS = {"on": 2.0, "mid": 2.0, "cgg": 1.0}
 
 
 class ReleaseCheckError(RuntimeError):
@@ -78,27 +83,51 @@ def card_frames(device_list, family, card_path, build):
     return iv_frame, measure.cv_frame(results[-1], device_list, family)
 
 
-def design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv):
-    """On-current and gate capacitance of the card against the kit at the proof cells' sizes."""
-    vdd = device_list.supply
+def _single(frame, chosen, what, family, geometry):
+    if chosen.sum() != 1:
+        raise ReleaseCheckError(f"{family.name}: {int(chosen.sum())} {what} points at {geometry.label} um, "
+                                "expected one")
+    return frame.loc[chosen].index[0]
+
+
+def _error_pct(card, kit):
+    return (card / kit - 1) * 100
+
+
+def design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv, targets=DESIGN_TARGETS):
+    """On-current, mid-swing current and gate capacitance of the card against the kit at each tuning size.
+
+    The kit's currents are its channel currents, the card's its terminal currents, and both frames
+    hold the same points row for row.
+    """
+    vdd, half, sign = device_list.supply, device_list.supply / 2, family.polarity
     rows = []
     for geometry in family.geometries:
         if geometry.role not in device_lists.TUNING_ROLES:
             continue
-        on = ((kit_iv["w"] == geometry.w) & (kit_iv["l"] == geometry.l) & (kit_iv["sweep"] == 3)
-              & (kit_iv["plan"] == "train") & (kit_iv["vbs"] == 0) & np.isclose(kit_iv["vgs"] * family.polarity, vdd))
-        if on.sum() != 1:
-            raise ReleaseCheckError(f"{family.name}: no single on-current point at {geometry.label}")
-        kit_on, card_on = float(kit_iv.loc[on, "ids"].iloc[0]), float(card_iv.loc[on, "id"].iloc[0])
-        gate = ((kit_cv["w"] == geometry.w) & (kit_cv["l"] == geometry.l) & (kit_cv["drive"] == "g")
-                & (kit_cv["vds"] == 0) & np.isclose(kit_cv["vgs"] * family.polarity, vdd))
-        if gate.sum() != 1:
-            raise ReleaseCheckError(f"{family.name}: no single gate-capacitance point at {geometry.label}")
-        kit_c, card_c = float(kit_cv.loc[gate, "cgg"].iloc[0]), float(card_cv.loc[gate, "cgg"].iloc[0])
-        rows.append({"w_um": geometry.w, "l_um": geometry.l, "kit_on_uA": abs(kit_on) * 1e6,
-                     "card_on_uA": abs(card_on) * 1e6, "on_error_pct": (card_on / kit_on - 1) * 100,
-                     "kit_cgg_fF": kit_c * 1e15, "card_cgg_fF": card_c * 1e15,
-                     "cgg_error_pct": (card_c / kit_c - 1) * 100})
+        size = (kit_iv["w"] == geometry.w) & (kit_iv["l"] == geometry.l) & (kit_iv["plan"] == "train")
+        on = _single(kit_iv, size & (kit_iv["sweep"] == 3) & (kit_iv["vbs"] == 0)
+                     & np.isclose(kit_iv["vgs"] * sign, vdd) & np.isclose(kit_iv["vds"] * sign, vdd),
+                     f"on-current (|Vgs| = |Vds| = {vdd:g} V, Vbs = 0, sweep 3)", family, geometry)
+        middle = _single(kit_iv, size & (kit_iv["sweep"] == 2) & (kit_iv["vbs"] == 0)
+                         & np.isclose(kit_iv["vgs"] * sign, half) & np.isclose(kit_iv["vds"] * sign, half),
+                         f"mid-swing (|Vgs| = |Vds| = {half:g} V, Vbs = 0, sweep 2)", family, geometry)
+        gate = _single(kit_cv, (kit_cv["w"] == geometry.w) & (kit_cv["l"] == geometry.l) & (kit_cv["drive"] == "g")
+                       & (kit_cv["vds"] == 0) & np.isclose(kit_cv["vgs"] * sign, vdd),
+                       f"gate-capacitance (|Vgs| = {vdd:g} V, Vds = 0)", family, geometry)
+        kit_on, card_on = abs(float(kit_iv.at[on, "ids"])), abs(float(card_iv.at[on, "id"]))
+        kit_middle, card_middle = abs(float(kit_iv.at[middle, "ids"])), abs(float(card_iv.at[middle, "id"]))
+        kit_c, card_c = float(kit_cv.at[gate, "cgg"]), float(card_cv.at[gate, "cgg"])
+        row = {"w_um": geometry.w, "l_um": geometry.l,
+               "kit_on_uA": kit_on * 1e6, "card_on_uA": card_on * 1e6, "on_error_pct": _error_pct(card_on, kit_on),
+               "kit_mid_uA": kit_middle * 1e6, "card_mid_uA": card_middle * 1e6,
+               "mid_error_pct": _error_pct(card_middle, kit_middle),
+               "kit_cgg_fF": kit_c * 1e15, "card_cgg_fF": card_c * 1e15, "cgg_error_pct": _error_pct(card_c, kit_c)}
+        for quantity in ("on", "mid", "cgg"):
+            row[f"{quantity}_meets"] = bool(abs(row[f"{quantity}_error_pct"]) <= targets[quantity])
+        rows.append(row)
+    if not rows:
+        raise ReleaseCheckError(f"{family.name}: no tuning size for the design targets")
     return pd.DataFrame(rows)
 
 
@@ -145,6 +174,31 @@ def worst_sizes(geometries, point_set="heldout", count=3):
     return ranked.head(count).reset_index(drop=True)
 
 
+RANGE_KEYS = ("lmin", "lmax", "wmin", "wmax")
+
+
+def card_range(family, values):
+    """The fitted range {lmin, lmax, wmin, wmax} in metres as the card states it, which must be the
+    device list's."""
+    missing = [key for key in RANGE_KEYS if key not in values]
+    if missing:
+        raise ReleaseCheckError(f"{family.name}: the card states no {', '.join(missing)}")
+    ranges = {key: float(values[key]) for key in RANGE_KEYS}
+    listed = dict(zip(RANGE_KEYS, (size * 1e-6 for size in family.fitted_range())))
+    if not all(np.isclose(ranges[key], listed[key], rtol=1e-9, atol=0) for key in RANGE_KEYS):
+        raise ReleaseCheckError(f"{family.name}: the card's range {ranges} is not the device list's {listed}")
+    return ranges
+
+
+def threshold_record(device_list, family, kit_iv, card_iv, values):
+    """Threshold error of the card, the kit's departure from a cubic per series, and their summary."""
+    errors = threshold.threshold_errors(kit_iv, card_iv)
+    departures = threshold.kit_departures(errors, values, family)
+    return {"errors": errors, "sizes": threshold.size_table(errors, device_list.supply, device_list.vds_linear),
+            "departures": departures, "series": threshold.series_table(departures),
+            "summary": threshold.summary(errors, departures)}
+
+
 def run_label():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -164,6 +218,7 @@ def check_family(device_list, family, build, limits):
             raise ReleaseCheckError(f"{path} is missing; run 'muster-card fit {device_list.kit}' first")
     fit = json.loads(fit_path.read_text())
     values = cards.read_card(card_path).params
+    ranges = card_range(family, values)
 
     kit_iv, kit_cv = measure.load(device_list.kit, family.name, build)
     card_iv, card_cv = card_frames(device_list, family, card_path, build)
@@ -215,6 +270,9 @@ def check_family(device_list, family, build, limits):
         "geometries": geometry_table(table, kit_iv),
         "worst_sizes": worst_sizes(geometry_table(table, kit_iv)),
         "targets": design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv),
+        "design_targets": DESIGN_TARGETS, "supply": device_list.supply,
+        "threshold": threshold_record(device_list, family, kit_iv, card_iv, values),
+        "ranges": ranges, "corners": terms.corner_table(values, ranges),
         "heldout_list": heldout.heldout_list(kit_iv),
         "edges": measure.load_edges(device_list.kit, family.name, build) if family.binned else None,
         "smoothness": smoothness.smoothness_table(measure.load_scan(device_list.kit, family.name, build), family,

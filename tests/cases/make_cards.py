@@ -1,11 +1,11 @@
-"""Writes card_nmos.lib, card_pmos.lib and card_nmos_negative_pvag.lib, test cards of a made-up 0.15 um, 1.8 V process.
+"""Writes card_nmos.lib, card_pmos.lib, card_nmos_negative_pvag.lib, card_nmos_terms.lib and card_pmos_terms.lib, test cards of a made-up 0.15 um, 1.8 V process.
 
 Run from the project root: .venv/bin/python tests/cases/make_cards.py
 """
 
 from pathlib import Path
 
-from muster_card.bsim3 import card
+from muster_card.bsim3 import card, params, terms
 
 COMMAND = ".venv/bin/python tests/cases/make_cards.py"
 HERE = Path(__file__).resolve().parent
@@ -49,6 +49,35 @@ PMOS = dict(COMMON, vth0=-0.44, k1=0.52, k2=0.012, u0=0.0095,
 # test device gets there in strong inversion (Vgs of 1.5 V and above), and the longer ones never do.
 NEGATIVE_PVAG = dict(NMOS, pvag=-1.0)
 
+# The terms cards bin every parameter that the fit bins, and WR, over one bin of 0.15 to 2 um by
+# 0.42 to 5 um. Each parameter is set by its values at the four corners of the bin, in the order of
+# terms.CORNERS, as fractions away from the plain card's value. The fractions differ along L, along
+# W and across the diagonal, so all three terms come out nonzero, and the parameter moves 16% of its
+# value from corner to corner while staying inside its range.
+TERM_LENGTHS = (0.15e-6, 2.0e-6)
+TERM_WIDTHS = (0.42e-6, 5.0e-6)
+RISING = (0.10, 0.04, -0.02, -0.06)
+FALLING = tuple(-shift for shift in RISING)
+TERM_SHIFTS = {name: RISING if index % 2 == 0 else FALLING
+               for index, name in enumerate(params.TERM_PARAMETERS + ("wr",))}
+
+
+def with_terms(values, polarity):
+    """values with the L, W and P terms of TERM_SHIFTS, rounded to four digits."""
+    result = params.complete(values, polarity)
+    ranges = dict(lmin=TERM_LENGTHS[0], lmax=TERM_LENGTHS[1], wmin=TERM_WIDTHS[0], wmax=TERM_WIDTHS[1])
+    inverse_l, inverse_w = terms.corner_inverses(result, ranges)
+    for name, shifts in TERM_SHIFTS.items():
+        corners = [result[name] * (1.0 + shift) for shift in shifts]
+        result = terms.from_corners(result, name, corners, inverse_l, inverse_w)
+        for key in (name,) + terms.term_names(name):
+            result[key] = float(f"{result[key]:.4g}")
+    return result
+
+
+NMOS_TERMS = with_terms(NMOS, 1)
+PMOS_TERMS = with_terms(PMOS, -1)
+
 
 def main(folder: Path = HERE) -> None:
     options = dict(lengths=(0.15e-6, 100e-6), widths=(0.36e-6, 100e-6), tnom=25.0,
@@ -56,6 +85,10 @@ def main(folder: Path = HERE) -> None:
     card.write_card(folder / "card_nmos.lib", "testn", 1, NMOS, **options)
     card.write_card(folder / "card_pmos.lib", "testp", -1, PMOS, **options)
     card.write_card(folder / "card_nmos_negative_pvag.lib", "testv", 1, NEGATIVE_PVAG, **options)
+    options.update(lengths=TERM_LENGTHS, widths=TERM_WIDTHS,
+                   note="Test card of a made-up 0.15 um, 1.8 V process, with L, W and P terms.")
+    card.write_card(folder / "card_nmos_terms.lib", "testnt", 1, NMOS_TERMS, **options)
+    card.write_card(folder / "card_pmos_terms.lib", "testpt", -1, PMOS_TERMS, **options)
 
 
 if __name__ == "__main__":

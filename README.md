@@ -15,6 +15,8 @@ Both commands set up everything first: a virtual environment in `.venv` with the
 
 `make test` is what CI runs (`.ci/run`). A single step can be rerun alone, for example `.venv/bin/muster-card fit sky130 --family nfet_01v8` with the Makefile's three kernel settings exported (see below), because every step reads only the files that the step before it wrote under `build/`.
 
+`.venv/bin/muster-card floor KIT` runs the size-floor study outside CI. It fits every size of each family alone from the family's card, marks each size as meeting the held-out bounds, a scaling miss or a form miss, refits each family from nudged start values for the stability figure, and writes `build/floor/KIT/floor.json` and `reports/KIT/floor.md` (`--family NAME` and `--no-stability` narrow it). A size takes about a minute on one core and a family's refit several minutes, so a whole kit takes tens of minutes even spread over the cores.
+
 ## Tools the project needs
 
 | tool | used for |
