@@ -1,9 +1,7 @@
 """Size floor of each family's card form, and the fit's stability under a tiny change of its start."""
 
 import math
-import os
 import shutil
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
@@ -442,14 +440,6 @@ def report_text(study_result):
     return "\n".join(lines) + "\n"
 
 
-def _write_text(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)
-
-
 def write(study_result, build=None, reports=None):
     """build/floor/KIT/floor.json and reports/KIT/floor.md; the report is made first, so a bad result writes neither."""
     kit = study_result["kit"]
@@ -457,7 +447,7 @@ def write(study_result, build=None, reports=None):
     json_path = Path(build or ngspice.BUILD) / "floor" / kit / "floor.json"
     report_path = Path(reports or REPORTS) / kit / "floor.md"
     extract.write_json(json_path, study_result)
-    _write_text(report_path, text)
+    release.write_text(report_path, text)
     return json_path, report_path
 
 

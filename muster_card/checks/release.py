@@ -280,7 +280,7 @@ def check_family(device_list, family, build, limits):
     }
 
 
-def _write_text(path, text):
+def write_text(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
     with os.fdopen(handle, "w") as stream:
@@ -314,7 +314,7 @@ def check_kit(kit, build=None):
     limits = specification_limits()
     records = [check_family(device_list, family, build, limits) for family in device_list.families.values()]
 
-    _write_text(build / "release" / f"{kit}.toml", release_text(kit, records))
+    write_text(build / "release" / f"{kit}.toml", release_text(kit, records))
     for record in records:
         if record["released"]:
             target = MODELS / kit / f"{record['family']}.lib"
@@ -322,13 +322,13 @@ def check_kit(kit, build=None):
             shutil.copyfile(record["card"], target)
 
     listing = heldout.list_text(heldout.kit_list({record["family"]: record["heldout_list"] for record in records}))
-    _write_text(build / "heldout" / f"{kit}.csv", listing)
-    _write_text(REPORTS / kit / "heldout.csv", listing)
+    write_text(build / "heldout" / f"{kit}.csv", listing)
+    write_text(REPORTS / kit / "heldout.csv", listing)
 
     from .. import report
     label = run_label()
     for record in records:
-        _write_text(REPORTS / kit / f"{record['family']}.md", report.family_report(kit, record, limits, label))
+        write_text(REPORTS / kit / f"{record['family']}.md", report.family_report(kit, record, limits, label))
 
     return {record["family"]: {"released": record["released"], "above_worst_pct": record["worst_above"].value,
                                "below_worst_decades": record["worst_below"].value,
