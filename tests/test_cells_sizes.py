@@ -141,3 +141,9 @@ def test_every_variant_refuses_before_ngspice_runs(model, monkeypatch, tmp_path)
         with pytest.raises(characterise.CharacteriseError) as error:
             call()
         assert f"{CELL} device X0 (sky130_fd_pr__nfet_01v8), w = 0.65 um, l = 0.15 um" in str(error.value)
+
+
+def test_ports_on_a_continuation_line_are_read():
+    ports, devices = characterise.subcircuit(SKY130, "wrapped")
+    assert ports == ["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"]
+    assert devices == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}

@@ -87,7 +87,7 @@ def corner_of(kit, name):
 def subcircuit(path, name):
     """(ports, device names) of a subcircuit in a SPICE file."""
     ports, devices, inside = None, set(), False
-    for line in Path(path).read_text(errors="replace").splitlines():
+    for line in _statements(path):
         words = line.split()
         if not words:
             continue

@@ -47,3 +47,10 @@ X9 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u nf=1.5
 .subckt stranger A Y VGND VNB
 X3 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=650000u l=150000u
 .ends
+
+.subckt wrapped A B Y VPWR VGND
++ VPB VNB
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt
++ w=1e+06u l=150000u
+.ends
