@@ -1,6 +1,6 @@
 # sg13g2 lv_nmos
 
-Written by `muster-card check sg13g2` at commit f4a45de with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
+Written by `muster-card check sg13g2` at commit c713e1f with uncommitted changes, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 40.1% at 0.6/0.16 um, sweep 3, Vgs 0.7 V, Vds 1.2 V, Vbs -1.2 V (bound 5%), and below threshold 0.286 decades at 0.6/0.16 um, sweep 1, Vgs 0.35 V, Vds 0.05 V, Vbs -1.2 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
 

@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` at commit d9dcd53 with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` at commit c713e1f with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 
@@ -32,26 +32,26 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | ad0c93c61256d50a | not released |
-| pfet_01v8_hvt | cdf9e0f0a466fcdb | not released |
+| nfet_01v8 | 3324671e08c08d2f | not released |
+| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A rise-Y fall | delay | 1365 | -14.48 | 6.08 | 1.78 | 1.96 | 1.5 | -14.48 | -9.06 | 0.035325 |
-| A fall-Y rise | delay | 1365 | -52.96 | 0.95 | 6.14 | 3.55 | 1.5 | -52.96 | -3.04 | 0.56 |
-| A rise-Y fall | transition | 1365 | +12.51 | 1.04 | 1.47 | 1.93 | 1.5 | +12.51 | +2.46 | 0.222075 |
-| A fall-Y rise | transition | 1365 | -128.83 | 2.27 | 10.27 | 7.90 | 1.5 | -125.68 | -8.43 | 0.56 |
+| A rise-Y fall | delay | 1365 | -13.21 | 1.30 | 0.83 | 1.10 | 1.5 | +3.08 | +0.42 | 0.318625 |
+| A fall-Y rise | delay | 1365 | -17.88 | 0.34 | 0.68 | 0.47 | 1.5 | -8.40 | -0.48 | 0.56 |
+| A rise-Y fall | transition | 1365 | -19.93 | 0.65 | 1.40 | 1.97 | 1.5 | -18.53 | -2.40 | 0.56 |
+| A fall-Y rise | transition | 1365 | -24.66 | 1.20 | 1.50 | 1.35 | 1.5 | -24.15 | -1.62 | 0.56 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A-Y | 791.5 | 793.0 | +1.5 |
+| A-Y | 791.5 | 793.8 | +2.3 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A | 0.9001 | 1.397 | 1.55 |
-| A | 10.91 | 0.128 | 0.0117 |
+| !A | 0.9001 | 0.4866 | 0.541 |
+| A | 10.91 | 0.0456 | 0.00418 |
 

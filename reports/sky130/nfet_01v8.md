@@ -1,6 +1,6 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` at commit f4a45de with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` at commit c713e1f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 61.5% at 0.42/0.5 um, sweep 3, Vgs 0.625 V, Vds 1.8 V, Vbs -0.225 V (bound 5%), and below threshold 0.698 decades at 0.42/0.18 um, sweep 3, Vgs 0.175 V, Vds 1.8 V, Vbs -0.225 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 

@@ -1,6 +1,6 @@
 # sky130 pfet_01v8
 
-Written by `muster-card check sky130` at commit f4a45de with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
+Written by `muster-card check sky130` at commit c713e1f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 55.8% at 1.2/0.15 um, sweep 1, Vgs -0.825 V, Vds -0.05 V, Vbs 0.225 V (bound 5%), and below threshold 0.801 decades at 5/0.25 um, sweep 3, Vgs -0.425 V, Vds -1.8 V, Vbs 1.125 V (bound 0.03 decades). The smallest channel current judged is 1.13e-13 A.
 

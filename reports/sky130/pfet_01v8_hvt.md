@@ -1,6 +1,6 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` at commit f4a45de with uncommitted changes, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` at commit c713e1f, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 66.9% at 0.6/0.18 um, sweep 3, Vgs -1.1 V, Vds -1.8 V, Vbs 1.8 V (bound 5%), and below threshold 0.385 decades at 0.6/0.18 um, sweep 3, Vgs -0.6 V, Vds -1.8 V, Vbs 1.8 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
