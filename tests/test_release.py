@@ -202,6 +202,12 @@ def test_design_targets_against_a_hand_calculation(polarity):
     assert row["on_meets"] and row["mid_meets"] and row["cgg_meets"]
     assert len(inside) == 1
 
+    # a card whose current has the wrong sign misses by about 200%, however close its magnitude
+    flipped = release.design_targets(device_list, family, *_target_frames(polarity, -100e-6, -50e-6, 2e-15))
+    row = flipped.iloc[0]
+    assert row["on_error_pct"] == pytest.approx(-200.0) and row["mid_error_pct"] == pytest.approx(-200.0)
+    assert not row["on_meets"] and not row["mid_meets"] and row["cgg_meets"]
+
 
 def test_a_missing_design_target_point_names_its_size_and_bias():
     from types import SimpleNamespace

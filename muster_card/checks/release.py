@@ -115,12 +115,14 @@ def design_targets(device_list, family, kit_iv, card_iv, kit_cv, card_cv, target
         gate = _single(kit_cv, (kit_cv["w"] == geometry.w) & (kit_cv["l"] == geometry.l) & (kit_cv["drive"] == "g")
                        & (kit_cv["vds"] == 0) & np.isclose(kit_cv["vgs"] * sign, vdd),
                        f"gate-capacitance (|Vgs| = {vdd:g} V, Vds = 0)", family, geometry)
-        kit_on, card_on = abs(float(kit_iv.at[on, "ids"])), abs(float(card_iv.at[on, "id"]))
-        kit_middle, card_middle = abs(float(kit_iv.at[middle, "ids"])), abs(float(card_iv.at[middle, "id"]))
+        # signed currents, so that a card of the wrong sign shows as an error of about -200%
+        kit_on, card_on = float(kit_iv.at[on, "ids"]), float(card_iv.at[on, "id"])
+        kit_middle, card_middle = float(kit_iv.at[middle, "ids"]), float(card_iv.at[middle, "id"])
         kit_c, card_c = float(kit_cv.at[gate, "cgg"]), float(card_cv.at[gate, "cgg"])
         row = {"w_um": geometry.w, "l_um": geometry.l,
-               "kit_on_uA": kit_on * 1e6, "card_on_uA": card_on * 1e6, "on_error_pct": _error_pct(card_on, kit_on),
-               "kit_mid_uA": kit_middle * 1e6, "card_mid_uA": card_middle * 1e6,
+               "kit_on_uA": abs(kit_on) * 1e6, "card_on_uA": abs(card_on) * 1e6,
+               "on_error_pct": _error_pct(card_on, kit_on),
+               "kit_mid_uA": abs(kit_middle) * 1e6, "card_mid_uA": abs(card_middle) * 1e6,
                "mid_error_pct": _error_pct(card_middle, kit_middle),
                "kit_cgg_fF": kit_c * 1e15, "card_cgg_fF": card_c * 1e15, "cgg_error_pct": _error_pct(card_c, kit_c)}
         for quantity in ("on", "mid", "cgg"):
