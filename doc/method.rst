@@ -466,7 +466,11 @@ has not settled within 1% of its rail by then stops the characterisation.
        divided by ``slew_derate_from_library``
    * - internal energy
      - energy from the supplies, less leakage over the run and, on an output rise,
-       less the load's C V\ :sup:`2`
+       less the load's C V\ :sup:`2`. The figure holds for the run's own window.
+       On mux2i_1 the supply current keeps a slow tail after the output has
+       settled, and its smallest energy (A0 rise at 0.01 ns and 0.5 fF, 0.70 fJ)
+       grows by about 0.027 fJ for each doubling of the settling time (0.5, 1, 2
+       and 4 ns tried)
    * - pin capacitance
      - charge of the input source over the swing, at the smallest slew and load
        of the grid, per input edge (the greatest over side states); ``capacitance``
@@ -478,9 +482,38 @@ has not settled within 1% of its rail by then stops the characterisation.
 
 The side states of an arc are the levels of the other inputs at which that input
 moves the output, found from the function that we state for the cell in
-``muster_card/cells/sky130.toml``. Every state runs, and at each grid point the
+``muster_card/cells/sky130.toml``. A function that leaves an input with no such
+state stops the run with the arc named. Every state runs, and at each grid point the
 tables take the slowest state, with the transition and energy of that same state.
-inv_4 has a single state.
+
+.. list-table:: Arcs and side states of the sky130 cells
+   :header-rows: 1
+
+   * - cell
+     - function
+     - side states
+   * - inv_4, buf_1
+     - ``!A``, ``A``
+     - none
+   * - nand2_1, nand3_2
+     - ``!(A&B)``, ``!(A&B&C)``
+     - the other inputs high
+   * - o21ai_1
+     - ``!((A1|A2)&B1)``
+     - A1 and A2 one state each; B1 three (A1, A2 = 10, 01, 11)
+   * - mux2i_1
+     - ``!((A0&!S)|(A1&S))``
+     - A0 and A1 two each (the other data input either level); S two, one per sense
+
+An arc whose states all have one sense is one timing group with no ``when``, and
+``reports/KIT/cells.md`` names the state that set each of its tables, with the number
+of grid points each state set. mux2i_1's select is non-unate: with A0 = 1 and A1 = 0
+the output follows S, and with A0 = 0 and A1 = 1 it opposes it. Its S arc is therefore
+written as two timing groups, ``positive_unate`` with ``when : "A0&!A1"`` and
+``negative_unate`` with ``when : "!A0&A1"`` (``sdf_cond`` the same), each holding only
+its own state, and its ``internal_power`` groups carry the same conditions. Every
+``when`` that the writer emits is parsed back and must allow exactly the states that
+its tables came from.
 
 Grid
 ~~~~
@@ -500,10 +533,63 @@ For inv_4 with the kit's models, the worst midpoint of the first pass lay at 3.6
 times the arc bound. It sat in the fall delay at slew 1.08 ns and load 11 fF,
 where ngspice gives 45.2 ps and the table 36.9 ps (18%), because the delay turns
 negative at the largest slews and light loads. Two more passes took the grid
-to 18 slews by 20 loads, where the worst midpoint is at 0.36 of the bound. The
-cell table holds that grid, so a run normally needs one pass. The card variant
-may still add points of its own.
+to 18 slews by 20 loads, where the worst midpoint is at 0.36 of the bound.
 
+The other five cells started from seven log-spaced points per axis, with the
+heaviest load where the slower output transition at a 1.5 ns input slew reaches
+1.5 ns in our own kit-model runs (0.269 pF for nand3_2, 0.0689 pF for o21ai_1,
+0.0681 pF for mux2i_1, 0.137 pF for nand2_1 and 0.113 pF for buf_1).
+
+.. list-table:: Grids from the seven-point start (``muster-card grid sky130 --start log``), worst midpoint as a share of the arc bound
+   :header-rows: 1
+
+   * - cell
+     - first pass
+     - passes
+     - final grid
+     - final worst
+   * - nand3_2
+     - 1.82
+     - 3
+     - 15 by 18
+     - 0.30
+   * - o21ai_1
+     - 2.07
+     - 3
+     - 14 by 17
+     - 0.33
+   * - mux2i_1
+     - 1.28
+     - 2
+     - 11 by 13
+     - 0.40
+   * - nand2_1
+     - 1.94
+     - 3
+     - 15 by 18
+     - 0.27
+   * - buf_1
+     - 1.07
+     - 2
+     - 10 by 9
+     - 0.36
+
+A non-unate arc is judged per sense, because each sense is its own table in the
+Liberty. A first run of mux2i_1 that took the slowest state over both senses of S
+stopped after four passes at 4.6 times the bound, because the fall transition of
+that mixed table jumps where the slowest state changes. Per sense, two passes were
+enough. The cell table holds each grid that the map settled on, so a run normally
+needs one pass.
+
+The full map costs every slew and load midpoint as well as the centres, about
+twice the grid's own runs, so it is run by ``muster-card grid KIT`` whenever a grid
+changes, and not in CI. That command runs the kit variant from the committed grids
+with every midpoint into ``build/grid``, and writes ``reports/KIT/grid.md`` with each
+cell's passes, the worst midpoint of each table, and the grid that it settled on.
+``--start log`` starts a new cell from the seven log-spaced points instead. The
+pipeline runs each committed grid with the centre of each of its cells, which lies
+between four grid points and is the point that bilinear interpolation serves worst.
+A centre that misses still adds points, splitting both of its intervals.
 The study of the fitted cards
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -511,16 +597,19 @@ While a family is not released, the card variant cannot hold its cells, yet the 
 matters most is how far the card's misses move a gate. The ``study`` variant answers it. It wraps
 the fit step's own cards (``build/cards/KIT``) the same way, released or not. Each card must still
 have the SHA-256 that the release list was written for, and the data records every card's hash and
-release state. The study runs the kit variant's final grid of the cell, midpoints included, in one
-pass, so every kit point has a study point beside it. It writes no Liberty, and the Liberty writer
-refuses it. ``reports/KIT/cells.md`` gives, per arc, the worst and median difference of delay and
-transition against the kit variant over all those points, the largest difference at the slowest
-input slew over the loads, the switching voltage of each arc, and the leakage of each input state
-with its factor. No bound applies to these figures.
+release state. The study runs every other slew and load of the kit variant's final grid, with the
+slowest slew and the heaviest load always included, at grid points only and in one pass, so every
+study point has a kit point beside it. That cuts inv_4's study from 1,365 runs an arc to 110. It
+writes no Liberty, and the Liberty writer refuses it. ``reports/KIT/cells.md`` gives, per arc and
+side state, the points it used, the worst and median difference of delay and transition against the
+kit variant over them, the largest difference at the slowest input slew over the loads, the
+switching voltage of each arc, and the leakage of each input state with its factor. No bound
+applies to these figures.
 
 Every variant also measures the switching voltage of each arc and side state: a DC sweep of the
-input in 0.5 mV steps with the output unloaded, and the input voltage at which the output crosses
-half the supply, interpolated between steps. The output must cross exactly once, in the arc's
+input in 0.5 mV steps with the output unloaded and the other inputs held at the state's levels
+(``alter @vin_X[dc]`` before each sweep), and the input voltage at which the output crosses half
+the supply, interpolated between steps. The output must cross exactly once, in the arc's
 sense. At slow input slews this voltage sets much of the delay (1 mV moves it by about 1.4 ps at
 1.5 ns), so it shows whether a card moves a gate by its threshold or by its drive.
 

@@ -52,8 +52,17 @@ def _cells(args):
     from .cells import characterise
     corner = _corner(args.kit)
     for model in args.model:
-        for path in characterise.characterise(args.kit, model, corner, cells_of(args.kit, model)):
-            print(f"cells {args.kit} {model}: {path}")
+        for path, seconds in characterise.characterise(args.kit, model, corner, cells_of(args.kit, model)).values():
+            print(f"cells {args.kit} {model}: {characterise.summary(path, seconds)}")
+
+
+def _grid(args):
+    from .cells import gridmap
+    found = gridmap.map_cells(args.kit, args.cell, args.start)
+    path, changed = gridmap.report(args.kit, found, args.start)
+    print(f"grid {args.kit}: {path}")
+    if changed:
+        print(f"grid {args.kit}: the grids of {', '.join(changed)} differ from the cell table; {path} gives them")
 
 
 def _liberty(args):
@@ -120,6 +129,12 @@ def main(argv=None):
         command.add_argument("--model", action="append", choices=("kit", "card", "study"),
                              help="cell variants (default: kit, card and study; the study takes the kit's grid)")
         command.set_defaults(handler=handler)
+    command = commands.add_parser("grid", help="full midpoint map of each cell's grid with the kit's models, "
+                                               "run outside CI whenever a grid changes")
+    command.add_argument("kit")
+    command.add_argument("--cell", action="append", help="map only these cells")
+    command.add_argument("--start", choices=("log",), help="start from seven log-spaced points per axis")
+    command.set_defaults(handler=_grid, model=None)
     command = commands.add_parser("floor", help="size floor of each family's card form, run outside CI")
     command.add_argument("kit")
     command.add_argument("--family", action="append", help="study only these families")

@@ -10,7 +10,7 @@ from muster_card.cells import characterise, liberty
 from test_cells_wrapper import CARDS, release_list
 
 CELL = "sky130_fd_sc_hd__inv_4"
-# two slews and two loads, one pass: the grid's five midpoints run too
+# two slews and two loads, one pass: the centre of the grid runs too
 START = ([0.01, 0.1], [0.001, 0.01])
 
 pytestmark = [pytest.mark.ngspice, pytest.mark.kit]

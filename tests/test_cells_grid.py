@@ -91,3 +91,50 @@ def test_curved_table_gains_points_where_it_bends():
     shares = grid.error_map(slews, loads, table, _measured(function, slews, loads), 5, 0.5)
     new_slews, _ = grid.refinement(slews, loads, shares, 0.4)
     assert 2.5 in new_slews and 1.5 in new_slews
+
+
+# the CI cut: centre points only, and the study's every other point
+
+def test_centre_points_alone_sit_between_four_grid_points():
+    centres = grid.midpoints(SLEWS, LOADS, grid.MIDPOINTS["centre"])
+    assert [(i, j, slew, load) for _, i, j, slew, load in centres] == [
+        (0, 0, 1.5, 15.0), (0, 1, 1.5, 35.0), (1, 0, 3.0, 15.0), (1, 1, 3.0, 35.0)]
+    assert grid.midpoints(SLEWS, LOADS, grid.MIDPOINTS["none"]) == []
+    with pytest.raises(ValueError, match="edge"):
+        grid.midpoints(SLEWS, LOADS, ("centre", "edge"))
+
+
+def test_error_map_of_centres_alone_in_the_last_interval():
+    # the centre of the last cell, (3, 35), is off the grid in both axes
+    measured = {("centre", i, j): 1.0 for i in range(2) for j in range(2)}
+    measured["centre", 1, 1] = 11.0
+    shares = grid.error_map(SLEWS, LOADS, TABLE, measured, 5, 0.0, grid.MIDPOINTS["centre"])
+    assert len(shares) == 4
+    table_value = (7.0 + 11.0 + 6.0 + 20.0) / 4
+    assert shares["centre", 1, 1] == pytest.approx(abs(table_value - 11.0) / (11.0 * 0.05))
+
+
+def test_error_map_refuses_a_midpoint_not_measured():
+    measured = {("centre", 0, 0): 1.0}
+    with pytest.raises(KeyError, match="centre midpoint \\(0, 1\\)"):
+        grid.error_map(SLEWS, LOADS, TABLE, measured, 5, 0.0, grid.MIDPOINTS["centre"])
+
+
+def test_refinement_of_a_centre_whose_edges_were_not_run_splits_both_axes():
+    slews, loads = grid.refinement(SLEWS, LOADS, {("centre", 1, 0): 0.41, ("centre", 0, 1): 0.4}, 0.4)
+    assert slews == [1.0, 2.0, 3.0, 4.0]
+    assert loads == [10.0, 15.0, 20.0, 50.0]
+
+
+@pytest.mark.parametrize("values, chosen", [
+    ([1, 2, 3, 4, 5], [1, 3, 5]),
+    ([1, 2, 3, 4, 5, 6], [1, 3, 5, 6]),
+    ([1, 2], [1, 2]),
+])
+def test_every_other_point_keeps_the_last(values, chosen):
+    assert grid.every_other(values) == chosen
+
+
+def test_every_other_point_of_a_single_point_fails():
+    with pytest.raises(ValueError, match="two or more"):
+        grid.every_other([1.5])

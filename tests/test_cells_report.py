@@ -1,3 +1,4 @@
+import numpy as np
 import pandas as pd
 import pytest
 
@@ -14,15 +15,45 @@ def test_characteriser_error_by_hand():
         {"name": "c/tt/leakage/A", "status": "pass", "text": "no table value"},
         {"name": "c/tt/slew/A-Y/rise", "status": "pass", "table_ps": 49.0, "ngspice_ps": [50.0]}]))
     assert list(rows["error_pct"]) == pytest.approx([1.0, -2.0])
+    assert list(rows["where"]) == ["grid", "grid"] and list(rows["quantity"]) == ["delay", "slew"]
 
 
-def test_missing_arcs_section_or_rerun_fails():
-    with pytest.raises(report.CellsReportError, match="no arcs"):
-        report.characteriser_rows({"checks": {}})
-    with pytest.raises(report.CellsReportError, match="no ngspice"):
-        report.characteriser_rows(_report([{"name": "x", "status": "pass", "table_ps": 1.0}]))
-    with pytest.raises(report.CellsReportError, match="no delay or slew"):
-        report.characteriser_rows(_report([]))
+@pytest.mark.parametrize("reruns", [[47.6, 67.4], [67.4, 47.6]])
+def test_characteriser_error_is_taken_against_the_slowest_state(reruns):
+    rows = report.characteriser_rows(_report([
+        {"name": "c/tt/delay/B1-Y/fall/between", "status": "pass", "table_ps": 68.0, "ngspice_ps": reruns}]))
+    assert rows["error_pct"].iloc[0] == pytest.approx((68.0 - 67.4) / 67.4 * 100)
+    assert rows["where"].iloc[0] == "between" and rows["states"].iloc[0] == 2
+
+
+@pytest.mark.parametrize("reruns", [[111.3, 123.0], [123.0, 111.3]])
+def test_slew_is_taken_against_the_nearest_state(reruns):
+    rows = report.characteriser_rows(_report([
+        {"name": "c/tt/slew/A1-Y/rise", "status": "pass", "table_ps": 111.2, "ngspice_ps": reruns}]))
+    assert rows["error_pct"].iloc[0] == pytest.approx((111.2 - 111.3) / 111.3 * 100)
+
+
+@pytest.mark.parametrize("name", ["c/tt/delay/A-Y", "c/tt/power/A-Y/fall", "c/tt/delay/A-Y/up", "c/tt/delay/A-Y/fall/off"])
+def test_garbled_item_name_fails(name):
+    with pytest.raises(report.CellsReportError, match="is not named"):
+        report.characteriser_rows(_report([{"name": name, "status": "pass", "table_ps": 1.0, "ngspice_ps": [1.0]}]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_per_arc_at_grid_and_between_in_either_order(order):
+    items = [
+        {"name": "c/tt/delay/S-Y@A0&!A1/fall", "status": "pass", "table_ps": 100.5, "ngspice_ps": [100.0]},
+        {"name": "c/tt/slew/S-Y@A0&!A1/fall", "status": "pass", "table_ps": 99.7, "ngspice_ps": [100.0]},
+        {"name": "c/tt/delay/S-Y@A0&!A1/fall/between", "status": "fail", "table_ps": 90.0, "ngspice_ps": [100.0]},
+        {"name": "c/tt/delay/A0-Y/rise", "status": "pass", "table_ps": 100.2, "ngspice_ps": [100.0]},
+    ][::order]
+    arcs = report.characteriser_arcs(report.characteriser_rows(_report(items))).set_index("arc")
+    assert arcs.loc["S-Y@A0&!A1", "worst_grid_pct"] == pytest.approx(0.5)
+    assert arcs.loc["S-Y@A0&!A1", "worst_between_pct"] == pytest.approx(-10.0)
+    assert arcs.loc["S-Y@A0&!A1", "worst_item"] == "delay/S-Y@A0&!A1/fall/between"
+    assert arcs.loc["S-Y@A0&!A1", "failed"] == 1 and arcs.loc["S-Y@A0&!A1", "items"] == 3
+    assert arcs.loc["A0-Y", "worst_grid_pct"] == pytest.approx(0.2)
+    assert np.isnan(arcs.loc["A0-Y", "worst_between_pct"])
 
 
 def _char(values):

@@ -83,6 +83,18 @@ def test_the_study_needs_the_kit_grid(tmp_path):
         characterise.kit_grid("sky130", "tt", CELL, tmp_path)
 
 
+def test_the_study_takes_every_other_point_of_the_kit_grid(tmp_path):
+    folder = tmp_path / "char" / "sky130" / "kit" / "tt"
+    folder.mkdir(parents=True)
+    slews = [0.01e-9, 0.02e-9, 0.05e-9, 0.2e-9, 1.5e-9]
+    loads = [0.5e-15, 1e-15, 4e-15, 20e-15, 80e-15, 560e-15]
+    characterise.write_frame(_variant(KIT), {"model": "kit", "slews": slews, "loads": loads},
+                             folder / f"{CELL}.parquet")
+    chosen_slews, chosen_loads = characterise.study_grid("sky130", "tt", CELL, tmp_path)
+    assert chosen_slews == pytest.approx([0.01, 0.05, 1.5], rel=1e-9)
+    assert chosen_loads == pytest.approx([0.0005, 0.004, 0.08, 0.56], rel=1e-9)
+
+
 # differences against the kit variant
 
 def _variant(values, leakage=None, switching=0.79):
@@ -132,10 +144,17 @@ def test_the_largest_of_equal_magnitudes_is_the_first():
         report.largest([])
 
 
-def test_variants_of_other_points_fail():
+def test_study_of_fewer_points_than_the_kit_takes_only_its_own():
     study = dict(KIT)
     study.pop((1e-10, 2e-15))
-    with pytest.raises(report.CellsReportError, match="differ in their delay points"):
+    table = report.study_differences(_variant(study), _variant(KIT))
+    assert set(table["points"]) == {3}
+
+
+def test_variants_of_other_points_fail():
+    study = dict(KIT)
+    study[(1e-10, 3e-15)] = study.pop((1e-10, 2e-15))
+    with pytest.raises(report.CellsReportError, match="that the kit variant lacks"):
         report.study_differences(_variant(study), _variant(KIT))
     twice = _variant(KIT)
     with pytest.raises(report.CellsReportError, match="stands twice"):

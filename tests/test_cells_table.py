@@ -46,3 +46,28 @@ def test_inv_4_from_the_kit_netlist():
 @pytest.mark.kit
 def test_inv_4_area_from_the_kit_lef():
     assert lef.cell_area(kits.get("sky130").lef(), "sky130_fd_sc_hd__inv_4") == pytest.approx(2.3 * 2.72)
+
+
+@pytest.mark.kit
+def test_a_function_that_leaves_an_arc_unsensitised_fails_naming_it(monkeypatch):
+    table = characterise.cell_table("sky130")
+    entry = dict(table["cell"]["sky130_fd_sc_hd__nand2_1"], functions={"Y": "!(A | (A & B))"})
+    changed = {**table, "cell": {**table["cell"], "sky130_fd_sc_hd__nand2_1": entry}}
+    monkeypatch.setattr(characterise, "cell_table", lambda kit: changed)
+    with pytest.raises(characterise.CharacteriseError, match=r"nand2_1: arc B -> Y has no side state"):
+        characterise.cell_of("sky130", "sky130_fd_sc_hd__nand2_1")
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("name, inputs, output, arcs", [
+    ("sky130_fd_sc_hd__nand3_2", ["A", "B", "C"], "Y", 6),
+    ("sky130_fd_sc_hd__o21ai_1", ["A1", "A2", "B1"], "Y", 10),
+    ("sky130_fd_sc_hd__mux2i_1", ["A0", "A1", "S"], "Y", 12),
+    ("sky130_fd_sc_hd__nand2_1", ["A", "B"], "Y", 4),
+    ("sky130_fd_sc_hd__buf_1", ["A"], "X", 2),
+])
+def test_the_sky130_cells_read_from_the_kit_netlist(name, inputs, output, arcs):
+    cell = characterise.cell_of("sky130", name)
+    assert cell.inputs == inputs and cell.outputs == [output]
+    edges = characterise.arc_runs(cell, [1e-11], [1e-15], [(1e-11, 1e-15, "grid")])
+    assert len(edges) == arcs

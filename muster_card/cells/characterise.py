@@ -111,6 +111,11 @@ def cell_of(kit, name):
     functions = dict(entry["functions"])
     inputs = [pin for pin in ports if pin in set().union(*(logic.pins(logic.parse(text)) for text in functions.values()))]
     outputs = [pin for pin in ports if pin in functions]
+    for output in outputs:
+        try:
+            logic.arcs(logic.parse(functions[output]), inputs, output)
+        except logic.FunctionError as error:
+            raise CharacteriseError(f"{name}: {error}") from None
     power = set(table.get("pg_pin", {}))
     strangers = [pin for pin in ports if pin not in inputs and pin not in outputs and pin not in power]
     if strangers:
@@ -375,10 +380,16 @@ def _other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def grid_points(slews, loads):
+def grid_points(slews, loads, midpoints="all"):
     points = [(s, l, "grid") for s in slews for l in loads]
-    points += [(slew, load, kind) for kind, _, _, slew, load in grid.midpoints(slews, loads)]
+    points += [(slew, load, kind) for kind, _, _, slew, load in grid.midpoints(slews, loads, _kinds(midpoints))]
     return points
+
+
+def _kinds(midpoints):
+    if midpoints not in grid.MIDPOINTS:
+        raise CharacteriseError(f"midpoints is {midpoints!r}, not one of {', '.join(grid.MIDPOINTS)}")
+    return grid.MIDPOINTS[midpoints]
 
 
 def leakage_states(cell, corner):
@@ -548,40 +559,50 @@ def greatest(values):
 
 
 def arc_tables(known, cell, slews, loads, points):
-    """{(pin, output, output_edge): {(slew, load): slowest measurement}} over states and input edges."""
+    """{(pin, output, output_edge, sense): {(slew, load): slowest measurement}} over the states and
+    input edges of each sense, so that a non-unate arc gives a table per sense as the Liberty does."""
     tables = {}
     for run in arc_runs(cell, slews, loads, points):
         entry = dict(known[run.key], state=logic.when(run.state), input_edge=run.input_edge)
-        tables.setdefault((run.pin, run.output, run.output_edge), {}).setdefault(
+        sense = "positive" if run.input_edge == run.output_edge else "negative"
+        tables.setdefault((run.pin, run.output, run.output_edge, sense), {}).setdefault(
             (_round(run.slew), _round(run.load)), []).append(entry)
     return {key: {point: slowest(entries) for point, entries in table.items()} for key, table in tables.items()}
 
 
-def midpoint_map(tables, slews, loads):
-    """{(pin, output, output_edge, quantity): {(kind, i, j): share of the bound}} for delay and transition."""
-    maps = {}
+def midpoint_map(tables, slews, loads, midpoints="all"):
+    """{(pin, output, output_edge, sense, quantity): {(kind, i, j): share of the bound}} for delay and
+    transition."""
+    kinds, maps = _kinds(midpoints), {}
+    if not kinds:
+        return maps
     for key, table in tables.items():
         for quantity in ("delay", "transition"):
             values = np.array([[table[_round(s), _round(l)][quantity] for l in loads] for s in slews])
             measured = {(kind, i, j): table[_round(slew), _round(load)][quantity]
-                        for kind, i, j, slew, load in grid.midpoints(slews, loads)}
-            maps[(*key, quantity)] = grid.error_map(slews, loads, values, measured, ARC_PERCENT, ARC_FLOOR)
+                        for kind, i, j, slew, load in grid.midpoints(slews, loads, kinds)}
+            maps[(*key, quantity)] = grid.error_map(slews, loads, values, measured, ARC_PERCENT, ARC_FLOOR, kinds)
     return maps
 
 
 # Characterisation
 
-def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, passes=PASSES, start=None):
+def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, passes=PASSES, start=None,
+                      midpoints="centre"):
     """Characterise one cell into build/char/KIT/MODEL/CORNER/CELL.parquet.
 
     start, a pair of slew and load lists in library units, replaces the cell table's starting grid.
+    midpoints is 'centre' (the committed grid and the centre of each of its cells), 'all' (the full
+    midpoint map of 'muster-card grid') or 'none'. With no start, the study takes every other slew
+    and load of the kit variant's grid, the last of each included, and no midpoint.
     """
     corner = corner_of(kit, corner_name)
     record = kits.get(kit)
     cell = cell_of(kit, name)
     check_sizes(kit, [name])
+    _kinds(midpoints)
     if model == "study" and start is None:
-        start, passes = kit_grid(kit, corner_name, name, build), 1
+        start, passes, midpoints = study_grid(kit, corner_name, name, build), 1, "none"
     if start is not None:
         cell.slews, cell.loads = [float(x) for x in start[0]], [float(x) for x in start[1]]
     head = liberty_header.read_header(record.liberty(corner.liberty))
@@ -607,7 +628,7 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
 
     known, leakage, history = {}, None, []
     for attempt in range(passes):
-        points = grid_points(slews, loads)
+        points = grid_points(slews, loads, midpoints)
         wanted = {run.key: run for run in arc_runs(cell, slews, loads, points) if run.key not in known}
         runs = [plan_run(run, cell, head, corner, max_transition, heaviest) for run in wanted.values()]
         states = leakage_states(cell, corner) if leakage is None else []
@@ -626,11 +647,11 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
             known[run.key] = measure_run(plot, run, cell, head, corner, supplies, leakage)
 
         tables = arc_tables(known, cell, slews, loads, points)
-        maps = midpoint_map(tables, slews, loads)
-        worst = max(max(shares.values()) for shares in maps.values())
+        maps = midpoint_map(tables, slews, loads, midpoints)
+        worst = max((max(shares.values()) for shares in maps.values()), default=None)
         history.append({"pass": attempt, "slews": len(slews), "loads": len(loads), "runs": len(runs),
                         "worst_share": worst, "cached": result.cached, "seconds": seconds})
-        if worst <= MIDPOINT_SHARE or attempt == passes - 1:
+        if worst is None or worst <= MIDPOINT_SHARE or attempt == passes - 1:
             break
         new_slews, new_loads = slews, loads
         for shares in maps.values():
@@ -643,7 +664,7 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
     frame = _frame(cell, known, leakage, slews, loads, points, switching)
     meta = {"format": FORMAT, "kit": kit, "model": model, "corner": corner.name, "cell": name,
             "sources": sources, "slews": slews, "loads": loads, "passes": history,
-            "midpoint_share": MIDPOINT_SHARE, "worst_midpoint_share": worst,
+            "midpoints": midpoints, "midpoint_share": MIDPOINT_SHARE, "worst_midpoint_share": worst,
             "worst_midpoints": _worst_midpoints(maps), "supplies": supplies,
             "thresholds": head.thresholds, "slew_derate": head.slew_derate, "header": str(head.source)}
     path = build / "char" / kit / model / corner.name / f"{name}.parquet"
@@ -652,11 +673,7 @@ def characterise_cell(kit, model, corner_name, name, build=BUILD, release=None, 
 
 
 def kit_grid(kit, corner_name, name, build=BUILD):
-    """The kit variant's final slews and loads of a cell, in library units.
-
-    The study runs exactly this grid, midpoints included, so every point of the kit variant has a
-    study point to compare with.
-    """
+    """The kit variant's final slews and loads of a cell, in library units."""
     path = Path(build) / "char" / kit / "kit" / corner_name / f"{name}.parquet"
     if not path.is_file():
         raise CharacteriseError(f"the study of {name} needs the kit variant's grid, and {path} is missing; "
@@ -667,11 +684,17 @@ def kit_grid(kit, corner_name, name, build=BUILD):
     return [_round(s / time_unit) for s in meta["slews"]], [_round(l / load_unit) for l in meta["loads"]]
 
 
+def study_grid(kit, corner_name, name, build=BUILD):
+    """Every other slew and load of the kit variant's grid, the slowest slew and heaviest load included."""
+    slews, loads = kit_grid(kit, corner_name, name, build)
+    return grid.every_other(slews), grid.every_other(loads)
+
+
 def _worst_midpoints(maps):
     found = []
-    for (pin, output, edge, quantity), shares in maps.items():
+    for (pin, output, edge, sense, quantity), shares in maps.items():
         (kind, i, j), share = max(shares.items(), key=lambda item: item[1])
-        found.append({"pin": pin, "output": output, "edge": edge, "quantity": quantity,
+        found.append({"pin": pin, "output": output, "edge": edge, "sense": sense, "quantity": quantity,
                       "kind": kind, "i": i, "j": j, "share": share})
     return found
 
@@ -724,15 +747,33 @@ def read_frame(path):
     return table.to_pandas(), json.loads(meta)
 
 
-def characterise(kit, model, corner, cells, build=BUILD, release=None, workers=None):
-    """Characterise cells side by side, one ngspice process per cell; returns their files."""
+def characterise(kit, model, corner, cells, build=BUILD, release=None, workers=None, midpoints="centre",
+                 passes=PASSES):
+    """Characterise cells side by side, one ngspice process per cell and a worker per core; returns
+    {cell: (file, seconds)}. The largest cells start first."""
     if model not in MODELS:
         raise CharacteriseError(f"model is {model!r}, not one of {', '.join(MODELS)}")
     check_sizes(kit, cells)
-    count = max(1, min(len(cells), workers or 3))
+    count = max(1, min(len(cells), workers or ngspice.workers()))
+    order = sorted(cells, key=lambda name: -_size_of(kit, name))
+
+    def timed(name):
+        began = clock.monotonic()
+        path = characterise_cell(kit, model, corner, name, Path(build), release, passes=passes, midpoints=midpoints)
+        return path, clock.monotonic() - began
+
     with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(characterise_cell, kit, model, corner, name, Path(build), release) for name in cells]
-        return [future.result() for future in futures]
+        futures = {name: pool.submit(timed, name) for name in order}
+        return {name: futures[name].result() for name in cells}
+
+
+def _size_of(kit, name):
+    """Transient runs of a cell's committed grid with its centres, summed over arcs and input edges."""
+    cell = cell_of(kit, name)
+    edges = sum(len(logic.side_states(logic.parse(cell.functions[output]), cell.inputs, pin)) * 2
+                for output in cell.outputs for pin in cell.inputs)
+    count_slews, count_loads = len(cell.slews), len(cell.loads)
+    return edges * (count_slews * count_loads + (count_slews - 1) * (count_loads - 1))
 
 
 def main(argv=None):
@@ -743,14 +784,24 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every cell of the kit's cell table")
     parser.add_argument("--build", default=str(BUILD))
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--midpoints", choices=tuple(grid.MIDPOINTS), default="centre")
     args = parser.parse_args(argv)
     cells = args.cells or list(cell_table(args.kit)["cell"])
-    for path in characterise(args.kit, args.model, args.corner, cells, Path(args.build), workers=args.workers):
-        _, meta = read_frame(path)
-        passes = ", ".join(f"{entry['runs']} runs in {entry['seconds']:.1f} s" for entry in meta["passes"])
-        print(f"{path}: {len(meta['slews'])} slews by {len(meta['loads'])} loads, worst midpoint share "
-              f"{meta['worst_midpoint_share']:.3f} ({passes})")
+    found = characterise(args.kit, args.model, args.corner, cells, Path(args.build), workers=args.workers,
+                         midpoints=args.midpoints)
+    for path, seconds in found.values():
+        print(summary(path, seconds))
     return 0
+
+
+def summary(path, seconds):
+    """One line on a characterisation: its grid, midpoints, passes and time."""
+    _, meta = read_frame(path)
+    passes = ", ".join(f"{entry['runs']} runs in {entry['seconds']:.1f} s" for entry in meta["passes"])
+    worst = meta["worst_midpoint_share"]
+    share = "no midpoints" if worst is None else f"{meta['midpoints']} midpoints, worst share {worst:.3f}"
+    return (f"{path}: {len(meta['slews'])} slews by {len(meta['loads'])} loads, {share} ({passes}); "
+            f"{seconds:.1f} s")
 
 
 if __name__ == "__main__":

@@ -26,32 +26,56 @@ def bound(value, percent, floor):
     return max(abs(value) * percent / 100.0, floor)
 
 
-def midpoints(slews, loads):
+KINDS = ("slew", "load", "centre")
+# which midpoints a run takes: the full map, the centres alone (CI), or none (the study)
+MIDPOINTS = {"all": KINDS, "centre": ("centre",), "none": ()}
+
+
+def midpoints(slews, loads, kinds=KINDS):
     """Points between grid points: (kind, i, j, slew, load) with kind 'slew', 'load' or 'centre'.
 
     A 'slew' point lies halfway along slew interval i at load j, a 'load' point halfway along load
     interval j at slew i, and a 'centre' point in the middle of cell (i, j).
     """
+    unknown = set(kinds) - set(KINDS)
+    if unknown:
+        raise ValueError(f"midpoint kinds {', '.join(sorted(unknown))} are not among {', '.join(KINDS)}")
     found = []
-    for i in range(len(slews) - 1):
-        for j in range(len(loads)):
-            found.append(("slew", i, j, (slews[i] + slews[i + 1]) / 2, loads[j]))
-    for i in range(len(slews)):
-        for j in range(len(loads) - 1):
-            found.append(("load", i, j, slews[i], (loads[j] + loads[j + 1]) / 2))
-    for i in range(len(slews) - 1):
-        for j in range(len(loads) - 1):
-            found.append(("centre", i, j, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
+    if "slew" in kinds:
+        for i in range(len(slews) - 1):
+            for j in range(len(loads)):
+                found.append(("slew", i, j, (slews[i] + slews[i + 1]) / 2, loads[j]))
+    if "load" in kinds:
+        for i in range(len(slews)):
+            for j in range(len(loads) - 1):
+                found.append(("load", i, j, slews[i], (loads[j] + loads[j + 1]) / 2))
+    if "centre" in kinds:
+        for i in range(len(slews) - 1):
+            for j in range(len(loads) - 1):
+                found.append(("centre", i, j, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
     return found
 
 
-def error_map(slews, loads, table, measured, percent, floor):
-    """Interpolation error at each midpoint as a share of its bound.
+def every_other(values):
+    """Every other point from the first, the last always included."""
+    values = list(values)
+    if len(values) < 2:
+        raise ValueError("an axis needs two or more points")
+    chosen = values[::2]
+    if chosen[-1] != values[-1]:
+        chosen.append(values[-1])
+    return chosen
+
+
+def error_map(slews, loads, table, measured, percent, floor, kinds=KINDS):
+    """Interpolation error at each midpoint of the given kinds as a share of its bound.
 
     measured maps (kind, i, j) to the simulated value there. Returns {(kind, i, j): share}.
     """
     shares = {}
-    for kind, i, j, slew, load in midpoints(slews, loads):
+    for kind, i, j, slew, load in midpoints(slews, loads, kinds):
+        if (kind, i, j) not in measured:
+            raise KeyError(f"no value measured at the {kind} midpoint ({i}, {j})")
         value = measured[kind, i, j]
         shares[kind, i, j] = abs(bilinear(slews, loads, table, slew, load) - value) / bound(value, percent, floor)
     return shares
@@ -60,7 +84,8 @@ def error_map(slews, loads, table, measured, percent, floor):
 def refinement(slews, loads, shares, target):
     """New slews and loads that split each interval whose midpoints miss the target share.
 
-    A cell whose centre misses, while neither of its edges does, gets both of its intervals split.
+    A cell whose centre misses, while neither of its edges does or its edges were not run, gets both
+    of its intervals split.
     """
     split_slew, split_load = set(), set()
     for (kind, i, j), share in shares.items():

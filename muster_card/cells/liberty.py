@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -67,24 +68,150 @@ class Writer:
 
 # Tables from characterisation data
 
+@dataclass
+class ArcTable:
+    """One output edge of an arc's states of one sense: the slowest of them at each grid point.
+
+    chosen holds, at each point, the when text of the state that set it, and drawn every state
+    that the tables were chosen from.
+    """
+    slews: np.ndarray
+    loads: np.ndarray
+    values: dict
+    chosen: np.ndarray
+    drawn: tuple
+
+
 def timing_tables(frame):
-    """{(related_pin, pin, edge): (slews, loads, {quantity: array})} at the grid points, slowest side state at each."""
+    """{(related_pin, pin, edge, sense): ArcTable} at the grid points, over the states of that sense.
+
+    The sense of a row is positive when the output moves with its input edge, negative otherwise.
+    """
     rows = frame[(frame["where"] == "grid") & frame["quantity"].isin(["delay", "transition", "energy"])]
+    rows = rows.assign(sense=np.where(rows["input_edge"] == rows["edge"], "positive", "negative"))
     found = {}
-    for (related, pin, edge), part in rows.groupby(["related_pin", "pin", "edge"], sort=True):
+    for (related, pin, edge, sense), part in rows.groupby(["related_pin", "pin", "edge", "sense"], sort=True):
+        text = f"arc {related} -> {pin} {edge} ({sense} states)"
         slews, loads = np.unique(part["slew"]), np.unique(part["load"])
+        drawn = tuple(sorted(set(part["when"])))
         wide = part.pivot_table(index=["slew", "load", "when", "input_edge"], columns="quantity", values="value", aggfunc="first")
         tables = {quantity: np.full((len(slews), len(loads)), np.nan) for quantity in ("delay", "transition", "energy")}
+        chosen = np.full((len(slews), len(loads)), None, dtype=object)
         for (slew, load), states in wide.groupby(level=["slew", "load"]):
-            candidates = [dict(zip(states.columns, values)) for values in states.to_numpy()]
-            chosen = characterise.slowest(candidates)
+            whens = states.index.get_level_values("when")
+            missing = sorted(set(drawn) - set(whens))
+            if missing:
+                raise LibertyError(f"{text} lacks states {', '.join(missing)} at slew {slew:.4g} s, load {load:.4g} F")
+            candidates = [dict(zip(states.columns, values), when=when) for values, when in zip(states.to_numpy(), whens)]
+            best = characterise.slowest(candidates)
             i, j = np.searchsorted(slews, slew), np.searchsorted(loads, load)
+            chosen[i, j] = best["when"]
             for quantity in tables:
-                tables[quantity][i, j] = chosen[quantity]
+                tables[quantity][i, j] = best[quantity]
         if any(np.isnan(values).any() for values in tables.values()):
-            raise LibertyError(f"arc {related} -> {pin} {edge} lacks grid points")
-        found[related, pin, edge] = (slews, loads, tables)
+            raise LibertyError(f"{text} lacks grid points")
+        found[related, pin, edge, sense] = ArcTable(slews, loads, tables, chosen, drawn)
     return found
+
+
+def setters(table):
+    """{when: number of grid points} of the states that set an ArcTable, most points first."""
+    counts = {}
+    for when in table.chosen.flat:
+        counts[when] = counts.get(when, 0) + 1
+    return dict(sorted(counts.items(), key=lambda item: (-item[1], item[0])))
+
+
+@dataclass
+class TimingGroup:
+    related: str
+    output: str
+    timing_sense: str
+    when: str
+    edges: dict
+
+
+def timing_groups(tree, inputs, output, tables):
+    """The timing groups of an output, in input order.
+
+    An arc whose side states are all of one sense gives one group with no when. An arc with states
+    of both senses gives one group per sense, each conditioned on its own states, so that every
+    table is the slowest of exactly the states that its when allows.
+    """
+    try:
+        arcs = logic.arcs(tree, inputs, output)
+    except logic.FunctionError as error:
+        raise LibertyError(str(error)) from None
+    groups, used = [], set()
+    for related, states in arcs.items():
+        split = logic.sense_conditions(states)
+        for sense, (members, condition) in split.items():
+            expected = tuple(sorted(logic.when(state) for state in members))
+            edges = {}
+            for edge in ("rise", "fall"):
+                key = (related, output, edge, sense)
+                if key not in tables:
+                    raise LibertyError(f"arc {related} -> {output} lacks an output {edge} from its {sense} side states")
+                if tables[key].drawn != expected:
+                    raise LibertyError(f"arc {related} -> {output} {edge} was characterised in states "
+                                       f"{', '.join(tables[key].drawn)}, but its {sense} side states are {', '.join(expected)}")
+                edges[edge] = tables[key]
+                used.add(key)
+            groups.append(TimingGroup(related, output, logic.timing_sense([sense]), condition if len(split) > 1 else "", edges))
+    extra = sorted(key for key in tables if key[1] == output and key not in used)
+    if extra:
+        raise LibertyError(f"characterisation holds arcs that the function of {output} does not give: "
+                           + ", ".join(f"{related} -> {pin} {edge} ({sense})" for related, pin, edge, sense in extra))
+    return groups
+
+
+def checked_when(text, inputs):
+    """The when text, once it parses back to a condition over the cell's inputs."""
+    try:
+        logic.parse_when(text, inputs)
+    except logic.FunctionError as error:
+        raise LibertyError(str(error)) from None
+    return text
+
+
+def write_timing_group(out, group, inputs, time_unit, load_unit, energy_unit):
+    """The timing and internal_power groups of one TimingGroup."""
+    rise, fall = group.edges["rise"], group.edges["fall"]
+    slews, loads = rise.slews, rise.loads
+    if not (np.array_equal(fall.slews, slews) and np.array_equal(fall.loads, loads)):
+        raise LibertyError(f"arc {group.related} -> {group.output} has other grid points on its output rise than on its fall")
+    template = f"{len(slews)}_{len(loads)}"
+    when = checked_when(group.when, inputs) if group.when else ""
+    if when:
+        others = [pin for pin in inputs if pin != group.related]
+        try:
+            allowed = logic.satisfying(logic.parse(when), others)
+        except logic.FunctionError as error:
+            raise LibertyError(f"when {when!r} of arc {group.related} -> {group.output}: {error}") from None
+        drawn = tuple(sorted(logic.when(state) for state in allowed))
+        if drawn != rise.drawn or drawn != fall.drawn:
+            raise LibertyError(f"when {when!r} of arc {group.related} -> {group.output} allows states "
+                               f"{', '.join(drawn)}, not the states of its tables {', '.join(rise.drawn)}")
+
+    out.open("timing")
+    out.attribute("related_pin", _quoted(group.related))
+    out.attribute("timing_sense", group.timing_sense)
+    out.attribute("timing_type", "combinational")
+    if when:
+        out.attribute("when", _quoted(when))
+        out.attribute("sdf_cond", _quoted(when))
+    for kind, edge, quantity in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+                                 ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
+        out.table(kind, f"del_1_{template}", slews / time_unit, loads / load_unit, group.edges[edge].values[quantity] / time_unit)
+    out.close()
+
+    out.open("internal_power")
+    out.attribute("related_pin", _quoted(group.related))
+    if when:
+        out.attribute("when", _quoted(when))
+    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        out.table(kind, f"power_outputs_{template}", slews / time_unit, loads / load_unit, group.edges[edge].values["energy"] / energy_unit)
+    out.close()
 
 
 def pin_capacitance(frame, pin, swing):
@@ -119,6 +246,12 @@ def output_max_capacitance(arcs, limit):
     if not arcs:
         raise LibertyError("an output with no arc has no max_capacitance")
     return min(max_capacitance(loads, rise, fall, limit) for loads, rise, fall in arcs)
+
+
+def heaviest_load(groups, limit):
+    """max_capacitance of an output: the least over every timing group of it."""
+    return output_max_capacitance([(group.edges["rise"].loads, group.edges["rise"].values["transition"],
+                                    group.edges["fall"].values["transition"]) for group in groups], limit)
 
 
 # Source check
@@ -280,7 +413,7 @@ def _cell(out, name, frame, meta, table, kit, head, record, time_unit, load_unit
     out.attribute("cell_leakage_power", _number(leakage["value"].mean() / leakage_unit))
     for when, watts in zip(leakage["when"], leakage["value"]):
         out.open("leakage_power")
-        out.attribute("when", _quoted(when))
+        out.attribute("when", _quoted(checked_when(when, cell.inputs)))
         out.attribute("value", _number(watts / leakage_unit))
         out.close()
 
@@ -311,37 +444,19 @@ def _cell(out, name, frame, meta, table, kit, head, record, time_unit, load_unit
     tables = timing_tables(frame)
     limit = float(head.text["default_max_transition"]) * time_unit
     for output in cell.outputs:
-        tree = logic.parse(entry["functions"][output])
-        arcs = [(related, edges) for related in cell.inputs
-                if (edges := {edge: tables[related, output, edge] for edge in ("rise", "fall") if (related, output, edge) in tables})]
+        try:
+            groups = timing_groups(logic.parse(entry["functions"][output]), cell.inputs, output, tables)
+        except LibertyError as error:
+            raise LibertyError(f"{name}: {error}") from None
         out.open("pin", _quoted(output))
         out.attribute("direction", "output")
         out.attribute("function", _quoted(f"({entry['functions'][output]})"))
         out.attribute("power_down_function", _quoted(f"(!{power} + {ground})"))
         out.attribute("related_power_pin", _quoted(power))
         out.attribute("related_ground_pin", _quoted(ground))
-        heaviest = output_max_capacitance([(edges["rise"][1], edges["rise"][2]["transition"], edges["fall"][2]["transition"])
-                                           for _, edges in arcs], limit)
-        out.attribute("max_capacitance", _number(heaviest / load_unit))
-        for related, edges in arcs:
-            if set(edges) != {"rise", "fall"}:
-                raise LibertyError(f"{name}: arc {related} -> {output} lacks an output {'rise' if 'rise' not in edges else 'fall'}")
-            slews, loads, _ = edges["rise"]
-            template = f"{len(slews)}_{len(loads)}"
-            sense = logic.timing_sense(sense for _, sense in logic.side_states(tree, cell.inputs, related))
-            out.open("timing")
-            out.attribute("related_pin", _quoted(related))
-            out.attribute("timing_sense", sense)
-            out.attribute("timing_type", "combinational")
-            for kind, edge, quantity in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
-                                         ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
-                out.table(kind, f"del_1_{template}", slews / time_unit, loads / load_unit, edges[edge][2][quantity] / time_unit)
-            out.close()
-            out.open("internal_power")
-            out.attribute("related_pin", _quoted(related))
-            for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-                out.table(kind, f"power_outputs_{template}", slews / time_unit, loads / load_unit, edges[edge][2]["energy"] / energy_unit)
-            out.close()
+        out.attribute("max_capacitance", _number(heaviest_load(groups, limit) / load_unit))
+        for group in groups:
+            write_timing_group(out, group, cell.inputs, time_unit, load_unit, energy_unit)
         out.close()
     out.close()
 

@@ -1,4 +1,4 @@
-"""Liberty function strings: parsing, evaluation, and the side states that let an input reach an output."""
+"""Liberty function strings: parsing, evaluation, the side states that let an input reach an output, and when conditions."""
 
 import itertools
 import re
@@ -142,3 +142,68 @@ def timing_sense(senses):
 def when(state):
     """Liberty condition text for a state, in input order: 'A&!B'."""
     return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def arcs(tree, inputs, output):
+    """{pin: [(state, sense)]} of every input that the output's function reads, in input order."""
+    read = pins(tree)
+    strangers = sorted(read - set(inputs))
+    if strangers:
+        raise FunctionError(f"the function of {output} reads {', '.join(strangers)}, "
+                            f"which {'is' if len(strangers) == 1 else 'are'} not an input of the cell")
+    found = {}
+    for pin in inputs:
+        if pin not in read:
+            continue
+        states = side_states(tree, inputs, pin)
+        if not states:
+            raise FunctionError(f"arc {pin} -> {output} has no side state at which {pin} moves {output}")
+        found[pin] = states
+    return found
+
+
+def condition(states):
+    """Liberty condition text that holds in exactly these states: 'A0&!A1' or '(A0&!A1) | (!A0&A1)'."""
+    if not states:
+        raise FunctionError("a condition needs at least one state")
+    if len(states) == 1:
+        return when(states[0])
+    return " | ".join(f"({when(state)})" if len(state) > 1 else when(state) for state in states)
+
+
+def sense_conditions(states):
+    """{sense: (states, condition text)} of an arc's side states, positive first."""
+    found = {}
+    for sense in ("positive", "negative"):
+        members = [state for state, other in states if other == sense]
+        if members:
+            found[sense] = (members, condition(members))
+    unknown = {sense for _, sense in states} - set(found)
+    if unknown:
+        raise FunctionError(f"side states have senses {', '.join(sorted(unknown))}, not positive or negative")
+    return found
+
+
+def satisfying(tree, inputs):
+    """Every state of the inputs, as {pin: level} in input order, in which the condition holds."""
+    strangers = sorted(pins(tree) - set(inputs))
+    if strangers:
+        raise FunctionError(f"the condition names {', '.join(strangers)}, outside {', '.join(inputs) or 'no input'}")
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    return [state for state in states if evaluate(tree, state)]
+
+
+def parse_when(text, inputs):
+    """The tree of a when condition over the cell's inputs; fails on garbled text, on a pin that is
+    not an input, and on a condition that no state of the inputs satisfies."""
+    try:
+        tree = parse(text)
+    except FunctionError as error:
+        raise FunctionError(f"when condition {text!r} does not parse: {error}") from None
+    strangers = sorted(pins(tree) - set(inputs))
+    if strangers:
+        raise FunctionError(f"when condition {text!r} names {', '.join(strangers)}, "
+                            f"not an input of the cell ({', '.join(inputs)})")
+    if not satisfying(tree, inputs):
+        raise FunctionError(f"when condition {text!r} holds in no state of the inputs {', '.join(inputs)}")
+    return tree

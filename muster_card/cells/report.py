@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 
 from ..checks import release
-from . import characterise
+from . import characterise, liberty
 
 REPORTS = Path("reports")
 BUILD = Path("build")
@@ -23,7 +23,13 @@ class CellsReportError(RuntimeError):
 
 
 def characteriser_rows(report):
-    """Each delay and slew item of signoff's arcs check: our table against its ngspice rerun."""
+    """Each delay and slew item of signoff's arcs check: our table against its ngspice rerun.
+
+    An item's reruns are those of every side state that its when allows, in no stated order. A delay
+    table must be that of the slowest state, so a delay is taken against the largest rerun. A slew
+    table holds the transition of that same state, which the report does not name, so a slew is
+    taken against the nearest rerun.
+    """
     checks = report.get("checks")
     if not isinstance(checks, dict) or "arcs" not in checks:
         raise CellsReportError("signoff's report has no arcs check")
@@ -34,13 +40,39 @@ def characteriser_rows(report):
         reruns = item.get("ngspice_ps")
         if not reruns:
             raise CellsReportError(f"arcs item {item['name']} has a table value and no ngspice value")
-        reference = float(np.mean(reruns))
+        parts = item["name"].split("/")
+        if len(parts) not in (5, 6) or parts[2] not in ("delay", "slew") or parts[4] not in ("rise", "fall") \
+                or (len(parts) == 6 and parts[5] != "between"):
+            raise CellsReportError(f"arcs item {item['name']} is not named cell/corner/delay|slew/arc/edge[/between]")
+        reruns = [float(value) for value in reruns]
+        if parts[2] == "delay":
+            reference = max(reruns)
+        else:
+            reference = min(reruns, key=lambda value: (abs(value - float(item["table_ps"])), value))
         error = (float(item["table_ps"]) - reference) / abs(reference) * 100
-        rows.append({"item": item["name"], "table_ps": float(item["table_ps"]), "ngspice_ps": reference,
+        rows.append({"item": item["name"], "cell": parts[0], "arc": parts[3], "quantity": parts[2],
+                     "edge": parts[4], "where": "between" if len(parts) == 6 else "grid",
+                     "table_ps": float(item["table_ps"]), "ngspice_ps": reference, "states": len(reruns),
                      "error_pct": error, "status": item["status"]})
     if not rows:
         raise CellsReportError("signoff's arcs check holds no delay or slew item")
     return pd.DataFrame(rows)
+
+
+def characteriser_arcs(rows):
+    """Per cell and arc: the worst error at a grid point and between grid points, and its item."""
+    found = []
+    for (cell, arc), group in rows.groupby(["cell", "arc"], sort=True):
+        entry = {"cell": cell, "arc": arc, "items": len(group)}
+        for where in ("grid", "between"):
+            chosen = group[group["where"] == where]
+            entry[f"worst_{where}_pct"] = (float(chosen["error_pct"].to_numpy()[largest(chosen["error_pct"])])
+                                           if len(chosen) else np.nan)
+        worst = group.iloc[largest(group["error_pct"])]
+        entry["worst_item"] = "/".join(worst["item"].split("/")[2:])
+        entry["failed"] = int((group["status"] != "pass").sum())
+        found.append(entry)
+    return pd.DataFrame(found)
 
 
 def variant_differences(card, kit):
@@ -82,8 +114,8 @@ def largest(values):
 
 
 def study_differences(study, kit):
-    """Per arc, the study variant's delays and slews against the kit variant's over every point of
-    the kit's grid and its midpoints, and at the slowest input slew over the loads."""
+    """Per arc, the study variant's delays and slews against the kit variant's at every point that the
+    study ran, and at the slowest input slew over the loads. The kit variant may hold more points."""
     keys = ["pin", "related_pin", "edge", "input_edge", "when", "slew", "load"]
     rows = []
     for quantity in ("delay", "transition"):
@@ -92,15 +124,17 @@ def study_differences(study, kit):
             chosen = frame[frame["quantity"] == quantity].copy()
             chosen["slew"], chosen["load"] = _rounded(chosen["slew"]), _rounded(chosen["load"])
             sides.append(chosen.set_index(keys)["value"].rename(name))
+        for side in sides:
+            if side.index.duplicated().any():
+                raise CellsReportError(f"a {quantity} point stands twice in the {side.name} variant, for example "
+                                       f"{side.index[side.index.duplicated()][0]}")
         joined = pd.concat(sides, axis=1)
-        if joined.isna().any().any():
-            missing = joined[joined.isna().any(axis=1)].index[0]
-            raise CellsReportError(f"study and kit variants differ in their {quantity} points, for example {missing}")
+        joined = joined[joined["study"].notna()]
         if joined.empty:
-            raise CellsReportError(f"the variants hold no {quantity} point")
-        if joined.index.duplicated().any():
-            raise CellsReportError(f"a {quantity} point stands twice in a variant, for example "
-                                   f"{joined.index[joined.index.duplicated()][0]}")
+            raise CellsReportError(f"the study holds no {quantity} point")
+        if joined["kit"].isna().any():
+            missing = joined[joined["kit"].isna()].index[0]
+            raise CellsReportError(f"the study ran a {quantity} point that the kit variant lacks, for example {missing}")
         arcs = ["pin", "related_pin", "edge", "input_edge", "when"]
         for (pin, related, edge, input_edge, when), group in joined.groupby(level=arcs):
             difference = ((group["study"] - group["kit"]) * 1e12).to_numpy()
@@ -164,20 +198,28 @@ def write(kit, corner="tt", build=BUILD, reports=REPORTS):
     if not report_path.is_file():
         raise CellsReportError(f"{report_path} is missing; run signoff on the kit variant first")
     rows = characteriser_rows(json.loads(report_path.read_text()))
+    arcs = characteriser_arcs(rows)
+    worst = rows.iloc[largest(rows["error_pct"])]
     lines = [f"# {kit} cells", "",
              f"Written by `python -m muster_card.cells.report {kit}` at {release.run_label()}, from signoff's "
              f"report of the kit variant ({report_path}) and the characterisation data under {build}/char/{kit}.", "",
              "## The characteriser against signoff", "",
              "The kit variant uses the kit's own models, so its difference from signoff's own ngspice reruns is "
              f"the characteriser's error alone. The design target is {CHARACTERISER_TARGET_PCT:g}% of each figure. "
-             "Rows ending in 'between' lie between grid points, so they also hold the interpolation.",
-             "", _table(rows, {"table_ps": "{:.2f}", "ngspice_ps": "{:.2f}", "error_pct": "{:+.3f}"}), "",
-             f"Worst: {rows['error_pct'].abs().max():.3f}% ({rows.loc[rows['error_pct'].abs().idxmax(), 'item']}).", "",
-             "## The card variant against the kit variant", ""]
+             "Signoff takes each delay and slew table at one grid point and at one point between grid points, "
+             "which also holds the interpolation, and reruns every side state that the table's `when` allows. "
+             "A delay is compared with the slowest rerun, as signoff judges it, and a slew with the nearest, "
+             "because the report does not say which rerun is the slowest state's. An arc written per sense "
+             "carries its condition after '@'.", "",
+             _table(arcs, {"items": "{:d}", "worst_grid_pct": "{:+.3f}", "worst_between_pct": "{:+.3f}",
+                           "failed": "{:d}"}), "",
+             f"Worst: {worst['error_pct']:+.3f}% ({worst['item']}), over {len(rows)} items.", ""]
+    lines += state_section(kit, corner, build)
+    lines += ["## The card variant against the kit variant", ""]
     card_folder = Path(build) / "char" / kit / "card" / corner
     cells = sorted(path.stem for path in card_folder.glob("*.parquet")) if card_folder.is_dir() else []
     if not cells:
-        lines.append("Not run: no cell has all its families released, so the card variant was not characterised.")
+        lines += ["Not run: no cell has all its families released, so the card variant was not characterised.", ""]
     for cell in cells:
         card, _ = characterise.read_frame(card_folder / f"{cell}.parquet")
         kit_frame, _ = characterise.read_frame(Path(build) / "char" / kit / "kit" / corner / f"{cell}.parquet")
@@ -188,9 +230,30 @@ def write(kit, corner="tt", build=BUILD, reports=REPORTS):
                                  "median_abs_ps": "{:.2f}"}), ""]
     lines += study_section(kit, corner, build)
     path = Path(reports) / kit / "cells.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    release.write_text(path, "\n".join(lines).rstrip() + "\n")
     return path
+
+
+def state_section(kit, corner, build):
+    """The side states that set each table of the kit Liberty, with the grid points each set."""
+    kit_folder = Path(build) / "char" / kit / "kit" / corner
+    cells = sorted(path.stem for path in kit_folder.glob("*.parquet")) if kit_folder.is_dir() else []
+    if not cells:
+        raise CellsReportError(f"no kit-variant characterisation under {kit_folder}")
+    rows = []
+    for cell in cells:
+        frame, _ = characterise.read_frame(kit_folder / f"{cell}.parquet")
+        for (related, pin, edge, sense), table in liberty.timing_tables(frame).items():
+            counts = liberty.setters(table)
+            rows.append({"cell": cell, "arc": f"{related}-{pin}", "sense": sense, "edge": edge,
+                         "states": len(table.drawn),
+                         "set by (grid points)": ", ".join(f"{when or 'no side input'} ({count})"
+                                                          for when, count in counts.items())})
+    return ["## The side states that set each table", "",
+            "A table holds, at each grid point, the delay of the slowest side state that the arc allows, and "
+            "the transition and energy of that same state. The kit variant's states that set each table follow, "
+            "with the number of grid points each set.", "",
+            _table(pd.DataFrame(rows), {"states": "{:d}"}), ""]
 
 
 def study_section(kit, corner, build):
@@ -199,8 +262,9 @@ def study_section(kit, corner, build):
     if not cells:
         raise CellsReportError(f"no kit-variant characterisation under {kit_folder}")
     lines = ["## The fitted cards against the kit", "",
-             "The study puts the fitted card of every family into the cells, released or not, and runs the kit "
-             "variant's own grid and midpoints. It writes no Liberty and no bound applies to it. It shows how far "
+             "The study puts the fitted card of every family into the cells, released or not, and runs every "
+             "other slew and load of the kit variant's grid, the slowest slew and the heaviest load included, at "
+             "grid points only. It writes no Liberty and no bound applies to it. It shows how far "
              "the cards' misses move each arc. Differences are study minus kit, in ps and in percent of the kit's "
              "figure. The worst share is the largest difference as a share of the arc bound (5% or 2 ps, whichever "
              "is larger), given for scale. The slowest-slew columns give the load at which the difference at the "
@@ -214,7 +278,12 @@ def study_section(kit, corner, build):
         card_rows = pd.DataFrame([{"family": family, "sha256": entry["sha256"][:16],
                                    "state": "released" if entry["released"] else "not released"}
                                   for family, entry in sorted(cards.items())])
+        kit_slews, kit_loads = (sorted(set(_rounded(kit_frame.loc[kit_frame["where"] == "grid", axis])))
+                                for axis in ("slew", "load"))
         lines += [f"### {cell}", "", "Cards:", "", _table(card_rows, {}), "",
+                  f"Points: {len(meta['slews'])} of the kit grid's {len(kit_slews)} slews "
+                  f"({', '.join(f'{slew * 1e9:.4g}' for slew in meta['slews'])} ns) by {len(meta['loads'])} of "
+                  f"its {len(kit_loads)} loads ({', '.join(f'{load * 1e12:.4g}' for load in meta['loads'])} pF).", "",
                   _table(study_differences(study, kit_frame),
                          {"points": "{:d}", "worst_ps": "{:+.2f}", "worst_share": "{:.2f}", "median_abs_ps": "{:.2f}",
                           "median_abs_pct": "{:.2f}", "slowest_slew_ns": "{:g}", "at_slowest_ps": "{:+.2f}",

@@ -2,7 +2,7 @@
 
 muster-card extracts one continuous BSIM3v3 card (ngspice level 8, version 3.3) per device family from a process kit's own transistor models, following the unified I-V model and staged extraction of "A Physical and Scalable I-V Model in BSIM3v3 for Analog/Digital Circuit Simulation". It then swaps the cards into the kit's standard cells, characterises them into a small NLDM Liberty per kit, and has `signoff` compare that Liberty with transistor runs on the kit's models.
 
-The first release covers sky130 (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, with the cells on nfet_01v8 and pfet_01v8_hvt in sky130_fd_sc_hd__inv_4) and IHP SG13G2 (lv_nmos and lv_pmos, measured and fitted; its cells are not built yet). What is not built or not met yet is listed in `signoff/pending`.
+The first release covers sky130 (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, with the cells on nfet_01v8 and pfet_01v8_hvt in sky130_fd_sc_hd__inv_4, nand3_2, o21ai_1 and mux2i_1, and nand2_1 and buf_1 for mapping) and IHP SG13G2 (lv_nmos and lv_pmos, measured and fitted; its cells are not built yet). What is not built or not met yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -14,6 +14,8 @@ Both commands set up everything first: a virtual environment in `.venv` with the
 | `make test` | the same, then the unit tests, then `signoff` again on what was just built, and the pending list |
 
 `make test` is what CI runs (`.ci/run`). A single step can be rerun alone, for example `.venv/bin/muster-card fit sky130 --family nfet_01v8` with the Makefile's three kernel settings exported (see below), because every step reads only the files that the step before it wrote under `build/`.
+
+`.venv/bin/muster-card grid KIT` runs the full midpoint map of every cell's committed grid with the kit's models, outside CI, and writes `reports/KIT/grid.md` with the grid that each cell settled on; run it whenever a grid in `muster_card/cells/KIT.toml` changes (`--cell NAME` narrows it, and `--start log` starts a new cell from seven log-spaced points per axis). CI runs each committed grid with its centre points only.
 
 `.venv/bin/muster-card floor KIT` runs the size-floor study outside CI. It fits every size of each family alone from the family's card, marks each size as meeting the held-out bounds, a scaling miss or a form miss, refits each family from nudged start values for the stability figure, and writes `build/floor/KIT/floor.json` and `reports/KIT/floor.md` (`--family NAME` and `--no-stability` narrow it). A size takes about a minute on one core and a family's refit several minutes, so a whole kit takes tens of minutes even spread over the cores.
 
