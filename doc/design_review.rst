@@ -164,8 +164,10 @@ Findings on the plan
        full midpoint map when a grid changes, and the study takes every other slew and load.
        Parallel load instances in one transient were no faster (5.1 s against 5.5 s for 20 loads
        of inv_4) and are not used.
-     - Not built yet: the cuts come with the rest of the sky130 cells (build step 4), whose rows
-       stand in signoff/pending. Until then the CI step times are given with each landing.
+     - Built with the rest of the sky130 cells: ``grid.MIDPOINTS`` and ``gridmap`` in
+       muster_card/cells, reports/sky130/grid.md, tests/test_cells_grid.py and
+       tests/test_cells_gridmap.py. The cells step of the six sky130 cells took 281 s of the
+       clean-clone CI run of d47f259 on two cores, and the whole run 1,533 s.
    * - R19
      - Pinned versions alone do not give the same bits on another host. numpy's AVX-512 paths
        changed the last bit of 9,112 of 200,000 exp results, and an SVD changed in 144 of 216

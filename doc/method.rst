@@ -652,15 +652,52 @@ data of another variant, kit or corner.
 Results
 ~~~~~~~
 
-``signoff run signoff/sky130.toml -D model=kit`` passes all 13 arcs items of
-inv_4. The largest difference is the fall delay between grid points (497.4 ps in
-the table, 501.8 ps in signoff's run, 0.9%). The kit-table median is 5.6%, and
-the only failures are the five cells that are not characterised yet, which stand
-in ``signoff/pending``. Against a run with a ten times shorter time step and
+In the clean-clone CI run of d47f259, ``signoff run signoff/sky130.toml -D model=kit``
+ends in SIGNOFF PASS with all six cells present and all 151 arcs items passing.
+At grid points the characteriser is within 0.39% of signoff's own runs on every
+table (nand2_1 B to Y). Between grid points, where the interpolation adds its
+share, the worst is mux2i_1 A0 to Y fall delay at 1.27%. The kit-table median is
+8.0%, with buf_1 furthest at 13.1%. ``reports/sky130/cells.md`` gives every arc.
+Against a run with a ten times shorter time step and
 reltol 1e-4, the 7 by 7 starting grid of inv_4 moves by at most 1.0 ps (0.45%) in
 delay and 2.9 ps (0.75%) in transition.
 
-.. list-table:: Cost of inv_4, one core, from an empty cache
+.. list-table:: Cells step of the same CI run, two cores, from an empty cache
+   :header-rows: 1
+
+   * - cell
+     - kit variant runs (grid and centres)
+     - kit variant time
+     - study runs
+   * - inv_4
+     - 1366
+     - 48 s
+     - 220
+   * - nand3_2
+     - 3048
+     - 134 s
+     - 480
+   * - o21ai_1
+     - 4460
+     - 107 s
+     - 720
+   * - mux2i_1
+     - 3156
+     - 134 s
+     - 504
+   * - nand2_1
+     - 2032
+     - 46 s
+     - 320
+   * - buf_1
+     - 324
+     - 23 s
+     - 60
+
+The whole cells step took 281 s, two cells at a time, and the study of all six
+cells about 30 s of it.
+
+.. list-table:: Cost of inv_4 with every midpoint, one core, from an empty cache
    :header-rows: 1
 
    * - variant

@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` at commit aad3c4c with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` at commit d47f259 with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 
