@@ -679,6 +679,11 @@ def kit_grid(kit, corner_name, name, build=BUILD):
         raise CharacteriseError(f"the study of {name} needs the kit variant's grid, and {path} is missing; "
                                 f"characterise the kit variant first")
     _, meta = read_frame(path)
+    return library_grid(kit, corner_name, meta)
+
+
+def library_grid(kit, corner_name, meta):
+    """The slews and loads of a characterisation's metadata, in the library's units."""
     head = liberty_header.read_header(kits.get(kit).liberty(corner_of(kit, corner_name).liberty))
     time_unit, load_unit = head.scale("time_unit"), head.scale("capacitive_load")
     return [_round(s / time_unit) for s in meta["slews"]], [_round(l / load_unit) for l in meta["loads"]]
@@ -748,9 +753,10 @@ def read_frame(path):
 
 
 def characterise(kit, model, corner, cells, build=BUILD, release=None, workers=None, midpoints="centre",
-                 passes=PASSES):
+                 passes=PASSES, starts=None):
     """Characterise cells side by side, one ngspice process per cell and a worker per core; returns
-    {cell: (file, seconds)}. The largest cells start first."""
+    {cell: (file, seconds)}. The largest cells start first. starts, {cell: (slews, loads)} in library
+    units, replaces the cell table's grids."""
     if model not in MODELS:
         raise CharacteriseError(f"model is {model!r}, not one of {', '.join(MODELS)}")
     check_sizes(kit, cells)
@@ -759,7 +765,8 @@ def characterise(kit, model, corner, cells, build=BUILD, release=None, workers=N
 
     def timed(name):
         began = clock.monotonic()
-        path = characterise_cell(kit, model, corner, name, Path(build), release, passes=passes, midpoints=midpoints)
+        path = characterise_cell(kit, model, corner, name, Path(build), release, passes=passes,
+                                 start=(starts or {}).get(name), midpoints=midpoints)
         return path, clock.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=count) as pool:

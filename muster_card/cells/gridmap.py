@@ -1,14 +1,12 @@
 """`muster-card grid KIT`: the full midpoint map of each cell's grid, with the kit's models."""
 
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import devices, kits, ngspice
+from .. import devices
 from ..checks import release
-from . import characterise, grid, header as liberty_header
+from . import characterise, grid
 
 BUILD = Path("build") / "grid"
 REPORTS = Path("reports")
@@ -28,37 +26,14 @@ def map_cells(kit, cells=None, start=None, build=BUILD, workers=None, passes=cha
     start is None (the committed grid) or 'log' (seven log-spaced points per axis over its range).
     Returns {cell: (file, seconds, starting grid)}.
     """
-    table = characterise.cell_table(kit)
-    cells = list(table["cell"]) if not cells else list(cells)
-    corner = _corner(kit)
+    cells = list(cells or characterise.cell_table(kit)["cell"])
     starts = {}
     for name in cells:
         cell = characterise.cell_of(kit, name)
         starts[name] = log_start(kit, name) if start == "log" else (cell.slews, cell.loads)
-    found = {}
-    characterise.check_sizes(kit, cells)
-
-    def timed(name):
-        began = time.monotonic()
-        path = characterise.characterise_cell(kit, "kit", corner, name, build=Path(build), passes=passes,
-                                              start=starts[name], midpoints="all")
-        return path, time.monotonic() - began
-
-    with ThreadPoolExecutor(max_workers=max(1, min(len(cells), workers or ngspice.workers()))) as pool:
-        futures = {name: pool.submit(timed, name) for name in cells}
-        for name in cells:
-            path, seconds = futures[name].result()
-            found[name] = (path, seconds, starts[name])
-    return found
-
-
-def _corner(kit):
-    return devices.load(kit).corner
-
-
-def _units(kit, meta):
-    head = liberty_header.read_header(kits.get(kit).liberty(characterise.corner_of(kit, meta["corner"]).liberty))
-    return head.scale("time_unit"), head.scale("capacitive_load")
+    found = characterise.characterise(kit, "kit", devices.load(kit).corner, cells, Path(build), workers=workers,
+                                      midpoints="all", passes=passes, starts=starts)
+    return {name: (path, seconds, starts[name]) for name, (path, seconds) in found.items()}
 
 
 def _same(first, second):
@@ -81,9 +56,7 @@ def report(kit, found, start, reports=REPORTS):
     changed = []
     for name, (path, seconds, (slews, loads)) in found.items():
         _, meta = characterise.read_frame(path)
-        time_unit, load_unit = _units(kit, meta)
-        final_slews = [characterise._round(s / time_unit) for s in meta["slews"]]
-        final_loads = [characterise._round(l / load_unit) for l in meta["loads"]]
+        final_slews, final_loads = characterise.library_grid(kit, meta["corner"], meta)
         committed = characterise.cell_of(kit, name)
         same = _same(final_slews, committed.slews) and _same(final_loads, committed.loads)
         lines += [f"## {name}", "",
