@@ -571,10 +571,9 @@ lv_nmos with and without the other parameters free.
        size, where UA's corner value sits at its lower bound and the mobility denominator falls
        through ngspice's smoothing point.
      - high
-     - No bound is moved for it. Both misses stand in signoff/pending with their figures, and the
-       continuity test of the fitted cards judges them against the list. A constraint on the
-       mobility denominator is not built.
-     - tests/test_continuity.py (the fitted cards).
+     - No bound is moved for it. Both misses stood in signoff/pending with their figures until the
+       mobility rule of R26 was built, which the fit and the card writer now hold.
+     - tests/test_continuity.py (the fitted cards), tests/test_physical.py.
    * - G4
      - The figures do not support a gain from the free parameters (nfet_01v8 61.5% against 61.9%
        above threshold, 0.698 against 0.804 decade below).
@@ -619,3 +618,72 @@ lv_nmos with and without the other parameters free.
      - The list of parameters at a bound gives binned parameters per corner, and the stage table
        gives both passes of stage 4b.
      - reports/KIT/FAMILY.md.
+
+Findings on the physical card and the delay sensitivities
+---------------------------------------------------------
+
+The plan's rules for a physical card and its section on delay sensitivities had one review by a
+reviewer who read only the specification and the plan and ran small ngspice checks on both kits and
+on the project's test cards. R22 to R25 belong to the delay-sensitivity step (build step 6), which is
+not built yet, so their tests come with that step. R26 belongs to the physical card (build step 4a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R22
+     - U0 and RDSW carry stage 4b's L, W and P terms, so the written value is the one at infinite
+       size. Moving the hvt card's base U0 by 5% raised \|Id\| at 1/0.15 um by 46.4%, where the
+       kit's mulu0 = 1.05 raised it by 4.7%, and a 20% move of the nfet's base RDSW takes its
+       effective RDSW at 0.65/0.15 um to -14 ohm um.
+     - high
+     - Every move is an instance parameter (delvto, mulu0) on the card's BSIM3 instance, never a
+       change of the card's parameters.
+     - The delay-sensitivity step: on each card at every cell size, delvto against VTH0 + 10 mV
+       and mulu0 against the U0 terms scaled together by altermod, and a patch that scales only
+       the base U0, which must fail. Not built.
+   * - R23
+     - An RDSW move and two series resistors are different moves even on one card (an inverter
+       fall delay moved 2.04% by RDSW and 1.21% by resistors at PRWG = 0.15).
+     - high
+     - The resistance move is the same resistor pair on both sides, and the card's own RDSW
+       figure is reported apart with no kit column.
+     - The delay-sensitivity step: the comparison with the card on both sides within the noise
+       figure on every row. Not built.
+   * - R24
+     - ngspice drops delvto, mulu0 or factuo on an X line without a word, so the kit's
+       sensitivity would be exactly zero. The sky130 hvt PMOS carries its own delvto, and the
+       sign that raises the threshold magnitude differs by kit.
+     - high
+     - Kit moves are alter commands on the inner instance, added to the value read back, and a DC
+       probe per family and cell size sets each direction and stops the step when a move changes
+       nothing or goes the wrong way.
+     - The delay-sensitivity step: the probe at every cell size, and a patch that passes the move
+       on the X line, which must fail. Not built.
+   * - R25
+     - The planted PMOS-direction fault could not fail CI, because a card-against-kit miss only
+       adds a pending row, and a flipped direction in shared code moves both sides alike.
+     - high
+     - The direction is a gate on the family that drives the output edge, in either variant, and
+       the fault goes into the shared direction code.
+     - The delay-sensitivity step: the planted patch must fail the gate on inv_4's rising output.
+       Not built.
+   * - R26
+     - CDSCD at or above zero does not keep gds non-negative: a larger swing factor also lowers
+       Vgsteff above threshold, so on a test card at 1/0.15 um CDSCD = 0.015 gave gds = -6.2e-6 S.
+       gds is not bilinear in size, and the hvt card's negative gds sat at the middle size
+       1.45/0.548 um, which a check at the corners and cell sizes alone would miss.
+     - medium
+     - CDSCD is bounded on both sides, its upper bound set from measurement, and the card writer
+       refuses a card whose gds falls below zero anywhere on the dense grids of a 5 by 5 log grid
+       of sizes over the fitted range (which keeps the middle) and at the cells' sizes. The same
+       writer refuses a card whose mobility rises with the vertical field or whose denominator
+       falls below 0.5 at a corner of the fitted range, which also takes up G3.
+     - tests/test_physical.py: the committed test card with CDSCD = 0.02 fails the gds rule at
+       1/0.15 um, the hvt card of the CI run of c713e1f fails it at its middle size, and cards
+       just past and just inside each rule are refused and written.

@@ -395,6 +395,43 @@ The mid-swing current is read from sweep 2 at |Vgs| = |Vds| = Vdd/2, so the sky1
 now step their output sweeps from 0.9 V (0.9, 1.2, 1.5 and 1.8 V, held out at 1.05, 1.35 and
 1.65 V). SG13G2's output sweeps already hold 0.6 V.
 
+Physical rules
+~~~~~~~~~~~~~~
+
+A card must stay physical over its whole fitted range, and two rules are held at every size of
+it. The mobility of ``mobMod=1`` is U0 over the denominator 1 + (UA + UC Vbseff) Eeff + UB Eeff^2,
+with Eeff = (Vgsteff + 2 Vth) / TOX. The mobility may never rise with the vertical field, so the
+slope of the denominator in Eeff, UA + UC Vbseff + 2 UB Eeff, must not be negative, and the
+denominator must stay at or above 0.5. ngspice takes the denominator as it is down to 0.2 and
+smooths it below, where the mobility climbs to about five times U0, so 0.5 keeps that branch well
+out of reach. For fixed Eeff and Vbseff both quantities are linear in the effective UA and UB,
+which are bilinear in 1/Leff and 1/Weff, so the rule is judged at the four corners of the fitted
+range. Eeff runs over 65 points from the least to the greatest value that the sweeps reach at any
+size (|Vgs| 0 and Vdd, |Vds| 0.05 V and Vdd, every body bias of the sweeps, on a 3 by 3 log grid of
+sizes and at every size of the device list), and Vbseff over the sweeps' body biases.
+
+gds must never be negative. Its sign follows from few parameters. CDSCD at or above zero keeps
+the swing factor from falling as the drain rises, and its upper bound of 0.002 keeps a larger
+swing factor from lowering Vgsteff above threshold. With every other value as fitted in the CI run
+of c713e1f, gds turned negative from CDSCD = 0.0037 on the lv_pmos card and 0.0039 on the pfet_01v8
+card, and from 0.0072 to 0.0095 on the other three. The mobility rule also serves gds, because DIBL
+lowers Eeff as the drain rises. The DIBL term and the Early-voltage terms cannot turn gds
+negative whatever their values, and ``muster_card/bsim3/params.py`` says why beside each. gds is
+not bilinear in size, so the bounds alone do not settle it. The card writer therefore also runs
+the gds sweep of the invariant checks (transfer sweeps at three drain and three body biases,
+output sweeps at four gate voltages, 361 points each) on a 5 by 5 log grid of sizes over the
+fitted range, which keeps the geometric middle, and at the cells' sizes.
+
+``extract.write_fitted_card`` refuses a card that breaks either rule, with a message that names
+the rule, the corner or size and the bias, and leaves no card file. The fit keeps to the mobility
+rule in every stage, 4a and 4b included, through a wall: a trial card that breaks the rule gets
+residuals of one constant height, ten times the largest residual of the stage's start and more, so
+that no optimiser step and no best point ever lands there. The Jacobians of stage 4b are taken on
+the model alone, so only its steps see the wall. The fit refuses to start from a card that breaks
+the rule. Trial cards that differ from an earlier one only in parameters that move none of Vth,
+Vgsteff, TOX, UA, UB and UC reuse its verdict. The size-floor study fits one size at a time and
+holds no rule over a range.
+
 Cell characterisation
 ---------------------
 

@@ -3,7 +3,6 @@
 import json
 import os
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +15,7 @@ from . import devices as device_lists
 from . import measure, ngspice
 from .bsim3 import card as cards
 from .bsim3 import iv, params as table, terms
-from .checks import regions, release
+from .checks import physical, regions, release
 
 JOINT = "4a"
 JOINT_NAME = "joint pass"
@@ -254,17 +253,37 @@ class BestPoint:
             self.cost, self.vector, self.residual = cost, np.array(vector, dtype=float), np.array(residual)
 
 
-def least_squares(residual_of, names, values, polarity, max_evaluations, narrowed=None, **options):
+def mobility_hold(device_list, family, frame, tox):
+    """The Hold of the mobility rules at the fit's own field (see checks/physical.py)."""
+    least = least_threshold(training_thresholds(device_list, frame))
+    return physical.Hold(physical.plan(device_list, family), physical.fit_field(least, tox))
+
+
+def least_threshold(thresholds):
+    """The least threshold magnitude, in V, of a table of regions.thresholds()."""
+    found = thresholds[["vth_linear", "vth_saturation"]].abs().to_numpy(dtype=float)
+    if found.size == 0 or not np.isfinite(found).any():
+        raise FitError("the training sweeps give no threshold")
+    return float(np.nanmin(found))
+
+
+def _held(hold, values):
+    return values if hold is None else hold(values)
+
+
+def least_squares(residual_of, names, values, polarity, max_evaluations, narrowed=None, hold=None, **options):
     """Minimise residual_of(trial values) over names, all else frozen.
 
-    Returns the fitted values, the evaluation count, the end state and the residual there.
+    hold, where given, moves every trial card onto the physical rules before the model sees it, and
+    the fitted values are held the same way. Returns the fitted values, the evaluation count, the end
+    state and the residual there.
     """
     scaling = Scaling(names, values, polarity, narrowed)
     best = BestPoint()
 
     def residual(parameters):
         vector = scaling.vector(parameters)
-        result = np.asarray(residual_of(dict(values, **scaling.values(vector))), dtype=float)
+        result = np.asarray(residual_of(_held(hold, dict(values, **scaling.values(vector)))), dtype=float)
         best.offer(vector, result)
         return result
 
@@ -279,19 +298,20 @@ def least_squares(residual_of, names, values, polarity, max_evaluations, narrowe
         state = CONVERGED
     else:
         state = f"ended: {result.message}"
-    fitted = dict(values, **scaling.values(best.vector))
+    fitted = _held(hold, dict(values, **scaling.values(best.vector)))
     return fitted, evaluations, state, best.residual
 
 
 # stages 1 to 4
 
 def run_stage(values, names, data, polarity, temperature, gmin, number, name, passage, max_evaluations,
-              narrowed=None):
+              narrowed=None, hold=None):
     """Fit names on data with everything else frozen; return new values and the stage record."""
     def residual(trial):
         return data["weight"] * log_ratio(model_current(trial, polarity, data, temperature, gmin), data["ids"])
 
-    fitted, evaluations, state, final = least_squares(residual, names, values, polarity, max_evaluations, narrowed)
+    fitted, evaluations, state, final = least_squares(residual, names, values, polarity, max_evaluations, narrowed,
+                                                      hold)
     record = StageRecord(number, name, passage, list(names), len(final), evaluations, state,
                          float(np.sqrt(np.mean(final ** 2))), worst(final))
     return fitted, record
@@ -405,7 +425,8 @@ def powered(residual, power):
     return residual * np.abs(residual) ** ((power - 2) / 2)
 
 
-def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power=2, passage=1, narrowed=None):
+def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power=2, passage=1, narrowed=None,
+               hold=None):
     """Stage 4a: one local pass over every stage 1 to 4 parameter from the staged values.
 
     The pass minimises the sum of |weighted ln error|^power. It ends on the better of its start
@@ -424,7 +445,7 @@ def joint_pass(values, data, polarity, temperature, gmin, max_evaluations, power
 
     start = errors(values)
     fitted, evaluations, state, _ = least_squares(lambda trial: powered(errors(trial), power), names, values,
-                                                  polarity, max_evaluations, narrowed)
+                                                  polarity, max_evaluations, narrowed, hold)
     end = errors(fitted)
     kept = "end"
     if not objective(end) < objective(start):
@@ -442,35 +463,58 @@ class GeometryTerms:
     The card's value and its L, W and P terms follow from the four corner values. The optimiser
     keeps each corner value inside the parameter's range less a hair (CORNER_MARGIN of the range),
     so that the rounding of the step back to terms never carries a corner past its bound.
+
+    With a Hold of the mobility rules, UA's variables are its corner values above the rule's floor,
+    which falls with UB at the same corner, and UB's upper bound is the Hold's cap. The rule is then
+    a plain bound of the optimiser's, which keeps its steps clear of the kink that raising UA onto
+    the floor would make.
     """
 
     CORNER_MARGIN = 1e-9
 
-    def __init__(self, values, polarity, ranges, data, names=terms.NAMES, narrowed=None):
+    def __init__(self, values, polarity, ranges, data, names=terms.NAMES, narrowed=None, hold=None):
         self.names = list(names)
         self.values = dict(values)
         self.corners_l, self.corners_w = terms.corner_inverses(values, ranges)
         inverse_l, inverse_w = terms.inverse_size(values, data["w"], data["l"])
         self.weights = terms.corner_weights(self.corners_l, self.corners_w, inverse_l, inverse_w)
+        self.hold = hold if hold is not None and {"ua", "ub"} <= set(self.names) else None
+        self.ua_high = table.bounds("ua", polarity, narrowed)[1]
         start, lower, upper, scales = [], [], [], []
+        corner_values = {name: terms.effective(values, name, self.corners_l, self.corners_w) for name in self.names}
         for name in self.names:
             low, high = table.bounds(name, polarity, narrowed)
             scale = max(abs(low), abs(high))
             margin = self.CORNER_MARGIN * (high - low)
-            corner = terms.effective(values, name, self.corners_l, self.corners_w)
-            start += list(np.clip(corner, low + margin, high - margin) / scale)
-            lower += [(low + margin) / scale] * len(terms.CORNERS)
-            upper += [(high - margin) / scale] * len(terms.CORNERS)
+            corner = corner_values[name]
+            if self.hold and name == "ub":
+                high = min(high, self.hold.ub_cap)
+            if self.hold and name == "ua":
+                above = corner - self.hold.floor(values, np.clip(corner_values["ub"], 0.0, None))
+                start += list(np.clip(above, 0.0, None) / scale)
+                lower += [0.0] * len(terms.CORNERS)
+                upper += [(high - low) / scale] * len(terms.CORNERS)
+            else:
+                start += list(np.clip(corner, low + margin, high - margin) / scale)
+                lower += [(low + margin) / scale] * len(terms.CORNERS)
+                upper += [(high - margin) / scale] * len(terms.CORNERS)
             scales.append(scale)
         self.start = np.array(start)
         self.lower, self.upper = np.array(lower), np.array(upper)
         self.scales = np.array(scales)
 
-    def card(self, vector):
+    def corner_values(self, vector):
         corners = len(terms.CORNERS)
+        found = {name: vector[corners * index:corners * (index + 1)] * self.scales[index]
+                 for index, name in enumerate(self.names)}
+        if self.hold:
+            # UA's table bound still holds above the floor
+            found["ua"] = np.minimum(found["ua"] + self.hold.floor(self.values, found["ub"]), self.ua_high)
+        return found
+
+    def card(self, vector):
         result = self.values
-        for index, name in enumerate(self.names):
-            corner_values = vector[corners * index:corners * (index + 1)] * self.scales[index]
+        for name, corner_values in self.corner_values(vector).items():
             result = terms.from_corners(result, name, corner_values, self.corners_l, self.corners_w)
         return result
 
@@ -479,23 +523,27 @@ class GeometryTerms:
 
         A step of a parameter's own value moves its effective value by the same amount at every
         size, which gives each point's derivative by its own effective value. The derivative by a
-        corner value is that times the point's weight for the corner (the chain rule). The fit
-        takes forward differences; central ones, at two evaluations a parameter, are for checks.
+        corner value is that times the point's weight for the corner (the chain rule). Under a Hold
+        UA's floor falls by 2 Eeff for each step of UB, so UB's columns take UA's own derivative
+        times that too. The fit takes forward differences; central ones, at two evaluations a
+        parameter, are for checks.
         """
-        columns = []
+        own = {}
         for index, name in enumerate(self.names):
             size = step * self.scales[index]
             ahead = residual_of(dict(card, **{name: card[name] + size}))
             if central:
-                own = (ahead - residual_of(dict(card, **{name: card[name] - size}))) / (2 * size)
+                own[name] = (ahead - residual_of(dict(card, **{name: card[name] - size}))) / (2 * size)
             else:
-                own = (ahead - residual) / size
-            columns.append(own[:, None] * self.weights * self.scales[index])
-        return np.hstack(columns)
+                own[name] = (ahead - residual) / size
+        if self.hold:
+            own["ub"] = own["ub"] - 2.0 * self.hold.field * own["ua"]
+        return np.hstack([own[name][:, None] * self.weights * self.scales[index]
+                          for index, name in enumerate(self.names)])
 
 
 def geometry_pass(values, data, polarity, temperature, gmin, ranges, max_evaluations, power=2, passage=1,
-                  narrowed=None):
+                  narrowed=None, hold=None):
     """Stage 4b: L, W and P terms of the binned parameters, jointly over every training point from
     the stage 4a card, minimising the sum of |weighted ln error|^power.
 
@@ -504,7 +552,7 @@ def geometry_pass(values, data, polarity, temperature, gmin, ranges, max_evaluat
     """
     if power < 2:
         raise FitError(f"the geometry pass takes a power of 2 or more, not {power}")
-    variables = GeometryTerms(values, polarity, ranges, data, narrowed=narrowed)
+    variables = GeometryTerms(values, polarity, ranges, data, narrowed=narrowed, hold=hold)
     base = np.asarray(data["weight"], dtype=float)
     count = [0]
 
@@ -513,7 +561,7 @@ def geometry_pass(values, data, polarity, temperature, gmin, ranges, max_evaluat
         return base * log_ratio(model_current(card, polarity, data, temperature, gmin), data["ids"])
 
     def residual_of(card):
-        return powered(errors(card), power)
+        return powered(errors(_held(hold, card)), power)
 
     last = {}
 
@@ -537,7 +585,7 @@ def geometry_pass(values, data, polarity, temperature, gmin, ranges, max_evaluat
                                           bounds=(variables.lower, variables.upper), method="trf",
                                           x_scale="jac", max_nfev=iterations)
     state = STOPPED if result.status == 0 else CONVERGED if result.status > 0 else f"ended: {result.message}"
-    fitted = variables.card(result.x)
+    fitted = _held(hold, variables.card(result.x))
     end = errors(fitted)
     evaluations = count[0]
     kept = "end"
@@ -636,6 +684,7 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
     if nudge:
         values = nudged(values, nudge)
     temperature, gmin = device_list.temperature, device_list.gmin
+    hold = mobility_hold(device_list, family, frame, tox)
     records = []
     for passage in range(1, passes + 1):
         for number in (1, 2, 3, 4):
@@ -645,7 +694,7 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
                 raise FitError(f"{family.name}: stage {number} has no usable training point")
             values, record = run_stage(values, names, point_arrays(selected, weight), family.polarity,
                                        temperature, gmin, number, table.STAGES[number],
-                                       passage, evaluations[number], family.bounds)
+                                       passage, evaluations[number], family.bounds, hold)
             record.large_above_pct, record.large_below_decades = large_errors(family, points, values, temperature,
                                                                               gmin)
             records.append(record)
@@ -679,13 +728,13 @@ def fit_current(device_list, family, frame, tox, passes=PASSES, evaluations=None
 
     def joint(start, data, power):
         return joint_pass(start, data, family.polarity, temperature, gmin, evaluations[JOINT], power=power,
-                          narrowed=family.bounds)
+                          narrowed=family.bounds, hold=hold)
 
     ranges = fitted_range(family)
 
     def geometry(start, data, power):
         return geometry_pass(start, data, family.polarity, temperature, gmin, ranges, evaluations[GEOMETRY],
-                             power=power, narrowed=family.bounds)
+                             power=power, narrowed=family.bounds, hold=hold)
 
     values, joint_records, comparison = passes(joint, JOINT_POWERS, values)
     values, geometry_records, comparison["geometry"] = passes(geometry, GEOMETRY_POWERS, values)
@@ -927,6 +976,40 @@ def write_card(path, family, values, device_list, command=None):
                             tnom=device_list.temperature, command=command)
 
 
+def write_fitted_card(path, family, values, device_list, command=None):
+    """Write a fitted card only if it keeps its bounds, its corner bounds and its physical rules.
+
+    The rules are judged on the card as ngspice reads it back from the text, so that no rounding
+    of the text can carry it past one. A card that breaks any is refused and no file is left.
+    """
+    path = Path(path)
+    with_terms = binned(values)
+    try:
+        table.check_values({name: value for name, value in values.items() if name not in with_terms},
+                           family.polarity, family.bounds)
+    except ValueError as error:
+        path.unlink(missing_ok=True)
+        raise FitError(f"{family.name}: the card is refused: {error}") from None
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-", suffix=".lib")
+    os.close(handle)
+    try:
+        write_card(temporary, family, values, device_list, command=command)
+        written = cards.read_card(temporary).params
+        terms.check_corner_bounds(written, family.polarity, fitted_range(family), family.bounds)
+        physical.check_card(written, family.polarity, physical.plan(device_list, family), family.name)
+    except (terms.TermError, physical.RuleError) as error:
+        os.unlink(temporary)
+        # a card of an earlier run must not stand in for the refused one
+        path.unlink(missing_ok=True)
+        raise FitError(f"{family.name}: the card is refused: {error}") from None
+    except BaseException:
+        os.unlink(temporary)
+        raise
+    os.replace(temporary, path)
+    return path
+
+
 def heldout_bounds(device_list, family):
     """The bounds that judge the card: percent above threshold (specification), decades below (device list)."""
     limits = release.specification_limits()
@@ -982,20 +1065,9 @@ def fit_family(device_list, family, build, nudge=0.0):
     values, charge = fit_charge(device_list, family, kit_cv, runner, values)
     errors = training_errors(device_list, family, kit_iv, values)
     records = [oxide] + records + [charge]
-    with_terms = binned(values)
-    table.check_values({name: value for name, value in values.items() if name not in with_terms}, family.polarity,
-                       family.bounds)
 
     card_path = build / "cards" / device_list.kit / f"{family.name}.lib"
-    card_path.parent.mkdir(parents=True, exist_ok=True)
-    write_card(card_path, family, values, device_list, command=f"muster-card fit {device_list.kit}")
-    # the corners again on the card as ngspice reads it, so that no rounding of the text can carry one
-    # past its bound
-    try:
-        terms.check_corner_bounds(cards.read_card(card_path).params, family.polarity, fitted_range(family),
-                                  family.bounds)
-    except terms.TermError as error:
-        raise FitError(f"{family.name}: the written card {card_path}: {error}") from None
+    write_fitted_card(card_path, family, values, device_list, command=f"muster-card fit {device_list.kit}")
     write_json(build / "fit" / device_list.kit / f"{family.name}.json",
                {"family": family.name, "kit": device_list.kit, "values": values, "card": str(card_path),
                 "stages": [record.as_dict() for record in records], "cv_runs": runner.runs,
@@ -1014,6 +1086,6 @@ def fit_kit(kit, families=None, build=None):
     workers = min(len(chosen), ngspice.workers())
     if workers == 1:
         return {name: fit_family(device_list, device_list.families[name], build) for name in chosen}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ngspice.process_pool(workers) as pool:
         futures = {name: pool.submit(fit_family, device_list, device_list.families[name], build) for name in chosen}
         return {name: future.result() for name, future in futures.items()}

@@ -3,7 +3,6 @@
 import math
 import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -268,7 +267,7 @@ def run(tasks):
     workers = min(len(tasks), ngspice.workers())
     if workers <= 1:
         return [function(task) for function, task in tasks]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ngspice.process_pool(workers) as pool:
         futures = [pool.submit(function, task) for function, task in tasks]
         try:
             return [future.result() for future in futures]
@@ -414,7 +413,7 @@ def report_text(study_result):
     lines = [
         f"# {kit} size floor",
         "",
-        f"Written by `{study_result['command']}` at {study_result['run']}, run on {study_result['date']}, from "
+        f"Written by `{study_result['command']}` in {study_result['run']} on {study_result['date']}, from "
         f"the cards of `muster-card fit {kit}` and the kit runs of `muster-card measure {kit}`.",
         "",
         "The floor of a size is the worst error that a card of the same form reaches on that size alone. Starting "

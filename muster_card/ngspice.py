@@ -1,12 +1,13 @@
 """Batch ngspice runs in their own folders, cached by the hash of everything they read."""
 
 import hashlib
+import multiprocessing
 import os
 import re
 import shutil
 import subprocess
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -189,6 +190,13 @@ def _place_text(text, target):
 
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def process_pool(count):
+    """A pool of count worker processes, which import each task's function by its module path."""
+    # spawn: fork can deadlock a process that runs threads, and a forkserver's workers keep the
+    # environment of the server's own start, not the one at the pool's
+    return ProcessPoolExecutor(max_workers=count, mp_context=multiprocessing.get_context("spawn"))
 
 
 def run_decks(jobs, count=None):

@@ -25,7 +25,7 @@ def family_report(kit, record, limits, label):
     lines = [
         f"# {kit} {family}",
         "",
-        f"Written by `muster-card check {kit}` at {label}, from the card that `muster-card fit {kit}` wrote "
+        f"Written by `muster-card check {kit}` in {label}, from the card that `muster-card fit {kit}` wrote "
         f"and the kit runs of `muster-card measure {kit}`. The kit device is `{record['device']}`.",
         "",
         f"The card is {state}. On held-out points the worst error above threshold is "
@@ -99,7 +99,7 @@ def family_report(kit, record, limits, label):
         "",
         "## Design targets at the proof cells' sizes",
         "",
-    ] + _targets(record) + [
+    ] + _targets(record) + _rules(record) + _rules_cost(record) + [
         "## Error per size",
         "",
         "Each size is judged on the points of each set it has: training (the fit's own points), tuning "
@@ -140,6 +140,7 @@ def family_report(kit, record, limits, label):
             lines.append(f"| {parameter.name} | {record['values'][parameter.name]:.6g} | {parameter.unit} | "
                          f"{parameter.stage} | {lower:g} to {upper:g} |")
     lines += [""] + _terms(record)
+    lines += [""] + _gummel(record)
     return "\n".join(lines) + "\n"
 
 
@@ -191,18 +192,157 @@ def _weighting(comparison):
     return lines
 
 
+# Whether a value at a bound is physical, for the bounds where the fitted cards end
+AT_BOUND_NOTES = {
+    ("dsub", "upper"): "DIBL then fades within half a characteristic length of the drain, as a halo implant "
+                       "makes it (the kit's DIBL is strong at 0.15 um and small by 0.5 um). Physical in kind, "
+                       "but the range's end and not the kit sets how fast.",
+    ("wr", "upper"): "The series resistance then falls as 1/W^2, as the kit's own source and drain resistors "
+                     "(RSH times NRS, both falling with W) do. Physical as a stand-in for those resistors, not "
+                     "as a contact resistance per width.",
+    ("xj", "lower"): "A 20 nm junction, with NCH near its upper end, shortens the characteristic lengths of the "
+                     "short-channel, DIBL and CLM terms. Neither is the process's own depth or doping, so the "
+                     "pair stands for the length scale that the form needs, and is not physical as such.",
+    ("xj", "upper"): "A 0.4 um junction lengthens the characteristic lengths of the short-channel, DIBL and CLM "
+                     "terms, far deeper than the source and drain of a 0.15 um process, so it is not physical "
+                     "as a depth.",
+    ("nch", "upper"): "3e18 cm^-3 is a halo's peak rather than a channel's mean doping. With XJ it sets the "
+                      "short-channel length scale, and it is not physical as the channel doping.",
+    ("vth0", "lower"): "VTH0's effective value is the long-channel threshold before the short-channel and "
+                       "narrow-width terms, so 0.1 V at a short corner is no device's threshold. The geometry "
+                       "terms use it with DVT0 and K3 to follow the kit's short devices, so it is not physical "
+                       "on its own.",
+    ("ua", "upper"): "The strongest first-order mobility reduction the range allows. The mobility still falls "
+                     "with the field, so the value is physical in sign, while its size is the range's.",
+    ("ub", "upper"): "The strongest second-order mobility reduction the range allows. Physical in sign, while "
+                     "its size is the range's.",
+    ("uc", "upper"): "Reverse body bias then lowers the mobility reduction by as much as the range allows. The "
+                     "mobility rule holds with it, so it is physical in sign.",
+    ("eta0", "upper"): "At a long corner the DIBL length factor makes ETA0's effect vanishingly small, so "
+                       "the value means nothing there. At a short corner a coefficient of 2 stands for drain "
+                       "effects that the form lacks and is not physical.",
+    ("pclm", "upper"): "Channel length modulation at the range's end. At a long corner it stands for the "
+                       "kit's output conductance that the form puts elsewhere, so it is not physical there.",
+    ("pclm", "lower"): "Channel length modulation nearly off. The output conductance then comes from DIBL "
+                       "and SCBE, which is physical for a long device.",
+    ("pdiblc2", "upper"): "The DIBL output conductance at the range's end, which the short corners use for the "
+                          "kit's low output resistance. Physical in sign, while its size is the range's.",
+    ("k3", "lower"): "A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of "
+                     "trench isolation. Physical in sign, with its size set by the range.",
+    ("k3", "upper"): "A large K3 raises the threshold of narrow devices strongly. Its size is the range's, so "
+                     "it is physical in sign only.",
+    ("pvag", "upper"): "The gate voltage then raises the Early voltage twentyfold over Esat L. It stands for "
+                       "output-resistance effects that the form lacks, so it is not physical.",
+    ("a1", "upper"): "The non-saturation factor at the range's end, a fitting value for the kit's Vdsat and "
+                     "not a physical one.",
+    ("a2", "upper"): "A2 of 1 switches the non-saturation effect off, which is physical.",
+    ("a2", "lower"): "The non-saturation factor at the range's end, a fitting value for the kit's Vdsat and "
+                     "not a physical one.",
+    ("pbswg", "upper"): "A built-in potential of 1.5 V lies above silicon's band gap, so it is not physical. It "
+                        "keeps the gate-edge capacitance flat with bias, as the kit's is.",
+    ("wint", "lower"): "A negative width offset makes the channel wider than drawn by 0.1 um. It stands for the "
+                       "kit's narrow-width currents and is not physical as a geometry.",
+}
+
+
+def at_bound_note(name, side, bound):
+    """The sentence of the report on whether a parameter at one of its bounds is physical."""
+    note = AT_BOUND_NOTES.get((name, side))
+    if note:
+        return note
+    if side == "lower" and bound == 0:
+        return "Zero switches this effect off here, which is physical."
+    return ("The value is the end of the range in the parameter table, not one the kit sets, so it is only as "
+            "physical as that range.")
+
+
 def _at_bounds(found):
     if not found:
         return ["No fitted parameter ends at a bound."]
     lines = ["These fitted parameters end within 1% of their range from a bound (on log10 for the ranges that "
-             "the fit moves on log10). The ranges are those of the fitted parameters table below.", "",
-             "| parameter | value | bound |", "|---|---|---|"]
+             "the fit moves on log10). The ranges are those of the fitted parameters table below. A binned "
+             "parameter is judged at the four corners of the fitted range.", "",
+             "| parameter | meaning | value | bound | physical? |", "|---|---|---|---|---|"]
     for row in found:
-        lines.append(f"| {row['parameter']} | {row['value']:.6g} | {row['side']} ({row['bound']:g}) |")
+        name = row["parameter"].split(" at ")[0]
+        if name not in table.MEANINGS:
+            raise ValueError(f"the parameter table gives no meaning for {name}")
+        lines.append(f"| {row['parameter']} | {table.MEANINGS[name]} | {row['value']:.6g} | "
+                     f"{row['side']} ({row['bound']:g}) | {at_bound_note(name, row['side'], row['bound'])} |")
     return lines
 
 
 TARGET_NAMES = {"on": "on-current", "mid": "mid-swing current", "cgg": "Cgg"}
+
+
+def _rules(record):
+    margins, gds = record["rules"]["mobility"], record["rules"]["gds"]
+    state = ("keeps both" if record["rules"]["kept"] else
+             "breaks one or both, which the card writer of this commit refuses, and it is not released")
+    return [
+        "## Physical rules",
+        "",
+        f"The card {state}. The mobility rule is judged at the four corners of the fitted range, over Eeff "
+        "from the least to the greatest value that the sweeps reach at any size, and over the sweeps' body "
+        "biases. The gds rule is judged on the dense grids of the invariant checks at a 5 by 5 log grid of "
+        "sizes over the fitted range and at the cells' sizes. The least values are:",
+        "",
+        f"- {margins['denominator']} ({'kept' if margins['denominator'].passed else 'broken'})",
+        f"- {margins['slope']} ({'kept' if margins['slope'].passed else 'broken'})",
+        f"- gds {gds.worst.figure:.4g} S at {gds.where} ({'kept' if gds.worst.passed else 'broken'})",
+        "",
+    ]
+
+
+COST_ROWS = (
+    ("held-out worst above threshold (%)", "above_threshold_worst_pct", "{:.2f}"),
+    ("held-out median above threshold (%)", "above_threshold_median_pct", "{:.2f}"),
+    ("held-out worst below threshold (decades)", "below_threshold_worst_decades", "{:.3f}"),
+    ("held-out median below threshold (decades)", "below_threshold_median_decades", "{:.4f}"),
+    ("tuning worst above threshold (%)", "tuning_above_threshold_worst_pct", "{:.2f}"),
+    ("tuning worst below threshold (decades)", "tuning_below_threshold_worst_decades", "{:.3f}"),
+)
+
+
+def cost_figures(record):
+    """The figures of COST_ROWS and of the design targets for this run's card, keyed as the release list."""
+    figures = {"above_threshold_worst_pct": record["worst_above"].value,
+               "above_threshold_median_pct": record["medians"][0],
+               "below_threshold_worst_decades": record["worst_below"].value,
+               "below_threshold_median_decades": record["medians"][1],
+               "tuning_above_threshold_worst_pct": record["tuning_above"].value,
+               "tuning_below_threshold_worst_decades": record["tuning_below"].value}
+    figures["targets"] = [{"size": f"{row.w_um:g}/{row.l_um:g}", "on_pct": row.on_error_pct,
+                           "mid_pct": row.mid_error_pct, "cgg_pct": row.cgg_error_pct}
+                          for row in record["targets"].itertuples()]
+    return figures
+
+
+def _rules_cost(record):
+    before, after = record["before"], cost_figures(record)
+    missing = [key for _, key, _ in COST_ROWS if key not in before] + ([] if "targets" in before else ["targets"])
+    if missing:
+        raise ValueError(f"the release list of the cards before the rules gives no {', '.join(missing)}")
+    lines = [
+        "## What the physical rules cost",
+        "",
+        f"Before the rules is the card with SHA-256 {before['sha256']}, the one of the CI run of c713e1f, "
+        f"as {before['run']} of `muster-card check` judged it (reports/{record['kit']}/rules-before.toml). "
+        "After is this card. No bound moved.",
+        "",
+        "| figure | before | after |",
+        "|---|---|---|",
+    ]
+    for label, key, number in COST_ROWS:
+        lines.append(f"| {label} | {number.format(before[key])} | {number.format(after[key])} |")
+    sizes = {row["size"]: row for row in before["targets"]}
+    for row in after["targets"]:
+        if row["size"] not in sizes:
+            raise ValueError(f"the release list of the cards before the rules has no target row at {row['size']} um")
+        for quantity in ("on", "mid", "cgg"):
+            lines.append(f"| {TARGET_NAMES[quantity]} error at {row['size']} um (%) | "
+                         f"{sizes[row['size']][quantity + '_pct']:+.2f} | {row[quantity + '_pct']:+.2f} |")
+    return lines + [""]
 
 
 def _targets(record):
@@ -305,3 +445,40 @@ def _terms(record):
         cells += [f"{row[f'{length}_{width}']:.5g}" for length, width in terms.CORNERS]
         lines.append(f"| {name} | {table.BY_NAME[name].unit} | " + " | ".join(cells) + " |")
     return lines
+
+
+def _gummel(record):
+    found = record.get("gummel")
+    if found is None:
+        raise ValueError("the family record holds no Gummel figures; the check step must run the Gummel test")
+    card_worst, kit_worst = found["card_worst"], found["kit_worst"]
+
+    def where(worst):
+        return (f"{worst['figure']} {worst['value']:.3g} (limit {worst['limit']:g}) at {worst['w_um']:g}/"
+                f"{worst['l_um']:g} um and Vg = {worst['vg_V']:.3f} V")
+
+    rows = []
+    for row in found["table"].itertuples():
+        rows.append(f"| {row.w_um:g}/{row.l_um:g} | {row.vg_V:.3f} | {row.model} | {row.asymmetry:.2g} | "
+                    f"{row.jump1:.3g} | {row.jump3:.3g} | {'pass' if row.passed else 'fail'} |")
+    return [
+        "## Gummel symmetry",
+        "",
+        f"The drain is driven to +Vx and the source to -Vx in {found['step_V'] * 1e3:g} mV steps from "
+        f"-{found['span_V']:g} to {found['span_V']:g} V, with the body at zero and the gate fixed, and the current "
+        "is Ix = (Id - Is)/2 from 0 V sources in drain and source. The card is run as a bare instance in Python "
+        "and in ngspice, and the kit's device as the measure decks place it. The sizes are the narrowest width at "
+        "the shortest length and the widest at the longest, each at the card's threshold plus 0.3 V and at the "
+        f"supply. The asymmetry is max |Ix(Vx) + Ix(-Vx)| over max |Ix| (limit {found['asymmetry_limit']:g}). "
+        "Each jump is the largest bend (second difference) of the first or third difference of Ix whose stencil "
+        f"straddles Vx = 0, over the largest bend of the {found['neighbours']} stencils on each side (limit "
+        f"{found['jump_limit']:g}).",
+        "",
+        f"The card {'passes' if found['card_passed'] else 'fails'}, its worst figure being {where(card_worst)} "
+        f"({card_worst['model']}). "
+        f"The kit {'passes' if found['kit_passed'] else 'fails'}, its worst figure being {where(kit_worst)}. "
+        "The test is reported, pass or fail, and judges no release.",
+        "",
+        "| W/L (um) | Vg (V) | model | asymmetry | jump, first difference | jump, third difference | result |",
+        "|---|---|---|---|---|---|---|",
+    ] + rows + [""]

@@ -47,8 +47,8 @@ def test_first_line_says_generated(tmp_path):
 
 def test_committed_cards_are_what_the_script_writes(tmp_path):
     _make_cards().main(tmp_path)
-    for name in ("card_nmos.lib", "card_pmos.lib", "card_nmos_negative_pvag.lib", "card_nmos_terms.lib",
-                 "card_pmos_terms.lib"):
+    for name in ("card_nmos.lib", "card_pmos.lib", "card_nmos_negative_pvag.lib", "card_nmos_high_cdscd.lib",
+                 "card_nmos_terms.lib", "card_pmos_terms.lib"):
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
     first = (CASES / "card_nmos.lib").read_text().splitlines()[0]
     assert "tests/cases/make_cards.py" in first

@@ -181,10 +181,11 @@ def test_grid_that_misses_threshold_fails():
 
 
 def test_family_sizes():
-    sizes = continuity.family_sizes((0.15, 2.0, 0.42, 5.0))
-    assert sizes[0] == pytest.approx((0.42e-6, 0.15e-6), rel=1e-12, abs=0)
-    assert sizes[1] == pytest.approx((np.sqrt(2.1) * 1e-6, np.sqrt(0.3) * 1e-6), rel=1e-12, abs=0)
-    assert sizes[2] == pytest.approx((5e-6, 2e-6), rel=1e-12, abs=0)
+    sizes = continuity.family_sizes((0.15, 2.0, 0.42, 5.0), tuning=[(0.65, 0.15), (5.0, 2.0)])
+    expected = [(0.42, 0.15), (5.0, 0.15), (np.sqrt(2.1), np.sqrt(0.3)), (0.42, 2.0), (5.0, 2.0), (0.65, 0.15)]
+    assert len(sizes) == len(expected)
+    for size, (w, l) in zip(sizes, expected):
+        assert size == pytest.approx((w * 1e-6, l * 1e-6), rel=1e-12, abs=0)
 
 
 # the fitted cards
@@ -199,7 +200,9 @@ def test_fitted_card_is_continuous(kit, name):
     device_list = devices.load(kit)
     family = device_list.families[name]
     rows = continuity.card_ratios(card.read_card(path).params, family.polarity, device_list.supply,
-                                  device_list.vds_linear, continuity.family_sizes(family.fitted_range()),
+                                  device_list.vds_linear,
+                                  continuity.family_sizes(family.fitted_range(), [(g.w, g.l) for g in family.geometries
+                                                                                  if g.role in devices.TUNING_ROLES]),
                                   device_list.temperature)
     _report(f"{kit} {name}", rows)
     failed = _failures(rows)

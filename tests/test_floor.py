@@ -287,8 +287,8 @@ def _result(stability=True):
     figure = {"nudge": 1e-9, "unmoved": {"above_worst_pct": 61.9, "below_worst_decades": 0.212},
               "nudged": {"above_worst_pct": 58.4, "below_worst_decades": 0.2151},
               "moved": {"above_pct": -3.5, "below_decades": 0.0031}, "same_card": False}
-    return {"kit": "sky130", "command": "muster-card floor sky130 --family nfet_01v8", "run": "commit abc1234",
-            "date": "2031-01-02", "stability_run": stability, "parameters": 50,
+    return {"kit": "sky130", "command": "muster-card floor sky130 --family nfet_01v8",
+            "run": "the CI run of commit abc1234", "date": "2031-01-02", "stability_run": stability, "parameters": 50,
             "passes": [{"power": power, "evaluations": 6000} for power in (2, 4, 8)],
             "families": [{"family": "nfet_01v8", "card": "build/cards/sky130/nfet_01v8.lib",
                           "card_sha256": "0123456789abcdef" * 4, "bounds": {"above_pct": 5.0, "below_decades": 0.03},
@@ -301,7 +301,7 @@ def _result(stability=True):
 def test_report_names_its_run_its_sizes_its_counts_and_its_marks():
     text = floor.report_text(_result())
     assert text.startswith("# sky130 size floor\n")
-    assert "`muster-card floor sky130 --family nfet_01v8` at commit abc1234, run on 2031-01-02" in text
+    assert "`muster-card floor sky130 --family nfet_01v8` in the CI run of commit abc1234 on 2031-01-02" in text
     assert "plain least squares (6,000 evaluations), Lp at p = 4 (6,000 evaluations), Lp at p = 8 " in text
     assert "at most 18,000 evaluations in all" in text
     assert "all 50 stage 1 to 4 parameters" in text

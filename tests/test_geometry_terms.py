@@ -87,6 +87,14 @@ def _one_size(card, target):
     return {"w": w, "l": l, "vd": vd, "vg": vg, "vb": vb, "ids": ids, "weight": np.ones_like(vg)}
 
 
+def _central(variables, residual_of, start, column, step=1e-5):
+    """A central difference of the residual in one scaled variable."""
+    plus, minus = start.copy(), start.copy()
+    plus[column] += step
+    minus[column] -= step
+    return (residual_of(variables.card(plus)) - residual_of(variables.card(minus))) / (2 * step)
+
+
 @pytest.mark.parametrize("name", ["vth0", "u0", "pclm"])
 def test_chain_rule_column_matches_a_finite_difference(name):
     card = _card(pclm=1.3)
@@ -101,11 +109,7 @@ def test_chain_rule_column_matches_a_finite_difference(name):
     jacobian = variables.jacobian(variables.card(start), current, residual_of, step=1e-5, central=True)
     column = variables.names.index(name) * len(terms.CORNERS) + 1
     # a second calculation: a central difference in the corner value itself
-    step = 1e-5
-    plus, minus = start.copy(), start.copy()
-    plus[column] += step
-    minus[column] -= step
-    reference = (residual_of(variables.card(plus)) - residual_of(variables.card(minus))) / (2 * step)
+    reference = _central(variables, residual_of, start, column)
     assert np.max(np.abs(reference)) > 1e-3
     assert np.max(np.abs(jacobian[:, column] - reference)) <= 1e-6 * np.max(np.abs(reference))
     # the fit's own forward differences are within 1e-5 of it
@@ -127,3 +131,29 @@ def test_geometry_pass_started_at_the_optimum_keeps_its_start():
     assert len(record.parameters) == 4 * len(terms.NAMES)
     with pytest.raises(extract.FitError, match="power of 2 or more"):
         extract.geometry_pass(card, data, 1, 25.0, 1e-15, RANGES, 100, power=1)
+
+
+@pytest.mark.parametrize("name", ["ua", "ub"])
+def test_chain_rule_column_under_the_mobility_hold_matches_a_finite_difference(name):
+    from muster_card.checks import physical
+    plan = physical.Plan(RANGES, 1.8, 0.05, (0.0, 0.9, 1.8), (), (), 25.0, 1e-15)
+    hold = physical.Hold(plan, 2e8)
+    card = hold(_card(ua=-4e-10, ub=1.5e-18, uc=2e-11))
+    data = _one_size(card, _card(ua=2e-10, ub=1e-18, uc=2e-11))
+    variables = extract.GeometryTerms(card, 1, RANGES, data, hold=hold)
+
+    def residual_of(trial):
+        return extract.log_ratio(extract.model_current(hold(trial), 1, data, 25.0, 1e-15), data["ids"])
+
+    # UA's variables stand above the floor, and the card of the start vector is the card itself
+    start = variables.start
+    column = variables.names.index(name) * len(terms.CORNERS) + 1
+    assert variables.lower[variables.names.index("ua") * len(terms.CORNERS)] == 0.0
+    inverse_l, inverse_w = terms.corner_inverses(card, RANGES)
+    assert terms.effective(variables.card(start), "ua", inverse_l, inverse_w) == pytest.approx(
+        terms.effective(card, "ua", inverse_l, inverse_w), rel=1e-9)
+    current = residual_of(variables.card(start))
+    jacobian = variables.jacobian(variables.card(start), current, residual_of, step=1e-5, central=True)
+    reference = _central(variables, residual_of, start, column)
+    assert np.max(np.abs(reference)) > 1e-4
+    assert np.max(np.abs(jacobian[:, column] - reference)) <= 1e-5 * np.max(np.abs(reference))

@@ -1,9 +1,12 @@
-"""Gummel symmetry: the figures by hand, and the check on the test cards and the fitted cards."""
+"""Gummel symmetry: the figures by hand, and the check on the test cards, the fitted cards and the kit devices."""
+
+import dataclasses
 
 import numpy as np
+import pandas as pd
 import pytest
 
-from muster_card import devices, ngspice
+from muster_card import devices, measure, ngspice, raw, report
 from muster_card.bsim3 import card
 from muster_card.checks import gummel
 
@@ -165,3 +168,198 @@ def test_fitted_card_is_gummel_symmetric(kit, name, polarity, build):
                 failed.append(line)
     # BSIM3 works from the source side, so its current bends at Vx = 0: a card that fails is a listed miss
     listed.judge(f"muster:miss:gummel-{name}", not failed, "\n".join(failed[:2]))
+
+
+# the kit's own device
+
+# the sizes and gate voltages where the fitted cards' worst Gummel figures stand (signoff/pending)
+KIT_CASES = [("sky130", "nfet_01v8", (0.42e-6, 0.15e-6, 1.1)), ("sg13g2", "lv_nmos", (0.15e-6, 0.13e-6, 0.78))]
+
+
+def _family(kit, name):
+    device_list = devices.load(kit)
+    return device_list, device_list.families[name]
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kit, name, case", KIT_CASES, ids=[name for _, name, _ in KIT_CASES])
+def test_kit_device_is_gummel_symmetric(kit, name, case, build):
+    device_list, family = _family(kit, name)
+    vx = gummel.grid()
+    current = gummel.kit_currents(device_list, family, [case], vx, build)[0]
+    result = gummel.figures(vx, current)
+    w, l, vg = case
+    line = f"{kit} {name} kit w={w * 1e6:g} l={l * 1e6:g} vg={vg:.3f}: {result}"
+    print(line)
+    assert current[-1] > 1e-7
+    listed.judge(f"muster:miss:gummel-kit-{name}", result.passed, line)
+
+
+def _operating_point(vectors):
+    plot = raw.Plot("gummel", "Operating Point", set(), list(vectors), {key: np.asarray(value)
+                                                                        for key, value in vectors.items()})
+    return ngspice.Result("made-up", None, [plot], "", True)
+
+
+def test_garbled_or_missing_kit_result_fails_by_name():
+    vx = gummel.grid()
+    cases = [(1e-6, 1e-6, 1.0)]
+    good = {}
+    for index, value in enumerate(vx, start=1):
+        good[f"i(vmd{index})"] = [1e-4 * value]
+        good[f"i(vms{index})"] = [-1e-4 * value]
+    assert np.allclose(gummel.read_currents(_operating_point(good), cases, vx)[0], 1e-4 * vx, rtol=1e-12, atol=0)
+
+    missing = dict(good)
+    del missing["i(vms7)"]
+    with pytest.raises(gummel.GummelError, match="no current of vms7"):
+        gummel.read_currents(_operating_point(missing), cases, vx)
+    for garbled in ([], [1e-5, 2e-5], [1e-5 + 1e-9j]):
+        with pytest.raises(gummel.GummelError, match="not one real value"):
+            gummel.read_currents(_operating_point({**good, "i(vmd3)": garbled}), cases, vx)
+    current = gummel.read_currents(_operating_point({**good, "i(vmd3)": [np.nan]}), cases, vx)[0]
+    with pytest.raises(gummel.GummelError, match="non-finite"):
+        gummel.figures(vx, current)
+    with pytest.raises(gummel.GummelError, match="no operating point"):
+        gummel.read_currents(ngspice.Result("made-up", None, [], "", True), cases, vx)
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+def test_kit_run_of_a_missing_device_fails(build):
+    device_list, family = _family("sg13g2", "lv_nmos")
+    family = dataclasses.replace(family, device="sg13_nokit_nmos")
+    with pytest.raises(ngspice.NgspiceError):
+        gummel.kit_currents(device_list, family, [(0.15e-6, 0.13e-6, 0.78)], gummel.grid(), build)
+
+
+# one point at Vx = 50 mV against a plain operating point of the same device with its source at
+# zero, every terminal raised by Vx: drain 2 Vx, gate Vg + Vx, body Vx
+SHIFTED = """* Gummel hand check, source at zero
+{models}
+.option gmin={gmin} itl1=500 itl2=200 reltol=1e-6
+.temp {temperature}
+vd d 0 {drain!r}
+vmd d dx 0
+vg g 0 {gate!r}
+vb b 0 {body!r}
+vms 0 sx 0
+x1 dx g sx b {device} {parameters}
+.save i(vmd) i(vms) {instance}
+.op
+.end
+"""
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+@pytest.mark.parametrize("kit, name, case", [("sg13g2", "lv_nmos", (0.15e-6, 0.13e-6, 0.78)),
+                                             ("sg13g2", "lv_pmos", (0.15e-6, 0.13e-6, -0.73))],
+                         ids=["lv_nmos", "lv_pmos"])
+def test_kit_current_at_one_point_against_a_shifted_operating_point(kit, name, case, build):
+    device_list, family = _family(kit, name)
+    w, l, vg = case
+    # the drain on its normal side, so the kit's own channel current reads with the measure decks' signs
+    vx = family.polarity * 0.05
+    gummel_current = gummel.kit_currents(device_list, family, [case], np.array([-vx, 0.0, vx]), build)[0]
+
+    path = measure.instance(kit, "x1", family.device)
+    deck = SHIFTED.format(models="\n".join(device_list.model_lines()), gmin=device_list.gmin,
+                          temperature=device_list.temperature, drain=2 * vx, gate=vg + vx, body=vx,
+                          device=family.device,
+                          parameters=measure.device_parameters(kit, family, round(w * 1e6, 6), round(l * 1e6, 6)),
+                          instance=" ".join(f"@{path}[{value}]" for value in measure.instance_values(kit)))
+    plot = ngspice.run_deck(deck, f"gummel-shifted-{name}", kit=kit, build=build).plot("Operating Point")
+    drain, source = float(plot["i(vmd)"][0]), float(plot["i(vms)"][0])
+    channel = measure.instance_columns(kit, family.polarity, lambda value: measure._vector(plot, f"@{path}[{value}]"),
+                                       [drain])["ids"][0]
+    print(f"{kit} {name} Vx {vx:+g} V: Gummel Ix {gummel_current[2]:.9e}, shifted (Id - Is)/2 "
+          f"{(drain - source) / 2:.9e}, Id {drain:.9e}, Is {source:.9e}, kit channel {channel:.9e} A")
+
+    # the current enters the higher drain and leaves the lower one, for either polarity
+    assert family.polarity * gummel_current[2] > 1e-6 and abs(gummel_current[1]) <= 1e-12 * abs(gummel_current[2])
+    assert gummel_current[2] == pytest.approx((drain - source) / 2, rel=1e-6)
+    assert gummel_current[2] == pytest.approx(channel, rel=1e-6)
+    assert gummel_current[0] == pytest.approx(-gummel_current[2], rel=1e-9)
+
+
+# the card and the kit side by side
+
+def _row(model, asymmetry, jump1, jump3, w=0.42, l=0.15, vg=1.1):
+    result = gummel.Figures(asymmetry, {1: jump1, 3: jump3})
+    return {"w_um": w, "l_um": l, "vg_V": vg, "model": model, "asymmetry": asymmetry, "jump1": jump1,
+            "jump3": jump3, "passed": result.passed}
+
+
+def test_worst_is_the_largest_figure_over_its_limit_in_either_order():
+    # 3e-9 is three times its limit and beats a jump of 5 (2.5 times), in either order
+    first = _row("card Python", 3e-9, 1.0, 1.0, w=0.42, l=0.15, vg=0.8)
+    second = _row("card ngspice", 1e-16, 5.0, 1.0, w=5.0, l=2.0, vg=1.8)
+    for rows in ([first, second], [second, first]):
+        found = gummel.worst(pd.DataFrame(rows))
+        assert (found["figure"], found["value"], found["limit"]) == ("asymmetry", 3e-9, gummel.ASYMMETRY_LIMIT)
+        assert (found["w_um"], found["l_um"], found["vg_V"], found["model"]) == (0.42, 0.15, 0.8, "card Python")
+        assert not found["passed"]
+
+    # a third-difference jump just past the first-difference one
+    first = _row("kit", 1e-16, 4.0, 4.01, w=0.15, l=0.13)
+    second = _row("kit", 1e-16, 4.0, 1.0, w=5.0, l=2.0)
+    for rows in ([first, second], [second, first]):
+        found = gummel.worst(pd.DataFrame(rows))
+        assert (found["figure"], found["value"], found["w_um"]) == ("jump of the third difference", 4.01, 0.15)
+
+    with pytest.raises(gummel.GummelError, match="no Gummel figure"):
+        gummel.worst(pd.DataFrame(columns=list(first)))
+    with pytest.raises(gummel.GummelError, match="not a finite number"):
+        gummel.worst(pd.DataFrame([first, _row("kit", np.nan, 1.0, 1.0)]))
+
+
+@pytest.mark.kit
+@pytest.mark.ngspice
+def test_family_figures_give_the_card_and_the_kit_at_the_same_cases(build):
+    device_list, family = _family("sg13g2", "lv_nmos")
+    found = gummel.family_figures(device_list, family, CARDS[1], build)
+    table = found["table"]
+    print(table.to_string())
+    assert list(table["model"]) == list(gummel.MODELS) * 4
+    for _, group in table.groupby("model", sort=False):
+        assert list(zip(group["w_um"], group["l_um"])) == [(0.15, 0.13), (0.15, 0.13), (5.0, 2.0), (5.0, 2.0)]
+        assert group["vg_V"].iloc[1] == device_list.supply and group["vg_V"].iloc[3] == device_list.supply
+    for side, models in (("card", ["card Python", "card ngspice"]), ("kit", ["kit"])):
+        rows = table[table["model"].isin(models)]
+        scores = [gummel.score(row)[0] for _, row in rows.iterrows()]
+        worst = rows.iloc[int(np.argmax(scores))]
+        assert (found[f"{side}_worst"]["w_um"], found[f"{side}_worst"]["vg_V"]) == (worst["w_um"], worst["vg_V"])
+        assert found[f"{side}_passed"] == bool(rows["passed"].all())
+
+
+def _gummel_record():
+    table = pd.DataFrame([_row("card Python", 7.6e-16, 109.0, 3.5, vg=1.1), _row("card ngspice", 1.2e-15, 109.0, 3.5,
+                                                                              vg=1.1),
+                          _row("kit", 2.5e-15, 1.02, 1.1, vg=1.1)])
+    return {"gummel": {"table": table, "step_V": 0.002, "span_V": 0.1, "asymmetry_limit": 1e-9, "jump_limit": 2.0,
+                       "neighbours": 3, "card_worst": gummel.worst(table.iloc[:2]),
+                       "kit_worst": gummel.worst(table.iloc[2:]), "card_passed": False, "kit_passed": True}}
+
+
+def test_report_section_gives_the_table_and_judges_no_release():
+    text = "\n".join(report._gummel(_gummel_record()))
+    assert text.startswith("## Gummel symmetry")
+    assert "2 mV steps from -0.1 to 0.1 V" in text and "(limit 1e-09)" in text and "(limit 2)" in text
+    assert ("The card fails, its worst figure being jump of the first difference 109 (limit 2) at 0.42/0.15 um "
+            "and Vg = 1.100 V (card Python).") in text
+    assert "The kit passes" in text and "judges no release" in text
+    assert "| 0.42/0.15 | 1.100 | card ngspice | 1.2e-15 | 109 | 3.5 | fail |" in text
+    assert "| 0.42/0.15 | 1.100 | kit | 2.5e-15 | 1.02 | 1.1 | pass |" in text
+    table_lines = [line for line in text.split("\n") if line.startswith("|")]
+    assert len(table_lines) == 5 and {line.count("|") for line in table_lines} == {8}
+
+
+def test_report_section_fails_without_the_gummel_entry():
+    with pytest.raises(ValueError, match="no Gummel figures"):
+        report._gummel({"family": "nfet_01v8"})
+    record = _gummel_record()
+    del record["gummel"]["kit_worst"]
+    with pytest.raises(KeyError, match="kit_worst"):
+        report._gummel(record)

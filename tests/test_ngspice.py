@@ -1,10 +1,11 @@
 import os
 import shutil
 import subprocess
+import sys
 
 import pytest
 
-from muster_card import kits, ngspice
+from muster_card import kits, ngspice, pins
 
 from conftest import CASES
 
@@ -119,3 +120,23 @@ def test_osdi_line_through_an_unset_variable_fails_naming_it(tmp_path):
     init = "osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n"
     with pytest.raises(ngspice.NgspiceError, match=r"\.spiceinit names \$PDK .*PDK is not set"):
         ngspice.opened_files("* no includes\n.end\n", init, {"PDK_ROOT": str(tmp_path)})
+
+
+def _worker_facts(names):
+    return sys.orig_argv, os.getpid(), {name: os.environ.get(name) for name in names}
+
+
+def test_pool_workers_are_not_forked_and_see_the_environment_at_the_pool_start(monkeypatch):
+    monkeypatch.setenv("MUSTER_POOL_PROBE", "set after the import")
+    names = ["MUSTER_POOL_PROBE", *pins.KERNELS]
+    with ngspice.process_pool(2) as pool:
+        command, worker, environment = pool.submit(_worker_facts, names).result()
+    # a forked worker keeps this process's command line; a spawned one is a new interpreter
+    assert command != sys.orig_argv
+    assert worker != os.getpid()
+    assert environment == {"MUSTER_POOL_PROBE": "set after the import", **pins.KERNELS}
+
+
+def test_pool_of_no_workers_is_refused():
+    with pytest.raises(ValueError, match="max_workers"):
+        ngspice.process_pool(0)

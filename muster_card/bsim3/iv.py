@@ -344,6 +344,18 @@ def size_quantities(params: dict, w, l, temp=25.0, vgsteff=0.0, vbs=0.0, polarit
     }
 
 
+def mobility_coefficients(params: dict, polarity: int, w, l, vbs, temp=25.0) -> dict:
+    """UA, UB and UC at temperature and at each size's effective value, and the smoothed body bias
+    Vbseff of each vbs (device frame), as the mobility of mobMod=1 takes them."""
+    card = _check_card(params)
+    w, l, vbs, temp = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (w, l, vbs, temp)))
+    card, s = _size(card, polarity, w, l, temp)
+    vbseff, _, _ = _body(s, vbs)
+    shape = vbseff.shape
+    return {"ua": np.broadcast_to(s["ua"], shape), "ub": np.broadcast_to(s["ub"], shape),
+            "uc": np.broadcast_to(s["uc"], shape), "vbseff": vbseff}
+
+
 def rds_zero_bias(params: dict, w, l, temp=25.0):
     """Source plus drain resistance at Vgsteff = 0 and Vbs = 0 (RDSW scaled by Weff)."""
     card = _check_card(params)

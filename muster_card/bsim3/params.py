@@ -60,6 +60,10 @@ TABLE: tuple[Parameter, ...] = (
     _fit("k1", "V^0.5", 1, 0.1, 1.2, 0.5),
     _fit("k2", "-", 1, -0.2, 0.2, 0.0),
     _fit("u0", "m^2/Vs", 1, 2.0e-3, 8.0e-2, 3.5e-2, neutral_pmos=1.0e-2),
+    # UA may go negative as long as the mobility never rises with the vertical field and its
+    # denominator stays at or above 0.5 at every size and bias of the sweeps. The fit and the card
+    # writer hold that rule (checks/physical.py). It also keeps gds positive, because DIBL lowers
+    # Eeff as the drain rises. UB at or above zero keeps the denominator from turning down at high field.
     _fit("ua", "m/V", 1, -2.0e-9, 5.0e-9, 1.0e-9),
     _fit("ub", "(m/V)^2", 1, 0.0, 5.0e-18, 1.0e-18),
     _fit("uc", "m/V^2", 1, -3.0e-10, 3.0e-10, -4.65e-11),
@@ -72,11 +76,22 @@ TABLE: tuple[Parameter, ...] = (
     _fit("dvt1", "-", 2, 0.05, 2.0, 0.53),
     _fit("dvt2", "1/V", 2, -0.5, 0.1, -0.032),
     _fit("nlx", "m", 2, 0.0, 5.0e-7, 1.74e-7),
+    # DIBL lowers Vth as the drain rises while ETA0 + ETAB Vbseff is positive. ETA0 at or above zero
+    # and ETAB at or below zero keep it at ETA0 or more under reverse body bias, and ngspice smooths
+    # it to a small positive value below 1e-4, so the DIBL term cannot turn gds negative.
     _fit("eta0", "-", 2, 0.0, 2.0, 0.08),
     _fit("etab", "1/V", 2, -1.0, 0.0, -0.07),
     _fit("dsub", "-", 2, 0.0, 2.0, 0.56),
     _fit("cdsc", "F/m^2", 2, 0.0, 2.0e-2, 2.4e-4),
-    _fit("cdscd", "F/(V m^2)", 2, -1.0e-2, 2.0e-2, 0.0),
+    # CDSCD at or above zero, so that the swing factor never falls as the drain rises (a negative
+    # CDSCD took the hvt card's gds below zero deep below threshold). A larger swing factor also
+    # lowers Vgsteff above threshold and takes gds below zero there. On the gds sweep of
+    # checks/physical.py, with every other value as fitted in the CI run of c713e1f, that starts at
+    # CDSCD = 0.0037 (lv_pmos), 0.0039 (pfet_01v8), 0.0072 (pfet_01v8_hvt), 0.0079 (lv_nmos) and
+    # 0.0095 (nfet_01v8), and at 0.0107 on the test card tests/cases/card_nmos.lib, so the bound is
+    # about half the least of them. The card writer judges gds itself, because the onset moves with
+    # the other parameters.
+    _fit("cdscd", "F/(V m^2)", 2, 0.0, 2.0e-3, 0.0),
     _fit("vsat", "m/s", 2, 3.0e4, 3.0e5, 8.0e4),
     _fit("a0", "-", 2, 0.0, 5.0, 1.0),
     _fit("ags", "1/V", 2, 0.0, 2.0, 0.0),
@@ -109,6 +124,10 @@ TABLE: tuple[Parameter, ...] = (
     _fit("wr", "-", 3, 0.5, 2.0, 1.0),
 
     # output resistance
+    # None of these can turn gds negative whatever its value. PCLM, PDIBLC1 + PDIBLC2 and PSCBE2 enter
+    # the Early voltage only where they are positive (ngspice takes a very large constant otherwise),
+    # the PDIBLCB and PVAG factors are smoothed positive, and A1 and A2 move Vdsat only. The bounds
+    # keep the terms physical.
     _fit("pclm", "-", 4, 0.05, 10.0, 1.3),
     _fit("pdiblc1", "-", 4, 0.0, 2.0, 0.39),
     _fit("pdiblc2", "-", 4, 0.0, 0.1, 0.0086),
@@ -441,3 +460,80 @@ def check_positive(table: tuple[Parameter, ...] = TABLE, **options) -> None:
             failures.append(f"{quantity} = {least:g} at {where}")
     if failures:
         raise ValueError("bounds allow non-positive values: " + "; ".join(failures))
+
+
+# Physical meaning of each fitted parameter, for the fit report's list of parameters at a bound
+MEANINGS = {
+    "tox": "gate oxide thickness",
+    "vth0": "long-channel threshold at zero body bias",
+    "k1": "first-order body effect",
+    "k2": "second-order body effect",
+    "u0": "low-field mobility",
+    "ua": "first-order mobility reduction by the vertical field",
+    "ub": "second-order mobility reduction by the vertical field",
+    "uc": "body-bias part of the mobility reduction",
+    "voff": "offset of the subthreshold current",
+    "nfactor": "depletion part of the subthreshold swing",
+    "lint": "channel length offset per side",
+    "dvt0": "short-channel threshold roll-off",
+    "dvt1": "length scale of the short-channel roll-off",
+    "dvt2": "body-bias part of the short-channel roll-off",
+    "nlx": "lateral (halo) doping length, the reverse short-channel effect",
+    "eta0": "DIBL coefficient below threshold",
+    "etab": "body-bias part of the DIBL coefficient",
+    "dsub": "length scale of DIBL",
+    "cdsc": "source and drain coupling into the subthreshold swing",
+    "cdscd": "drain-bias part of the coupling into the swing",
+    "cdscb": "body-bias part of the coupling into the swing",
+    "vsat": "carrier saturation velocity",
+    "a0": "length part of the bulk charge factor Abulk",
+    "ags": "gate-bias part of Abulk",
+    "keta": "body-bias part of Abulk",
+    "rdsw": "source and drain series resistance per width",
+    "prwg": "gate-bias part of the series resistance",
+    "prwb": "body-bias part of the series resistance",
+    "nch": "channel doping",
+    "xj": "source and drain junction depth",
+    "wint": "channel width offset per side",
+    "k3": "narrow-width threshold shift",
+    "k3b": "body-bias part of the narrow-width shift",
+    "w0": "width scale of the narrow-width shift",
+    "dwg": "gate-bias part of the width offset",
+    "dwb": "body-bias part of the width offset",
+    "dvt0w": "short-channel roll-off of narrow devices",
+    "dvt1w": "length scale of the narrow-device roll-off",
+    "dvt2w": "body-bias part of the narrow-device roll-off",
+    "wr": "width exponent of the series resistance",
+    "pclm": "channel length modulation",
+    "pdiblc1": "first DIBL term of the output resistance",
+    "pdiblc2": "second DIBL term of the output resistance",
+    "pdiblcb": "body-bias part of the DIBL output resistance",
+    "drout": "length scale of the DIBL output resistance",
+    "pscbe1": "exponent of the substrate-current body effect",
+    "pscbe2": "coefficient of the substrate-current body effect",
+    "pvag": "gate-bias part of the Early voltage",
+    "a1": "first non-saturation factor",
+    "a2": "second non-saturation factor",
+    "cgso": "gate-source overlap capacitance per width",
+    "cgdo": "gate-drain overlap capacitance per width",
+    "cgbo": "gate-bulk overlap capacitance per length",
+    "cf": "fringing capacitance",
+    "dlc": "channel length offset of the charge model",
+    "dwc": "channel width offset of the charge model",
+    "clc": "length constant of the short-channel capacitance",
+    "cle": "exponent of the short-channel capacitance",
+    "cgsl": "bias-dependent gate-source overlap",
+    "cgdl": "bias-dependent gate-drain overlap",
+    "ckappa": "voltage scale of the bias-dependent overlap",
+    "cj": "bottom junction capacitance per area",
+    "mj": "grading of the bottom junction",
+    "pb": "built-in potential of the bottom junction",
+    "cjsw": "sidewall junction capacitance per perimeter",
+    "mjsw": "grading of the sidewall junction",
+    "pbsw": "built-in potential of the sidewall junction",
+    "cjswg": "gate-edge sidewall junction capacitance per width",
+    "mjswg": "grading of the gate-edge sidewall junction",
+    "pbswg": "built-in potential of the gate-edge sidewall junction",
+    "js": "junction saturation current per area",
+    "jsw": "junction saturation current per perimeter",
+}

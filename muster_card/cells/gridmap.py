@@ -47,7 +47,7 @@ def _values(values):
 def report(kit, found, start, reports=REPORTS):
     """reports/KIT/grid.md: each cell's passes, worst midpoints and final grid against the committed one."""
     lines = [f"# {kit} grids", "",
-             f"Written by `muster-card grid {kit}{' --start log' if start == 'log' else ''}` at "
+             f"Written by `muster-card grid {kit}{' --start log' if start == 'log' else ''}` in "
              f"{release.run_label()}, from the kit variant run with every midpoint (the middle of each slew "
              f"interval at each load, of each load interval at each slew, and the centre of each cell) in "
              f"build/grid. An interval whose midpoint misses {characterise.MIDPOINT_SHARE:g} of the arc bound "

@@ -201,7 +201,7 @@ def write(kit, corner="tt", build=BUILD, reports=REPORTS):
     arcs = characteriser_arcs(rows)
     worst = rows.iloc[largest(rows["error_pct"])]
     lines = [f"# {kit} cells", "",
-             f"Written by `python -m muster_card.cells.report {kit}` at {release.run_label()}, from signoff's "
+             f"Written by `python -m muster_card.cells.report {kit}` in {release.run_label()}, from signoff's "
              f"report of the kit variant ({report_path}) and the characterisation data under {build}/char/{kit}.", "",
              "## The characteriser against signoff", "",
              "The kit variant uses the kit's own models, so its difference from signoff's own ngspice reruns is "

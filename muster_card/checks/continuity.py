@@ -148,9 +148,10 @@ def card_ratios(params, polarity, supply, vds_linear, sizes, temp=25.0):
     return rows
 
 
-def family_sizes(fitted_range):
-    """Shortest and narrowest, geometric middle and largest size, (w, l) in metres, from a
-    fitted range (lmin, lmax, wmin, wmax) in um."""
+def family_sizes(fitted_range, tuning=()):
+    """The four corners and the geometric middle of a fitted range (lmin, lmax, wmin, wmax) in um, and
+    the cells' sizes (w, l in um), all as (w, l) in metres."""
     lmin, lmax, wmin, wmax = fitted_range
-    return [(wmin * 1e-6, lmin * 1e-6), (np.sqrt(wmin * wmax) * 1e-6, np.sqrt(lmin * lmax) * 1e-6),
-            (wmax * 1e-6, lmax * 1e-6)]
+    sizes = [(wmin, lmin), (wmax, lmin), (np.sqrt(wmin * wmax), np.sqrt(lmin * lmax)), (wmin, lmax), (wmax, lmax)]
+    sizes += [(w, l) for w, l in tuning if (w, l) not in sizes]
+    return [(w * 1e-6, l * 1e-6) for w, l in sizes]

@@ -1,10 +1,13 @@
-"""Gummel symmetry of a BSIM3 card: Vd = +Vx, Vs = -Vx around zero at a fixed gate voltage."""
+"""Gummel symmetry of a BSIM3 card and of the kit's own device: Vd = +Vx, Vs = -Vx around zero at a fixed gate
+voltage."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
-from .. import ngspice, raw
+from .. import measure, ngspice, raw
 from ..bsim3 import card, iv
 
 SPAN = 0.1
@@ -124,7 +127,7 @@ def deck(path, polarity, cases, vx, temp=25.0, gmin=1e-12):
     """One .op deck with an instance per case (w, l, vg) and Vx; w and l in m."""
     model = card.read_card(path)
     lines = [f"* Gummel symmetry, {'nmos' if polarity > 0 else 'pmos'} {model.name}",
-             f".include {path}",
+             f".include {Path(path).resolve()}",
              f".temp {temp!r}",
              f".options gmin={gmin!r}"]
     saves = []
@@ -150,7 +153,10 @@ def deck(path, polarity, cases, vx, temp=25.0, gmin=1e-12):
 def _vector(plot, source):
     for name in (f"i({source})", f"{source}#branch"):
         if name in plot.vectors:
-            return float(plot.vectors[name][0])
+            values = np.asarray(plot.vectors[name])
+            if values.shape != (1,) or np.iscomplexobj(values):
+                raise GummelError(f"the operating point's current of {source} is not one real value: {values!r}")
+            return float(values[0])
     raise GummelError(f"the operating point has no current of {source}")
 
 
@@ -158,10 +164,110 @@ def ngspice_currents(path, polarity, cases, vx, temp=25.0, gmin=1e-12, build=Non
     """Ix per case, one row per case; the 0 V sources carry the current from outside into each terminal."""
     result = ngspice.run_deck(deck(path, polarity, cases, vx, temp, gmin), f"gummel-{card.read_card(path).name}",
                               build=build)
-    plot = raw.plot_named(result.plots, "Operating Point")
+    return read_currents(result, cases, vx)
+
+
+# kit
+
+def kit_deck(device_list, family, cases, vx):
+    """The same cases on the kit's own device, with the measure decks' library line and instance
+    parameters; w and l in m."""
+    points = []
+    for w, l, vg in cases:
+        parameters = measure.device_parameters(device_list.kit, family, round(w * 1e6, 6), round(l * 1e6, 6))
+        for value in vx:
+            points.append({"vx": repr(float(value)), "vs": repr(0.0 - float(value)), "vg": repr(float(vg)),
+                           "parameters": parameters})
+    names = [f"i({source}{index})" for index in range(1, len(points) + 1) for source in ("vmd", "vms")]
+    saves = [" ".join(names[start:start + 12]) for start in range(0, len(names), 12)]
+    template = measure._environment().get_template("gummel.sp.j2")
+    return template.render(family=family.name, model_lines=device_list.model_lines(), gmin=device_list.gmin,
+                           temperature=device_list.temperature, device=family.device, points=points, saves=saves)
+
+
+def read_currents(result, cases, vx):
+    """Ix per case from a Gummel deck's run, one row per case."""
+    try:
+        plot = result.plot("Operating Point")
+    except raw.RawError as error:
+        raise GummelError(f"the Gummel run gave no operating point: {error}") from None
     currents = np.empty((len(cases), len(vx)))
     for row in range(len(cases)):
         for column in range(len(vx)):
             index = row * len(vx) + column + 1
             currents[row, column] = (_vector(plot, f"vmd{index}") - _vector(plot, f"vms{index}")) / 2.0
     return currents
+
+
+def kit_currents(device_list, family, cases, vx, build=None):
+    """Ix of the kit's device per case, all cases in one ngspice run."""
+    result = ngspice.run_deck(kit_deck(device_list, family, cases, vx), f"gummel-{device_list.kit}-{family.name}",
+                              kit=device_list.kit, build=build)
+    return read_currents(result, cases, vx)
+
+
+# the card and the kit side by side
+
+MODELS = ("card Python", "card ngspice", "kit")
+FIGURE_NAMES = {"asymmetry": "asymmetry", "jump1": "jump of the first difference",
+                "jump3": "jump of the third difference"}
+
+
+def cases(device_list, family, params):
+    """(w, l, vg) in m and V: the narrowest width at the shortest length and the widest at the
+    longest, each at the card's threshold plus 0.3 V and at the supply."""
+    shortest_l, longest_l, narrowest_w, widest_w = family.fitted_range()
+    found = []
+    for w, l in ((narrowest_w * 1e-6, shortest_l * 1e-6), (widest_w * 1e-6, longest_l * 1e-6)):
+        vth = threshold(params, family.polarity, w, l, device_list.temperature)
+        for drive in (vth + 0.3, device_list.supply):
+            found.append((w, l, family.polarity * drive))
+    return found
+
+
+def score(row):
+    """The largest of a row's figures over its limit, and that figure's name."""
+    shares = {"asymmetry": row["asymmetry"] / ASYMMETRY_LIMIT}
+    shares.update({f"jump{order}": row[f"jump{order}"] / JUMP_LIMIT for order in ORDERS})
+    name = max(shares, key=shares.get)
+    return shares[name], name
+
+
+def worst(table):
+    """The row with the largest score, the first of equal ones, with the figure that sets it."""
+    if table.empty:
+        raise GummelError("no Gummel figure to pick the worst from")
+    scores = [score(row) for _, row in table.iterrows()]
+    if not all(np.isfinite(share) for share, _ in scores):
+        raise GummelError("a Gummel figure is not a finite number")
+    index = int(np.argmax([share for share, _ in scores]))
+    row = table.iloc[index]
+    name = scores[index][1]
+    return {"w_um": float(row["w_um"]), "l_um": float(row["l_um"]), "vg_V": float(row["vg_V"]),
+            "model": row["model"], "figure": FIGURE_NAMES[name], "value": float(row[name]),
+            "limit": ASYMMETRY_LIMIT if name == "asymmetry" else JUMP_LIMIT, "passed": bool(row["passed"])}
+
+
+def family_figures(device_list, family, card_path, build=None):
+    """The card's figures in Python and ngspice and the kit's own at the same sizes and gate
+    voltages, with the worst of the card and of the kit. The figures judge no release."""
+    params = card.read_card(card_path).params
+    chosen = cases(device_list, family, params)
+    vx = grid()
+    temperature, gmin = device_list.temperature, device_list.gmin
+    spice = ngspice_currents(card_path, family.polarity, chosen, vx, temperature, gmin, build)
+    kit = kit_currents(device_list, family, chosen, vx, build)
+    rows = []
+    for (w, l, vg), card_current, kit_current in zip(chosen, spice, kit):
+        python = python_current(params, family.polarity, w, l, vg, vx, temperature, gmin)
+        for model, current in zip(MODELS, (python, card_current, kit_current)):
+            result = figures(vx, current)
+            rows.append({"w_um": round(w * 1e6, 6), "l_um": round(l * 1e6, 6), "vg_V": float(vg), "model": model,
+                         "asymmetry": result.asymmetry, **{f"jump{order}": result.jumps[order] for order in ORDERS},
+                         "passed": result.passed})
+    table = pd.DataFrame(rows)
+    is_kit = table["model"] == "kit"
+    return {"table": table, "step_V": STEP, "span_V": SPAN, "asymmetry_limit": ASYMMETRY_LIMIT,
+            "jump_limit": JUMP_LIMIT, "neighbours": NEIGHBOURS, "card_worst": worst(table[~is_kit]),
+            "kit_worst": worst(table[is_kit]), "card_passed": bool(table.loc[~is_kit, "passed"].all()),
+            "kit_passed": bool(table.loc[is_kit, "passed"].all())}

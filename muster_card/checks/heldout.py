@@ -81,6 +81,15 @@ def summary(table):
     return worst_above, worst_below
 
 
+def medians(table):
+    """Median relative error (percent) above threshold and median decade error below it, as magnitudes."""
+    above = table.loc[table["judged"] == "relative", "error"].abs() * 100
+    below = table.loc[table["judged"] == "decades", "error"].abs()
+    if above.empty or below.empty:
+        raise HeldoutError("no judged point above or below threshold")
+    return float(above.median()), float(below.median())
+
+
 def floor(kit_frame):
     """Smallest channel current that a held-out point may carry: the family's measurement floor."""
     chosen = kit_frame[(kit_frame["set"] == "heldout") & measure.usable(kit_frame)]

@@ -144,6 +144,8 @@ class FittedCard:
     gmin: float
     # drawn length and width range in um: lmin, lmax, wmin, wmax
     fitted_range: tuple
+    # the cells' sizes (w, l) in um
+    tuning: tuple = ()
 
 
 def load(kit, family, folder=None) -> FittedCard:
@@ -157,20 +159,24 @@ def load(kit, family, folder=None) -> FittedCard:
     written = cards.read_card(path)
     if written.polarity != record.polarity:
         raise InvariantError(f"{path} is polarity {written.polarity:+d}, the family is {record.polarity:+d}")
+    tuning = tuple((g.w, g.l) for g in record.geometries if g.role in devices.TUNING_ROLES)
     return FittedCard(kit, family, path, written.name, record.polarity, written.params,
-                      device_list.supply, device_list.temperature, device_list.gmin, record.fitted_range())
+                      device_list.supply, device_list.temperature, device_list.gmin, record.fitted_range(), tuning)
 
 
-def sizes(fitted_range):
-    """Named (w, l) in metres over the fitted range: its corners and its geometric middle."""
+def sizes(fitted_range, tuning=()):
+    """Named (w, l) in metres over the fitted range: its corners, its geometric middle and the cells'
+    sizes (w, l in um)."""
     lmin, lmax, wmin, wmax = (value * 1e-6 for value in fitted_range)
-    return {
+    named = {
         "shortest narrowest": (wmin, lmin),
         "shortest widest": (wmax, lmin),
         "middle": (np.sqrt(wmin * wmax), np.sqrt(lmin * lmax)),
         "longest narrowest": (wmin, lmax),
         "largest": (wmax, lmax),
     }
+    named.update((f"cell {w:g}/{l:g} um", (w * 1e-6, l * 1e-6)) for w, l in tuning)
+    return named
 
 
 def _device_current(fitted: FittedCard, w, l, vds, vgs, vbs):
@@ -212,14 +218,15 @@ def _bias_label(vds, vgs, vbs):
     return f"Vds {vds:.4g} V, Vgs {vgs:.4g} V, Vbs {vbs:.4g} V"
 
 
-def python_checks(fitted: FittedCard) -> Findings:
-    """gds, monotonicity and swing of the Python model on dense grids at each named size."""
+def python_checks(fitted: FittedCard, named=None) -> Findings:
+    """gds, monotonicity and swing of the Python model on dense grids at each named size, {label: (w, l)}
+    in metres (sizes() of the fitted range when none are given)."""
     supply = fitted.supply
     findings = Findings()
     sweep = np.linspace(0.0, supply, DENSE_POINTS)
     transfer_vds = np.array([0.05, supply / 2, supply])
     body = np.array([0.0, -supply / 2, -supply])
-    for label, (w, l) in sizes(fitted.fitted_range).items():
+    for label, (w, l) in (named or sizes(fitted.fitted_range, fitted.tuning)).items():
         # transfer sweeps, axes (vbs, vds, vgs)
         vbs = body[:, None, None]
         vds = transfer_vds[None, :, None]

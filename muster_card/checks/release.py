@@ -6,7 +6,7 @@ import shutil
 import subprocess
 import tempfile
 import tomllib
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 
 import numpy as np
 import pandas as pd
@@ -16,7 +16,7 @@ from .. import measure, ngspice
 from ..bsim3 import card as cards
 from ..bsim3 import terms
 from ..cells import wrapper
-from . import agreement, heldout, regions, smoothness, threshold
+from . import agreement, gummel, heldout, physical, regions, smoothness, threshold
 
 LIMITS = Path("limits/specification.toml")
 MODELS = Path("models")
@@ -201,15 +201,46 @@ def threshold_record(device_list, family, kit_iv, card_iv, values):
             "summary": threshold.summary(errors, departures)}
 
 
+# tracked files that the pipeline rewrites as it runs: the check's family reports, held-out lists and
+# released cards, and the cells, grid and floor reports
+OUTPUTS = ("reports/*/*.md", "reports/*/heldout.csv", "models/*/*.lib")
+
+
+def pipeline_output(path):
+    path = PurePosixPath(path)
+    return any(len(path.parts) == len(PurePosixPath(pattern).parts) and path.match(pattern) for pattern in OUTPUTS)
+
+
+def _git(*words):
+    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout
+
+
 def run_label():
+    """The run that writes a report, to be placed as 'Written by `command` in LABEL'.
+
+    A report written earlier in the same run leaves its file changed, so only a tracked file outside
+    the pipeline's own outputs makes the run one with uncommitted changes.
+    """
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
+        commit = _git("rev-parse", "--short", "HEAD").strip()
+        changed = _git("diff", "--name-only", "--no-relative", "--no-renames", "-z", "HEAD").split("\0")
     except (subprocess.CalledProcessError, FileNotFoundError):
-        return "outside a git checkout"
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+        return "a run outside a git checkout"
+    run = "the CI run" if os.environ.get("CI", "").lower() == "true" else "a local run"
+    dirty = any(path and not pipeline_output(path) for path in changed)
+    return f"{run} of commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def rules_record(device_list, family, values):
+    """The least values of the card's physical rules, and whether it keeps them all."""
+    plan = physical.plan(device_list, family)
+    try:
+        mobility = physical.mobility_margins(values, family.polarity, plan)
+        gds = physical.least_gds(values, family.polarity, plan, family.name)
+    except physical.RuleError as error:
+        raise ReleaseCheckError(f"{family.name}: the physical rules do not run: {error}") from None
+    kept = all(least.passed for least in mobility.values()) and gds.worst.passed
+    return {"mobility": mobility, "gds": gds, "kept": kept}
 
 
 def check_family(device_list, family, build, limits):
@@ -241,6 +272,7 @@ def check_family(device_list, family, build, limits):
     table = heldout.compare(everything, card_iv, region)
     table["set"] = kit_iv["set"].to_numpy()
     worst_above, worst_below = heldout.summary(table[table["set"] == "heldout"])
+    medians = heldout.medians(table[table["set"] == "heldout"])
     tuning_above, tuning_below = heldout.summary(table[table["set"] == "tuning"])
     bound_below = family_bound(device_list, family.name)
     bound_above = limits["above_threshold_worst_pct"]
@@ -249,7 +281,8 @@ def check_family(device_list, family, build, limits):
     agreed = agreement.summary(agreement.compare(card_iv, python, region, family.polarity))
     agreement_misses = agreement.failures(agreed)
 
-    released = not agreement_misses and all(worst.value <= bound for worst, bound in (
+    rules = rules_record(device_list, family, values)
+    released = rules["kept"] and not agreement_misses and all(worst.value <= bound for worst, bound in (
         (worst_above, bound_above), (worst_below, bound_below), (tuning_above, bound_above), (tuning_below, bound_below)))
     from .. import plots
     figures = build / "reports" / device_list.kit
@@ -260,11 +293,12 @@ def check_family(device_list, family, build, limits):
                                f"{device_list.kit} {family.name}: kit (dots) and card (lines)")]
     return {
         "pictures": pictures,
-        "family": family.name, "device": family.device, "polarity": family.polarity, "card": card_path,
+        "kit": device_list.kit, "family": family.name, "device": family.device, "polarity": family.polarity,
+        "card": card_path, "rules": rules,
         "vds_linear": device_list.vds_linear, "scan_subthreshold_vgs": family.scan_subthreshold_vgs,
         "used_by_cells": any(geometry.role == "cell" for geometry in family.geometries),
         "bounds": family.bounds, "fit": fit, "values": values,
-        "released": released, "worst_above": worst_above, "worst_below": worst_below,
+        "released": released, "worst_above": worst_above, "worst_below": worst_below, "medians": medians,
         "agreement": agreed, "agreement_misses": agreement_misses, "agreement_points": len(card_iv),
         "tuning_above": tuning_above, "tuning_below": tuning_below,
         "bound_above": bound_above, "bound_below": bound_below,
@@ -277,6 +311,7 @@ def check_family(device_list, family, build, limits):
         "ranges": ranges, "corners": terms.corner_table(values, ranges),
         "heldout_list": heldout.heldout_list(kit_iv),
         "edges": measure.load_edges(device_list.kit, family.name, build) if family.binned else None,
+        "gummel": gummel.family_figures(device_list, family, card_path, build),
         "smoothness": smoothness.smoothness_table(measure.load_scan(device_list.kit, family.name, build), family,
                                                   values["lint"], values["wint"]),
     }
@@ -290,9 +325,9 @@ def write_text(path, text):
     os.replace(temporary, path)
 
 
-def release_text(kit, records):
+def release_text(kit, records, label):
     lines = [f"# written by muster-card check {kit}; lists each family's card, its hash and its held-out errors",
-             f'kit = "{kit}"', ""]
+             f'kit = "{kit}"', f'run = "{label}"', ""]
     for record in records:
         lines += [f"[family.{record['family']}]", f'device = "{record["device"]}"',
                   f'card = "{(MODELS / kit / (record["family"] + ".lib")).as_posix()}"',
@@ -300,14 +335,37 @@ def release_text(kit, records):
                   f"released = {'true' if record['released'] else 'false'}",
                   f"above_threshold_worst_pct = {record['worst_above'].value:.4f}",
                   f"below_threshold_worst_decades = {record['worst_below'].value:.4f}",
+                  f"above_threshold_median_pct = {record['medians'][0]:.4f}",
+                  f"below_threshold_median_decades = {record['medians'][1]:.4f}",
                   f"tuning_above_threshold_worst_pct = {record['tuning_above'].value:.4f}",
                   f"tuning_below_threshold_worst_decades = {record['tuning_below'].value:.4f}",
                   f"below_threshold_bound_decades = {record['bound_below']}",
                   f"python_ngspice_points = {record['agreement_points']}"]
         lines += [f"python_ngspice_worst_{quantity} = {record['agreement'][quantity].value:.3e}"
                   for quantity in agreement.QUANTITIES]
-        lines.append("")
+        lines.append("targets = [")
+        lines += [f'    {{ size = "{row.w_um:g}/{row.l_um:g}", on_pct = {row.on_error_pct:.4f}, '
+                  f"mid_pct = {row.mid_error_pct:.4f}, cgg_pct = {row.cgg_error_pct:.4f} }},"
+                  for row in record["targets"].itertuples()]
+        lines += ["]", ""]
     return "\n".join(lines)
+
+
+# the release list of the cards before the physical rules, for the family reports' comparison: the
+# check step's own list, from a run on the cards of the CI run of c713e1f
+RULES_BEFORE = "reports/{kit}/rules-before.toml"
+
+
+def rules_before(kit):
+    path = Path(RULES_BEFORE.format(kit=kit))
+    try:
+        listed = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReleaseCheckError(f"{path} does not read ({error})") from None
+    for key in ("run", "family"):
+        if key not in listed:
+            raise ReleaseCheckError(f"{path} gives no {key}")
+    return listed
 
 
 def check_kit(kit, build=None):
@@ -316,7 +374,10 @@ def check_kit(kit, build=None):
     limits = specification_limits()
     records = [check_family(device_list, family, build, limits) for family in device_list.families.values()]
 
-    write_text(build / "release" / f"{kit}.toml", release_text(kit, records))
+    label = run_label()
+    write_text(build / "release" / f"{kit}.toml", release_text(kit, records, label))
+    # read after this run's own list is written, so that a run on the older cards can make the file
+    before = rules_before(kit)
     for record in records:
         if record["released"]:
             target = MODELS / kit / f"{record['family']}.lib"
@@ -328,8 +389,10 @@ def check_kit(kit, build=None):
     write_text(REPORTS / kit / "heldout.csv", listing)
 
     from .. import report
-    label = run_label()
     for record in records:
+        if record["family"] not in before["family"]:
+            raise ReleaseCheckError(f"{RULES_BEFORE.format(kit=kit)} lists no {record['family']}")
+        record["before"] = dict(before["family"][record["family"]], run=before["run"])
         write_text(REPORTS / kit / f"{record['family']}.md", report.family_report(kit, record, limits, label))
 
     return {record["family"]: {"released": record["released"], "above_worst_pct": record["worst_above"].value,

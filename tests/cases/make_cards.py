@@ -49,6 +49,10 @@ PMOS = dict(COMMON, vth0=-0.44, k1=0.52, k2=0.012, u0=0.0095,
 # test device gets there in strong inversion (Vgs of 1.5 V and above), and the longer ones never do.
 NEGATIVE_PVAG = dict(NMOS, pvag=-1.0)
 
+# CDSCD past its bound: the swing factor then rises with the drain enough to lower Vgsteff above
+# threshold, and gds turns negative at 1/0.15 um (the gds rule's test card)
+HIGH_CDSCD = dict(NMOS, cdscd=0.02)
+
 # The terms cards bin every parameter that the fit bins, and WR, over one bin of 0.15 to 2 um by
 # 0.42 to 5 um. Each parameter is set by its values at the four corners of the bin, in the order of
 # terms.CORNERS, as fractions away from the plain card's value. The fractions differ along L, along
@@ -85,6 +89,7 @@ def main(folder: Path = HERE) -> None:
     card.write_card(folder / "card_nmos.lib", "testn", 1, NMOS, **options)
     card.write_card(folder / "card_pmos.lib", "testp", -1, PMOS, **options)
     card.write_card(folder / "card_nmos_negative_pvag.lib", "testv", 1, NEGATIVE_PVAG, **options)
+    card.write_card(folder / "card_nmos_high_cdscd.lib", "testd", 1, HIGH_CDSCD, **options)
     options.update(lengths=TERM_LENGTHS, widths=TERM_WIDTHS,
                    note="Test card of a made-up 0.15 um, 1.8 V process, with L, W and P terms.")
     card.write_card(folder / "card_nmos_terms.lib", "testnt", 1, NMOS_TERMS, **options)
