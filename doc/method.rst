@@ -424,13 +424,66 @@ fitted range, which keeps the geometric middle, and at the cells' sizes.
 
 ``extract.write_fitted_card`` refuses a card that breaks either rule, with a message that names
 the rule, the corner or size and the bias, and leaves no card file. The fit keeps to the mobility
-rule in every stage, 4a and 4b included, through a wall: a trial card that breaks the rule gets
-residuals of one constant height, ten times the largest residual of the stage's start and more, so
-that no optimiser step and no best point ever lands there. The Jacobians of stage 4b are taken on
-the model alone, so only its steps see the wall. The fit refuses to start from a card that breaks
-the rule. Trial cards that differ from an earlier one only in parameters that move none of Vth,
-Vgsteff, TOX, UA, UB and UC reuse its verdict. The size-floor study fits one size at a time and
-holds no rule over a range.
+rule in every stage at a field of its own, Eeff at 0.8 of the kit's least constant-current
+threshold over the training sweeps and zero Vgsteff, which lies below the least Eeff of the card,
+because the card's BSIM3 threshold sits above the kit's constant-current one. At one fixed field the rule does not move with Vth, so the
+threshold stages are free of it. There UA at each corner must reach -2 UB Eeff + max(0, UC) Vdd,
+and UB must stay below 0.5 / Eeff^2. With the slope met at that field and UB at or above zero, the
+slope only grows with Eeff and the denominator only rises, so the card keeps both rules over its
+whole span.
+
+Stages 1 to 4 and 4a hold every trial card before the model sees it: UA is raised and UB lowered
+where they are short of the rule, and the fitted values are held the same way, so no stage can end
+outside it. Trials that break the rule are not refused, because an optimiser whose steps are
+turned back at the rule's edge stops there on the first steps that graze it. Stage 4b fits UA's
+corner values as their height above the rule's floor, which falls with UB at the same corner, so
+the rule is a plain bound of its optimiser, and UB's Jacobian columns take UA's through the floor.
+The size-floor study fits one size at a time and holds no rule over a range.
+
+The rules cost the cards some accuracy. Each family report sets its held-out, tuning and
+design-target figures beside those of the card of the CI run of c713e1f. In the cell study the
+delay of every sky130 cell moved as follows, from the cells report of the CI run of d47f259 (the
+cards of c713e1f) to that of the clean clone of f660f62 (worst and largest per-arc median over the
+cell's delay arcs, study minus kit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - worst difference before (ps)
+     - worst difference after (ps)
+     - largest share of the arc bound, before and after
+     - largest median difference, before and after (%)
+   * - inv_4
+     - -17.88
+     - -17.91
+     - 1.15, 0.78
+     - 1.22, 1.38
+   * - nand3_2
+     - -21.49
+     - -22.76
+     - 6.15, 6.39
+     - 3.43, 3.47
+   * - o21ai_1
+     - -23.59
+     - -30.42
+     - 4.55, 4.71
+     - 4.05, 4.18
+   * - mux2i_1
+     - -23.66
+     - -30.53
+     - 3.95, 4.09
+     - 3.21, 3.88
+   * - nand2_1
+     - -21.70
+     - -21.88
+     - 3.35, 3.36
+     - 2.49, 2.56
+   * - buf_1
+     - -25.73
+     - -36.80
+     - 1.30, 1.24
+     - 1.95, 3.17
 
 Cell characterisation
 ---------------------

@@ -1,6 +1,6 @@
 # sky130 cells
 
-Written by `python -m muster_card.cells.report sky130` at commit d47f259 with uncommitted changes, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
+Written by `python -m muster_card.cells.report sky130` in a local run of commit f660f62, from signoff's report of the kit variant (build/signoff/sky130-kit/report.json) and the characterisation data under build/char/sky130.
 
 ## The characteriser against signoff
 
@@ -74,30 +74,30 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | 3324671e08c08d2f | not released |
-| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
+| nfet_01v8 | 47048dab66f55cd5 | not released |
+| pfet_01v8_hvt | e63e03fab77f074a | not released |
 
 Points: 6 of the kit grid's 10 slews (0.01, 0.05313, 0.2024, 0.4665, 1.075, 1.5 ns) by 5 of its 9 loads (0.0005, 0.001234, 0.003046, 0.01855, 0.113 pF).
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A fall-X fall | delay | 30 | -25.73 | 0.70 | 4.41 | 1.95 | 1.5 | -25.73 | -3.02 | 0.113 |
-| A rise-X rise | delay | 30 | -12.99 | 1.30 | 3.74 | 1.41 | 1.5 | -12.99 | -1.15 | 0.113 |
-| A fall-X fall | transition | 30 | -28.17 | 1.24 | 0.80 | 3.25 | 1.5 | -27.13 | -4.32 | 0.113 |
-| A rise-X rise | transition | 30 | -7.63 | 0.49 | 0.83 | 0.81 | 1.5 | -6.82 | -0.45 | 0.113 |
+| A fall-X fall | delay | 30 | -36.80 | 0.87 | 7.82 | 3.17 | 1.5 | -36.80 | -4.32 | 0.113 |
+| A rise-X rise | delay | 30 | +21.99 | 1.24 | 3.43 | 1.76 | 1.5 | +14.00 | +1.24 | 0.113 |
+| A fall-X fall | transition | 30 | -33.25 | 1.06 | 1.10 | 4.17 | 1.5 | -33.25 | -5.29 | 0.113 |
+| A rise-X rise | transition | 30 | +21.46 | 0.76 | 1.62 | 1.80 | 1.5 | +21.35 | +1.42 | 0.113 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A-X | 803.4 | 805.4 | +2.0 |
+| A-X | 803.4 | 806.2 | +2.8 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A | 2.791 | 0.06978 | 0.025 |
-| A | 2.791 | 0.06978 | 0.025 |
+| !A | 2.791 | 0.07158 | 0.0256 |
+| A | 2.791 | 0.07158 | 0.0256 |
 
 ### sky130_fd_sc_hd__inv_4
 
@@ -105,30 +105,30 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | 3324671e08c08d2f | not released |
-| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
+| nfet_01v8 | 47048dab66f55cd5 | not released |
+| pfet_01v8_hvt | e63e03fab77f074a | not released |
 
 Points: 10 of the kit grid's 18 slews (0.01, 0.03809, 0.07047, 0.1225, 0.2024, 0.2823, 0.4665, 0.863, 1.288, 1.5 ns) by 11 of its 20 loads (0.0005, 0.001611, 0.003401, 0.008076, 0.01384, 0.02603, 0.04462, 0.08389, 0.1738, 0.3669, 0.56 pF).
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A rise-Y fall | delay | 110 | -13.21 | 1.15 | 0.99 | 1.22 | 1.5 | -2.75 | -2.35 | 0.026027 |
-| A fall-Y rise | delay | 110 | -17.88 | 0.34 | 0.89 | 0.52 | 1.5 | -8.40 | -0.48 | 0.56 |
-| A rise-Y fall | transition | 110 | -19.13 | 0.65 | 1.59 | 2.07 | 1.5 | -18.53 | -2.40 | 0.56 |
-| A fall-Y rise | transition | 110 | -24.22 | 1.20 | 1.98 | 1.47 | 1.5 | -24.15 | -1.62 | 0.56 |
+| A rise-Y fall | delay | 110 | -17.91 | 0.78 | 0.97 | 1.24 | 1.5 | +6.46 | +0.81 | 0.3669 |
+| A fall-Y rise | delay | 110 | +15.96 | 0.53 | 2.75 | 1.38 | 1.5 | -11.71 | -2.01 | 0.044622 |
+| A rise-Y fall | transition | 110 | -24.98 | 0.83 | 2.93 | 2.56 | 1.5 | -23.15 | -2.99 | 0.56 |
+| A fall-Y rise | transition | 110 | -13.51 | 2.13 | 2.78 | 1.13 | 1.5 | -13.51 | -5.88 | 0.013845 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A-Y | 791.5 | 793.8 | +2.3 |
+| A-Y | 791.5 | 795.1 | +3.6 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A | 0.9001 | 0.4866 | 0.541 |
-| A | 10.91 | 0.0456 | 0.00418 |
+| !A | 0.9001 | 0.4683 | 0.52 |
+| A | 10.91 | 0.06067 | 0.00556 |
 
 ### sky130_fd_sc_hd__mux2i_1
 
@@ -136,61 +136,61 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | 3324671e08c08d2f | not released |
-| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
+| nfet_01v8 | 47048dab66f55cd5 | not released |
+| pfet_01v8_hvt | e63e03fab77f074a | not released |
 
 Points: 6 of the kit grid's 11 slews (0.01, 0.05313, 0.1225, 0.2823, 0.6507, 1.5 ns) by 7 of its 13 loads (0.0005, 0.001134, 0.002572, 0.005835, 0.01324, 0.03002, 0.0681 pF).
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A0 rise-Y fall when !A1&!S | delay | 42 | -6.70 | 2.80 | 0.88 | 0.39 | 1.5 | -6.70 | -14.00 | 0.0005 |
-| A0 rise-Y fall when A1&!S | delay | 42 | -5.30 | 2.65 | 0.94 | 0.48 | 1.5 | -5.30 | +41.46 | 0.0005 |
-| A0 fall-Y rise when !A1&!S | delay | 42 | +9.76 | 0.77 | 2.17 | 0.69 | 1.5 | +9.76 | +0.57 | 0.0681 |
-| A0 fall-Y rise when A1&!S | delay | 42 | +10.24 | 0.68 | 2.63 | 0.85 | 1.5 | +10.24 | +0.60 | 0.0681 |
-| A1 rise-Y fall when !A0&S | delay | 42 | -7.52 | 3.14 | 1.06 | 1.53 | 1.5 | -7.52 | -15.72 | 0.0005 |
-| A1 rise-Y fall when A0&S | delay | 42 | -6.06 | 3.03 | 0.83 | 1.27 | 1.5 | -6.06 | +47.33 | 0.0005 |
-| A1 fall-Y rise when !A0&S | delay | 42 | +8.48 | 0.35 | 1.18 | 0.42 | 1.5 | +8.48 | +0.50 | 0.0681 |
-| A1 fall-Y rise when A0&S | delay | 42 | +8.83 | 0.22 | 1.12 | 0.46 | 1.5 | +8.83 | +0.51 | 0.0681 |
-| S fall-Y fall when A0&!A1 | delay | 42 | -15.41 | 1.19 | 4.30 | 3.21 | 1.5 | -15.41 | -3.62 | 0.0058352 |
-| S rise-Y fall when !A0&A1 | delay | 42 | -23.66 | 3.95 | 3.92 | 3.10 | 1.5 | -23.66 | -2.95 | 0.0681 |
-| S fall-Y rise when !A0&A1 | delay | 42 | -12.34 | 0.60 | 1.35 | 0.31 | 1.5 | -12.34 | -2.54 | 0.0025725 |
-| S rise-Y rise when A0&!A1 | delay | 42 | -12.55 | 2.24 | 3.88 | 2.39 | 1.5 | -12.55 | -8.68 | 0.0025725 |
-| A0 rise-Y fall when !A1&!S | transition | 42 | -4.93 | 0.25 | 0.42 | 0.46 | 1.5 | -4.93 | -1.02 | 0.030023 |
-| A0 rise-Y fall when A1&!S | transition | 42 | -6.00 | 0.54 | 1.35 | 0.98 | 1.5 | -6.00 | -1.66 | 0.013236 |
-| A0 fall-Y rise when !A1&!S | transition | 42 | -12.49 | 0.95 | 1.28 | 0.62 | 1.5 | -12.49 | -4.75 | 0.0005 |
-| A0 fall-Y rise when A1&!S | transition | 42 | +7.49 | 0.63 | 0.60 | 0.40 | 1.5 | -6.27 | -3.16 | 0.0005 |
-| A1 rise-Y fall when !A0&S | transition | 42 | -4.58 | 0.24 | 0.41 | 0.46 | 1.5 | -4.58 | -0.95 | 0.030023 |
-| A1 rise-Y fall when A0&S | transition | 42 | -5.98 | 0.55 | 1.16 | 0.94 | 1.5 | -5.98 | -1.66 | 0.013236 |
-| A1 fall-Y rise when !A0&S | transition | 42 | -12.63 | 0.96 | 1.21 | 0.55 | 1.5 | -12.63 | -4.81 | 0.0005 |
-| A1 fall-Y rise when A0&S | transition | 42 | +7.44 | 0.66 | 0.70 | 0.40 | 1.5 | -6.52 | -3.29 | 0.0005 |
-| S fall-Y fall when A0&!A1 | transition | 42 | +2.60 | 0.71 | 0.51 | 0.61 | 1.5 | +2.22 | +0.44 | 0.0681 |
-| S rise-Y fall when !A0&A1 | transition | 42 | -6.28 | 0.43 | 0.97 | 0.80 | 1.5 | -6.28 | -2.17 | 0.013236 |
-| S fall-Y rise when !A0&A1 | transition | 42 | +8.29 | 0.47 | 0.81 | 0.49 | 1.5 | +8.29 | +0.56 | 0.0681 |
-| S rise-Y rise when A0&!A1 | transition | 42 | +7.15 | 0.36 | 0.68 | 0.49 | 1.5 | +7.12 | +0.49 | 0.0681 |
+| A0 rise-Y fall when !A1&!S | delay | 42 | -5.47 | 2.29 | 0.82 | 0.45 | 1.5 | -5.47 | -11.44 | 0.0005 |
+| A0 rise-Y fall when A1&!S | delay | 42 | +5.53 | 2.03 | 1.00 | 0.62 | 1.5 | +5.53 | +0.64 | 0.0681 |
+| A0 fall-Y rise when !A1&!S | delay | 42 | +8.56 | 0.81 | 2.61 | 0.95 | 1.5 | -6.25 | -1.10 | 0.0058352 |
+| A0 fall-Y rise when A1&!S | delay | 42 | +9.13 | 0.75 | 2.69 | 0.83 | 1.5 | +4.82 | +0.28 | 0.0681 |
+| A1 rise-Y fall when !A0&S | delay | 42 | -6.24 | 2.61 | 1.07 | 1.26 | 1.5 | -6.24 | -13.04 | 0.0005 |
+| A1 rise-Y fall when A0&S | delay | 42 | -4.77 | 2.38 | 0.83 | 1.01 | 1.5 | -4.77 | +37.24 | 0.0005 |
+| A1 fall-Y rise when !A0&S | delay | 42 | -7.34 | 0.40 | 1.95 | 0.56 | 1.5 | -7.34 | -1.29 | 0.0058352 |
+| A1 fall-Y rise when A0&S | delay | 42 | +6.87 | 0.27 | 1.75 | 0.62 | 1.5 | -6.18 | -1.01 | 0.0058352 |
+| S fall-Y fall when A0&!A1 | delay | 42 | -22.40 | 1.13 | 5.97 | 3.88 | 1.5 | -22.40 | -4.00 | 0.030023 |
+| S rise-Y fall when !A0&A1 | delay | 42 | -24.13 | 4.09 | 4.16 | 3.17 | 1.5 | -24.13 | -3.01 | 0.0681 |
+| S fall-Y rise when !A0&A1 | delay | 42 | -30.53 | 1.12 | 4.35 | 0.91 | 1.5 | -30.53 | -3.95 | 0.013236 |
+| S rise-Y rise when A0&!A1 | delay | 42 | -13.87 | 2.49 | 3.66 | 2.29 | 1.5 | -13.87 | -11.41 | 0.0011341 |
+| A0 rise-Y fall when !A1&!S | transition | 42 | -5.23 | 0.39 | 0.43 | 0.40 | 1.5 | -5.23 | -1.51 | 0.013236 |
+| A0 rise-Y fall when A1&!S | transition | 42 | -7.81 | 0.76 | 1.02 | 0.81 | 1.5 | -7.81 | -3.35 | 0.0025725 |
+| A0 fall-Y rise when !A1&!S | transition | 42 | -22.02 | 1.68 | 1.90 | 1.20 | 1.5 | -22.02 | -8.38 | 0.0005 |
+| A0 fall-Y rise when A1&!S | transition | 42 | -11.97 | 1.21 | 0.74 | 0.35 | 1.5 | -11.97 | -6.04 | 0.0005 |
+| A1 rise-Y fall when !A0&S | transition | 42 | -5.00 | 0.38 | 0.42 | 0.40 | 1.5 | -5.00 | -1.44 | 0.013236 |
+| A1 rise-Y fall when A0&S | transition | 42 | -7.89 | 0.77 | 0.99 | 0.65 | 1.5 | -7.89 | -3.78 | 0.0011341 |
+| A1 fall-Y rise when !A0&S | transition | 42 | -22.08 | 1.68 | 1.88 | 1.13 | 1.5 | -22.08 | -8.40 | 0.0005 |
+| A1 fall-Y rise when A0&S | transition | 42 | -12.17 | 1.23 | 0.83 | 0.36 | 1.5 | -12.17 | -6.14 | 0.0005 |
+| S fall-Y fall when A0&!A1 | transition | 42 | -2.21 | 1.11 | 0.35 | 0.37 | 1.5 | -2.21 | -6.62 | 0.0005 |
+| S rise-Y fall when !A0&A1 | transition | 42 | -6.14 | 0.50 | 0.77 | 0.71 | 1.5 | -6.14 | -2.12 | 0.013236 |
+| S fall-Y rise when !A0&A1 | transition | 42 | -12.59 | 1.35 | 0.89 | 0.36 | 1.5 | -12.59 | -6.73 | 0.0005 |
+| S rise-Y rise when A0&!A1 | transition | 42 | +4.98 | 0.46 | 0.79 | 0.36 | 1.5 | +4.64 | +0.32 | 0.0681 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A0-Y when !A1&!S | 785.3 | 787.2 | +1.9 |
-| A0-Y when A1&!S | 785.3 | 787.2 | +1.9 |
-| A1-Y when !A0&S | 785.3 | 787.2 | +1.9 |
-| A1-Y when A0&S | 785.3 | 787.2 | +1.9 |
-| S-Y when !A0&A1 | 787.9 | 791.1 | +3.1 |
-| S-Y when A0&!A1 | 797.7 | 799.1 | +1.4 |
+| A0-Y when !A1&!S | 785.3 | 787.9 | +2.6 |
+| A0-Y when A1&!S | 785.3 | 787.9 | +2.6 |
+| A1-Y when !A0&S | 785.3 | 787.9 | +2.6 |
+| A1-Y when A0&S | 785.3 | 787.9 | +2.6 |
+| S-Y when !A0&A1 | 787.9 | 792.9 | +4.9 |
+| S-Y when A0&!A1 | 797.7 | 799.8 | +2.1 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A0&!A1&!S | 0.5121 | 0.2558 | 0.5 |
-| !A0&!A1&S | 3.015 | 0.1456 | 0.0483 |
-| !A0&A1&!S | 0.6669 | 0.3385 | 0.508 |
-| !A0&A1&S | 5.634 | 0.03831 | 0.0068 |
-| A0&!A1&!S | 3.132 | 0.1486 | 0.0474 |
-| A0&!A1&S | 3.17 | 0.2283 | 0.072 |
-| A0&A1&!S | 5.679 | 0.1381 | 0.0243 |
-| A0&A1&S | 8.181 | 0.02786 | 0.0034 |
+| !A0&!A1&!S | 0.5121 | 0.2459 | 0.48 |
+| !A0&!A1&S | 3.015 | 0.144 | 0.0478 |
+| !A0&A1&!S | 0.6669 | 0.3251 | 0.487 |
+| !A0&A1&S | 5.634 | 0.04827 | 0.00857 |
+| A0&!A1&!S | 3.132 | 0.1502 | 0.0479 |
+| A0&!A1&S | 3.17 | 0.2232 | 0.0704 |
+| A0&A1&!S | 5.679 | 0.1375 | 0.0242 |
+| A0&A1&S | 8.181 | 0.03557 | 0.00435 |
 
 ### sky130_fd_sc_hd__nand2_1
 
@@ -198,37 +198,37 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | 3324671e08c08d2f | not released |
-| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
+| nfet_01v8 | 47048dab66f55cd5 | not released |
+| pfet_01v8_hvt | e63e03fab77f074a | not released |
 
 Points: 8 of the kit grid's 15 slews (0.01, 0.03809, 0.0878, 0.2024, 0.3744, 0.6507, 1.075, 1.5 ns) by 10 of its 18 loads (0.0005, 0.001274, 0.002261, 0.003247, 0.005762, 0.01148, 0.02109, 0.03742, 0.09538, 0.137 pF).
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A rise-Y fall when B | delay | 80 | +4.13 | 0.97 | 1.21 | 0.65 | 1.5 | +4.13 | +0.32 | 0.137 |
-| A fall-Y rise when B | delay | 80 | -17.71 | 0.35 | 0.89 | 0.39 | 1.5 | -8.12 | -0.47 | 0.137 |
-| B rise-Y fall when A | delay | 80 | -21.70 | 3.35 | 3.91 | 2.49 | 1.5 | -21.70 | -2.26 | 0.095378 |
-| B fall-Y rise when A | delay | 80 | -16.79 | 0.32 | 0.95 | 0.45 | 1.5 | -7.60 | -0.44 | 0.137 |
-| A rise-Y fall when B | transition | 80 | +6.14 | 0.53 | 0.90 | 0.64 | 1.5 | -4.66 | -1.12 | 0.021093 |
-| A fall-Y rise when B | transition | 80 | -23.40 | 0.82 | 2.03 | 1.26 | 1.5 | -23.40 | -1.60 | 0.137 |
-| B rise-Y fall when A | transition | 80 | +8.77 | 0.52 | 1.22 | 0.91 | 1.5 | +8.77 | +0.84 | 0.137 |
-| B fall-Y rise when A | transition | 80 | -24.49 | 0.94 | 3.15 | 1.64 | 1.5 | -24.38 | -1.66 | 0.137 |
+| A rise-Y fall when B | delay | 80 | +7.31 | 0.85 | 0.88 | 0.59 | 1.5 | +7.31 | +0.57 | 0.137 |
+| A fall-Y rise when B | delay | 80 | +15.42 | 0.47 | 2.96 | 1.23 | 1.5 | -11.43 | -1.93 | 0.0114806 |
+| B rise-Y fall when A | delay | 80 | -21.88 | 3.36 | 4.25 | 2.56 | 1.5 | -21.88 | -2.28 | 0.095378 |
+| B fall-Y rise when A | delay | 80 | +16.68 | 0.72 | 3.88 | 1.47 | 1.5 | -10.78 | -1.75 | 0.0114806 |
+| A rise-Y fall when B | transition | 80 | -5.15 | 0.45 | 0.87 | 0.69 | 1.5 | -5.15 | -2.06 | 0.005762 |
+| A fall-Y rise when B | transition | 80 | -13.16 | 1.61 | 2.97 | 1.14 | 1.5 | -13.16 | -5.65 | 0.0032475 |
+| B rise-Y fall when A | transition | 80 | +8.75 | 0.58 | 1.26 | 1.03 | 1.5 | +8.75 | +0.83 | 0.137 |
+| B fall-Y rise when A | transition | 80 | -14.09 | 1.70 | 2.66 | 0.71 | 1.5 | -14.09 | -6.59 | 0.0022609 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A-Y when B | 798.2 | 801.2 | +3.0 |
-| B-Y when A | 794.3 | 796.4 | +2.2 |
+| A-Y when B | 798.2 | 802.6 | +4.3 |
+| B-Y when A | 794.3 | 797.6 | +3.4 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A&!B | 0.06198 | 0.01255 | 0.202 |
-| !A&B | 0.2249 | 0.1216 | 0.541 |
-| A&!B | 0.2168 | 0.09522 | 0.439 |
-| A&B | 5.456 | 0.0228 | 0.00418 |
+| !A&!B | 0.06198 | 0.01175 | 0.19 |
+| !A&B | 0.2249 | 0.1171 | 0.521 |
+| A&!B | 0.2168 | 0.09094 | 0.42 |
+| A&B | 5.456 | 0.03034 | 0.00556 |
 
 ### sky130_fd_sc_hd__nand3_2
 
@@ -236,46 +236,46 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | 3324671e08c08d2f | not released |
-| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
+| nfet_01v8 | 47048dab66f55cd5 | not released |
+| pfet_01v8_hvt | e63e03fab77f074a | not released |
 
 Points: 8 of the kit grid's 15 slews (0.01, 0.03809, 0.0878, 0.2024, 0.3744, 0.6507, 1.075, 1.5 ns) by 10 of its 18 loads (0.0005, 0.001194, 0.002086, 0.004067, 0.007832, 0.01697, 0.03307, 0.0637, 0.1817, 0.269 pF).
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A rise-Y fall when B&C | delay | 80 | +10.91 | 0.76 | 1.44 | 0.84 | 1.5 | +9.30 | +0.60 | 0.269 |
-| A fall-Y rise when B&C | delay | 80 | -16.66 | 0.54 | 1.32 | 0.80 | 1.5 | -7.18 | -0.42 | 0.269 |
-| B rise-Y fall when A&C | delay | 80 | -17.35 | 3.22 | 5.37 | 2.54 | 1.5 | -17.35 | -2.77 | 0.063699 |
-| B fall-Y rise when A&C | delay | 80 | -16.98 | 0.33 | 0.79 | 0.45 | 1.5 | -7.61 | -0.44 | 0.269 |
-| C rise-Y fall when A&B | delay | 80 | -21.49 | 6.15 | 5.62 | 3.43 | 1.5 | -21.49 | -3.95 | 0.063699 |
-| C fall-Y rise when A&B | delay | 80 | -17.23 | 0.34 | 0.80 | 0.36 | 1.5 | -7.88 | -0.46 | 0.269 |
-| A rise-Y fall when B&C | transition | 80 | +18.47 | 0.81 | 1.82 | 1.49 | 1.5 | +15.87 | +1.11 | 0.269 |
-| A fall-Y rise when B&C | transition | 80 | -23.31 | 0.80 | 1.86 | 1.27 | 1.5 | -23.31 | -1.62 | 0.269 |
-| B rise-Y fall when A&C | transition | 80 | +19.06 | 0.79 | 1.89 | 1.47 | 1.5 | +19.06 | +1.34 | 0.269 |
-| B fall-Y rise when A&C | transition | 80 | -24.33 | 0.88 | 2.89 | 1.49 | 1.5 | -24.23 | -1.67 | 0.269 |
-| C rise-Y fall when A&B | transition | 80 | +22.50 | 0.99 | 2.73 | 1.86 | 1.5 | +22.50 | +1.59 | 0.269 |
-| C fall-Y rise when A&B | transition | 80 | -24.96 | 0.70 | 3.02 | 1.43 | 1.5 | -24.64 | -1.70 | 0.269 |
+| A rise-Y fall when B&C | delay | 80 | +14.15 | 1.42 | 1.41 | 0.96 | 1.5 | +14.15 | +0.92 | 0.269 |
+| A fall-Y rise when B&C | delay | 80 | +16.08 | 0.70 | 2.19 | 1.30 | 1.5 | -10.29 | -1.93 | 0.0169662 |
+| B rise-Y fall when A&C | delay | 80 | -18.01 | 3.24 | 5.46 | 2.64 | 1.5 | -18.01 | -2.88 | 0.063699 |
+| B fall-Y rise when A&C | delay | 80 | +15.95 | 0.55 | 3.33 | 1.41 | 1.5 | -10.75 | -1.92 | 0.0169662 |
+| C rise-Y fall when A&B | delay | 80 | -22.76 | 6.39 | 6.77 | 3.47 | 1.5 | -22.76 | -4.18 | 0.063699 |
+| C fall-Y rise when A&B | delay | 80 | +15.95 | 0.49 | 3.40 | 1.40 | 1.5 | -10.94 | -1.88 | 0.0169662 |
+| A rise-Y fall when B&C | transition | 80 | +20.74 | 0.87 | 1.72 | 1.50 | 1.5 | +17.61 | +1.23 | 0.269 |
+| A fall-Y rise when B&C | transition | 80 | -12.85 | 1.60 | 3.09 | 1.40 | 1.5 | -12.85 | -6.12 | 0.0040666 |
+| B rise-Y fall when A&C | transition | 80 | +21.77 | 0.92 | 1.97 | 1.59 | 1.5 | +21.77 | +1.53 | 0.269 |
+| B fall-Y rise when A&C | transition | 80 | -13.77 | 1.62 | 2.30 | 0.90 | 1.5 | -13.77 | -6.36 | 0.0040666 |
+| C rise-Y fall when A&B | transition | 80 | +25.14 | 1.00 | 2.46 | 1.95 | 1.5 | +25.14 | +1.78 | 0.269 |
+| C fall-Y rise when A&B | transition | 80 | -12.82 | 1.40 | 2.10 | 0.84 | 1.5 | -12.82 | -5.75 | 0.0040666 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A-Y when B&C | 804.2 | 807.9 | +3.6 |
-| B-Y when A&C | 800.7 | 803.6 | +2.9 |
-| C-Y when A&B | 795.8 | 797.9 | +2.1 |
+| A-Y when B&C | 804.2 | 809.2 | +5.0 |
+| B-Y when A&C | 800.7 | 804.8 | +4.1 |
+| C-Y when A&B | 795.8 | 799.0 | +3.2 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A&!B&!C | 0.1183 | 0.01617 | 0.137 |
-| !A&!B&C | 0.124 | 0.0251 | 0.202 |
-| !A&B&!C | 0.1619 | 0.02557 | 0.158 |
-| !A&B&C | 0.4497 | 0.2433 | 0.541 |
-| A&!B&!C | 0.2017 | 0.03581 | 0.178 |
-| A&!B&C | 0.4336 | 0.1904 | 0.439 |
-| A&B&!C | 0.5045 | 0.1944 | 0.385 |
-| A&B&C | 16.37 | 0.0684 | 0.00418 |
+| !A&!B&!C | 0.1183 | 0.01533 | 0.13 |
+| !A&!B&C | 0.124 | 0.02351 | 0.19 |
+| !A&B&!C | 0.1619 | 0.02398 | 0.148 |
+| !A&B&C | 0.4497 | 0.2341 | 0.521 |
+| A&!B&!C | 0.2017 | 0.03432 | 0.17 |
+| A&!B&C | 0.4336 | 0.1819 | 0.42 |
+| A&B&!C | 0.5045 | 0.1861 | 0.369 |
+| A&B&C | 16.37 | 0.09101 | 0.00556 |
 
 ### sky130_fd_sc_hd__o21ai_1
 
@@ -283,53 +283,53 @@ Cards:
 
 | family | sha256 | state |
 |---|---|---|
-| nfet_01v8 | 3324671e08c08d2f | not released |
-| pfet_01v8_hvt | e1bbcdbdde6a313f | not released |
+| nfet_01v8 | 47048dab66f55cd5 | not released |
+| pfet_01v8_hvt | e63e03fab77f074a | not released |
 
 Points: 8 of the kit grid's 14 slews (0.01, 0.03809, 0.0878, 0.2024, 0.4665, 0.8631, 1.288, 1.5 ns) by 9 of its 17 loads (0.0005, 0.0008182, 0.001498, 0.002583, 0.004226, 0.007737, 0.01334, 0.03032, 0.0689 pF).
 
 | arc | quantity | points | worst_ps | worst_share | median_abs_ps | median_abs_pct | slowest_slew_ns | at_slowest_ps | at_slowest_pct | at_slowest_load_pf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A1 rise-Y fall when !A2&B1 | delay | 72 | -23.59 | 4.55 | 5.86 | 4.05 | 1.5 | -23.59 | -2.93 | 0.0689 |
-| A1 fall-Y rise when !A2&B1 | delay | 72 | -12.22 | 0.60 | 2.27 | 0.36 | 1.5 | -12.22 | -2.53 | 0.0025826 |
-| A2 rise-Y fall when !A1&B1 | delay | 72 | -22.56 | 3.95 | 4.28 | 3.83 | 1.5 | -22.56 | -2.83 | 0.0689 |
-| A2 fall-Y rise when !A1&B1 | delay | 72 | +10.28 | 0.75 | 2.49 | 0.79 | 1.5 | +10.28 | +0.59 | 0.0689 |
-| B1 rise-Y fall when !A1&A2 | delay | 72 | -4.24 | 1.67 | 1.05 | 1.02 | 1.5 | -4.24 | -4.00 | 0.004226 |
-| B1 rise-Y fall when A1&!A2 | delay | 72 | -8.01 | 4.00 | 1.33 | 2.15 | 1.5 | -8.01 | -24.52 | 0.0005 |
-| B1 rise-Y fall when A1&A2 | delay | 72 | -4.22 | 2.01 | 0.99 | 1.19 | 1.5 | -4.22 | -4.84 | 0.004226 |
-| B1 fall-Y rise when !A1&A2 | delay | 72 | -1.89 | 0.23 | 0.28 | 0.17 | 1.5 | -1.80 | -0.31 | 0.0077368 |
-| B1 fall-Y rise when A1&!A2 | delay | 72 | -3.83 | 0.29 | 1.25 | 0.62 | 1.5 | -3.83 | -0.81 | 0.004226 |
-| B1 fall-Y rise when A1&A2 | delay | 72 | -1.95 | 0.21 | 0.29 | 0.18 | 1.5 | +1.81 | +0.63 | 0.0005 |
-| A1 rise-Y fall when !A2&B1 | transition | 72 | -6.03 | 0.46 | 0.77 | 0.81 | 1.5 | -6.03 | -2.10 | 0.013339 |
-| A1 fall-Y rise when !A2&B1 | transition | 72 | +8.79 | 0.43 | 0.94 | 0.51 | 1.5 | +8.79 | +0.59 | 0.0689 |
-| A2 rise-Y fall when !A1&B1 | transition | 72 | +6.51 | 0.53 | 0.95 | 1.02 | 1.5 | -5.87 | -2.06 | 0.013339 |
-| A2 fall-Y rise when !A1&B1 | transition | 72 | +7.73 | 0.58 | 0.63 | 0.39 | 1.5 | +5.83 | +0.39 | 0.0689 |
-| B1 rise-Y fall when !A1&A2 | transition | 72 | -3.69 | 0.66 | 0.94 | 0.86 | 1.5 | -3.69 | -0.76 | 0.030316 |
-| B1 rise-Y fall when A1&!A2 | transition | 72 | -4.01 | 0.27 | 0.57 | 0.60 | 1.5 | -4.01 | -0.82 | 0.030316 |
-| B1 rise-Y fall when A1&A2 | transition | 72 | -7.56 | 0.61 | 0.91 | 0.78 | 1.5 | -7.56 | -1.19 | 0.0689 |
-| B1 fall-Y rise when !A1&A2 | transition | 72 | -4.51 | 0.56 | 0.89 | 0.61 | 1.5 | -4.51 | -2.26 | 0.00149788 |
-| B1 fall-Y rise when A1&!A2 | transition | 72 | -13.94 | 1.16 | 2.61 | 0.75 | 1.5 | -13.94 | -5.80 | 0.0005 |
-| B1 fall-Y rise when A1&A2 | transition | 72 | -4.54 | 0.57 | 0.89 | 0.62 | 1.5 | -4.54 | -2.29 | 0.00149788 |
+| A1 rise-Y fall when !A2&B1 | delay | 72 | -23.98 | 4.71 | 6.10 | 4.18 | 1.5 | -23.98 | -2.98 | 0.0689 |
+| A1 fall-Y rise when !A2&B1 | delay | 72 | -30.42 | 1.12 | 6.27 | 1.51 | 1.5 | -30.42 | -3.94 | 0.013339 |
+| A2 rise-Y fall when !A1&B1 | delay | 72 | -22.80 | 4.29 | 4.68 | 3.97 | 1.5 | -22.80 | -2.86 | 0.0689 |
+| A2 fall-Y rise when !A1&B1 | delay | 72 | +9.19 | 0.81 | 2.62 | 0.81 | 1.5 | +4.90 | +0.28 | 0.0689 |
+| B1 rise-Y fall when !A1&A2 | delay | 72 | +5.13 | 0.86 | 0.78 | 0.75 | 1.5 | +5.13 | +0.59 | 0.0689 |
+| B1 rise-Y fall when A1&!A2 | delay | 72 | -6.30 | 3.15 | 1.26 | 1.81 | 1.5 | -6.30 | -19.29 | 0.0005 |
+| B1 rise-Y fall when A1&A2 | delay | 72 | +4.61 | 1.22 | 0.93 | 1.11 | 1.5 | +4.61 | +0.59 | 0.0689 |
+| B1 fall-Y rise when !A1&A2 | delay | 72 | +14.88 | 0.43 | 2.69 | 1.26 | 1.5 | -10.43 | -1.78 | 0.0077368 |
+| B1 fall-Y rise when A1&!A2 | delay | 72 | +14.31 | 0.59 | 4.27 | 1.46 | 1.5 | -12.09 | -2.06 | 0.0077368 |
+| B1 fall-Y rise when A1&A2 | delay | 72 | +14.87 | 0.40 | 2.59 | 1.25 | 1.5 | -10.39 | -1.78 | 0.0077368 |
+| A1 rise-Y fall when !A2&B1 | transition | 72 | -6.01 | 0.48 | 0.85 | 1.02 | 1.5 | -6.01 | -2.09 | 0.013339 |
+| A1 fall-Y rise when !A2&B1 | transition | 72 | -11.70 | 1.31 | 1.53 | 0.48 | 1.5 | -11.70 | -6.54 | 0.0005 |
+| A2 rise-Y fall when !A1&B1 | transition | 72 | +6.59 | 0.55 | 1.00 | 1.14 | 1.5 | -5.67 | -1.98 | 0.013339 |
+| A2 fall-Y rise when !A1&B1 | transition | 72 | -11.06 | 1.17 | 1.59 | 0.37 | 1.5 | -11.06 | -4.80 | 0.00149788 |
+| B1 rise-Y fall when !A1&A2 | transition | 72 | -4.40 | 0.50 | 0.78 | 0.83 | 1.5 | -4.40 | -1.57 | 0.0077368 |
+| B1 rise-Y fall when A1&!A2 | transition | 72 | -4.78 | 0.35 | 0.60 | 0.68 | 1.5 | -4.78 | -1.38 | 0.013339 |
+| B1 rise-Y fall when A1&A2 | transition | 72 | -7.56 | 0.43 | 0.80 | 1.03 | 1.5 | -7.56 | -1.19 | 0.0689 |
+| B1 fall-Y rise when !A1&A2 | transition | 72 | +14.80 | 1.26 | 3.64 | 2.05 | 1.5 | +14.78 | +1.36 | 0.0689 |
+| B1 fall-Y rise when A1&!A2 | transition | 72 | -23.28 | 1.94 | 4.66 | 1.21 | 1.5 | -23.28 | -9.68 | 0.0005 |
+| B1 fall-Y rise when A1&A2 | transition | 72 | +15.18 | 1.28 | 3.78 | 2.01 | 1.5 | +13.18 | +1.21 | 0.0689 |
 
 Switching voltage of each arc, the input voltage at which the unloaded output crosses half the supply in a DC sweep:
 
 | arc | kit_mV | study_mV | difference_mV |
 |---|---|---|---|
-| A1-Y when !A2&B1 | 787.9 | 791.1 | +3.1 |
-| A2-Y when !A1&B1 | 781.6 | 782.8 | +1.2 |
-| B1-Y when !A1&A2 | 786.4 | 787.7 | +1.3 |
-| B1-Y when A1&!A2 | 786.4 | 787.7 | +1.3 |
-| B1-Y when A1&A2 | 783.4 | 784.4 | +1.0 |
+| A1-Y when !A2&B1 | 787.9 | 792.9 | +4.9 |
+| A2-Y when !A1&B1 | 781.6 | 783.4 | +1.8 |
+| B1-Y when !A1&A2 | 786.4 | 789.0 | +2.6 |
+| B1-Y when A1&!A2 | 786.4 | 789.0 | +2.6 |
+| B1-Y when A1&A2 | 783.4 | 785.7 | +2.3 |
 
 Leakage per input state, from the operating point of each state:
 
 | state | kit_pW | study_pW | factor |
 |---|---|---|---|
-| !A1&!A2&!B1 | 0.08075 | 0.0201 | 0.249 |
-| !A1&!A2&B1 | 0.3865 | 0.1806 | 0.467 |
-| !A1&A2&!B1 | 0.2253 | 0.1216 | 0.54 |
-| !A1&A2&B1 | 5.35 | 0.02299 | 0.0043 |
-| A1&!A2&!B1 | 0.2252 | 0.1216 | 0.54 |
-| A1&!A2&B1 | 2.801 | 0.0271 | 0.00968 |
-| A1&A2&!B1 | 0.2251 | 0.1216 | 0.541 |
-| A1&A2&B1 | 5.348 | 0.01665 | 0.00311 |
+| !A1&!A2&!B1 | 0.08075 | 0.01869 | 0.231 |
+| !A1&!A2&B1 | 0.3865 | 0.172 | 0.445 |
+| !A1&A2&!B1 | 0.2253 | 0.1171 | 0.52 |
+| !A1&A2&B1 | 5.35 | 0.03081 | 0.00576 |
+| A1&!A2&!B1 | 0.2252 | 0.1171 | 0.52 |
+| A1&!A2&B1 | 2.801 | 0.03357 | 0.012 |
+| A1&A2&!B1 | 0.2251 | 0.1171 | 0.52 |
+| A1&A2&B1 | 5.348 | 0.02087 | 0.0039 |

@@ -1,14 +1,14 @@
 # sky130 grids
 
-Written by `muster-card grid sky130` at commit aad3c4c with uncommitted changes, from the kit variant run with every midpoint (the middle of each slew interval at each load, of each load interval at each slew, and the centre of each cell) in build/grid. An interval whose midpoint misses 0.4 of the arc bound (5% or 2 ps, whichever is larger) is split, at most 4 passes. CI runs the committed grid with its centre points only.
+Written by `muster-card grid sky130` in a local run of commit f660f62, from the kit variant run with every midpoint (the middle of each slew interval at each load, of each load interval at each slew, and the centre of each cell) in build/grid. An interval whose midpoint misses 0.4 of the arc bound (5% or 2 ps, whichever is larger) is split, at most 4 passes. CI runs the committed grid with its centre points only.
 
 ## sky130_fd_sc_hd__inv_4
 
-Started from 18 slews by 20 loads (the committed grid), 85 s.
+Started from 18 slews by 20 loads (the committed grid), 97 s.
 
 | pass | slews | loads | runs | worst share | seconds |
 |---|---|---|---|---|---|
-| 0 | 18 | 20 | 2730 | 0.364 | 72.2 |
+| 0 | 18 | 20 | 2730 | 0.364 | 81.9 |
 
 Worst midpoint of each table in the last pass (i, j index the interval or point):
 
@@ -23,11 +23,11 @@ The final grid, 18 slews by 20 loads, meets the share of 0.4 (worst 0.364). It i
 
 ## sky130_fd_sc_hd__nand3_2
 
-Started from 15 slews by 18 loads (the committed grid), 221 s.
+Started from 15 slews by 18 loads (the committed grid), 290 s.
 
 | pass | slews | loads | runs | worst share | seconds |
 |---|---|---|---|---|---|
-| 0 | 15 | 18 | 6090 | 0.303 | 212.9 |
+| 0 | 15 | 18 | 6090 | 0.303 | 264.4 |
 
 Worst midpoint of each table in the last pass (i, j index the interval or point):
 
@@ -50,11 +50,11 @@ The final grid, 15 slews by 18 loads, meets the share of 0.4 (worst 0.303). It i
 
 ## sky130_fd_sc_hd__o21ai_1
 
-Started from 14 slews by 17 loads (the committed grid), 188 s.
+Started from 14 slews by 17 loads (the committed grid), 246 s.
 
 | pass | slews | loads | runs | worst share | seconds |
 |---|---|---|---|---|---|
-| 0 | 14 | 17 | 8910 | 0.334 | 177.8 |
+| 0 | 14 | 17 | 8910 | 0.334 | 218.0 |
 
 Worst midpoint of each table in the last pass (i, j index the interval or point):
 
@@ -77,11 +77,11 @@ The final grid, 14 slews by 17 loads, meets the share of 0.4 (worst 0.334). It i
 
 ## sky130_fd_sc_hd__mux2i_1
 
-Started from 11 slews by 13 loads (the committed grid), 218 s.
+Started from 11 slews by 13 loads (the committed grid), 288 s.
 
 | pass | slews | loads | runs | worst share | seconds |
 |---|---|---|---|---|---|
-| 0 | 11 | 13 | 6300 | 0.397 | 206.9 |
+| 0 | 11 | 13 | 6300 | 0.397 | 257.8 |
 
 Worst midpoint of each table in the last pass (i, j index the interval or point):
 
@@ -108,11 +108,11 @@ The final grid, 11 slews by 13 loads, meets the share of 0.4 (worst 0.397). It i
 
 ## sky130_fd_sc_hd__nand2_1
 
-Started from 15 slews by 18 loads (the committed grid), 72 s.
+Started from 15 slews by 18 loads (the committed grid), 87 s.
 
 | pass | slews | loads | runs | worst share | seconds |
 |---|---|---|---|---|---|
-| 0 | 15 | 18 | 4060 | 0.270 | 65.2 |
+| 0 | 15 | 18 | 4060 | 0.270 | 71.3 |
 
 Worst midpoint of each table in the last pass (i, j index the interval or point):
 
@@ -131,11 +131,11 @@ The final grid, 15 slews by 18 loads, meets the share of 0.4 (worst 0.270). It i
 
 ## sky130_fd_sc_hd__buf_1
 
-Started from 10 slews by 9 loads (the committed grid), 26 s.
+Started from 10 slews by 9 loads (the committed grid), 39 s.
 
 | pass | slews | loads | runs | worst share | seconds |
 |---|---|---|---|---|---|
-| 0 | 10 | 9 | 646 | 0.359 | 22.5 |
+| 0 | 10 | 9 | 646 | 0.359 | 25.1 |
 
 Worst midpoint of each table in the last pass (i, j index the interval or point):
 
