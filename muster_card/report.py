@@ -240,6 +240,21 @@ AT_BOUND_NOTES = {
                      "not a physical one.",
     ("pbswg", "upper"): "A built-in potential of 1.5 V lies above silicon's band gap, so it is not physical. It "
                         "keeps the gate-edge capacitance flat with bias, as the kit's is.",
+    ("dsub", "lower"): "With DSUB at zero the DIBL length factor no longer falls with length, so the DIBL of "
+                       "long devices rests on ETA0 alone. Not physical as a length scale.",
+    ("drout", "lower"): "With DROUT at zero the DIBL term of the output resistance no longer falls with length. "
+                        "Not physical as a length scale.",
+    ("cle", "lower"): "With CLE at zero the short-channel capacitance term no longer falls with length. Not "
+                      "physical as an exponent.",
+    ("cgso", "lower"): "No gate-source overlap capacitance. A real device has one, so the value is not physical, "
+                       "and the source side's charge is carried by the other charge terms.",
+    ("cgdo", "lower"): "No gate-drain overlap capacitance. A real device has one, so the value is not physical, "
+                       "and the drain side's charge is carried by the other charge terms.",
+    ("eta0", "lower"): "No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull "
+                       "on the threshold is then carried by other terms, so it is not physical there.",
+    ("dvt0", "lower"): "No short-channel roll-off at this corner. That is physical at a long corner, and at a "
+                       "short one only where the kit shows no roll-off there (the threshold section gives the "
+                       "kit's threshold by size).",
     ("wint", "lower"): "A negative width offset makes the channel wider than drawn by 0.1 um. It stands for the "
                        "kit's narrow-width currents and is not physical as a geometry.",
 }
@@ -251,7 +266,8 @@ def at_bound_note(name, side, bound):
     if note:
         return note
     if side == "lower" and bound == 0:
-        return "Zero switches this effect off here, which is physical."
+        return ("At or next to zero this effect is all but off here, which a device may lack, and the kit's data "
+                "gave the fit no use for it.")
     return ("The value is the end of the range in the parameter table, not one the kit sets, so it is only as "
             "physical as that range.")
 

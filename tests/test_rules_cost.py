@@ -79,7 +79,15 @@ def test_parameters_at_a_bound_carry_a_meaning_and_a_judgement():
     assert lines[2] == "| parameter | meaning | value | bound | physical? |"
     assert lines[4].startswith("| wr | width exponent of the series resistance | 2 | upper (2) | The series "
                                "resistance then falls as 1/W^2")
-    assert lines[5].endswith("| Zero switches this effect off here, which is physical. |")
+    assert lines[5].endswith("| At or next to zero this effect is all but off here, which a device may lack, and the "
+                             "kit's data gave the fit no use for it. |")
     assert "only as physical as that range" in lines[6]
     with pytest.raises(ValueError, match="no meaning for notaparameter"):
         report._at_bounds([{"parameter": "notaparameter", "value": 1.0, "side": "upper", "bound": 1.0}])
+
+
+def test_a_length_scale_at_zero_is_not_said_to_switch_its_effect_off():
+    # DSUB of zero keeps the DIBL length factor at its largest at every length
+    for name in ("dsub", "drout", "cle"):
+        note = report.at_bound_note(name, "lower", 0.0)
+        assert "effect is all but off" not in note and "Not physical" in note

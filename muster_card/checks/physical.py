@@ -21,7 +21,6 @@ FIELD_POINTS = 65
 SPAN_SIZES = 3
 GDS_SIZES = 5
 
-
 RULES = {
     "denominator": "the mobility denominator 1 + (UA + UC Vbseff) Eeff + UB Eeff^2",
     "slope": "the slope of the mobility denominator in Eeff, UA + UC Vbseff + 2 UB Eeff,",
