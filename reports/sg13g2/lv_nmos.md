@@ -1,6 +1,6 @@
 # sg13g2 lv_nmos
 
-Written by `muster-card check sg13g2` in the CI run of commit f660f62, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
+Written by `muster-card check sg13g2` in a local run of commit c9df6e5, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_nmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 39.2% at 0.6/0.16 um, sweep 3, Vgs 0.7 V, Vds 1.2 V, Vbs -1.2 V (bound 5%), and below threshold 0.228 decades at 0.15/0.13 um, sweep 3, Vgs 0.125 V, Vds 1.2 V, Vbs -0.75 V (bound 0.03 decades). The smallest channel current judged is 1.9e-14 A.
 
@@ -276,8 +276,8 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 |---|---|---|---|---|
 | dvt2 | body-bias part of the short-channel roll-off | 0.1 | upper (0.1) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | etab | body-bias part of the DIBL coefficient | -6.78411e-19 | upper (0) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| dsub | length scale of DIBL | 2.82584e-19 | lower (0) | Zero switches this effect off here, which is physical. |
-| cdscd | drain-bias part of the coupling into the swing | 1.15292e-29 | lower (0) | Zero switches this effect off here, which is physical. |
+| dsub | length scale of DIBL | 2.82584e-19 | lower (0) | With DSUB at zero the DIBL length factor no longer falls with length, so the DIBL of long devices rests on ETA0 alone. Not physical as a length scale. |
+| cdscd | drain-bias part of the coupling into the swing | 1.15292e-29 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | prwg | gate-bias part of the series resistance | -0.4 | lower (-0.4) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | nch | channel doping | 3e+18 | upper (3e+18) | 3e18 cm^-3 is a halo's peak rather than a channel's mean doping. With XJ it sets the short-channel length scale, and it is not physical as the channel doping. |
 | xj | source and drain junction depth | 2e-08 | lower (2e-08) | A 20 nm junction, with NCH near its upper end, shortens the characteristic lengths of the short-channel, DIBL and CLM terms. Neither is the process's own depth or doping, so the pair stands for the length scale that the form needs, and is not physical as such. |
@@ -289,13 +289,13 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | pscbe1 | exponent of the substrate-current body effect | 1e+07 | lower (1e+07) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | pvag | gate-bias part of the Early voltage | 19.9997 | upper (20) | The gate voltage then raises the Early voltage twentyfold over Esat L. It stands for output-resistance effects that the form lacks, so it is not physical. |
 | a2 | second non-saturation factor | 0.2 | lower (0.2) | The non-saturation factor at the range's end, a fitting value for the kit's Vdsat and not a physical one. |
-| cgso | gate-source overlap capacitance per width | 1.16403e-15 | lower (0) | Zero switches this effect off here, which is physical. |
+| cgso | gate-source overlap capacitance per width | 1.16403e-15 | lower (0) | No gate-source overlap capacitance. A real device has one, so the value is not physical, and the source side's charge is carried by the other charge terms. |
 | dlc | channel length offset of the charge model | 5e-08 | upper (5e-08) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | cle | exponent of the short-channel capacitance | 2 | upper (2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmax, wmin | second-order mobility reduction by the vertical field | 5.00001e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmax, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
+| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmax, wmin | second-order mobility reduction by the vertical field | 5.00001e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmax, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | vsat at lmax, wmin | carrier saturation velocity | 300000 | upper (300000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | rdsw at lmin, wmin | source and drain series resistance per width | 10 | lower (10) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | rdsw at lmin, wmax | source and drain series resistance per width | 10 | lower (10) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
@@ -303,15 +303,15 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | rdsw at lmax, wmax | source and drain series resistance per width | 10 | lower (10) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | nfactor at lmin, wmin | depletion part of the subthreshold swing | 0.2 | lower (0.2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | nfactor at lmin, wmax | depletion part of the subthreshold swing | 0.2 | lower (0.2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| eta0 at lmin, wmin | DIBL coefficient below threshold | 2e-09 | lower (0) | Zero switches this effect off here, which is physical. |
-| eta0 at lmin, wmax | DIBL coefficient below threshold | 0.00143217 | lower (0) | Zero switches this effect off here, which is physical. |
-| eta0 at lmax, wmin | DIBL coefficient below threshold | 0.00202078 | lower (0) | Zero switches this effect off here, which is physical. |
-| eta0 at lmax, wmax | DIBL coefficient below threshold | 0.00748049 | lower (0) | Zero switches this effect off here, which is physical. |
-| pdiblc2 at lmin, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | Zero switches this effect off here, which is physical. |
-| a0 at lmin, wmax | length part of the bulk charge factor Abulk | 5e-09 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmin, wmin | short-channel threshold roll-off | 9.76643e-06 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmin, wmax | short-channel threshold roll-off | 6.87824e-06 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmax, wmax | short-channel threshold roll-off | 2e-08 | lower (0) | Zero switches this effect off here, which is physical. |
+| eta0 at lmin, wmin | DIBL coefficient below threshold | 2e-09 | lower (0) | No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull on the threshold is then carried by other terms, so it is not physical there. |
+| eta0 at lmin, wmax | DIBL coefficient below threshold | 0.00143217 | lower (0) | No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull on the threshold is then carried by other terms, so it is not physical there. |
+| eta0 at lmax, wmin | DIBL coefficient below threshold | 0.00202078 | lower (0) | No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull on the threshold is then carried by other terms, so it is not physical there. |
+| eta0 at lmax, wmax | DIBL coefficient below threshold | 0.00748049 | lower (0) | No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull on the threshold is then carried by other terms, so it is not physical there. |
+| pdiblc2 at lmin, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| a0 at lmin, wmax | length part of the bulk charge factor Abulk | 5e-09 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| dvt0 at lmin, wmin | short-channel threshold roll-off | 9.76643e-06 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
+| dvt0 at lmin, wmax | short-channel threshold roll-off | 6.87824e-06 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
+| dvt0 at lmax, wmax | short-channel threshold roll-off | 2e-08 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
 | k3 at lmin, wmax | narrow-width threshold shift | 199.773 | upper (200) | A large K3 raises the threshold of narrow devices strongly. Its size is the range's, so it is physical in sign only. |
 | k3 at lmax, wmin | narrow-width threshold shift | -20 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |
 | k3 at lmax, wmax | narrow-width threshold shift | 200 | upper (200) | A large K3 raises the threshold of narrow devices strongly. Its size is the range's, so it is physical in sign only. |

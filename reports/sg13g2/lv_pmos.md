@@ -1,6 +1,6 @@
 # sg13g2 lv_pmos
 
-Written by `muster-card check sg13g2` in the CI run of commit f660f62, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_pmos`.
+Written by `muster-card check sg13g2` in a local run of commit c9df6e5, from the card that `muster-card fit sg13g2` wrote and the kit runs of `muster-card measure sg13g2`. The kit device is `sg13_lv_pmos`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 25.4% at 0.2/0.3 um, sweep 4, Vgs -0.7 V, Vds -0.125 V, Vbs 1.2 V (bound 5%), and below threshold 0.522 decades at 0.42/0.13 um, sweep 1, Vgs -0.1 V, Vds -0.05 V, Vbs 1.2 V (bound 0.03 decades). The smallest channel current judged is 5.04e-14 A.
 
@@ -275,7 +275,7 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | parameter | meaning | value | bound | physical? |
 |---|---|---|---|---|
 | etab | body-bias part of the DIBL coefficient | -0.999238 | lower (-1) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| cdscd | drain-bias part of the coupling into the swing | 2.28057e-37 | lower (0) | Zero switches this effect off here, which is physical. |
+| cdscd | drain-bias part of the coupling into the swing | 2.28057e-37 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | prwg | gate-bias part of the series resistance | -0.4 | lower (-0.4) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | prwb | body-bias part of the series resistance | -0.3 | lower (-0.3) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | nch | channel doping | 3e+18 | upper (3e+18) | 3e18 cm^-3 is a halo's peak rather than a channel's mean doping. With XJ it sets the short-channel length scale, and it is not physical as the channel doping. |
@@ -285,28 +285,28 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | wr | width exponent of the series resistance | 0.5 | lower (0.5) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | pdiblcb | body-bias part of the DIBL output resistance | 0.5 | upper (0.5) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | pscbe2 | coefficient of the substrate-current body effect | 0.000993949 | upper (0.001) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| pvag | gate-bias part of the Early voltage | 5.74546e-31 | lower (0) | Zero switches this effect off here, which is physical. |
+| pvag | gate-bias part of the Early voltage | 5.74546e-31 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | a2 | second non-saturation factor | 0.200037 | lower (0.2) | The non-saturation factor at the range's end, a fitting value for the kit's Vdsat and not a physical one. |
-| clc | length constant of the short-channel capacitance | 2.90117e-09 | lower (0) | Zero switches this effect off here, which is physical. |
+| clc | length constant of the short-channel capacitance | 2.90117e-09 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | cle | exponent of the short-channel capacitance | 1.99876 | upper (2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | ckappa | voltage scale of the bias-dependent overlap | 2 | upper (2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | vth0 at lmin, wmax | long-channel threshold at zero body bias | -0.1 | upper (-0.1) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmax, wmin | second-order mobility reduction by the vertical field | 1.36246e-23 | lower (0) | Zero switches this effect off here, which is physical. |
+| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmax, wmin | second-order mobility reduction by the vertical field | 1.36246e-23 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | vsat at lmax, wmin | carrier saturation velocity | 30000 | lower (30000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | vsat at lmax, wmax | carrier saturation velocity | 300000 | upper (300000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | rdsw at lmin, wmax | source and drain series resistance per width | 10 | lower (10) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | rdsw at lmax, wmin | source and drain series resistance per width | 2000 | upper (2000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | nfactor at lmin, wmin | depletion part of the subthreshold swing | 0.209768 | lower (0.2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | nfactor at lmin, wmax | depletion part of the subthreshold swing | 0.2 | lower (0.2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| eta0 at lmax, wmin | DIBL coefficient below threshold | 2e-09 | lower (0) | Zero switches this effect off here, which is physical. |
+| eta0 at lmax, wmin | DIBL coefficient below threshold | 2e-09 | lower (0) | No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull on the threshold is then carried by other terms, so it is not physical there. |
 | pclm at lmax, wmin | channel length modulation | 0.05 | lower (0.05) | Channel length modulation nearly off. The output conductance then comes from DIBL and SCBE, which is physical for a long device. |
 | pdiblc2 at lmin, wmax | second DIBL term of the output resistance | 0.1 | upper (0.1) | The DIBL output conductance at the range's end, which the short corners use for the kit's low output resistance. Physical in sign, while its size is the range's. |
-| pdiblc2 at lmax, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmin, wmin | short-channel threshold roll-off | 3.8354e-08 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmax, wmin | short-channel threshold roll-off | 2e-08 | lower (0) | Zero switches this effect off here, which is physical. |
-| nlx at lmin, wmin | lateral (halo) doping length, the reverse short-channel effect | 5.00123e-16 | lower (0) | Zero switches this effect off here, which is physical. |
+| pdiblc2 at lmax, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| dvt0 at lmin, wmin | short-channel threshold roll-off | 3.8354e-08 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
+| dvt0 at lmax, wmin | short-channel threshold roll-off | 2e-08 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
+| nlx at lmin, wmin | lateral (halo) doping length, the reverse short-channel effect | 5.00123e-16 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | k3 at lmin, wmin | narrow-width threshold shift | 200 | upper (200) | A large K3 raises the threshold of narrow devices strongly. Its size is the range's, so it is physical in sign only. |
 | k3 at lmin, wmax | narrow-width threshold shift | -20 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |
 | k3 at lmax, wmax | narrow-width threshold shift | -19.4647 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |

@@ -1,6 +1,6 @@
 # sky130 nfet_01v8
 
-Written by `muster-card check sky130` in the CI run of commit f660f62, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
+Written by `muster-card check sky130` in a local run of commit c9df6e5, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__nfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 65.6% at 0.42/0.5 um, sweep 3, Vgs 0.625 V, Vds 1.8 V, Vbs -0.225 V (bound 5%), and below threshold 0.686 decades at 0.42/0.18 um, sweep 1, Vgs 0.375 V, Vds 0.05 V, Vbs -1.125 V (bound 0.03 decades). The smallest channel current judged is 8.49e-14 A.
 
@@ -283,14 +283,14 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | uc | body-bias part of the mobility reduction | 2.99967e-10 | upper (3e-10) | Reverse body bias then lowers the mobility reduction by as much as the range allows. The mobility rule holds with it, so it is physical in sign. |
 | etab | body-bias part of the DIBL coefficient | -0.991436 | lower (-1) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | dsub | length scale of DIBL | 1.9998 | upper (2) | DIBL then fades within half a characteristic length of the drain, as a halo implant makes it (the kit's DIBL is strong at 0.15 um and small by 0.5 um). Physical in kind, but the range's end and not the kit sets how fast. |
-| cdsc | source and drain coupling into the subthreshold swing | 2.55884e-06 | lower (0) | Zero switches this effect off here, which is physical. |
+| cdsc | source and drain coupling into the subthreshold swing | 2.55884e-06 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | prwg | gate-bias part of the series resistance | -0.4 | lower (-0.4) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | xj | source and drain junction depth | 2.00305e-08 | lower (2e-08) | A 20 nm junction, with NCH near its upper end, shortens the characteristic lengths of the short-channel, DIBL and CLM terms. Neither is the process's own depth or doping, so the pair stands for the length scale that the form needs, and is not physical as such. |
 | wint | channel width offset per side | -4.9989e-08 | lower (-5e-08) | A negative width offset makes the channel wider than drawn by 0.1 um. It stands for the kit's narrow-width currents and is not physical as a geometry. |
 | k3b | body-bias part of the narrow-width shift | 9.98051 | upper (10) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | dwb | body-bias part of the width offset | -2e-08 | lower (-2e-08) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | wr | width exponent of the series resistance | 1.9995 | upper (2) | The series resistance then falls as 1/W^2, as the kit's own source and drain resistors (RSH times NRS, both falling with W) do. Physical as a stand-in for those resistors, not as a contact resistance per width. |
-| pdiblc1 | first DIBL term of the output resistance | 0.0145713 | lower (0) | Zero switches this effect off here, which is physical. |
+| pdiblc1 | first DIBL term of the output resistance | 0.0145713 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | pdiblcb | body-bias part of the DIBL output resistance | -1 | lower (-1) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | pvag | gate-bias part of the Early voltage | 20 | upper (20) | The gate voltage then raises the Early voltage twentyfold over Esat L. It stands for output-resistance effects that the form lacks, so it is not physical. |
 | pbswg | built-in potential of the gate-edge sidewall junction | 1.5 | upper (1.5) | A built-in potential of 1.5 V lies above silicon's band gap, so it is not physical. It keeps the gate-edge capacitance flat with bias, as the kit's is. |
@@ -298,8 +298,8 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | vth0 at lmin, wmax | long-channel threshold at zero body bias | 0.100019 | lower (0.1) | VTH0's effective value is the long-channel threshold before the short-channel and narrow-width terms, so 0.1 V at a short corner is no device's threshold. The geometry terms use it with DVT0 and K3 to follow the kit's short devices, so it is not physical on its own. |
 | ua at lmax, wmin | first-order mobility reduction by the vertical field | 5e-09 | upper (5e-09) | The strongest first-order mobility reduction the range allows. The mobility still falls with the field, so the value is physical in sign, while its size is the range's. |
 | ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-18 | upper (5e-18) | The strongest second-order mobility reduction the range allows. Physical in sign, while its size is the range's. |
-| ub at lmax, wmin | second-order mobility reduction by the vertical field | 1.78165e-21 | lower (0) | Zero switches this effect off here, which is physical. |
-| eta0 at lmax, wmin | DIBL coefficient below threshold | 2e-09 | lower (0) | Zero switches this effect off here, which is physical. |
+| ub at lmax, wmin | second-order mobility reduction by the vertical field | 1.78165e-21 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| eta0 at lmax, wmin | DIBL coefficient below threshold | 2e-09 | lower (0) | No DIBL at this corner. That is physical at a long corner. At a short one the drain's pull on the threshold is then carried by other terms, so it is not physical there. |
 | eta0 at lmax, wmax | DIBL coefficient below threshold | 2 | upper (2) | At a long corner the DIBL length factor makes ETA0's effect vanishingly small, so the value means nothing there. At a short corner a coefficient of 2 stands for drain effects that the form lacks and is not physical. |
 | pclm at lmin, wmin | channel length modulation | 10 | upper (10) | Channel length modulation at the range's end. At a long corner it stands for the kit's output conductance that the form puts elsewhere, so it is not physical there. |
 | pclm at lmin, wmax | channel length modulation | 10 | upper (10) | Channel length modulation at the range's end. At a long corner it stands for the kit's output conductance that the form puts elsewhere, so it is not physical there. |
@@ -307,10 +307,10 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 | pclm at lmax, wmax | channel length modulation | 10 | upper (10) | Channel length modulation at the range's end. At a long corner it stands for the kit's output conductance that the form puts elsewhere, so it is not physical there. |
 | pdiblc2 at lmin, wmin | second DIBL term of the output resistance | 0.1 | upper (0.1) | The DIBL output conductance at the range's end, which the short corners use for the kit's low output resistance. Physical in sign, while its size is the range's. |
 | pdiblc2 at lmin, wmax | second DIBL term of the output resistance | 0.0999795 | upper (0.1) | The DIBL output conductance at the range's end, which the short corners use for the kit's low output resistance. Physical in sign, while its size is the range's. |
-| a0 at lmin, wmin | length part of the bulk charge factor Abulk | 1.49246e-08 | lower (0) | Zero switches this effect off here, which is physical. |
-| a0 at lmin, wmax | length part of the bulk charge factor Abulk | 5.02942e-09 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmin, wmin | short-channel threshold roll-off | 1.93401e-05 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmax, wmax | short-channel threshold roll-off | 2.00132e-08 | lower (0) | Zero switches this effect off here, which is physical. |
+| a0 at lmin, wmin | length part of the bulk charge factor Abulk | 1.49246e-08 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| a0 at lmin, wmax | length part of the bulk charge factor Abulk | 5.02942e-09 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| dvt0 at lmin, wmin | short-channel threshold roll-off | 1.93401e-05 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
+| dvt0 at lmax, wmax | short-channel threshold roll-off | 2.00132e-08 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
 | k3 at lmin, wmin | narrow-width threshold shift | -19.9919 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |
 | k3 at lmin, wmax | narrow-width threshold shift | 200 | upper (200) | A large K3 raises the threshold of narrow devices strongly. Its size is the range's, so it is physical in sign only. |
 | k3 at lmax, wmin | narrow-width threshold shift | -19.999 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |

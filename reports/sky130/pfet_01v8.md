@@ -1,6 +1,6 @@
 # sky130 pfet_01v8
 
-Written by `muster-card check sky130` in the CI run of commit f660f62, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
+Written by `muster-card check sky130` in a local run of commit c9df6e5, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 48% at 1.2/0.15 um, sweep 3, Vgs -0.55 V, Vds -1.8 V, Vbs 0 V (bound 5%), and below threshold 0.744 decades at 5/0.25 um, sweep 3, Vgs -0.425 V, Vds -1.8 V, Vbs 1.125 V (bound 0.03 decades). The smallest channel current judged is 1.13e-13 A.
 
@@ -296,26 +296,26 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 |---|---|---|---|---|
 | xj | source and drain junction depth | 3.99123e-07 | upper (4e-07) | A 0.4 um junction lengthens the characteristic lengths of the short-channel, DIBL and CLM terms, far deeper than the source and drain of a 0.15 um process, so it is not physical as a depth. |
 | dwg | gate-bias part of the width offset | -2e-08 | lower (-2e-08) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| pdiblc1 | first DIBL term of the output resistance | 0.0111867 | lower (0) | Zero switches this effect off here, which is physical. |
+| pdiblc1 | first DIBL term of the output resistance | 0.0111867 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | a2 | second non-saturation factor | 0.998481 | upper (1) | A2 of 1 switches the non-saturation effect off, which is physical. |
-| cgso | gate-source overlap capacitance per width | 1.75027e-20 | lower (0) | Zero switches this effect off here, which is physical. |
+| cgso | gate-source overlap capacitance per width | 1.75027e-20 | lower (0) | No gate-source overlap capacitance. A real device has one, so the value is not physical, and the source side's charge is carried by the other charge terms. |
 | pbswg | built-in potential of the gate-edge sidewall junction | 1.5 | upper (1.5) | A built-in potential of 1.5 V lies above silicon's band gap, so it is not physical. It keeps the gate-edge capacitance flat with bias, as the kit's is. |
 | vth0 at lmin, wmax | long-channel threshold at zero body bias | -0.100001 | upper (-0.1) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | k2 at lmin, wmin | second-order body effect | -0.2 | lower (-0.2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | k2 at lmin, wmax | second-order body effect | -0.2 | lower (-0.2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmax, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmax, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
+| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmax, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmax, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | rdsw at lmax, wmin | source and drain series resistance per width | 2000 | upper (2000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | rdsw at lmax, wmax | source and drain series resistance per width | 2000 | upper (2000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | eta0 at lmin, wmax | DIBL coefficient below threshold | 2 | upper (2) | At a long corner the DIBL length factor makes ETA0's effect vanishingly small, so the value means nothing there. At a short corner a coefficient of 2 stands for drain effects that the form lacks and is not physical. |
 | eta0 at lmax, wmin | DIBL coefficient below threshold | 2 | upper (2) | At a long corner the DIBL length factor makes ETA0's effect vanishingly small, so the value means nothing there. At a short corner a coefficient of 2 stands for drain effects that the form lacks and is not physical. |
 | pdiblc2 at lmin, wmin | second DIBL term of the output resistance | 0.1 | upper (0.1) | The DIBL output conductance at the range's end, which the short corners use for the kit's low output resistance. Physical in sign, while its size is the range's. |
 | pdiblc2 at lmin, wmax | second DIBL term of the output resistance | 0.1 | upper (0.1) | The DIBL output conductance at the range's end, which the short corners use for the kit's low output resistance. Physical in sign, while its size is the range's. |
-| pdiblc2 at lmax, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | Zero switches this effect off here, which is physical. |
-| a0 at lmin, wmin | length part of the bulk charge factor Abulk | 5e-09 | lower (0) | Zero switches this effect off here, which is physical. |
-| dvt0 at lmax, wmax | short-channel threshold roll-off | 2e-08 | lower (0) | Zero switches this effect off here, which is physical. |
+| pdiblc2 at lmax, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| a0 at lmin, wmin | length part of the bulk charge factor Abulk | 5e-09 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| dvt0 at lmax, wmax | short-channel threshold roll-off | 2e-08 | lower (0) | No short-channel roll-off at this corner. That is physical at a long corner, and at a short one only where the kit shows no roll-off there (the threshold section gives the kit's threshold by size). |
 | k3 at lmin, wmax | narrow-width threshold shift | -20 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |
 | k3 at lmax, wmax | narrow-width threshold shift | -19.4234 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |
 

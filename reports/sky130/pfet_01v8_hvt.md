@@ -1,6 +1,6 @@
 # sky130 pfet_01v8_hvt
 
-Written by `muster-card check sky130` in the CI run of commit f660f62, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
+Written by `muster-card check sky130` in a local run of commit c9df6e5, from the card that `muster-card fit sky130` wrote and the kit runs of `muster-card measure sky130`. The kit device is `sky130_fd_pr__pfet_01v8_hvt`.
 
 The card is not released (listed in signoff/pending). On held-out points the worst error above threshold is 58.2% at 0.6/0.18 um, sweep 3, Vgs -1.1 V, Vds -1.8 V, Vbs 1.8 V (bound 5%), and below threshold 0.44 decades at 0.6/0.18 um, sweep 3, Vgs -0.6 V, Vds -1.8 V, Vbs 1.8 V (bound 0.03 decades). The smallest channel current judged is 8.64e-14 A.
 
@@ -287,23 +287,23 @@ These fitted parameters end within 1% of their range from a bound (on log10 for 
 
 | parameter | meaning | value | bound | physical? |
 |---|---|---|---|---|
-| cdscd | drain-bias part of the coupling into the swing | 1.66782e-13 | lower (0) | Zero switches this effect off here, which is physical. |
+| cdscd | drain-bias part of the coupling into the swing | 1.66782e-13 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | xj | source and drain junction depth | 3.99335e-07 | upper (4e-07) | A 0.4 um junction lengthens the characteristic lengths of the short-channel, DIBL and CLM terms, far deeper than the source and drain of a 0.15 um process, so it is not physical as a depth. |
 | dwb | body-bias part of the width offset | 1.98169e-08 | upper (2e-08) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| pdiblc1 | first DIBL term of the output resistance | 1.73604e-10 | lower (0) | Zero switches this effect off here, which is physical. |
+| pdiblc1 | first DIBL term of the output resistance | 1.73604e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | a2 | second non-saturation factor | 0.200223 | lower (0.2) | The non-saturation factor at the range's end, a fitting value for the kit's Vdsat and not a physical one. |
-| clc | length constant of the short-channel capacitance | 4.71223e-17 | lower (0) | Zero switches this effect off here, which is physical. |
+| clc | length constant of the short-channel capacitance | 4.71223e-17 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | cle | exponent of the short-channel capacitance | 2 | upper (2) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | pbswg | built-in potential of the gate-edge sidewall junction | 1.5 | upper (1.5) | A built-in potential of 1.5 V lies above silicon's band gap, so it is not physical. It keeps the gate-edge capacitance flat with bias, as the kit's is. |
-| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
-| ub at lmax, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | Zero switches this effect off here, which is physical. |
+| ub at lmin, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmin, wmax | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| ub at lmax, wmin | second-order mobility reduction by the vertical field | 5e-27 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | vsat at lmax, wmin | carrier saturation velocity | 300000 | upper (300000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
 | vsat at lmax, wmax | carrier saturation velocity | 300000 | upper (300000) | The value is the end of the range in the parameter table, not one the kit sets, so it is only as physical as that range. |
-| pdiblc2 at lmin, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | Zero switches this effect off here, which is physical. |
-| pdiblc2 at lmin, wmax | second DIBL term of the output resistance | 1e-10 | lower (0) | Zero switches this effect off here, which is physical. |
-| pdiblc2 at lmax, wmax | second DIBL term of the output resistance | 1e-10 | lower (0) | Zero switches this effect off here, which is physical. |
-| nlx at lmax, wmin | lateral (halo) doping length, the reverse short-channel effect | 5e-16 | lower (0) | Zero switches this effect off here, which is physical. |
+| pdiblc2 at lmin, wmin | second DIBL term of the output resistance | 1e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| pdiblc2 at lmin, wmax | second DIBL term of the output resistance | 1e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| pdiblc2 at lmax, wmax | second DIBL term of the output resistance | 1e-10 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
+| nlx at lmax, wmin | lateral (halo) doping length, the reverse short-channel effect | 5e-16 | lower (0) | At or next to zero this effect is all but off here, which a device may lack, and the kit's data gave the fit no use for it. |
 | k3 at lmin, wmin | narrow-width threshold shift | -19.9951 | lower (-20) | A negative K3 lowers the threshold of narrow devices, the inverse narrow-width effect of trench isolation. Physical in sign, with its size set by the range. |
 
 ## Fitted parameters
