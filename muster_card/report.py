@@ -320,22 +320,8 @@ COST_ROWS = (
 )
 
 
-def cost_figures(record):
-    """The figures of COST_ROWS and of the design targets for this run's card, keyed as the release list."""
-    figures = {"above_threshold_worst_pct": record["worst_above"].value,
-               "above_threshold_median_pct": record["medians"][0],
-               "below_threshold_worst_decades": record["worst_below"].value,
-               "below_threshold_median_decades": record["medians"][1],
-               "tuning_above_threshold_worst_pct": record["tuning_above"].value,
-               "tuning_below_threshold_worst_decades": record["tuning_below"].value}
-    figures["targets"] = [{"size": f"{row.w_um:g}/{row.l_um:g}", "on_pct": row.on_error_pct,
-                           "mid_pct": row.mid_error_pct, "cgg_pct": row.cgg_error_pct}
-                          for row in record["targets"].itertuples()]
-    return figures
-
-
 def _rules_cost(record):
-    before, after = record["before"], cost_figures(record)
+    before, after = record["before"], record["figures"]
     missing = [key for _, key, _ in COST_ROWS if key not in before] + ([] if "targets" in before else ["targets"])
     if missing:
         raise ValueError(f"the release list of the cards before the rules gives no {', '.join(missing)}")

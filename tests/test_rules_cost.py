@@ -20,8 +20,9 @@ class Worst:
 
 
 def record(before=BEFORE):
-    return {"kit": "sky130", "before": before, "worst_above": Worst(55.0), "worst_below": Worst(0.5),
-            "medians": (4.0, 0.05), "tuning_above": Worst(20.0), "tuning_below": Worst(0.3), "targets": TARGETS}
+    found = {"kit": "sky130", "before": before, "worst_above": Worst(55.0), "worst_below": Worst(0.5),
+             "medians": (4.0, 0.05), "tuning_above": Worst(20.0), "tuning_below": Worst(0.3), "targets": TARGETS}
+    return dict(found, figures=release.cost_figures(found))
 
 
 def test_cost_table_sets_each_figure_beside_the_one_before():

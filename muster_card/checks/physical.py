@@ -234,10 +234,20 @@ class Hold:
         return terms.from_corners(result, "ua", held_ua, inverse_l, inverse_w)
 
 
+def _mobility_broken(margins):
+    return [f"mobility rule: {least}" for least in margins.values() if not least.passed]
+
+
+def _gds_broken(figure):
+    if figure.worst.passed:
+        return []
+    return [f"gds rule: gds of the Python model falls to {figure.worst.figure:.4g} S at {figure.where}"]
+
+
 def check_mobility(values, polarity, plan):
     """Raise RuleError naming each broken mobility rule with its corner and bias."""
     margins = mobility_margins(values, polarity, plan)
-    broken = [f"mobility rule: {least}" for least in margins.values() if not least.passed]
+    broken = _mobility_broken(margins)
     if broken:
         raise RuleError("; ".join(broken))
     return margins
@@ -264,20 +274,23 @@ def least_gds(values, polarity, plan, name="card", sizes=None):
     return findings.figures["gds"]
 
 
+def judge(values, polarity, plan, name="card"):
+    """Both rules on a whole card: the least values and a message for each broken rule."""
+    mobility = mobility_margins(values, polarity, plan)
+    gds = least_gds(values, polarity, plan, name)
+    return {"mobility": mobility, "gds": gds, "broken": _mobility_broken(mobility) + _gds_broken(gds)}
+
+
 def check_gds(values, polarity, plan, name="card"):
     figure = least_gds(values, polarity, plan, name)
-    if not figure.worst.passed:
-        raise RuleError(f"gds rule: gds of the Python model falls to {figure.worst.figure:.4g} S at {figure.where}")
+    broken = _gds_broken(figure)
+    if broken:
+        raise RuleError(broken[0])
     return figure
 
 
 def check_card(values, polarity, plan, name="card"):
     """Both rules on a whole card; every broken rule is named in one RuleError."""
-    broken = []
-    for check in (lambda: check_mobility(values, polarity, plan), lambda: check_gds(values, polarity, plan, name)):
-        try:
-            check()
-        except RuleError as error:
-            broken.append(str(error))
+    broken = judge(values, polarity, plan, name)["broken"]
     if broken:
         raise RuleError(f"{name}: " + "; ".join(broken))

@@ -233,14 +233,26 @@ def run_label():
 
 def rules_record(device_list, family, values):
     """The least values of the card's physical rules, and whether it keeps them all."""
-    plan = physical.plan(device_list, family)
     try:
-        mobility = physical.mobility_margins(values, family.polarity, plan)
-        gds = physical.least_gds(values, family.polarity, plan, family.name)
+        found = physical.judge(values, family.polarity, physical.plan(device_list, family), family.name)
     except physical.RuleError as error:
         raise ReleaseCheckError(f"{family.name}: the physical rules do not run: {error}") from None
-    kept = all(least.passed for least in mobility.values()) and gds.worst.passed
-    return {"mobility": mobility, "gds": gds, "kept": kept}
+    return dict(found, kept=not found["broken"])
+
+
+def cost_figures(record):
+    """The held-out and tuning figures and the design targets of a family record, as the release list
+    keys them and the family report sets them beside those before the physical rules."""
+    figures = {"above_threshold_worst_pct": record["worst_above"].value,
+               "below_threshold_worst_decades": record["worst_below"].value,
+               "above_threshold_median_pct": record["medians"][0],
+               "below_threshold_median_decades": record["medians"][1],
+               "tuning_above_threshold_worst_pct": record["tuning_above"].value,
+               "tuning_below_threshold_worst_decades": record["tuning_below"].value}
+    figures["targets"] = [{"size": f"{row.w_um:g}/{row.l_um:g}", "on_pct": row.on_error_pct,
+                           "mid_pct": row.mid_error_pct, "cgg_pct": row.cgg_error_pct}
+                          for row in record["targets"].itertuples()]
+    return figures
 
 
 def check_family(device_list, family, build, limits):
@@ -329,24 +341,19 @@ def release_text(kit, records, label):
     lines = [f"# written by muster-card check {kit}; lists each family's card, its hash and its held-out errors",
              f'kit = "{kit}"', f'run = "{label}"', ""]
     for record in records:
+        figures = cost_figures(record)
         lines += [f"[family.{record['family']}]", f'device = "{record["device"]}"',
                   f'card = "{(MODELS / kit / (record["family"] + ".lib")).as_posix()}"',
                   f'sha256 = "{wrapper.sha256(record["card"])}"',
-                  f"released = {'true' if record['released'] else 'false'}",
-                  f"above_threshold_worst_pct = {record['worst_above'].value:.4f}",
-                  f"below_threshold_worst_decades = {record['worst_below'].value:.4f}",
-                  f"above_threshold_median_pct = {record['medians'][0]:.4f}",
-                  f"below_threshold_median_decades = {record['medians'][1]:.4f}",
-                  f"tuning_above_threshold_worst_pct = {record['tuning_above'].value:.4f}",
-                  f"tuning_below_threshold_worst_decades = {record['tuning_below'].value:.4f}",
-                  f"below_threshold_bound_decades = {record['bound_below']}",
+                  f"released = {'true' if record['released'] else 'false'}"]
+        lines += [f"{key} = {value:.4f}" for key, value in figures.items() if key != "targets"]
+        lines += [f"below_threshold_bound_decades = {record['bound_below']}",
                   f"python_ngspice_points = {record['agreement_points']}"]
         lines += [f"python_ngspice_worst_{quantity} = {record['agreement'][quantity].value:.3e}"
                   for quantity in agreement.QUANTITIES]
         lines.append("targets = [")
-        lines += [f'    {{ size = "{row.w_um:g}/{row.l_um:g}", on_pct = {row.on_error_pct:.4f}, '
-                  f"mid_pct = {row.mid_error_pct:.4f}, cgg_pct = {row.cgg_error_pct:.4f} }},"
-                  for row in record["targets"].itertuples()]
+        lines += [f'    {{ size = "{row["size"]}", on_pct = {row["on_pct"]:.4f}, mid_pct = {row["mid_pct"]:.4f}, '
+                  f'cgg_pct = {row["cgg_pct"]:.4f} }},' for row in figures["targets"]]
         lines += ["]", ""]
     return "\n".join(lines)
 
@@ -393,6 +400,7 @@ def check_kit(kit, build=None):
         if record["family"] not in before["family"]:
             raise ReleaseCheckError(f"{RULES_BEFORE.format(kit=kit)} lists no {record['family']}")
         record["before"] = dict(before["family"][record["family"]], run=before["run"])
+        record["figures"] = cost_figures(record)
         write_text(REPORTS / kit / f"{record['family']}.md", report.family_report(kit, record, limits, label))
 
     return {record["family"]: {"released": record["released"], "above_worst_pct": record["worst_above"].value,
