@@ -526,7 +526,10 @@ Runs
 All arcs of a cell run in one ngspice process, because loading the sky130
 library takes about 6 s and one transient of inv_4 about 16 ms. The deck
 (``decks/cell_char.sp.j2``) includes the kit's cell netlist as it is, with a
-source on every supply and input and a capacitor on every output. Its
+source on every supply and input and a capacitor on every output. The HD
+netlists carry no layout parasitics (no junction areas or perimeters and no
+wiring), so the tables and pin capacitances are those of the schematic cells,
+and the cells as laid out are slower, most at light loads. Its
 ``.control`` section alters the input's PWL and the load between transient runs
 and appends each run to one binary raw file. Putting the same edges side by side
 as parallel instances in one ``.tran`` was more than ten times slower (45 s for
@@ -744,13 +747,15 @@ Results
 
 In the clean-clone CI run of d47f259, ``signoff run signoff/sky130.toml -D model=kit``
 ends in SIGNOFF PASS with all six cells present and all 151 arcs items passing.
-At grid points the characteriser is within 0.39% of signoff's own runs on every
-table (nand2_1 B to Y). Between grid points, where the interpolation adds its
-share, the worst is mux2i_1 A0 to Y fall delay at 1.27%. The kit-table median is
-8.0%, with buf_1 furthest at 13.1%. ``reports/sky130/cells.md`` gives every arc.
-Against a run with a ten times shorter time step and
-reltol 1e-4, the 7 by 7 starting grid of inv_4 moves by at most 1.0 ps (0.45%) in
-delay and 2.9 ps (0.75%) in transition.
+At the one grid point per table that signoff reruns, the characteriser is within
+0.39% of signoff's runs on every table (nand2_1 B to Y). At signoff's one point
+between grid points per table, where the interpolation adds its share, the worst
+is mux2i_1 A0 to Y fall delay at 1.27%. Elsewhere between grid points the grid
+lets interpolation take up to 0.4 of the bound, as the grid report gives. The
+kit-table median is 8.0%, with buf_1 furthest at 13.1%.
+``reports/sky130/cells.md`` gives every arc. Against a run with a ten times
+shorter time step and reltol 1e-4, the 7 by 7 starting grid of inv_4 moves by at
+most 1.0 ps (0.45%) in delay and 2.9 ps (0.75%) in transition.
 
 .. list-table:: Cells step of the same CI run, two cores, from an empty cache
    :header-rows: 1

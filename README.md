@@ -1,6 +1,6 @@
 # muster-card
 
-muster-card extracts one continuous BSIM3v3 card (ngspice level 8, version 3.3) per device family from a process kit's own transistor models, following the unified I-V model and staged extraction of "A Physical and Scalable I-V Model in BSIM3v3 for Analog/Digital Circuit Simulation". It then swaps the cards into the kit's standard cells, characterises them into a small NLDM Liberty per kit, and has `signoff` compare that Liberty with transistor runs on the kit's models.
+muster-card extracts one continuous BSIM3v3 card (ngspice level 8, version 3.3) per device family from a process kit's own transistor models, following the unified I-V model and staged extraction of "A Physical and Scalable I-V Model in BSIM3v3 for Analog/Digital Circuit Simulation". It then swaps the cards into the kit's standard cells, characterises them, from the kit's schematic cell netlists, into a small NLDM Liberty per kit, and has `signoff` compare that Liberty with transistor runs on the kit's models.
 
 The first release covers sky130 (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, with the cells on nfet_01v8 and pfet_01v8_hvt in sky130_fd_sc_hd__inv_4, nand3_2, o21ai_1 and mux2i_1, and nand2_1 and buf_1 for mapping) and IHP SG13G2 (lv_nmos and lv_pmos, measured and fitted; its cells are not built yet). What is not built or not met yet is listed in `signoff/pending`.
 
