@@ -529,7 +529,7 @@ library takes about 6 s and one transient of inv_4 about 16 ms. The deck
 source on every supply and input and a capacitor on every output. The HD
 netlists carry no layout parasitics (no junction areas or perimeters and no
 wiring), so the tables and pin capacitances are those of the schematic cells,
-and the cells as laid out are slower, most at light loads. Its
+and the cells as laid out are slower, most at light loads. The deck's
 ``.control`` section alters the input's PWL and the load between transient runs
 and appends each run to one binary raw file. Putting the same edges side by side
 as parallel instances in one ``.tran`` was more than ten times slower (45 s for
